@@ -1,0 +1,258 @@
+duty: output duty cycle of outbuf on the ring (ring_core, c2d, bias), 100 fF, at 400 and 800 MHz
+* For each target (400, 800 MHz) the deck finds its own band and vctrl at the corner it runs:
+*  1. band search: one short transient per band with vctrl at 0.25 vdd then 0.75 vdd (the control range's
+*     ends); a target below the band's low end steps to a slower band, above its high end to a faster one;
+*     the first guess is the plan's band centre law (990 -> 290 MHz, linear in 1/f).
+*  2. vctrl: 1/f is near linear in vctrl inside a band (architecture R3), so vctrl is interpolated between
+*     the ends and refined by up to three short runs at vctrl alone (stop within 0.5 %).
+*  3. the duty run: after the duty loop has settled (100 ns; its closed-loop tau is ~ 30 ns at tt), clk_out is
+*     timed at vdd/2 over 6 (400 MHz) or 10 (800 MHz) whole periods; duty = time high / time.
+* Frequencies are from v(rp) = v(rn) crossings; steps <= 1/50 period in the search runs (period/200 in
+* the duty runs). Prints f400_mhz f800_mhz (the frequency of the duty run, must be within 2 %),
+* band_400 band_800 vc400_vdd vc800_vdd, duty_400_pct duty_800_pct, duty_min_pct duty_max_pct,
+* ibuf_400_ma ibuf_800_ma (outbuf's own supply, 100 fF switching included) and cin_ff (input
+* capacitance of rp at the balanced point at 1 GHz, from a second outbuf on ideal sources).
+
+.option method=trap klu
+.csparam vddp = {vdd}
+
+Vdd vdd 0 {vdd}
+* outbuf on its own supply, for ibuf
+Vdb vddb 0 {vdd}
+
+Vpd pd 0 0
+Xbias pd nbias pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
+
+* vctrl: va until tsg, then vb (the band search runs both ends in one transient; other runs va = vb)
+.param va=0.9 vb=0.9 tsg=1
+Vctrl vctrl 0 PWL(0 {va} {tsg} {va} {tsg+0.1n} {vb})
+Xc2d vctrl t8 nbias ap an vdd 0 c2d
+
+.param bit0=0 bit1=0 bit2=0 bit3=0
+Vb0 b0 0 {bit0*vdd}
+Vb1 b1 0 {bit1*vdd}
+Vb2 b2 0 {bit2*vdd}
+Vb3 b3 0 {bit3*vdd}
+Xring ap an b0 b1 b2 b3 nbias rp rn vdd 0 ring_core
+* start-up kick: 50 uA for 0.3 ns into rp takes the ring off its balanced DC point
+Ikick 0 rp PULSE(0 50u 0.1n 0.1n 0.1n 0.3n)
+* LOAD ESTIMATE (bench only): div2's input pair on rp/rn (lvt W=2 L=0.15, ~2 fF a side, div2.spice);
+* goes when the bench holds div2 or the IP's top level
+Cdp rp 0 2f
+Cdn rn 0 2f
+
+XDUT rp rn nbias clk_out vddb 0 outbuf
+Cl clk_out 0 100f
+* the duty loop's averaging node starts at vdd/2 (the loop then settles with tau ~ 30 ns, not the LPF's 230 ns)
+.ic v(xdut.sa)={vdd/2} v(xcin.sa)={vdd/2}
+
+* second outbuf for the input capacitance: rp = rn = ring common mode, AC on rp only
+Vcp rpa 0 dc {vdd-0.23} ac 1
+Vcn rna 0 dc {vdd-0.23}
+XCIN rpa rna nbias oa vdd 0 outbuf
+Cla oa 0 100f
+
+.control
+set num_threads=1
+* band bits b0..b3 of band 0..15
+compose bt0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose bt1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
+compose bt2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
+compose bt3 values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1
+compose ftg values 400e6 800e6
+* results, kept in the constants plot: per target k = 0 (400), 1 (800)
+let rband = vector(2)
+let rvc = vector(2)
+let rf = vector(2)
+let rduty = vector(2)
+let ribuf = vector(2)
+* working scalars (constants plot): w[0] band, w[1] f at v25, w[2] f at v75, w[3] vc, w[4] f at vc,
+* w[5] found, w[6] time, w[7] cin
+let w = vector(8)
+let vh = vddp / 2
+let v25 = 0.25 * vddp
+let v75 = 0.75 * vddp
+* every scalar the loops use is made here, before the first analysis, so it lives in the constants plot
+* and is seen from every later plot
+let ftv = 0
+let bb = 0
+let x0 = 0
+let x1 = 0
+let x2 = 0
+let x3 = 0
+let tsgv = 0
+let tmx = 0
+let tstop = 0
+let ta = 0
+let tb = 0
+let tc = 0
+let te = 0
+let t1 = 0
+let t2 = 0
+let sl = 0
+let vcv = 0
+let ncy = 0
+let tst = 0
+let sh = 0
+let r0 = 0
+let rr = 0
+let k = 0
+let kn = 0
+let fk = 0
+let rk = 0
+let ib = 0
+
+op
+ac lin 1 1e9 1e9
+let w[7] = -imag(i(vcp)) / (2*pi*1e9) * 1e15
+
+foreach kk 0 1
+  let ftv = ftg[$kk]
+  * first guess: the plan's band centres, linear in 1/f from 990 MHz (band 0) to 290 MHz (band 15)
+  let w[0] = floor(0.5 + 15*(1/ftv - 1/990e6)/(1/290e6 - 1/990e6))
+  if w[0] lt 0
+    let w[0] = 0
+  end
+  if w[0] gt 15
+    let w[0] = 15
+  end
+  let w[5] = 0
+  * ---- 1. band search (at most 6 bands)
+  repeat 6
+    let bb = w[0]
+    let x0 = bt0[bb]
+    let x1 = bt1[bb]
+    let x2 = bt2[bb]
+    let x3 = bt3[bb]
+    alterparam bit0 = $&x0
+    alterparam bit1 = $&x1
+    alterparam bit2 = $&x2
+    alterparam bit3 = $&x3
+    * each end: 1 ns + 6 periods of a ring up to 1.8x slower than the target
+    let tsgv = 1e-9 + 6*1.8/ftv
+    let tmx = 1/(1.8*ftv)/50
+    let tstop = 2*tsgv
+    alterparam va = $&v25
+    alterparam vb = $&v75
+    alterparam tsg = $&tsgv
+    reset
+    tran $&tmx $&tstop 0 $&tmx
+    let ta = 0
+    let tb = 0
+    let tc = 0
+    let te = 0
+    * low end: 2 periods after 1 ns + 2 slow periods; high end likewise after the step
+    let t1 = 1e-9 + 2*1.8/ftv
+    let t2 = tsgv + 0.5e-9 + 2*1.8/ftv
+    meas tran ta when v(rp)=v(rn) rise=1 td=$&t1 > /dev/null
+    meas tran tb when v(rp)=v(rn) rise=3 td=$&t1 > /dev/null
+    meas tran tc when v(rp)=v(rn) rise=1 td=$&t2 > /dev/null
+    meas tran te when v(rp)=v(rn) rise=3 td=$&t2 > /dev/null
+    let w[1] = 0
+    let w[2] = 0
+    if (ta gt 0) & (tb gt ta) & (tb lt tsgv)
+      let w[1] = 2/(tb - ta)
+    end
+    if (tc gt 0) & (te gt tc)
+      let w[2] = 2/(te - tc)
+    end
+    if (w[1] gt 0) & (ftv lt w[1]) & (w[0] lt 15)
+      let w[0] = w[0] + 1
+    else
+      if (w[2] gt 0) & (ftv gt w[2]) & (w[0] gt 0)
+        let w[0] = w[0] - 1
+      else
+        let w[5] = 1
+        break
+      end
+    end
+  end
+  * ---- 2. vctrl: interpolate 1/f between the ends, then refine on the same slope
+  let sl = (1/w[2] - 1/w[1])/(v75 - v25)
+  let w[3] = v25 + (1/ftv - 1/w[1])/sl
+  repeat 3
+    let vcv = w[3]
+    alterparam va = $&vcv
+    alterparam vb = $&vcv
+    let tsgv = 1
+    alterparam tsg = $&tsgv
+    let tmx = 1/(1.5*ftv)/50
+    let tstop = 1e-9 + 6/ftv
+    reset
+    tran $&tmx $&tstop 0 $&tmx
+    let ta = 0
+    let tb = 0
+    let t1 = 1e-9 + 2/ftv
+    meas tran ta when v(rp)=v(rn) rise=1 td=$&t1 > /dev/null
+    meas tran tb when v(rp)=v(rn) rise=3 td=$&t1 > /dev/null
+    let w[4] = 0
+    if (ta gt 0) & (tb gt ta)
+      let w[4] = 2/(tb - ta)
+    end
+    if abs(w[4]/ftv - 1) lt 0.005
+      break
+    end
+    let w[3] = w[3] + (1/ftv - 1/w[4])/sl
+  end
+  * ---- 3. the duty run at that band and vctrl
+  let vcv = w[3]
+  alterparam va = $&vcv
+  alterparam vb = $&vcv
+  let ncy = 6 + 4*$kk
+  let tst = 100e-9
+  let tmx = 1/ftv/200
+  let tstop = tst + (ncy + 2)/ftv
+  reset
+  tran $&tmx $&tstop 0 $&tmx
+  let sh = 0
+  let r0 = 0
+  meas tran r0 when v(clk_out)=vh rise=1 td=$&tst > /dev/null
+  let rr = r0
+  let k = 0
+  while k lt ncy
+    let k = k + 1
+    let fk = 0
+    let rk = 0
+    meas tran fk when v(clk_out)=vh fall=$&k td=$&r0 > /dev/null
+    let kn = k + 1
+    meas tran rk when v(clk_out)=vh rise=$&kn td=$&tst > /dev/null
+    let sh = sh + fk - rr
+    let rr = rk
+  end
+  let ib = 0
+  meas tran ib avg i(vdb) from=$&r0 to=$&rr > /dev/null
+  let rf[$kk] = ncy/(rr - r0)/1e6
+  let rduty[$kk] = 100*sh/(rr - r0)
+  let ribuf[$kk] = -1e3*ib
+  let rband[$kk] = w[0]
+  let rvc[$kk] = w[3]/vddp
+end
+
+let cin_ff = w[7]
+let f400_mhz = rf[0]
+let f800_mhz = rf[1]
+let band_400 = rband[0]
+let band_800 = rband[1]
+let vc400_vdd = rvc[0]
+let vc800_vdd = rvc[1]
+let duty_400_pct = rduty[0]
+let duty_800_pct = rduty[1]
+let duty_min_pct = min(rduty[0], rduty[1])
+let duty_max_pct = max(rduty[0], rduty[1])
+let ibuf_400_ma = ribuf[0]
+let ibuf_800_ma = ribuf[1]
+echo "cin_ff = $&cin_ff"
+echo "f400_mhz = $&f400_mhz"
+echo "f800_mhz = $&f800_mhz"
+echo "band_400 = $&band_400"
+echo "band_800 = $&band_800"
+echo "vc400_vdd = $&vc400_vdd"
+echo "vc800_vdd = $&vc800_vdd"
+echo "duty_400_pct = $&duty_400_pct"
+echo "duty_800_pct = $&duty_800_pct"
+echo "duty_min_pct = $&duty_min_pct"
+echo "duty_max_pct = $&duty_max_pct"
+echo "ibuf_400_ma = $&ibuf_400_ma"
+echo "ibuf_800_ma = $&ibuf_800_ma"
+.endc
+.end

@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""Lock transient plot: per-cycle phase error and vctrl against time.
+
+    python3 benches/plot_lock.py RUN_DIR CAPTION [OUT.png]
+
+RUN_DIR holds loop_pe.csv, written by benches/loop.py (t_ref_s, pe_s, vctrl_v per reference edge).
+CAPTION names the run that made the data; it is printed under the plot.
+    python3 benches/plot_lock.py --behav TXT
+reads the behavioural reference loop's wrdata file (benches/loop_behav.sp) and prints its per-cycle
+phase error and the same figures as the transistor loop (settle_ns, pe_late_ps).
+"""
+import sys
+
+import numpy as np
+
+
+def rising(t, v, level):
+    i = np.where((v[:-1] < level) & (v[1:] >= level))[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def figures(tr, pe, t_end=800e-9):
+    bad = np.where(np.abs(pe) > 250e-12)[0]
+    settle = tr[0] if len(bad) == 0 else (tr[bad[-1] + 1] if bad[-1] + 1 < len(tr) else 10 * t_end)
+    late = np.abs(pe[(tr >= 0.7e-6) & (tr <= t_end)]).max()
+    return settle, late
+
+
+def behav(path):
+    d = np.loadtxt(path, skiprows=1)
+    t, ref, fb = d[:, 0], d[:, 1], d[:, 2]
+    tr, tf = rising(t, ref, 0.5), rising(t, fb, 0.5)
+    tr = tr[tr > 15e-9]
+    pe = np.array([tf[np.argmin(abs(tf - x))] - x for x in tr])
+    for a, b in zip(tr, pe):
+        print(f"t = {a * 1e9:7.1f} ns  pe = {b * 1e12:8.1f} ps")
+    settle, late = figures(tr, pe)
+    print(f"settle_ns = {settle * 1e9:.1f}")
+    print(f"pe_late_ps = {late * 1e12:.1f}")
+
+
+def plot(run_dir, caption, out):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    d = np.loadtxt(f"{run_dir}/loop_pe.csv", delimiter=",", skiprows=1)
+    t, pe, vc = d[:, 0] * 1e9, d[:, 1] * 1e12, d[:, 2]
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    a1.plot(t, pe, "o-", ms=3)
+    a1.axhline(250, color="r", lw=0.8, ls="--")
+    a1.axhline(-250, color="r", lw=0.8, ls="--")
+    a1.set_ylabel("phase error (ps)")
+    a1.grid(alpha=0.3)
+    a2.plot(t, vc * 1e3, "o-", ms=3, color="C1")
+    a2.set_ylabel("vctrl (mV)")
+    a2.set_xlabel("time (ns), per reference edge")
+    a2.grid(alpha=0.3)
+    fig.suptitle("kagero-clk lock transient, N = 16, 800 MHz, 2 ns initial phase error", fontsize=10)
+    fig.text(0.01, 0.005, caption, fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=90)
+    print(f"wrote {out}")
+
+
+if __name__ == "__main__":
+    if len(sys.argv) == 3 and sys.argv[1] == "--behav":
+        behav(sys.argv[2])
+    elif len(sys.argv) in (3, 4):
+        plot(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else "docs/plots/lock_transient.png")
+    else:
+        sys.exit(__doc__)
