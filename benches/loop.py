@@ -28,6 +28,9 @@ N = 16, 50 MHz reference, 40 reference cycles, from the preset state with a 2 ns
 Simulator settings: trap, at most 25 ps a step (50 a cycle at 800 MHz), reltol 1e-3, and xtrtol = 7: with
 XSPICE devices in a deck ngspice drops trtol from 7 to 1 by default, which halved the step and tripled the
 rejected steps here for no gain, since every figure is read off analog nodes (docs/notes/003).
+rshunt = 1 TOhm from every node to ground (1 pA at 1 V, a thousandth of the pump's leakage limit): the pump's
+tap tree and the counter have nodes that float with their switches off, and at ff_cold the operating point
+of the whole loop found no solution without it (docs/notes/006).
 
 Run by signoff as a command bench (signoff/kagero.toml, bench loop): $SIGNOFF_HEADER gives the kit models at
 the corner, $SIGNOFF_NETLIST the leaf cells; blocks/kagero_top.spice wraps them. Works in $SIGNOFF_DIR and
@@ -179,7 +182,7 @@ def deck(name, loop, vc0, edges, times, wr, t_stop, save):
 .include {HEADER}
 .include {NETLIST}
 .include {ROOT}/blocks/kagero_top.spice
-.options method=trap reltol=1e-3 xtrtol=7
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
 Vdd vdd 0 {{vdd}}
 Vref refv 0 PWL({pwl_clock(edges, t_stop + TREF)})
 Vrst rstv 0 PWL(0 0 1n 0 1.02n {{vdd}})

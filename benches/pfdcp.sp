@@ -1,29 +1,57 @@
-pfdcp: detector and pump, vctrl forced, net pump charge per reference cycle against phase
-* Figures: spe_max_ps, gain_sign, dead_zone_ps, mismatch_max_pct, leak_max_na, icpr_vdd.
-* STAND-IN: the pfd is not built yet; up/upb/dn/dnb come from ideal pulses that act as a tri-state PFD
-* (up from the ref edge, dn from the fb edge, both reset 200 ps after the later one).
-.param ph=0 vcf=0.5 c3=1 c2=0 c1=0 c0=0 en=1 st=0 us=0 ds=0
-.param tr=5n trst=200p tedge=30p per=20n
-.param tf={tr+ph}
-.param tend={max(tr,tf)+trst}
+pfdcp: detector and pump (pfd + cp + bias), vctrl forced: net pump charge per reference cycle against phase
+* Ideal 50 MHz CMOS ref and fb into the pfd (50 ps edges, 50 % duty); fb's rising edge comes td after ref's
+* (td > 0: the reference leads and the pump should raise vctrl). vctrl and C1's plate are one forced node;
+* the pump's output is that source's current. The filter R (lpf) sits alone across 1 V for its kit value.
+* Points: vctrl = 0.25, 0.375, 0.5, 0.625, 0.75 vdd x codes 4, 8, 15 (15 points).
+* Prints:
+*   spe_max_ps        largest |phase of zero net charge| over the 15 points. Each point: the charge of the
+*                     first reference cycle after the operating point (from it, 2 ns before the ref edge, to
+*                     19 ns after the edge) at td = 0, then at 60 ps on the side where a rising
+*                     characteristic would cross (+60 ps when q(0) < 0), then -60 ps, then +-150 ps, each
+*                     only while no crossing has been found; the crossing is interpolated on the segment
+*                     whose ends differ in sign; with none inside +-150 ps it prints 150 (the sweep's
+*                     edge, a failing value)
+*   gain_sign         +1 when the charge rises with reference lead on every segment measured, else -1
+*   dead_zone_ps      code 8, v50: the line through the charges at phi0 + 5 and + 10 ps and the line through
+*                     phi0 - 5 and - 10 ps each cross zero; the span between the crossings is the phase the
+*                     pump loses near lock (0 for a straight characteristic). A side whose slope is under 1/4
+*                     of Icp prints 20 (the probes' span: no charge near lock)
+*   mismatch_max_pct  200 |Iup - Idn| / (Iup + Idn), static currents with the pfd holding up or dn high
+*   leak_max_na       |vctrl current| with cp_en = 0: pfd at rest (15 points), pfd holding up or dn (code 15
+*                     at 0.25 and 0.75 vdd)
+*   i_cp_ua           Icp at code 8, v50 (mean of the static up and dn currents); rfilt_kohm (kit value of
+*                     lpf's R at the corner); icpr_vdd = Icp R / vdd
+* Static states: .ic holds the pfd's flip-flop outputs (qu, qd) for the operating point, then releases them;
+* with ref = fb = 0 both latched states are stable, so the first point of a 2 ps transient is the dc current.
+* Charge: Cq integrates a copy of the vctrl current with the simulator's own integration rule (a trapezoid
+* sum over saved points is off by up to ~0.7 fC wherever the simulator took backward-Euler steps, note 070);
+* Rq gives qn a dc path (10 us), its loss added back as the integral of v(qn)/Rq (vector arithmetic, not meas,
+* whose result lines would print as figures). One phase per transient: a cycle's charge leaks 4-13 % into
+* the next (note 071). Between points only source values change (alter); a reset (re-parse, ~2.5 s) only
+* where the .ic state changes. Run time: about 2 min of one core (signoff sim, tt, 2026-12-20).
+.param su=0 sd=0
 Vdd vdd 0 {vdd}
 * bias block (pd = 0): nbias, pbias, ladder taps t0..t16, vlo, vhi
 Vpd pd 0 0
 XB pd nb pb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
-* codes and controls
-Vi3 i3 0 {c3*vdd}
-Vi2 i2 0 {c2*vdd}
-Vi1 i1 0 {c1*vdd}
-Vi0 i0 0 {c0*vdd}
-Ven en 0 {en*vdd}
-* PFD stand-in: st = 1 holds up at us and dn at ds (static states for currents and leakage)
-Vup up 0 PULSE({(1-st)*0+st*us*vdd} {(1-st)*vdd+st*us*vdd} {tr} {tedge} {tedge} {tend-tr-tedge} {per})
-Vupb upb 0 PULSE({(1-st)*vdd+st*(1-us)*vdd} {st*(1-us)*vdd} {tr} {tedge} {tedge} {tend-tr-tedge} {per})
-Vdn dn 0 PULSE({st*ds*vdd} {(1-st)*vdd+st*ds*vdd} {tf} {tedge} {tedge} {tend-tf-tedge} {per})
-Vdnb dnb 0 PULSE({(1-st)*vdd+st*(1-ds)*vdd} {st*(1-ds)*vdd} {tf} {tedge} {tedge} {tend-tf-tedge} {per})
-XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi nb pb vc vc vclo vchi vdd 0 cp
+* pump code (set per point by alter) and enable
+Vi3 i3 0 {vdd}
+Vi2 i2 0 0
+Vi1 i1 0 0
+Vi0 i0 0 0
+Ven en 0 {vdd}
+Vref ref 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
+Vfb fb 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
+XP ref fb up upb dn dnb wide vdd 0 pfd
+XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ vlo vhi nb pb vc vc vclo vchi vdd 0 cp
 * vctrl (and C1's plate) forced; its current is the pump's output
-Vvc vc 0 {vcf*vdd}
+Vvc vc 0 {0.5*vdd}
+Fq 0 qn Vvc 1
+Cq qn 0 1p
+Rq qn 0 1e7
+* the pfd's flip-flop outputs for the operating point: su, sd = 1 hold up, dn high (0, 0 = at rest)
+.ic v(xp.qu)={su*vdd} v(xp.xffu.qb)={(1-su)*vdd} v(xp.qd)={sd*vdd} v(xp.xffd.qb)={(1-sd)*vdd}
 * the filter resistor from the kit at this corner: 1 V across lpf's R
 XL rt rb 0 lpf
 Vrt rt 0 1
@@ -31,155 +59,271 @@ Vrb rb 0 0
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 method=trap
 .control
 set num_threads=1
-* --- static currents: up, down and disabled leakage at 5 vctrl points, codes 4, 8, 15 ---
-* (ngspice: each op makes a new plot, so running values live in shell variables)
+op
+let vd = v(vdd)
+set vdv = "$&vd"
+let rf = 1/abs(i(Vrt))
+set rfv = "$&rf"
 set mm = 0
 set lk = 0
-set icp8 = 0
-alterparam st=1
+set spe = 0
+set gs = 1
+set iul = ( )
+* ---- static up current (and leakage with cp_en = 0, code 15 at the range ends) ----
+alterparam su = 1
+alterparam sd = 0
+reset
 foreach cd 4 8 15
   let b3 = floor($cd/8)
   let b2 = floor(($cd - 8*b3)/4)
   let b1 = floor(($cd - 8*b3 - 4*b2)/2)
   let b0 = $cd - 8*b3 - 4*b2 - 2*b1
-  alterparam c3 = $&b3
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
+  let v3 = b3*$vdv
+  let v2 = b2*$vdv
+  let v1 = b1*$vdv
+  let v0 = b0*$vdv
+  alter Vi3 dc = $&v3
+  alter Vi2 dc = $&v2
+  alter Vi1 dc = $&v1
+  alter Vi0 dc = $&v0
   foreach vv 0.25 0.375 0.5 0.625 0.75
-    alterparam vcf = $vv
-    alterparam en = 1
-    alterparam us = 1
-    alterparam ds = 0
-    reset
-    op
-    let iupv = i(Vvc)
-    set iup = "$&iupv"
-    alterparam us = 0
-    alterparam ds = 1
-    reset
-    op
-    let idn = -i(Vvc)
-    let m = 200*abs($iup - idn)/($iup + idn)
-    let idu = idn*1e6
-    echo "dbg code $cd vc $vv iup $iup idn_ua $&idu m $&m"
+    let vc = $vv*$vdv
+    alter Vvc dc = $&vc
+    tran 1p 2p
+    let iv = i(Vvc)[0]
+    set iul = ( $iul "$&iv" )
+    if $cd = 15
+      if $vv ne 0.375
+        if $vv ne 0.5
+          if $vv ne 0.625
+            alter Ven dc = 0
+            tran 1p 2p
+            let l = abs(i(Vvc)[0])*1e9
+            if l > $lk
+              set lk = "$&l"
+            end
+            alter Ven dc = $vdv
+          end
+        end
+      end
+    end
+  end
+end
+echo "dbg iup $iul"
+* ---- static down current (and leakage as above); mismatch against the up current of the same point ----
+alterparam su = 0
+alterparam sd = 1
+reset
+set ix = 0
+foreach cd 4 8 15
+  let b3 = floor($cd/8)
+  let b2 = floor(($cd - 8*b3)/4)
+  let b1 = floor(($cd - 8*b3 - 4*b2)/2)
+  let b0 = $cd - 8*b3 - 4*b2 - 2*b1
+  let v3 = b3*$vdv
+  let v2 = b2*$vdv
+  let v1 = b1*$vdv
+  let v0 = b0*$vdv
+  alter Vi3 dc = $&v3
+  alter Vi2 dc = $&v2
+  alter Vi1 dc = $&v1
+  alter Vi0 dc = $&v0
+  foreach vv 0.25 0.375 0.5 0.625 0.75
+    let ixn = $ix + 1
+    set ix = "$&ixn"
+    let vc = $vv*$vdv
+    alter Vvc dc = $&vc
+    tran 1p 2p
+    let idn = -i(Vvc)[0]
+    let iup = $iul[$ix]
+    let m = 200*abs(iup - idn)/(iup + idn)
+    echo "dbg static code $cd vc $vv iup_ua $&iup idn_ua $&idn mismatch_pct $&m"
     if m > $mm
       set mm = "$&m"
     end
     if $cd = 8
       if $vv = 0.5
-        let i8 = ($iup + idn)/2
+        let i8 = (iup + idn)/2
         set icp8 = "$&i8"
       end
     end
-    alterparam en = 0
-    alterparam us = 0
-    alterparam ds = 0
-    reset
-    op
-    let l = abs(i(Vvc))*1e9
-    if l > $lk
-      set lk = "$&l"
-    end
-    alterparam us = 1
-    alterparam ds = 1
-    reset
-    op
-    let l = abs(i(Vvc))*1e9
-    if l > $lk
-      set lk = "$&l"
+    if $cd = 15
+      if $vv ne 0.375
+        if $vv ne 0.5
+          if $vv ne 0.625
+            alter Ven dc = 0
+            tran 1p 2p
+            let l = abs(i(Vvc)[0])*1e9
+            if l > $lk
+              set lk = "$&l"
+            end
+            alter Ven dc = $vdv
+          end
+        end
+      end
     end
   end
 end
-* --- net charge per reference cycle against phase (ph > 0: reference leads) ---
-* Edges at 2 and 22 ns, charge over the second cycle (20..40 ns: the first differs by ~0.14 fC from
-* the operating point's start; cycles 2..10 agree within 0.01 fC, tt code 4). Q at zero phase, then at 200 ps on the side where the crossing must lie; the
-* crossing is interpolated on that segment; none inside +-200 ps prints 200 (the sweep's edge).
-alterparam st=0
-alterparam en=1
-alterparam tr=2n
-set spe = 0
-set gs = 1
+* ---- pfd at rest: leakage with cp_en = 0 (dc sweep of vctrl), then the charge of one cycle ----
+alterparam su = 0
+alterparam sd = 0
+reset
+let icq = $icp8*1e3
+set icpq = "$&icq"
 foreach cd 4 8 15
   let b3 = floor($cd/8)
   let b2 = floor(($cd - 8*b3)/4)
   let b1 = floor(($cd - 8*b3 - 4*b2)/2)
   let b0 = $cd - 8*b3 - 4*b2 - 2*b1
-  alterparam c3 = $&b3
-  alterparam c2 = $&b2
-  alterparam c1 = $&b1
-  alterparam c0 = $&b0
+  let v3 = b3*$vdv
+  let v2 = b2*$vdv
+  let v1 = b1*$vdv
+  let v0 = b0*$vdv
+  alter Vi3 dc = $&v3
+  alter Vi2 dc = $&v2
+  alter Vi1 dc = $&v1
+  alter Vi0 dc = $&v0
+  alter Ven dc = 0
+  let vlo = 0.25*$vdv
+  let vhi = 0.75*$vdv
+  let vst = 0.125*$vdv
+  dc Vvc $&vlo $&vhi $&vst
+  let l = vecmax(abs(i(Vvc)))*1e9
+  if l > $lk
+    set lk = "$&l"
+  end
+  alter Ven dc = $vdv
   foreach vv 0.25 0.375 0.5 0.625 0.75
-    alterparam vcf = $vv
-    alterparam ph = 0
-    reset
-    tran 1p 40n 20n 20p
-    let qi = integ(i(Vvc))
-    let q0 = qi[length(qi)-1]*1e15
-    set q0 = "$&q0"
-    set pps = 200
-    if q0 > 0
-      set pps = -200
+    let vc = $vv*$vdv
+    alter Vvc dc = $&vc
+    * charge of one cycle (fC) at td = 0, then at 60 ps on the side where a rising characteristic crosses
+    * (td = +60 ps when q(0) < 0), then at -60 ps on the other side, then at +-150 ps, each only if no
+    * crossing has been found yet
+    let tds = 2e-9
+    alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
+    tran 1n 21n 0 1n
+    let vq = v(qn)
+    let vi = integ(vq)
+    let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
+    set q0 = "$&q"
+    set z = 150
+    set zf = 0
+    set t1 = 60
+    set t2 = -60
+    if q > 0
+      set t1 = -60
+      set t2 = 60
     end
-    let ppq = $pps*1e-12
-    alterparam ph = $&ppq
-    reset
-    tran 1p 40n 20n 20p
-    let qi = integ(i(Vvc))
-    let q1 = qi[length(qi)-1]*1e15
-    let s = (q1 - $q0)/$pps
-    if s < 0
-      set gs = -1
+    foreach td $t1 $t2
+      if $zf = 0
+        let tds = ($td)*1e-12 + 2e-9
+        alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
+        tran 1n 21n 0 1n
+        let vq = v(qn)
+        let vi = integ(vq)
+        let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
+        let sl = (q - ($q0))/($td)
+        echo "dbg charge code $cd vc $vv q0_fC $q0 q_fC $&q at_ps $td slope_fC_per_ps $&sl icp8_fC_per_ps $icpq"
+        if sl <= 0
+          set gs = -1
+        end
+        if $td > 0
+          set qp = "$&q"
+        else
+          set qm = "$&q"
+        end
+        if ($q0)*q <= 0
+          let zz = ($td)*($q0)/(($q0) - q)
+          set z = "$&zz"
+          set zf = 1
+        end
+      end
     end
-    let z = -$q0/s
-    let za = abs(z)
-    if za > 200
-      let za = 200
+    if $zf = 0
+      foreach td 150 -150
+        let tds = ($td)*1e-12 + 2e-9
+        alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
+        tran 1n 21n 0 1n
+        let vq = v(qn)
+        let vi = integ(vq)
+        let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
+        echo "dbg charge code $cd vc $vv q_fC $&q at_ps $td"
+        if $td > 0
+          if ($qp)*q <= 0
+            let zz = 60 + 90*($qp)/(($qp) - q)
+            set z = "$&zz"
+          end
+        else
+          if ($qm)*q <= 0
+            let zz = -60 - 90*($qm)/(($qm) - q)
+            set z = "$&zz"
+          end
+        end
+      end
     end
-    echo "dbg code $cd vc $vv q0_fC $q0 q1_fC $&q1 at $pps slope_uA $&s phi0_ps $&z"
+    echo "dbg crossing code $cd vc $vv phi0_ps $z"
+    let za = abs($z)
     if za > $spe
       set spe = "$&za"
     end
     if $cd = 8
       if $vv = 0.5
-        set phi0 = "$&z"
-        set s8 = "$&s"
+        set phi0 = "$z"
       end
     end
   end
 end
+alter @Vfb[pulse] = [ 0 $vdv 2n 50p 50p 9.95n 20n ]
 echo "spe_max_ps = $spe"
 echo "gain_sign = $gs"
-* --- dead zone at code 8, v50: phase lost against the line through the crossing, at phi0 +-1, +-3 ps ---
-alterparam c3 = 1
-alterparam c2 = 0
-alterparam c1 = 0
-alterparam c0 = 0
-alterparam vcf = 0.5
-set dz = 0
-foreach dd -3 -1 1 3
-  let pq = ($phi0 + $dd)*1e-12
-  alterparam ph = $&pq
-  reset
-  tran 1p 40n 20n 20p
-  let qi = integ(i(Vvc))
-  let qf = qi[length(qi)-1]*1e15
-  let dev = 2*abs($dd - qf/$s8)
-  echo "dbg dz $dd q_fC $&qf dev $&dev"
-  if dev > $dz
-    set dz = "$&dev"
+* ---- dead zone at code 8, v50: one cycle each at phi0 + 5, + 10, - 5, - 10 ps ----
+alter Vi3 dc = $vdv
+alter Vi2 dc = 0
+alter Vi1 dc = 0
+alter Vi0 dc = 0
+let vc = 0.5*$vdv
+alter Vvc dc = $&vc
+set a = 5
+set ql = ( )
+foreach k 1 2 -1 -2
+  let tds = (($phi0) + ($k)*($a))*1e-12 + 2e-9
+  alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
+  tran 0.5n 21n 0 0.5n
+  let vq = v(qn)
+  let vi = integ(vq)
+  let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
+  set ql = ( $ql "$&q" )
+end
+let qr1 = $ql[1]
+let qr2 = $ql[2]
+let ql1 = $ql[3]
+let ql2 = $ql[4]
+let sr = (qr2 - qr1)/$a
+let sl = (ql1 - ql2)/$a
+let smin = 0.25*$icpq
+if sr < smin
+  let dz = 4*$a
+else
+  if sl < smin
+    let dz = 4*$a
+  else
+    let xr = $a - qr1/sr
+    let xl = -$a - ql1/sl
+    let dz = xr - xl
+    echo "dbg dead zone crossings of the two lines (ps from phi0) $&xr $&xl"
+    if dz < 0
+      let dz = 0
+    end
   end
 end
-echo "dead_zone_ps = $dz"
-* kit resistor value of the filter R at this corner
-op
-let rf = 1/abs(i(Vrt))
-let rk = rf/1000
-let icpr = $icp8*rf/v(vdd)
+echo "dbg dead zone q_fC at phi0+5 $&qr1 +10 $&qr2 -5 $&ql1 -10 $&ql2 slopes_fC_per_ps $&sr $&sl"
+echo "dead_zone_ps = $&dz"
+let rk = $rfv/1000
+let icpr = $icp8*$rfv/$vdv
 let i8u = $icp8*1e6
 echo "mismatch_max_pct = $mm"
 echo "leak_max_na = $lk"
-echo "icp8_ua = $&i8u"
+echo "i_cp_ua = $&i8u"
 echo "rfilt_kohm = $&rk"
 echo "icpr_vdd = $&icpr"
 .endc

@@ -10,18 +10,18 @@ end of issue 2.
 
 | finding | covered by | stands |
 |---|---|---|
-| R1 middle halves must reach 400 and 800 MHz at every corner | vco bench rows range_mid_low, range_mid_high, mid_overlap at every corner; model outside_middle_count at N = 8 and 16 | STATUS_R1 |
+| R1 middle halves must reach 400 and 800 MHz at every corner | vco bench rows range_mid_low, range_mid_high, mid_overlap at every corner; model outside_middle_count at N = 8 and 16 | run at every corner, schematic with wire-load estimates (vco bench, 2026-12-20): mid_low 193.9-252.6 MHz, mid_high 912.2-1411.0 MHz, mid_overlap >= 27.7 %: met at all five corners; outside_middle_count not yet run (model, next issue). CI figures: README |
 | R2 extraction spread | marked wire-load capacitors in ring_core (about 0.65 of bare); vco bench on the extracted core at every corner | wire loads in the schematic (issue 2); the extracted run is not yet run: it comes with the ring core's layout (issue of the layout) |
 | R3 trim on the local slope, Kvco proportional to f^2 | model bw_min/bw_max over every ratio, band and corner; cocotb case with the target at v25 and v75 | not yet run: the trim and the model come with the next issue. The loop bench already sets its code from the gain measured at its own lock point (benches/loop.py) |
 | R4 gain count resolution (both fb edges, delta >= 23) | the same model rows with count windows forced to +-1 | not yet run: counters come with the next issue |
-| R5 Icp R follows the trim, not the beta multiplier | pfdcp prints icpr_vdd = Icp(8) R / VDD at every corner; model bandwidth rows at ss_hot and ff_cold | STATUS_R5 |
-| R6 preset settling | preset bench, row preset_settle | STATUS_R6 |
+| R5 Icp R follows the trim, not the beta multiplier | pfdcp prints icpr_vdd = Icp(8) R / VDD at every corner; model bandwidth rows at ss_hot and ff_cold | pfdcp prints icpr_vdd: 0.2684 (tt), 0.2692 (ss_hot), 0.2679 (ff_cold), a +-0.25 % spread (pfdcp bench, 2026-12-20, ideal-pulse detector); the model rows are not yet run (next issue) |
+| R6 preset settling | preset bench, row preset_settle | not yet run: the preset bench is not built (signoff/pending, kagero:spec:preset_settle); the pump's preset buffer and 17-tap tree exist (blocks/cp.spice) |
 | R7 settling after CLOSE | model cold_start and relock at every ratio and corner | not yet run: model and sequencer come with the next issue; the filter's zero is at f_c/5 (blocks/lpf.spice) |
-| R8 the loop bench finds its own 800 MHz control voltage | loop bench: open-loop pre-runs find V800 within 2 mV, .ic on vctrl and C1, code from the measured gain; prints f_out_mhz | STATUS_R8 |
-| R9 lock flag measures phase, not frequency only | pfd's pfd_wide (blocks/pfd.spice); cocotb with the model for the lock detector | pfd_wide built (STATUS_R9); the lock detector and its cocotb cases come with the next issue |
+| R8 the loop bench finds its own 800 MHz control voltage | loop bench: open-loop pre-runs find V800 within 2 mV, .ic on vctrl and C1, code from the measured gain; prints f_out_mhz | run: loop bench at every corner (2026-12-20): V800 by secant and gain pre-runs, code from the measured Kvco, pe0 1992-2028 ps, f_out_mhz 799.58-800.16 where locked; met at tt, sf_cold, fs_cold; ss_hot does not settle (note 005); CI figures: README |
+| R9 lock flag measures phase, not frequency only | pfd's pfd_wide (blocks/pfd.spice); cocotb with the model for the lock detector | pfd_wide built (pfd bench at five corners (2026-12-20): wide at 0.3 / 1 / -1 ns reads 0 / 1 / 1); the lock detector and its cocotb cases come with the next issue |
 | R10 count crossing at low fb | cocotb at fb = 15, 25, 50, 143 MHz over 10^4 windows | not yet run: counters come with the next issue |
 | R11 standby droop | model relock after 1 ms, 100 ms, 1 s of standby at ss_hot | not yet run: model and standby logic come with the next issue; bias keeps its core alive in standby (blocks/bias.spice) |
-| R12 benches that would pass a broken circuit | rows pump_gain_sign, dead_zone, band_step, divider; pfdcp prints the sweep edge when no zero crossing exists; the loop prints f_out_mhz; planted faults pump_polarity, pfd_no_delay, bank_bit_open, divider_slow | STATUS_R12 |
+| R12 benches that would pass a broken circuit | rows pump_gain_sign, dead_zone, band_step, divider; pfdcp prints the sweep edge when no zero crossing exists; the loop prints f_out_mhz; planted faults pump_polarity, pfd_no_delay, bank_bit_open, divider_slow | run at every corner, schematic with wire-load estimates (vco bench, 2026-12-20): mid_low 193.9-252.6 MHz, mid_high 912.2-1411.0 MHz, mid_overlap >= 27.7 %: met at all five corners; outside_middle_count not yet run (model, next issue). CI figures: README2 |
 
 ## Second review of the plan (issue 4)
 

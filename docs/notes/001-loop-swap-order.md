@@ -15,4 +15,9 @@ Not a failure: the record the issue asks for, of each swap and what it changed. 
    counter needed an initial state for its operating point (note 002); the run took 18 minutes
    (note 003).
 3. pfd as transistors, cp behavioural: ring, c2d, bias, lpf, dividers, outbuf and pfd as transistors, cp behavioural (2026-12-20): V800 = 1.0088 V, Kvco = 531.7 MHz/V, code 6, pe0_ps = 1987.1, settle_ns = 159, pe_late_ps = 104.1, f_out_mhz = 799.79, power_mw = 3.9. What changed: nothing in the loop's behaviour; the detector added 171 transistors to the deck (note 003).
-4. cp as transistors: the whole loop of transistors: RESULT_STEP4
+4. cp as transistors: the whole loop of transistors (2026-12-20, final bench): V800 = 0.9951 V,
+   Kvco = 546.7 MHz/V, code 6, pe0_ps = 2021.0, settle_ns = 418.5, pe_late_ps = 98.0, f_out_mhz = 800.16,
+   power_mw = 4.104. What changed: the pump's start-up kick on vctrl (note 004) first cut the initial
+   phase error to 956 ps until the gain pre-runs took the whole loop in; with it in, a bump of the phase
+   error near 160 ns and a longer settle (418 ns, against 159 ns with the behavioural pump), still inside
+   the run. The same bench at the other corners: note 005 (ss_hot does not settle) and README.

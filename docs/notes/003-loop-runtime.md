@@ -9,5 +9,9 @@ times tighter over the whole transistor loop. reltol 1e-4 (the first deck's) and
 added to it. Options trtol, itl4 and xmu changed nothing, which pointed at the override.
 Fix: `.options xtrtol=7` (the analog default; every figure is read off analog nodes, not through a bridge),
 reltol 1e-3, `save` of the five vectors the script reads: the same 40 ns pre-run took 8,414 iterations and
-105 rejected steps. Pre-runs shortened to 40 ns (secant) and 80 ns (gain and edges). The whole bench's time
-after the fix is in README's results table (RUN_TIME).
+105 rejected steps. Pre-runs shortened to 40 ns (secant, on kagero_osc alone) and 80 ns (gain and edges).
+Still open: with the real detector (171 transistors) and pump (185) the deck holds 618 transistors, and the
+whole bench at tt took 23.2 min wall clock and 19.2 min of CPU (2026-12-20, `time signoff sim ... loop
+--corner tt`, with seven other simulations on the machine's eight cores): about twice the 10-minute budget.
+The closed 800 ns run is most of it. Next: fewer transistors in the detector and the pump's static parts
+(tap tree, comparators), measured against this figure (signoff/pending, bench/loop_runtime).

@@ -10,5 +10,5 @@ ring's sine-like 0.45 V swing that is ~1.4 % of duty, and the first inverters' t
 replica adds ~0.5 %. An offset of 4 mV would need ~6 um2 a device, ~35 fF on rp/rn.
 Fix: a duty loop. clk_out is averaged (res_high_po + MOS cap) against a vdd/2 divider by a 5T OTA
 (nfet W=12 L=1.5, tail 10 uA from nbias) whose output current sets the DC bias of the x-path inverter
-through its 50 kOhm bias resistor. 5 samples at tt on the stand-in: 49.67-50.15 % (sigma 0.17 %); the
-20-sample run on the real ring is in the final report.
+through its bias resistor (now 50 kOhm, note 052). 5 samples at tt on the stand-in: 49.67-50.15 %
+(sigma 0.17 %); duty bench on the real ring, tt, 20 samples, 2026-12-20: 49.52-50.58 % (sigma 0.23 %).
