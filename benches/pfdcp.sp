@@ -17,8 +17,9 @@ pfdcp: detector and pump (pfd + cp + bias), vctrl forced: net pump charge per re
 *                     pump loses near lock (0 for a straight characteristic). A side whose slope is under 1/4
 *                     of Icp prints 20 (the probes' span: no charge near lock)
 *   mismatch_max_pct  200 |Iup - Idn| / (Iup + Idn), static currents with the pfd holding up or dn high
-*   leak_max_na       |vctrl current| with cp_en = 0: pfd at rest (15 points), pfd holding up or dn (code 15
-*                     at 0.25 and 0.75 vdd)
+*   leak_max_na       |vctrl current| with cp_en = 0, code 15: pfd at rest (5 vctrl points), pfd holding up
+*                     or dn (0.25 and 0.75 vdd). Each state is held by .ic: a dc sweep let the pfd's latches
+*                     wander into states it cannot hold (up and dn both high) and read 4.7 uA at ff_cold
 *   i_cp_ua           Icp at code 8, v50 (mean of the static up and dn currents); rfilt_kohm (kit value of
 *                     lpf's R at the corner); icpr_vdd = Icp R / vdd
 * Static states: .ic holds the pfd's flip-flop outputs (qu, qd) for the operating point, then releases them;
@@ -164,7 +165,7 @@ foreach cd 4 8 15
     end
   end
 end
-* ---- pfd at rest: leakage with cp_en = 0 (dc sweep of vctrl), then the charge of one cycle ----
+* ---- pfd at rest: leakage with cp_en = 0 (code 15), then the charge of one cycle ----
 alterparam su = 0
 alterparam sd = 0
 reset
@@ -183,19 +184,20 @@ foreach cd 4 8 15
   alter Vi2 dc = $&v2
   alter Vi1 dc = $&v1
   alter Vi0 dc = $&v0
-  alter Ven dc = 0
-  let vlo = 0.25*$vdv
-  let vhi = 0.75*$vdv
-  let vst = 0.125*$vdv
-  dc Vvc $&vlo $&vhi $&vst
-  let l = vecmax(abs(i(Vvc)))*1e9
-  if l > $lk
-    set lk = "$&l"
-  end
   alter Ven dc = $vdv
   foreach vv 0.25 0.375 0.5 0.625 0.75
     let vc = $vv*$vdv
     alter Vvc dc = $&vc
+    if $cd = 15
+      * leakage with cp_en = 0, the pfd held at rest
+      alter Ven dc = 0
+      tran 1p 2p
+      let l = abs(i(Vvc)[0])*1e9
+      if l > $lk
+        set lk = "$&l"
+      end
+      alter Ven dc = $vdv
+    end
     * charge of one cycle (fC) at td = 0, then at 60 ps on the side where a rising characteristic crosses
     * (td = +60 ps when q(0) < 0), then at -60 ps on the other side, then at +-150 ps, each only if no
     * crossing has been found yet
