@@ -21,7 +21,7 @@ end of issue 2.
 | R9 lock flag measures phase, not frequency only | pfd's pfd_wide (blocks/pfd.spice); cocotb with the model for the lock detector | pfd_wide built (pfd bench at five corners (2026-12-20): wide at 0.3 / 1 / -1 ns reads 0 / 1 / 1); the lock detector and its cocotb cases come with the next issue |
 | R10 count crossing at low fb | cocotb at fb = 15, 25, 50, 143 MHz over 10^4 windows | not yet run: counters come with the next issue |
 | R11 standby droop | model relock after 1 ms, 100 ms, 1 s of standby at ss_hot | not yet run: model and standby logic come with the next issue; bias keeps its core alive in standby (blocks/bias.spice) |
-| R12 benches that would pass a broken circuit | rows pump_gain_sign, dead_zone, band_step, divider; pfdcp prints the sweep edge when no zero crossing exists; the loop prints f_out_mhz; planted faults pump_polarity, pfd_no_delay, bank_bit_open, divider_slow | run at every corner, schematic with wire-load estimates (vco bench, 2026-12-20): mid_low 193.9-252.6 MHz, mid_high 912.2-1411.0 MHz, mid_overlap >= 27.7 %: met at all five corners; outside_middle_count not yet run (model, next issue). CI figures: README2 |
+| R12 benches that would pass a broken circuit | rows pump_gain_sign, dead_zone, band_step, divider; pfdcp prints the sweep edge when no zero crossing exists; the loop prints f_out_mhz; planted faults pump_polarity, pfd_no_delay, bank_bit_open, divider_slow | rows pump_gain_sign, dead_zone, band_step and divider run at every corner in CI; the loop prints f_out_mhz; pfdcp prints the sweep edge when no zero crossing exists; planted faults bank_bit_open, divider_slow, pump_polarity, pfd_no_delay and outbuf_skew (tests/faults/, signoff/kagero.toml) each checked to fail its row at tt (and divider_slow, outbuf_skew at all five corners) by the helper runs of 2026-12-20; CI runs them all; search_direction, trim_ignores_n, lol_not_sticky come with the logic (signoff/pending) |
 
 ## Second review of the plan (issue 4)
 
