@@ -21,7 +21,25 @@ with the transistors through ngspice's d_cosim and Verilator. The limits are the
 
 ## Results
 
-RESULTS_TABLE
+All figures are from the schematic: every block as transistors on the kit's models, the ring core with
+marked wire-load estimates (no layout exists yet, so none is from an extracted netlist, and the model of
+the specification is not built yet, so none is from the model). The table below is signoff's own
+(`build/signoff/kagero/spec/table.md`) from the run named above it; worst case over the corners (and
+mismatch samples) a row runs at.
+
+The transistor loop at tt (run: `signoff run signoff/kagero.toml`, CI on a clean clone, 2026-12-20, bench
+loop): V800 = 0.995 V in band 2, Kvco = 546.7 MHz/V, pump code 6, pe0 = 2023.8 ps, settle_ns = 418.5
+(row lock_typ, at most 800: met), pe_late_ps = 98.3 (row lock at tt, at most 250: met), f_out_mhz = 800.166
+(N = 16: 0.02 % from 800), power_mw = 4.104 (row power_analog, at most 14: met). The same run at the other
+corners: pe_late_ps 11.1 (sf_cold), 172.6 (fs_cold), 1186.2 (ss_hot, not settled: note 005); ff_cold gave no
+figure (note 007). Plots: docs/plots/lock_transient.png and docs/plots/tuning_curves.png, from that run.
+
+CI_TABLE
+
+Open items, each with its reason, are in `signoff/pending` (the one list; `make test` prints it). The
+main ones: the transistor loop does not settle at ss_hot (docs/notes/005) and stalls at ff_cold
+(docs/notes/007); the loop bench takes about twice its 10-minute budget (docs/notes/003); the model, the
+sequencer, the logic's flow and the ring core's layout come with later issues.
 
 ## Two commands on a fresh machine
 

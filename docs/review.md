@@ -14,7 +14,7 @@ end of issue 2.
 | R2 extraction spread | marked wire-load capacitors in ring_core (about 0.65 of bare); vco bench on the extracted core at every corner | wire loads in the schematic (issue 2); the extracted run is not yet run: it comes with the ring core's layout (issue of the layout) |
 | R3 trim on the local slope, Kvco proportional to f^2 | model bw_min/bw_max over every ratio, band and corner; cocotb case with the target at v25 and v75 | not yet run: the trim and the model come with the next issue. The loop bench already sets its code from the gain measured at its own lock point (benches/loop.py) |
 | R4 gain count resolution (both fb edges, delta >= 23) | the same model rows with count windows forced to +-1 | not yet run: counters come with the next issue |
-| R5 Icp R follows the trim, not the beta multiplier | pfdcp prints icpr_vdd = Icp(8) R / VDD at every corner; model bandwidth rows at ss_hot and ff_cold | pfdcp prints icpr_vdd: 0.2684 (tt), 0.2692 (ss_hot), 0.2679 (ff_cold), a +-0.25 % spread (pfdcp bench, 2026-12-20, ideal-pulse detector); the model rows are not yet run (next issue) |
+| R5 Icp R follows the trim, not the beta multiplier | pfdcp prints icpr_vdd = Icp(8) R / VDD at every corner; model bandwidth rows at ss_hot and ff_cold | pfdcp prints icpr_vdd: 0.2684 (tt), 0.2692 (ss_hot), 0.2679 (ff_cold), 0.2636 (sf_cold), 0.2657 (fs_cold), -1.5/+0.3 % about tt, inside +-4 % (pfdcp bench with the real detector, 2026-12-20); 0.244-0.282 over 30 mismatch samples at tt; the model rows are not yet run (next issue) |
 | R6 preset settling | preset bench, row preset_settle | not yet run: the preset bench is not built (signoff/pending, kagero:spec:preset_settle); the pump's preset buffer and 17-tap tree exist (blocks/cp.spice) |
 | R7 settling after CLOSE | model cold_start and relock at every ratio and corner | not yet run: model and sequencer come with the next issue; the filter's zero is at f_c/5 (blocks/lpf.spice) |
 | R8 the loop bench finds its own 800 MHz control voltage | loop bench: open-loop pre-runs find V800 within 2 mV, .ic on vctrl and C1, code from the measured gain; prints f_out_mhz | run: loop bench at every corner (2026-12-20): V800 by secant and gain pre-runs, code from the measured Kvco, pe0 1992-2028 ps, f_out_mhz 799.58-800.16 where locked; met at tt, sf_cold, fs_cold; ss_hot does not settle (note 005); CI figures: README |
