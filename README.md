@@ -34,7 +34,46 @@ loop): V800 = 0.995 V in band 2, Kvco = 546.7 MHz/V, pump code 6, pe0 = 2023.8 p
 corners: pe_late_ps 11.1 (sf_cold), 172.6 (fs_cold), 1186.2 (ss_hot, not settled: note 005); ff_cold gave no
 figure (note 007). Plots: docs/plots/lock_transient.png and docs/plots/tuning_curves.png, from that run.
 
-CI_TABLE
+Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a clean clone, 2026-12-20;
+"met on the schematic" is its word for a row met before any layout exists):
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Lowest output frequency: slowest band, low end of the control range (oscillator bench) | at most 400 | 305.07 | MHz | ff_cold | 177.22 | 305.07 | met on the schematic |
+| Highest output frequency: fastest band, high end of the control range (oscillator bench) | at least 800 | 1037.5 | MHz | ss_hot | 1037.5 | 1739.4 | met on the schematic |
+| Least overlap of adjacent bands, as a share of the faster band's range (oscillator bench) | at least 10 | 61.515 | % | ss_hot | 61.515 | 76.16 | met on the schematic |
+| Slowest band at the low end of the middle half (v25): the search needs 400 MHz inside a middle half | at most 400 | 330.57 | MHz | ff_cold | 193.86 | 330.57 | met on the schematic |
+| Fastest band at the high end of the middle half (v75): the search needs 800 MHz inside a middle half | at least 800 | 912.16 | MHz | ss_hot | 912.16 | 1411 | met on the schematic |
+| Least overlap of adjacent bands' middle halves, as a share of the faster band's middle-half span | at least 3 | 27.681 | % | ss_hot | 27.681 | 58.136 | met on the schematic |
+| Least frequency step between adjacent band codes at v50: every code is a distinct, slower band | at least 1 | 4.3544 | % | ff_cold | 4.3544 | 5.1383 | met on the schematic |
+| Wrong feedback periods, M = 4 to 8, with the ring at its highest frequency (fastest band, top of the control range) | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
+| Frequency error averaged over each search and trim count window, against the tap's static frequency, with the sequencer's preset timing from C1 = 0 V | at most 1 |  | % |  |  |  | not measured |
+| Time after which the phase error stays within 250 ps, N = 16 from the preset state (transistor loop, typical) | at most 800 | 418.5 | ns | tt | 418.5 | 418.5 | met on the schematic |
+| Largest phase error from 0.7 us to the end of the 0.8 us run, N = 16 from the preset state (transistor loop) | at most 250 |  | ps |  |  |  | not measured |
+| Static phase error across the control range, no trim (detector-and-pump bench) | at most 100 | 54.221 | ps | ss_hot | 34.072 | 54.221 | met on the schematic |
+| Static phase error across the control range under mismatch, no trim (detector-and-pump bench) | at most 100 | 93.218 | ps | tt sample 4 | 22.788 | 93.218 | met on the schematic |
+| Sign of net pump charge against reference lead: +1 when a leading reference raises vctrl | at least 1 | 1 | sign | tt | 1 | 1 | met on the schematic |
+| Span of phase around the lock point in which the pump delivers no charge | at most 5 | 1.8493 | ps | ss_hot | 0 | 1.8493 | met on the schematic |
+| Least closed-loop bandwidth over every ratio and band, after trim (model) | at least 1.7 |  | MHz |  |  |  | not measured |
+| Greatest closed-loop bandwidth over every ratio and band, after trim (model) | at most 3.4 |  | MHz |  |  |  | not measured |
+| Greatest closed-loop peaking over every ratio and band, after trim (model) | at most 2 |  | dB |  |  |  | not measured |
+| Cold start to lock, bias start, band search and trim included, worst ratio (logic with model) | at most 12 |  | us |  |  |  | not measured |
+| Ratios whose locked control voltage lies outside the middle half of the control range (logic with model) | at most 0 |  | ratios |  |  |  | not measured |
+| Least output duty cycle at 400 and 800 MHz (oscillator core with output buffer, 100 fF) | at least 47 | 50.061 | % | tt | 50.061 | 50.096 | met on the schematic |
+| Greatest output duty cycle at 400 and 800 MHz (oscillator core with output buffer, 100 fF) | at most 53 | 50.19 | % | sf_cold | 50.114 | 50.19 | met on the schematic |
+| Least output duty cycle at 400 and 800 MHz under mismatch | at least 47 | 49.519 | % | tt sample 11 | 49.519 | 50.475 | met on the schematic |
+| Greatest output duty cycle at 400 and 800 MHz under mismatch | at most 53 | 50.58 | % | tt sample 17 | 49.584 | 50.58 | met on the schematic |
+| Integrated jitter 10 kHz to 25 MHz at 800 MHz, reference floor -150 dBc/Hz (ISF and .noise into the model); worst corner | at most 12 |  | ps |  |  |  | not measured |
+| Supply power of every transistor block, locked at 800 MHz (transistor loop) | at most 14 | 4.104 | mW | tt | 4.104 | 4.104 | met on the schematic |
+| Power of the placed and routed logic at the reference rate (logic flow) | at most 14 |  | mW |  |  |  | not measured |
+| Model against the transistor loop on a reference phase step: largest trajectory difference over the step | at most 20 |  | % |  |  |  | not measured |
+| Failed cases of the logic's cocotb benches, bring-up code included | at most 0 |  | tests |  |  |  | not measured |
+| Worst setup slack of the routed logic, slow library | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the routed logic, fast library | at least 0 |  | ns |  |  |  | not measured |
+| Design-rule and antenna violations of the routed logic | at most 0 |  | violations |  |  |  | not measured |
+| Relock from standby, or after a one-step ratio change within a band (model) | at most 2 |  | us |  |  |  | not measured (stretch) |
+| Reference spur with the pump bench's leakage and mismatch (model) | at most -35 |  | dBc |  |  |  | not measured (stretch) |
+| Area of the drawn oscillator core (reported) | no limit |  | um2 |  |  |  | not measured (stretch) |
 
 Open items, each with its reason, are in `signoff/pending` (the one list; `make test` prints it). The
 main ones: the transistor loop does not settle at ss_hot (docs/notes/005) and stalls at ff_cold
