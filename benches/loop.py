@@ -140,7 +140,7 @@ def pwl_clock(edges, t_end, tr=20e-12):
         nxt = edges[i + 1] if i + 1 < len(edges) else t + TREF
         w = min(TREF, nxt - t) / 2
         pts += [(t - tr / 2, 0.0), (t + tr / 2, 1.0), (t + w - tr / 2, 1.0), (t + w + tr / 2, 0.0)]
-    pts.append((t_end, 0.0))
+    pts.append((max(t_end, pts[-1][0] + tr), 0.0))
     return " ".join(f"{a:.6e} {b:g}" for a, b in pts)
 
 
@@ -163,13 +163,26 @@ def bus_source(times, wr):
 # runs then take in. Node names follow the instance.
 CLOSED = {"inst": """Xtop ref_clk clk_out fb_clk pfd_wide vc_lo vc_hi band0 band1 band2 band3 icp0 icp1 icp2 icp3
 + msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd dll_vbn dll_ap dll_an vdd 0 kagero_top""",
-          "vctrl": "xtop.vctrl", "vcz": "xtop.vcz", "osc": "xtop.xosc"}
+          "vctrl": "xtop.vctrl", "vcz": "xtop.vcz", "osc": "xtop.xosc", "net": "xtop."}
 OPEN = {"inst": """Xosc pd band0 band1 band2 band3 msel0 msel1 msel2 vctrl vcz fb_clk clk_out dll_vbn dll_ap dll_an pbias
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 kagero_osc
 * the detector's outputs into the logic, held low: the pump is off and no detector is simulated
 Vwide pfd_wide 0 0
 Vlo vc_lo 0 0
-Vhi vc_hi 0 0""", "vctrl": "vctrl", "vcz": "vcz", "osc": "xosc"}
+Vhi vc_hi 0 0""", "vctrl": "vctrl", "vcz": "vcz", "osc": "xosc", "net": ""}
+
+
+def ladder_nodeset(loop):
+    """.nodeset of the bias ladder: node k of its 64 equal segments at k/64 VDD (taps t0..t16 are nodes 24..40,
+    vlo 19, vhi 45). Without it the operating point at ff_cold diverges between the ladder's two switches and
+    falls through to ngspice's transient operating point, which ran for over 30 minutes (docs/notes/007)."""
+    xb = loop["osc"] + ".xbias."
+    named = {19: loop["net"] + "vlo", 45: loop["net"] + "vhi"}
+    named.update({24 + i: f"{loop['net']}t{i}" for i in range(17)})
+    nodes = [(xb + "lbot", 0.0), (xb + "ltop", VDD)]
+    nodes += [(named.get(k, f"{xb}l{k}"), k / 64 * VDD) for k in range(1, 64)]
+    return "\n".join(".nodeset " + " ".join(f"v({n})={v:.4f}" for n, v in nodes[i:i + 8])
+                     for i in range(0, len(nodes), 8))
 
 
 def deck(name, loop, vc0, edges, times, wr, t_stop, save):
@@ -178,11 +191,12 @@ def deck(name, loop, vc0, edges, times, wr, t_stop, save):
     with open(src, "w") as f:
         f.write(bus_source(times, wr))
     pc = loop["osc"] + ".xpcount"
+    # klu: the closed run at tt took 177 s against 224 s with Sparse 1.3, phase errors within 1.3 ps (docs/notes/003)
     text = f"""kagero-clk loop: {name}
 .include {HEADER}
 .include {NETLIST}
 .include {ROOT}/blocks/kagero_top.spice
-.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12
+.options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 klu
 Vdd vdd 0 {{vdd}}
 Vref refv 0 PWL({pwl_clock(edges, t_stop + TREF)})
 Vrst rstv 0 PWL(0 0 1n 0 1.02n {{vdd}})
@@ -195,6 +209,7 @@ Cout clk_out 0 100f
 * the feedback counter's TSPC state nodes float while its clock is low, so it has no DC state of its own:
 * the operating point starts it in state 0 (any state is reached within 8 clocks)
 .ic v({pc}.qd0)=0 v({pc}.qd1)=0 v({pc}.qd2)=0
+{ladder_nodeset(loop)}
 .control
 set wr_singlescale
 set wr_vecnames

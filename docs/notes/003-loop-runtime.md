@@ -10,8 +10,17 @@ added to it. Options trtol, itl4 and xmu changed nothing, which pointed at the o
 Fix: `.options xtrtol=7` (the analog default; every figure is read off analog nodes, not through a bridge),
 reltol 1e-3, `save` of the five vectors the script reads: the same 40 ns pre-run took 8,414 iterations and
 105 rejected steps. Pre-runs shortened to 40 ns (secant, on kagero_osc alone) and 80 ns (gain and edges).
-Still open: with the real detector (171 transistors) and pump (185) the deck holds 618 transistors, and the
-whole bench at tt took 23.2 min wall clock and 19.2 min of CPU (2026-12-20, `time signoff sim ... loop
---corner tt`, with seven other simulations on the machine's eight cores): about twice the 10-minute budget.
-The closed 800 ns run is most of it. Next: fewer transistors in the detector and the pump's static parts
-(tap tree, comparators), measured against this figure (signoff/pending, bench/loop_runtime).
+With the real detector and pump (618 transistors) the whole bench then took 23.2 min wall clock and 19.2 min
+of CPU on the machine of that first session (`time signoff sim ... loop --corner tt`, seven other
+simulations beside it).
+Measured again on the next session's machine (2026-12-20, 22:23 UTC), the same bench: 3 min 53 s wall, 3 min
+52 s user, nothing else running (`time signoff sim signoff/kagero.toml loop --corner tt`), and 6.0 min (with
+the ladder's .nodeset of note 007) with four other corners' loop benches beside it: load alone does not make
+the earlier 23 min; the other machine most likely did, which was not measured. The closed run's 800 ns then
+took 190 s and 34,589 time points; its matrix solver, KLU in place of Sparse 1.3 (`.options klu`), took the
+closed deck alone from 224 s to 177 s with three other decks running beside it, phase errors within 1.3 ps
+and f_out_mhz within 0.001 MHz of Sparse's; device bypass (`bypass=1`) saved another 20 % but moved the late
+phase error by more than 500 ps, so it is not used.
+Now (benches/loop.py with KLU and the ladder's .nodeset of note 007), `time signoff sim signoff/kagero.toml
+loop --corner tt` alone, 22:53 UTC: 4 min 3 s wall, 4 min 1 s user (secant runs 14 s, gain runs 51 s, closed
+run 178 s), inside the 10 minutes. The bench's limit in signoff/kagero.toml is 20 minutes.
