@@ -136,7 +136,8 @@ loop-behav:
 
 tuning: check-tools
 	cd $(ROOT) && signoff sim signoff/kagero.toml vco --corner tt | tail -3
-	cd $(ROOT) && $(PYTHON) benches/plot_tuning.py $(BUILD)/signoff/kagero.sim.vco/spec/vco/tt/run.log --corner tt
+	cd $(ROOT) && $(PYTHON) benches/plot_tuning.py $(BUILD)/signoff/kagero.sim.vco/spec/vco/tt/run.log --corner tt \
+	  --run "signoff sim signoff/kagero.toml vco"
 
 signoff: check-tools $(COSIM_SO)
 	cd $(ROOT) && signoff run signoff/kagero.toml

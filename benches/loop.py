@@ -7,7 +7,8 @@ N = 16, 50 MHz reference, 40 reference cycles, from the preset state with a 2 ns
    preset band and find, by the secant rule, the control voltage V800 with
        |f(V800) - 800 MHz| <= Kvco * 2 mV:
    secant runs (kagero_osc alone: the oscillator and feedback path) until within 5 mV, then two runs of the
-   whole kagero_top at -+10 mV about it give Kvco, by their line V800, and the feedback edges.
+   whole kagero_top at -+10 mV about it, with the pump code of step 2, give Kvco and by their line V800; a
+   third at V800 gives the feedback edges.
 2. The pump code is set for that gain:
        f_c  = Icp R Kvco / (2 pi N),   Icp R = code * u * VDD,   u = Icp(1) R / VDD
        code = round(2 pi N f_c / (u VDD Kvco)), clipped to 1..15,
@@ -274,15 +275,20 @@ def ring_freq(d, osc, t0, t1):
     return (len(e) - 1) / (e[-1] - e[0])
 
 
-def prerun(loop, vc, band, tag, t_stop):
+def prerun(loop, vc, band, icp, tag, t_stop):
     """Open loop (pump off): the ring's frequency over 25 ns to the end, and the feedback edges."""
-    wr = writes({"open"}, band, 8)
+    wr = writes({"open"}, band, icp)
     edges = ref_edges(len(wr), None)
     osc = loop["osc"]
     p = deck(f"pre_{tag}", loop, vc, edges, write_times(len(wr), None), wr, t_stop,
              [f"v({osc}.rp)", f"v({osc}.rn)", "v(fb_clk)"])
     d = run(p)
     return ring_freq(d, osc, 25e-9, t_stop), crossings(d["time"], d["v(fb_clk)"], 0.5 * VDD)
+
+
+def pump_code(kvco):
+    """The code for the crossover FC at gain kvco (the docstring's step 2)."""
+    return int(min(15, max(1, round(2 * math.pi * N * FC / (U_ICPR * VDD * kvco)))))
 
 
 def main():
@@ -301,9 +307,9 @@ def main():
     # 1. V800 by the secant rule from v50 and a first step sized by the architecture's gain (356 MHz/V),
     #    until the answer lies within 5 mV (judged by the latest slope) of 800 MHz
     v0 = 0.5 * VDD
-    f0, _ = prerun(OPEN, v0, BAND, "s0", T_SEARCH)
+    f0, _ = prerun(OPEN, v0, BAND, 8, "s0", T_SEARCH)
     v1 = min(max(v0 + (F_TARGET - f0) / 356e6, 0.25 * VDD), 0.75 * VDD)
-    f1, _ = prerun(OPEN, v1, BAND, "s1", T_SEARCH)
+    f1, _ = prerun(OPEN, v1, BAND, 8, "s1", T_SEARCH)
     for it in range(8):
         if f1 == f0:
             fail("the ring's frequency does not move with vctrl")
@@ -313,29 +319,34 @@ def main():
         v2 = min(max(v1 + (F_TARGET - f1) / k, 0.25 * VDD), 0.75 * VDD)
         if v2 == v1:
             fail(f"no control voltage in 0.25-0.75 VDD gives 800 MHz in band {BAND} ({f1 / 1e6:.1f} MHz at {v1:.3f} V)")
-        f2, _ = prerun(OPEN, v2, BAND, f"s{it + 2}", T_SEARCH)
+        f2, _ = prerun(OPEN, v2, BAND, 8, f"s{it + 2}", T_SEARCH)
         v0, f0, v1, f1 = v1, f1, v2, f2
     else:
         fail(f"the secant search did not reach 800 MHz in band {BAND} (last {v1:.4f} V, {f1 / 1e6:.2f} MHz)")
     # 2. Kvco from V -+ 10 mV about the secant's answer; V800 where the line through them gives 800 MHz
     #    (1/f is linear in vctrl within a band: the line's error within 10 mV beyond the pair is far below
-    #    the 2 mV asked). These two runs hold the whole kagero_top, pump off: its start-up moves vctrl before
-    #    the loop closes (docs/notes/004), and the closed run starts the same way.
-    fa, ea = prerun(CLOSED, v1 - 0.01, BAND, "ka", T_EDGE)
-    fb, eb = prerun(CLOSED, v1 + 0.01, BAND, "kb", T_EDGE)
-    kvco = (fb - fa) / 0.02
-    if kvco <= 0:
-        fail(f"Kvco near 800 MHz is {kvco / 1e6:.1f} MHz/V: vctrl up must make the ring faster")
+    #    the 2 mV asked). These two runs hold the whole kagero_top, pump off, and the closed run's pump code:
+    #    the code's write moves vctrl before the loop closes (21 mV at fs_cold, docs/notes/004, 008), and the
+    #    closed run starts the same way only with the same code. Their code comes from the secant's slope; when
+    #    their own gain gives another code, they run once more with that one, which the closed run keeps.
+    icp = pump_code(k)
+    for rnd in range(2):
+        fa, _ = prerun(CLOSED, v1 - 0.01, BAND, icp, f"ka{rnd}", T_EDGE)
+        fb, _ = prerun(CLOSED, v1 + 0.01, BAND, icp, f"kb{rnd}", T_EDGE)
+        kvco = (fb - fa) / 0.02
+        if kvco <= 0:
+            fail(f"Kvco near 800 MHz is {kvco / 1e6:.1f} MHz/V: vctrl up must make the ring faster")
+        if rnd == 1 or pump_code(kvco) == icp:
+            break
+        icp = pump_code(kvco)
     v800 = v1 - 0.01 + (F_TARGET - fa) / kvco
     if abs(v800 - v1) > 0.02:
         fail(f"the gain runs put V800 at {v800:.4f} V, more than 10 mV beyond their own -+10 mV")
-    icp = int(min(15, max(1, round(2 * math.pi * N * FC / (U_ICPR * VDD * kvco)))))
 
-    # 3. the loop-closing edge: feedback edges at V800, interpolated between the two gain runs (the pump is
-    #    off before the loop closes, so the feedback phase then depends on vctrl alone)
-    n = min(len(ea), len(eb))
-    w = (v800 - (v1 - 0.01)) / 0.02
-    fbe = (1 - w) * ea[:n] + w * eb[:n]
+    # 3. the loop-closing edge: the feedback edges of one more open run at V800 itself, which the closed run
+    #    repeats up to its closing edges (edges interpolated between the gain runs missed by up to 0.2 ns at
+    #    fs_cold: docs/notes/008)
+    _, fbe = prerun(CLOSED, v800, BAND, icp, "k800", T_EDGE)
     n_open = len(writes({"open"}, BAND, icp))
     t_open_end = ref_edges(n_open, None)[-1]
     cand = [t for t in fbe if t - PE0 - 5e-9 > t_open_end + 2e-9]

@@ -40,6 +40,7 @@ def main():
     ap.add_argument("log", help="run.log of the vco bench")
     ap.add_argument("--corner", help="corner name for the caption (default: from the log's path)")
     ap.add_argument("--out", default="docs/plots/tuning_curves.png")
+    ap.add_argument("--run", default="vco bench", help="the run that made the log, for the caption")
     a = ap.parse_args()
 
     f = read_table(a.log)
@@ -66,7 +67,7 @@ def main():
                    fontsize=9)
     axis.grid(True, lw=0.3)
     axis.legend(fontsize=7, loc="upper left")
-    fig.text(0.01, 0.01, f"run: vco bench, corner {corner}, log of {date} ({a.log})", fontsize=6.5)
+    fig.text(0.01, 0.01, f"run: {a.run}, corner {corner}, log of {date}", fontsize=6.5)
     fig.tight_layout(rect=(0, 0.03, 1, 1))
     os.makedirs(os.path.dirname(a.out) or ".", exist_ok=True)
     fig.savefig(a.out)

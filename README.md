@@ -27,12 +27,18 @@ the specification is not built yet, so none is from the model). The table below 
 (`build/signoff/kagero/spec/table.md`) from the run named above it; worst case over the corners (and
 mismatch samples) a row runs at.
 
-The transistor loop at tt (run: `signoff run signoff/kagero.toml`, CI on a clean clone, 2026-12-20, bench
-loop): V800 = 0.995 V in band 2, Kvco = 546.7 MHz/V, pump code 6, pe0 = 2023.8 ps, settle_ns = 418.5
-(row lock_typ, at most 800: met), pe_late_ps = 98.3 (row lock at tt, at most 250: met), f_out_mhz = 800.166
+The transistor loop (run: `signoff run signoff/kagero.toml`, .ci/run on a clean clone, 2026-12-20, 23:01 UTC,
+bench loop): at tt V800 = 0.995 V in band 2, Kvco = 546.6 MHz/V, pump code 6, pe0 = 2023.5 ps, settle_ns = 418.5
+(row lock_typ, at most 800: met), pe_late_ps = 98.3 (row lock, at most 250: met at tt), f_out_mhz = 800.162
 (N = 16: 0.02 % from 800), power_mw = 4.104 (row power_analog, at most 14: met). The same run at the other
-corners: pe_late_ps 11.1 (sf_cold), 172.6 (fs_cold), 1186.2 (ss_hot, not settled: note 005); ff_cold gave no
-figure (note 007). Plots: docs/plots/lock_transient.png and docs/plots/tuning_curves.png, from that run.
+corners, pe_late_ps: 117.7 (ff_cold), 11.1 (sf_cold), 186.6 (fs_cold), 1185.4 (ss_hot, not settled: note 005).
+Plots: docs/plots/lock_transient.png (bench loop at tt) and docs/plots/tuning_curves.png (bench vco at tt), both
+from that run.
+
+Run time, from the same run's folders (each run's start and last file): the loop bench took 4.1 min at tt, 4.1
+at ss_hot, 6.7 at ff_cold, 4.6 at sf_cold and 4.2 at fs_cold with the eight cores busy; alone at tt it takes
+4 min 3 s on one core (docs/notes/003). The whole signoff run's simulation summed to 128.7 core-minutes over
+100 runs (spec rows 80.0, the five planted faults 48.6), and the whole .ci/run took 18.1 min on the 8 cores.
 
 Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a clean clone, 2026-12-20;
 "met on the schematic" is its word for a row met before any layout exists):
@@ -49,7 +55,7 @@ Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a cl
 | Wrong feedback periods, M = 4 to 8, with the ring at its highest frequency (fastest band, top of the control range) | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
 | Frequency error averaged over each search and trim count window, against the tap's static frequency, with the sequencer's preset timing from C1 = 0 V | at most 1 |  | % |  |  |  | not measured |
 | Time after which the phase error stays within 250 ps, N = 16 from the preset state (transistor loop, typical) | at most 800 | 418.5 | ns | tt | 418.5 | 418.5 | met on the schematic |
-| Largest phase error from 0.7 us to the end of the 0.8 us run, N = 16 from the preset state (transistor loop) | at most 250 |  | ps |  |  |  | not measured |
+| Largest phase error from 0.7 us to the end of the 0.8 us run, N = 16 from the preset state (transistor loop) | at most 250 | 1185.4 | ps | ss_hot | 11.1 | 1185.4 | missed on the schematic |
 | Static phase error across the control range, no trim (detector-and-pump bench) | at most 100 | 54.221 | ps | ss_hot | 34.072 | 54.221 | met on the schematic |
 | Static phase error across the control range under mismatch, no trim (detector-and-pump bench) | at most 100 | 93.218 | ps | tt sample 4 | 22.788 | 93.218 | met on the schematic |
 | Sign of net pump charge against reference lead: +1 when a leading reference raises vctrl | at least 1 | 1 | sign | tt | 1 | 1 | met on the schematic |
@@ -76,9 +82,8 @@ Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a cl
 | Area of the drawn oscillator core (reported) | no limit |  | um2 |  |  |  | not measured (stretch) |
 
 Open items, each with its reason, are in `signoff/pending` (the one list; `make test` prints it). The
-main ones: the transistor loop does not settle at ss_hot (docs/notes/005) and stalls at ff_cold
-(docs/notes/007); the loop bench takes about twice its 10-minute budget (docs/notes/003); the model, the
-sequencer, the logic's flow and the ring core's layout come with later issues.
+main ones: the transistor loop does not settle at ss_hot (docs/notes/005); the model, the sequencer, the
+logic's flow and the ring core's layout are not built yet.
 
 ## Two commands on a fresh machine
 
