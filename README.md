@@ -27,20 +27,20 @@ the specification is not built yet, so none is from the model). The table below 
 (`build/signoff/kagero/spec/table.md`) from the run named above it; worst case over the corners (and
 mismatch samples) a row runs at.
 
-The transistor loop (run: `signoff run signoff/kagero.toml`, .ci/run on a clean clone, 2026-12-20, 23:01 UTC,
-bench loop): at tt V800 = 0.995 V in band 2, Kvco = 546.6 MHz/V, pump code 6, pe0 = 2023.5 ps, settle_ns = 418.5
-(row lock_typ, at most 800: met), pe_late_ps = 98.3 (row lock, at most 250: met at tt), f_out_mhz = 800.162
-(N = 16: 0.02 % from 800), power_mw = 4.104 (row power_analog, at most 14: met). The same run at the other
-corners, pe_late_ps: 117.7 (ff_cold), 11.1 (sf_cold), 186.6 (fs_cold), 1185.4 (ss_hot, not settled: note 005).
-Plots: docs/plots/lock_transient.png (bench loop at tt) and docs/plots/tuning_curves.png (bench vco at tt), both
-from that run.
+The transistor loop (run: `signoff run signoff/kagero.toml`, .ci/run on a clean clone, 2026-12-20, 23:35 UTC,
+bench loop): at tt V800 = 0.997 V in band 2, Kvco = 538.9 MHz/V, pump code 6, pe0 = 1992.4 ps, settle_ns = 318.4
+(row lock_typ, at most 800: met), pe_late_ps = 68.3 (row lock, at most 250: met at tt), f_out_mhz = 800.101
+(N = 16: 0.013 % from 800), power_mw = 4.103 (row power_analog, at most 14: met). The same run at the other
+corners, pe_late_ps: 126.9 (ff_cold), 65.7 (sf_cold), 160.0 (fs_cold), 1202.5 (ss_hot, not settled: note 005);
+pe0 1976.8-2000.6 ps at every corner. Plots: docs/plots/lock_transient.png (bench loop at tt) and
+docs/plots/tuning_curves.png (bench vco at tt), both from that run.
 
-Run time, from the same run's folders (each run's start and last file): the loop bench took 4.1 min at tt, 4.1
-at ss_hot, 6.7 at ff_cold, 4.6 at sf_cold and 4.2 at fs_cold with the eight cores busy; alone at tt it takes
-4 min 3 s on one core (docs/notes/003). The whole signoff run's simulation summed to 128.7 core-minutes over
-100 runs (spec rows 80.0, the five planted faults 48.6), and the whole .ci/run took 18.1 min on the 8 cores.
+Run time, from the same run's folders (each run's start and last file): the loop bench took 4.6 min at tt, 4.4
+at ss_hot, 6.7 at ff_cold, 5.0 at sf_cold and 5.3 at fs_cold with the eight cores busy; alone, `make loop` takes
+4 min 6 s on one core (docs/notes/003). The whole signoff run's simulation summed to 118.9 core-minutes over
+100 runs (spec rows 78.7, the five planted faults 40.2), and the whole .ci/run took 16.5 min on the 8 cores.
 
-Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a clean clone, 2026-12-20;
+Signoff's table from the same run (`signoff run signoff/kagero.toml`, .ci/run on a clean clone, 2026-12-20, 23:35 UTC;
 "met on the schematic" is its word for a row met before any layout exists):
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -54,8 +54,8 @@ Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a cl
 | Least frequency step between adjacent band codes at v50: every code is a distinct, slower band | at least 1 | 4.3544 | % | ff_cold | 4.3544 | 5.1383 | met on the schematic |
 | Wrong feedback periods, M = 4 to 8, with the ring at its highest frequency (fastest band, top of the control range) | at most 0 | 0 | periods | tt | 0 | 0 | met on the schematic |
 | Frequency error averaged over each search and trim count window, against the tap's static frequency, with the sequencer's preset timing from C1 = 0 V | at most 1 |  | % |  |  |  | not measured |
-| Time after which the phase error stays within 250 ps, N = 16 from the preset state (transistor loop, typical) | at most 800 | 418.5 | ns | tt | 418.5 | 418.5 | met on the schematic |
-| Largest phase error from 0.7 us to the end of the 0.8 us run, N = 16 from the preset state (transistor loop) | at most 250 | 1185.4 | ps | ss_hot | 11.1 | 1185.4 | missed on the schematic |
+| Time after which the phase error stays within 250 ps, N = 16 from the preset state (transistor loop, typical) | at most 800 | 318.4 | ns | tt | 318.4 | 318.4 | met on the schematic |
+| Largest phase error from 0.7 us to the end of the 0.8 us run, N = 16 from the preset state (transistor loop) | at most 250 | 1202.5 | ps | ss_hot | 65.7 | 1202.5 | missed on the schematic |
 | Static phase error across the control range, no trim (detector-and-pump bench) | at most 100 | 54.221 | ps | ss_hot | 34.072 | 54.221 | met on the schematic |
 | Static phase error across the control range under mismatch, no trim (detector-and-pump bench) | at most 100 | 93.218 | ps | tt sample 4 | 22.788 | 93.218 | met on the schematic |
 | Sign of net pump charge against reference lead: +1 when a leading reference raises vctrl | at least 1 | 1 | sign | tt | 1 | 1 | met on the schematic |
@@ -70,7 +70,7 @@ Signoff's table from the same run (`signoff run signoff/kagero.toml`, CI on a cl
 | Least output duty cycle at 400 and 800 MHz under mismatch | at least 47 | 49.519 | % | tt sample 11 | 49.519 | 50.475 | met on the schematic |
 | Greatest output duty cycle at 400 and 800 MHz under mismatch | at most 53 | 50.58 | % | tt sample 17 | 49.584 | 50.58 | met on the schematic |
 | Integrated jitter 10 kHz to 25 MHz at 800 MHz, reference floor -150 dBc/Hz (ISF and .noise into the model); worst corner | at most 12 |  | ps |  |  |  | not measured |
-| Supply power of every transistor block, locked at 800 MHz (transistor loop) | at most 14 | 4.104 | mW | tt | 4.104 | 4.104 | met on the schematic |
+| Supply power of every transistor block, locked at 800 MHz (transistor loop) | at most 14 | 4.103 | mW | tt | 4.103 | 4.103 | met on the schematic |
 | Power of the placed and routed logic at the reference rate (logic flow) | at most 14 |  | mW |  |  |  | not measured |
 | Model against the transistor loop on a reference phase step: largest trajectory difference over the step | at most 20 |  | % |  |  |  | not measured |
 | Failed cases of the logic's cocotb benches, bring-up code included | at most 0 |  | tests |  |  |  | not measured |

@@ -17,7 +17,7 @@ end of issue 2.
 | R5 Icp R follows the trim, not the beta multiplier | pfdcp prints icpr_vdd = Icp(8) R / VDD at every corner; model bandwidth rows at ss_hot and ff_cold | pfdcp prints icpr_vdd: 0.2684 (tt), 0.2692 (ss_hot), 0.2679 (ff_cold), 0.2636 (sf_cold), 0.2657 (fs_cold), -1.5/+0.3 % about tt, inside +-4 % (pfdcp bench with the real detector, 2026-12-20); 0.244-0.282 over 30 mismatch samples at tt; the model rows are not yet run (next issue) |
 | R6 preset settling | preset bench, row preset_settle | not yet run: the preset bench is not built (signoff/pending, kagero:spec:preset_settle); the pump's preset buffer and 17-tap tree exist (blocks/cp.spice) |
 | R7 settling after CLOSE | model cold_start and relock at every ratio and corner | not yet run: model and sequencer come with the next issue; the filter's zero is at f_c/5 (blocks/lpf.spice) |
-| R8 the loop bench finds its own 800 MHz control voltage | loop bench: open-loop pre-runs find V800 within 2 mV, .ic on vctrl and C1, code from the measured gain; prints f_out_mhz | run: loop bench at every corner (`signoff run`, .ci/run on a clean clone, 2026-12-20, 23:01 UTC): V800 by secant and gain pre-runs, code from the measured Kvco, pe0 1990-2327 ps, f_out_mhz 799.52-800.16 where locked; met at tt, ff_cold (since the ladder's .nodeset, note 007), sf_cold, fs_cold; ss_hot does not settle (note 005); figures: README |
+| R8 the loop bench finds its own 800 MHz control voltage | loop bench: open-loop pre-runs find V800 within 2 mV, .ic on vctrl and C1, code from the measured gain; prints f_out_mhz | run: loop bench at every corner (`signoff run`, .ci/run on a clean clone, 2026-12-20, 23:35 UTC): V800 by secant and gain pre-runs, code from the measured Kvco, pe0 1976.8-2000.6 ps (note 008), f_out_mhz 799.51-800.10 where locked; met at tt, ff_cold (since the ladder's .nodeset, note 007), sf_cold, fs_cold; ss_hot does not settle (note 005); figures: README |
 | R9 lock flag measures phase, not frequency only | pfd's pfd_wide (blocks/pfd.spice); cocotb with the model for the lock detector | pfd_wide built (pfd bench at five corners (2026-12-20): wide at 0.3 / 1 / -1 ns reads 0 / 1 / 1); the lock detector and its cocotb cases come with the next issue |
 | R10 count crossing at low fb | cocotb at fb = 15, 25, 50, 143 MHz over 10^4 windows | not yet run: counters come with the next issue |
 | R11 standby droop | model relock after 1 ms, 100 ms, 1 s of standby at ss_hot | not yet run: model and standby logic come with the next issue; bias keeps its core alive in standby (blocks/bias.spice) |

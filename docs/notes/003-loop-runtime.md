@@ -21,6 +21,8 @@ took 190 s and 34,589 time points; its matrix solver, KLU in place of Sparse 1.3
 closed deck alone from 224 s to 177 s with three other decks running beside it, phase errors within 1.3 ps
 and f_out_mhz within 0.001 MHz of Sparse's; device bypass (`bypass=1`) saved another 20 % but moved the late
 phase error by more than 500 ps, so it is not used.
-Now (benches/loop.py with KLU and the ladder's .nodeset of note 007), `time signoff sim signoff/kagero.toml
-loop --corner tt` alone, 22:53 UTC: 4 min 3 s wall, 4 min 1 s user (secant runs 14 s, gain runs 51 s, closed
-run 178 s), inside the 10 minutes. The bench's limit in signoff/kagero.toml is 20 minutes.
+Now (benches/loop.py with KLU, the ladder's .nodeset of note 007 and the run at V800 of note 008), `time
+make loop` on a clean clone with nothing else running, 2026-12-20, 23:55 UTC: 4 min 6 s wall, 4 min 5 s user
+(secant runs 10 s, gain runs 40 s, run at V800 17 s, closed run 177 s), inside the 10 minutes. In the run of
+.ci/run of 23:35 UTC, eight cores busy, the bench took 4.6 min at tt and 6.7 min at ff_cold, its longest.
+The bench's limit in signoff/kagero.toml is 20 minutes.
