@@ -5,9 +5,9 @@
 #   make test-logic    the logic's tests (lint-logic, synth-logic, tests/test_regmap.py,
 #                      cosim-smoke); ends with a line "N passed, N failed"
 #   make loop          the main job: the transistor loop at typical (signoff sim), writing
-#                      docs/plots/lock_transient.png
+#                      doc/plots/lock_transient.png
 #   make loop-behav    the behavioural reference loop (plain ngspice), its phase error per cycle
-#   make tuning        the vco bench at typical, writing docs/plots/tuning_curves.png
+#   make tuning        the vco bench at typical, writing doc/plots/tuning_curves.png
 #   make signoff       signoff run signoff/kagero.toml (minutes; every bench at every corner)
 #   make test          the README's test command: tools, logic tests, signoff run, the pending list;
 #                      ends with a line "N passed, N failed"

@@ -28,10 +28,10 @@ N = 16, 50 MHz reference, 40 reference cycles, from the preset state with a 2 ns
 
 Simulator settings: trap, at most 25 ps a step (50 a cycle at 800 MHz), reltol 1e-3, and xtrtol = 7: with
 XSPICE devices in a deck ngspice drops trtol from 7 to 1 by default, which halved the step and tripled the
-rejected steps here for no gain, since every figure is read off analog nodes (docs/notes/003).
+rejected steps here for no gain, since every figure is read off analog nodes (doc/notes/003).
 rshunt = 1 TOhm from every node to ground (1 pA at 1 V, a thousandth of the pump's leakage limit): the pump's
 tap tree and the counter have nodes that float with their switches off, and at ff_cold the operating point
-of the whole loop found no solution without it (docs/notes/006).
+of the whole loop found no solution without it (doc/notes/006).
 
 Run by signoff as a command bench (signoff/kagero.toml, bench loop): $SIGNOFF_HEADER gives the kit models at
 the corner, $SIGNOFF_NETLIST the leaf cells; blocks/kagero_top.spice wraps them. Works in $SIGNOFF_DIR and
@@ -176,7 +176,7 @@ Vhi vc_hi 0 0""", "vctrl": "vctrl", "vcz": "vcz", "osc": "xosc", "net": ""}
 def ladder_nodeset(loop):
     """.nodeset of the bias ladder: node k of its 64 equal segments at k/64 VDD (taps t0..t16 are nodes 24..40,
     vlo 19, vhi 45). Without it the operating point at ff_cold diverges between the ladder's two switches and
-    falls through to ngspice's transient operating point, which ran for over 30 minutes (docs/notes/007)."""
+    falls through to ngspice's transient operating point, which ran for over 30 minutes (doc/notes/007)."""
     xb = loop["osc"] + ".xbias."
     named = {19: loop["net"] + "vlo", 45: loop["net"] + "vhi"}
     named.update({24 + i: f"{loop['net']}t{i}" for i in range(17)})
@@ -192,7 +192,7 @@ def deck(name, loop, vc0, edges, times, wr, t_stop, save):
     with open(src, "w") as f:
         f.write(bus_source(times, wr))
     pc = loop["osc"] + ".xpcount"
-    # klu: the closed run at tt took 177 s against 224 s with Sparse 1.3, phase errors within 1.3 ps (docs/notes/003)
+    # klu: the closed run at tt took 177 s against 224 s with Sparse 1.3, phase errors within 1.3 ps (doc/notes/003)
     text = f"""kagero-clk loop: {name}
 .include {HEADER}
 .include {NETLIST}
@@ -326,7 +326,7 @@ def main():
     # 2. Kvco from V -+ 10 mV about the secant's answer; V800 where the line through them gives 800 MHz
     #    (1/f is linear in vctrl within a band: the line's error within 10 mV beyond the pair is far below
     #    the 2 mV asked). These two runs hold the whole kagero_top, pump off, and the closed run's pump code:
-    #    the code's write moves vctrl before the loop closes (21 mV at fs_cold, docs/notes/004, 008), and the
+    #    the code's write moves vctrl before the loop closes (21 mV at fs_cold, doc/notes/004, 008), and the
     #    closed run starts the same way only with the same code. Their code comes from the secant's slope; when
     #    their own gain gives another code, they run once more with that one, which the closed run keeps.
     icp = pump_code(k)
@@ -345,7 +345,7 @@ def main():
 
     # 3. the loop-closing edge: the feedback edges of one more open run at V800 itself, which the closed run
     #    repeats up to its closing edges (edges interpolated between the gain runs missed by up to 0.2 ns at
-    #    fs_cold: docs/notes/008)
+    #    fs_cold: doc/notes/008)
     _, fbe = prerun(CLOSED, v800, BAND, icp, "k800", T_EDGE)
     n_open = len(writes({"open"}, BAND, icp))
     t_open_end = ref_edges(n_open, None)[-1]

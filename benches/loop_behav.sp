@@ -1,6 +1,6 @@
 kagero-clk behavioural reference loop: N = 16, 50 MHz reference, 2 ns initial phase error
 * Every block is an ideal stand-in (XSPICE and B-sources), kept as the quick reference loop that the
-* transistor loop (benches/loop.py) was built against, one block swapped at a time (docs/notes/001).
+* transistor loop (benches/loop.py) was built against, one block swapped at a time (doc/notes/001).
 * Not a signoff bench: 'make loop-behav' runs it with plain ngspice and benches/plot_lock.py reads it.
 * Pump, filter and gain are the architecture's first values: Icp(8) = 28 uA, R = 18 k, C1 = 25 p,
 * C2 = 0.4 p, Kvco = 356 MHz/V at 800 MHz, N = 16.

@@ -66,6 +66,6 @@ if __name__ == "__main__":
     if len(sys.argv) == 3 and sys.argv[1] == "--behav":
         behav(sys.argv[2])
     elif len(sys.argv) in (3, 4):
-        plot(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else "docs/plots/lock_transient.png")
+        plot(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else "doc/plots/lock_transient.png")
     else:
         sys.exit(__doc__)

@@ -3,7 +3,7 @@
 
 Reads the lines f_b<b>_j<j> = MHz that benches/vco.sp prints (band b = 0..15, point j = 0..8 at
 vctrl = (0.25 + j/16) vdd) from the run.log given on the command line and writes
-docs/plots/tuning_curves.png: frequency against vctrl/vdd, one curve a band, the middle half
+doc/plots/tuning_curves.png: frequency against vctrl/vdd, one curve a band, the middle half
 (v25..v75) shaded, 400 and 800 MHz marked. The caption names the run (bench, corner, date).
 
     python3 benches/plot_tuning.py build/signoff/.../vco/tt/run.log [--corner tt] [--out PNG]
@@ -39,7 +39,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("log", help="run.log of the vco bench")
     ap.add_argument("--corner", help="corner name for the caption (default: from the log's path)")
-    ap.add_argument("--out", default="docs/plots/tuning_curves.png")
+    ap.add_argument("--out", default="doc/plots/tuning_curves.png")
     ap.add_argument("--run", default="vco bench", help="the run that made the log, for the caption")
     a = ap.parse_args()
 

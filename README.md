@@ -32,12 +32,12 @@ bench loop): at tt V800 = 0.997 V in band 2, Kvco = 538.9 MHz/V, pump code 6, pe
 (row lock_typ, at most 800: met), pe_late_ps = 68.3 (row lock, at most 250: met at tt), f_out_mhz = 800.101
 (N = 16: 0.013 % from 800), power_mw = 4.103 (row power_analog, at most 14: met). The same run at the other
 corners, pe_late_ps: 126.9 (ff_cold), 65.7 (sf_cold), 160.0 (fs_cold), 1202.5 (ss_hot, not settled: note 005);
-pe0 1976.8-2000.6 ps at every corner. Plots: docs/plots/lock_transient.png (bench loop at tt) and
-docs/plots/tuning_curves.png (bench vco at tt), both from that run.
+pe0 1976.8-2000.6 ps at every corner. Plots: doc/plots/lock_transient.png (bench loop at tt) and
+doc/plots/tuning_curves.png (bench vco at tt), both from that run.
 
 Run time, from the same run's folders (each run's start and last file): the loop bench took 4.6 min at tt, 4.4
 at ss_hot, 6.7 at ff_cold, 5.0 at sf_cold and 5.3 at fs_cold with the eight cores busy; alone, `make loop` takes
-4 min 6 s on one core (docs/notes/003). The whole signoff run's simulation summed to 118.9 core-minutes over
+4 min 6 s on one core (doc/notes/003). The whole signoff run's simulation summed to 118.9 core-minutes over
 100 runs (spec rows 78.7, the five planted faults 40.2), and the whole .ci/run took 16.5 min on the 8 cores.
 
 Signoff's table from the same run (`signoff run signoff/kagero.toml`, .ci/run on a clean clone, 2026-12-20, 23:35 UTC;
@@ -82,13 +82,13 @@ Signoff's table from the same run (`signoff run signoff/kagero.toml`, .ci/run on
 | Area of the drawn oscillator core (reported) | no limit |  | um2 |  |  |  | not measured (stretch) |
 
 Open items, each with its reason, are in `signoff/pending` (the one list; `make test` prints it). The
-main ones: the transistor loop does not settle at ss_hot (docs/notes/005); the model, the sequencer, the
+main ones: the transistor loop does not settle at ss_hot (doc/notes/005); the model, the sequencer, the
 logic's flow and the ring core's layout are not built yet.
 
 ## Two commands on a fresh machine
 
 ```
-make loop     # the main job: the transistor loop at typical, N = 16, writes docs/plots/lock_transient.png
+make loop     # the main job: the transistor loop at typical, N = 16, writes doc/plots/lock_transient.png
 make test     # the tests: logic tests, signoff run signoff/kagero.toml, prints signoff/pending
 ```
 
@@ -111,6 +111,6 @@ and only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means every failing item s
 | sw/kagero_regs.h | the register map, the one source of it |
 | tests/ | the logic's tests; tests/cases/ holds the inputs the project writes (register vectors) |
 | signoff/ | kagero.toml (cells, benches), kagero.limits.toml (locked copy), pending (open items) |
-| docs/review.md | the review table: each design-review finding and case with its test or run |
-| docs/notes/ | one note per design failure, with cause and fix |
-| docs/plots/ | lock transient and tuning curves, each captioned with the run that made it |
+| doc/design_review.rst | the review table: each design-review finding and case with its test or run |
+| doc/notes/ | one note per design failure, with cause and fix |
+| doc/plots/ | lock transient and tuning curves, each captioned with the run that made it |
