@@ -1,20 +1,3 @@
-# kagero-clk top-level Makefile.
-#
-#   make check-tools   stop with a message when PDK_ROOT, ngspice, verilator or signoff is missing
-#   make cosim         build the logic's d_cosim library build/cosim/kagero_cosim.so (vlnggen)
-#   make test-logic    the logic's tests (lint-logic, synth-logic, tests/test_regmap.py,
-#                      cosim-smoke); ends with a line "N passed, N failed"
-#   make loop          the main job: the transistor loop at typical (signoff sim), writing
-#                      doc/plots/lock_transient.png
-#   make loop-behav    the behavioural reference loop (plain ngspice), its phase error per cycle
-#   make tuning        the vco bench at typical, writing doc/plots/tuning_curves.png
-#   make signoff       signoff run signoff/kagero.toml (minutes; every bench at every corner)
-#   make test          the README's test command: tools, logic tests, signoff run, the pending list;
-#                      ends with a line "N passed, N failed"
-#   make clean         remove build/
-#
-# Sections: tools, logic (RTL, d_cosim library, tests), analog (benches through signoff), test.
-
 ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 BUILD := $(ROOT)/build
 
@@ -46,7 +29,9 @@ check-tools:
 # logic
 # ---------------------------------------------------------------------------------------------
 # Order matters only for readability: leaves first, the d_cosim wrapper last.
-RTL := $(ROOT)/rtl/kagero_rst_sync.sv $(ROOT)/rtl/kagero_regs.sv $(ROOT)/rtl/kagero_logic.sv \
+RTL := $(ROOT)/rtl/kagero_pkg.sv $(ROOT)/rtl/kagero_rst_sync.sv $(ROOT)/rtl/kagero_fbcount.sv \
+       $(ROOT)/rtl/kagero_watchdog.sv $(ROOT)/rtl/kagero_trim.sv $(ROOT)/rtl/kagero_lockdet.sv \
+       $(ROOT)/rtl/kagero_regs.sv $(ROOT)/rtl/kagero_seq.sv $(ROOT)/rtl/kagero_logic.sv \
        $(ROOT)/rtl/kagero_cosim.sv
 COSIM_DIR := $(BUILD)/cosim
 COSIM_SO  := $(COSIM_DIR)/kagero_cosim.so

@@ -1,52 +1,45 @@
-duty: output duty cycle of outbuf on the ring (ring_core, c2d, bias), 100 fF, at 400 and 800 MHz
-* For each target (400, 800 MHz) the deck finds its own band and vctrl at the corner it runs:
-*  1. band search: one short transient per band with vctrl at 0.25 vdd then 0.75 vdd (the control range's
-*     ends); a target below the band's low end steps to a slower band, above its high end to a faster one;
-*     the first guess is the plan's band centre law (990 -> 290 MHz, linear in 1/f).
-*  2. vctrl: 1/f is near linear in vctrl inside a band (architecture R3), so vctrl is interpolated between
-*     the ends and refined by up to three short runs at vctrl alone (stop within 0.5 %).
-*  3. the duty run: after the duty loop has settled (100 ns; its closed-loop tau is ~ 30 ns at tt), clk_out is
-*     timed at vdd/2 over 6 (400 MHz) or 10 (800 MHz) whole periods; duty = time high / time.
-* Frequencies are from v(rp) = v(rn) crossings; steps <= 1/50 period in the search runs (period/200 in
-* the duty runs). Prints f400_mhz f800_mhz (the frequency of the duty run, must be within 2 %),
-* band_400 band_800 vc400_vdd vc800_vdd, duty_400_pct duty_800_pct, duty_min_pct duty_max_pct,
-* ibuf_400_ma ibuf_800_ma (outbuf's own supply, 100 fF switching included) and cin_ff (input
-* capacitance of rp at the balanced point at 1 GHz, from a second outbuf on ideal sources).
+duty: kagero-clk output duty cycle, outbuf on the ring into 100 fF, 400 and 800 MHz
 
 .option method=trap klu
 .csparam vddp = {vdd}
 
-Vdd vdd 0 {vdd}
+* SUPPLIES
 * outbuf on its own supply, for ibuf
+Vdd vdd 0 {vdd}
 Vdb vddb 0 {vdd}
 
+* BIAS
 Vpd pd 0 0
 Xbias pd nbias pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
 
-* vctrl: va until tsg, then vb (the band search runs both ends in one transient; other runs va = vb)
+* VCTRL
+* va until tsg, then vb
 .param va=0.9 vb=0.9 tsg=1
 Vctrl vctrl 0 PWL(0 {va} {tsg} {va} {tsg+0.1n} {vb})
 Xc2d vctrl t8 nbias ap an vdd 0 c2d
 
+* RING
 .param bit0=0 bit1=0 bit2=0 bit3=0
 Vb0 b0 0 {bit0*vdd}
 Vb1 b1 0 {bit1*vdd}
 Vb2 b2 0 {bit2*vdd}
 Vb3 b3 0 {bit3*vdd}
 Xring ap an b0 b1 b2 b3 nbias rp rn vdd 0 ring_core
-* start-up kick: 50 uA for 0.3 ns into rp takes the ring off its balanced DC point
+* start-up kick off the balanced DC point
 Ikick 0 rp PULSE(0 50u 0.1n 0.1n 0.1n 0.3n)
-* LOAD ESTIMATE (bench only): div2's input pair on rp/rn (lvt W=2 L=0.15, ~2 fF a side, div2.spice);
-* goes when the bench holds div2 or the IP's top level
+* LOAD ESTIMATE
+* div2's input pair, ~2 fF a side; goes when the bench holds div2
 Cdp rp 0 2f
 Cdn rn 0 2f
 
+* OUTBUF INTO 100 fF
 XDUT rp rn nbias clk_out vddb 0 outbuf
 Cl clk_out 0 100f
-* the duty loop's averaging node starts at vdd/2 (the loop then settles with tau ~ 30 ns, not the LPF's 230 ns)
+* duty loop's averaging node from vdd/2
 .ic v(xdut.sa)={vdd/2} v(xcin.sa)={vdd/2}
 
-* second outbuf for the input capacitance: rp = rn = ring common mode, AC on rp only
+* INPUT CAPACITANCE
+* second outbuf at the ring's common mode, AC on rp
 Vcp rpa 0 dc {vdd-0.23} ac 1
 Vcn rna 0 dc {vdd-0.23}
 XCIN rpa rna nbias oa vdd 0 outbuf
@@ -54,26 +47,24 @@ Cla oa 0 100f
 
 .control
 set num_threads=1
-* band bits b0..b3 of band 0..15
+* band bits of band 0..15
 compose bt0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 compose bt1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
 compose bt2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 compose bt3 values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1
 compose ftg values 400e6 800e6
-* results, kept in the constants plot: per target k = 0 (400), 1 (800)
+* results per target: 400, 800 MHz
 let rband = vector(2)
 let rvc = vector(2)
 let rf = vector(2)
 let rduty = vector(2)
 let ribuf = vector(2)
-* working scalars (constants plot): w[0] band, w[1] f at v25, w[2] f at v75, w[3] vc, w[4] f at vc,
-* w[5] found, w[6] time, w[7] cin
+* w: band, f at v25, f at v75, vc, f at vc, found, time, cin
 let w = vector(8)
 let vh = vddp / 2
 let v25 = 0.25 * vddp
 let v75 = 0.75 * vddp
-* every scalar the loops use is made here, before the first analysis, so it lives in the constants plot
-* and is seen from every later plot
+* scalars made before the first analysis: seen from every plot
 let ftv = 0
 let bb = 0
 let x0 = 0
@@ -108,7 +99,7 @@ let w[7] = -imag(i(vcp)) / (2*pi*1e9) * 1e15
 
 foreach kk 0 1
   let ftv = ftg[$kk]
-  * first guess: the plan's band centres, linear in 1/f from 990 MHz (band 0) to 290 MHz (band 15)
+  * first guess: band centres 990 -> 290 MHz, linear in 1/f
   let w[0] = floor(0.5 + 15*(1/ftv - 1/990e6)/(1/290e6 - 1/990e6))
   if w[0] lt 0
     let w[0] = 0
@@ -117,7 +108,8 @@ foreach kk 0 1
     let w[0] = 15
   end
   let w[5] = 0
-  * ---- 1. band search (at most 6 bands)
+  * BAND SEARCH
+  * at most 6 bands; vctrl at 0.25 then 0.75 vdd
   repeat 6
     let bb = w[0]
     let x0 = bt0[bb]
@@ -128,7 +120,7 @@ foreach kk 0 1
     alterparam bit1 = $&x1
     alterparam bit2 = $&x2
     alterparam bit3 = $&x3
-    * each end: 1 ns + 6 periods of a ring up to 1.8x slower than the target
+    * each end: 1 ns + 6 periods of a ring 1.8x slower
     let tsgv = 1e-9 + 6*1.8/ftv
     let tmx = 1/(1.8*ftv)/50
     let tstop = 2*tsgv
@@ -141,7 +133,7 @@ foreach kk 0 1
     let tb = 0
     let tc = 0
     let te = 0
-    * low end: 2 periods after 1 ns + 2 slow periods; high end likewise after the step
+    * 2 periods at each end
     let t1 = 1e-9 + 2*1.8/ftv
     let t2 = tsgv + 0.5e-9 + 2*1.8/ftv
     meas tran ta when v(rp)=v(rn) rise=1 td=$&t1 > /dev/null
@@ -167,7 +159,8 @@ foreach kk 0 1
       end
     end
   end
-  * ---- 2. vctrl: interpolate 1/f between the ends, then refine on the same slope
+  * VCTRL SEARCH
+  * 1/f interpolated between the ends, up to 3 refinements to 0.5 %
   let sl = (1/w[2] - 1/w[1])/(v75 - v25)
   let w[3] = v25 + (1/ftv - 1/w[1])/sl
   repeat 3
@@ -194,7 +187,8 @@ foreach kk 0 1
     end
     let w[3] = w[3] + (1/ftv - 1/w[4])/sl
   end
-  * ---- 3. the duty run at that band and vctrl
+  * DUTY RUN
+  * after 100 ns (loop tau ~ 30 ns), 6 or 10 periods at vdd/2
   let vcv = w[3]
   alterparam va = $&vcv
   alterparam vb = $&vcv

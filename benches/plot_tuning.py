@@ -1,13 +1,4 @@
 #!/usr/bin/env python3
-"""Tuning curves of the kagero-clk ring from a vco bench log.
-
-Reads the lines f_b<b>_j<j> = MHz that benches/vco.sp prints (band b = 0..15, point j = 0..8 at
-vctrl = (0.25 + j/16) vdd) from the run.log given on the command line and writes
-doc/plots/tuning_curves.png: frequency against vctrl/vdd, one curve a band, the middle half
-(v25..v75) shaded, 400 and 800 MHz marked. The caption names the run (bench, corner, date).
-
-    python3 benches/plot_tuning.py build/signoff/.../vco/tt/run.log [--corner tt] [--out PNG]
-"""
 import argparse
 import datetime
 import os
@@ -36,7 +27,7 @@ def read_table(path):
 
 
 def main():
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap = argparse.ArgumentParser(description="tuning curves of the ring from a vco bench log")
     ap.add_argument("log", help="run.log of the vco bench")
     ap.add_argument("--corner", help="corner name for the caption (default: from the log's path)")
     ap.add_argument("--out", default="doc/plots/tuning_curves.png")

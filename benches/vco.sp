@@ -1,49 +1,41 @@
-vco: kagero-clk oscillator bench - ring_core + c2d + bias, 16 bands x 9 control voltages
-* vctrl is forced by a source and stepped through (0.25 + j/16) vdd, j = 0..8 (j = 2 v25, j = 4 v50,
-* j = 6 v75), one transient per band (band bits changed by alterparam + reset). In each step the
-* frequency is averaged over 4 periods of v(rp) - v(rn) after a settle of 2.5 ns + 1.5 band periods
-* (c2d's diodes and ap/an filter settle with tau ~ 1 ns where their current is least, j = 1 and 8).
-* Trap integration; the step is at most 1/105 of the band's nominal period pb: >= 51 steps a cycle at the
-* fastest point seen (ff_cold, band 15 at j = 8: period 0.49 pb). KLU solver: 30 % faster than sparse
-* here, same figures (ff_cold, bands 0 and 15 at v50 agree to 0.05 MHz).
-* Prints: f_low_mhz f_high_mhz overlap_min_pct mid_low_mhz mid_high_mhz mid_overlap_min_pct
-*         band_step_min_pct band_800 kvco_800_mhz_v v800_vdd i_ring_ma i_c2d_ma bad_points and the table
-*         f_b<b>_j<j> (MHz). A point not measured inside its step prints 0 and sets every row figure failing.
+vco: kagero-clk oscillator, 16 bands x 9 control voltages
 
+* KLU: 30 % faster than sparse, figures within 0.05 MHz
 .option method=trap klu
 
+* SUPPLIES
+* ring and c2d on their own sources, for i_ring_ma and i_c2d_ma
 Vdd vdd 0 {vdd}
-* the ring core has its own supply source, for i_ring_ma
 Vring vddr 0 {vdd}
-* the c2d has its own supply source, for i_c2d_ma
 Vc2d vddc 0 {vdd}
 
-* bias: the project's bias block, awake (pd = 0); c2d takes v50 = t8 from its ladder
+* BIAS, C2D AND RING
+* bias awake; c2d's v50 from ladder tap t8
 Vpd pd 0 0
 Xbias pd nbias pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
 
 Xc2d vctrl t8 nbias ap an vddc 0 c2d
 Xring ap an b0 b1 b2 b3 nbias rp rn vddr 0 ring_core
 
-* LOAD ESTIMATE (bench only): the input pairs of div2 and outbuf on rp/rn, ~5 fF each side; goes when
-* the bench holds those blocks or their extracted inputs
+* LOAD ESTIMATE
+* div2 and outbuf inputs, ~5 fF a side; goes when the bench holds them
 Crp rp 0 5f
 Crn rn 0 5f
 
-* start-up kick: 50 uA for 0.3 ns into rp takes the ring off its balanced DC point
+* start-up kick off the balanced DC point
 Ikick 0 rp PULSE(0 50u 0.1n 0.1n 0.1n 0.3n)
 
-* band bits, CMOS levels
+* BAND BITS
 .param bit0=0 bit1=0 bit2=0 bit3=0
 Vb0 b0 0 {bit0*vdd}
 Vb1 b1 0 {bit1*vdd}
 Vb2 b2 0 {bit2*vdd}
 Vb3 b3 0 {bit3*vdd}
 
-* timing of one band's run: pb = the band's nominal period at v50, tt (990 -> 290 MHz, linear in 1/f).
-* Step j lasts w_j = 2.6 ns + (1.5 + 5 g_j) pb: a settle of 2.5 ns + 1.5 pb, then 5 rising edges at up to
-* g_j pb apart; g_j = 1.1 x the longest period/pb seen at point j over tt, ss_hot and ff_cold (ss_hot's
-* 1.63 at j = 0 down to 0.97 at j = 8). c_j = start of step j.
+* STEP TIMING
+* pb: nominal band period at v50, tt (990 -> 290 MHz, linear in 1/f)
+* step j: 2.5 ns + 1.5 pb settle (note 014), then 5 edges at up to g_j pb
+* g_j: 1.1 x the longest period/pb over tt, ss_hot, ff_cold
 .param pb=1.0101n
 .param tst={2n+3*pb}
 .param w0={2.6n+10.45*pb}
@@ -63,6 +55,8 @@ Vb3 b3 0 {bit3*vdd}
 .param c6={c5+w5}
 .param c7={c6+w6}
 .param c8={c7+w7}
+* VCTRL
+* (0.25 + j/16) vdd, j = 0..8
 Vctrl vctrl 0 PWL(0 {0.25*vdd} {c1-0.1n} {0.2500*vdd} {c1} {0.3125*vdd} {c2-0.1n} {0.3125*vdd} {c2}
 + {0.3750*vdd} {c3-0.1n} {0.3750*vdd} {c3} {0.4375*vdd} {c4-0.1n} {0.4375*vdd} {c4} {0.5000*vdd} {c5-0.1n}
 + {0.5000*vdd} {c5} {0.5625*vdd} {c6-0.1n} {0.5625*vdd} {c6} {0.6250*vdd} {c7-0.1n} {0.6250*vdd} {c7}
@@ -71,17 +65,17 @@ Vctrl vctrl 0 PWL(0 {0.25*vdd} {c1-0.1n} {0.2500*vdd} {c1} {0.3125*vdd} {c2-0.1n
 .control
 set num_threads=1
 set us = _j
-* band bits b3..b0 of band 0..15
+* band bits of band 0..15
 compose bt0 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
 compose bt1 values 0 0 1 1 0 0 1 1 0 0 1 1 0 0 1 1
 compose bt2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 compose bt3 values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1
 let ft = vector(144)
-* period guards g_j of the steps (as in the .params)
+* period guards g_j
 compose gj values 1.79 1.73 1.64 1.54 1.44 1.35 1.25 1.16 1.07
-* res[0] = ring current, res[1] = c2d current (mA), res[2] = vdd; kept in the constants plot
+* ring current, c2d current (mA), vdd
 let res = vector(3)
-* points whose 5th edge fell past the step's end (or never came): they void the figures below
+* points missing inside their step
 let nbad = 0
 foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let x0 = bt0[$bb]
@@ -91,7 +85,7 @@ foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pbv = 1e-9*(1/0.99 + $bb*(1/0.29 - 1/0.99)/15)
   let tstv = 2e-9 + 3*pbv
   let setv = 2.5e-9 + 1.5*pbv
-  * step starts c_j and ends c_j + w_j, as the .params above
+  * step starts c_j
   let cj = vector(10)
   let cj[0] = tstv
   let m = 0
@@ -100,6 +94,7 @@ foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let m = m + 1
   end
   let tstopv = cj[9]
+  * pb/105: >= 51 steps a cycle at the fastest point (ff_cold)
   let tmaxv = pbv/105
   alterparam bit0 = $&x0
   alterparam bit1 = $&x1
@@ -115,7 +110,7 @@ foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let tb = 0
     meas tran ta when v(rp)=v(rn) rise=1 td=$&tdv
     meas tran tb when v(rp)=v(rn) rise=5 td=$&tdv
-    * a failed measure keeps its old value (0 here), and a tb past the step's end means a slow ring
+    * a 5th edge past the step's end: slow ring
     if (ta > 0) & (tb > ta) & (tb < tev)
       let ft[$bb*9+$jj] = 4/(tb - ta)/1e6
     else
@@ -137,7 +132,8 @@ end
 let iring = res[0]
 let ic2d = res[1]
 let vddv = res[2]
-* figures over the table (band b, point j at index 9b + j)
+* FIGURES
+* point (b, j) at index 9b + j
 let f_low_mhz = ft[15*9+0]
 let f_high_mhz = ft[0*9+8]
 let mid_low_mhz = ft[15*9+2]
@@ -151,7 +147,7 @@ let band_800 = -1
 let v800_vdd = 0
 let k = 0
 while k < 15
-  * full ranges: band k (faster) against band k+1 (slower), overlap as a share of band k's range
+  * overlap as a share of the faster band's range
   let fa = vector(9)
   let fs = vector(9)
   let m = 0
@@ -182,8 +178,7 @@ while k < 15
   end
   let k = k + 1
 end
-* the band that holds 800 MHz nearest v50 inside its middle half, its gain at 800 MHz (slope of the
-* table segment, 0.0625 vdd wide, that holds 800 MHz) and the control voltage there (share of vdd)
+* 800 MHz: band nearest v50, gain and control voltage
 let k = 0
 while k < 16
   if (ft[9*k+2] <= 800) & (ft[9*k+6] >= 800)
@@ -203,7 +198,7 @@ while k < 16
   end
   let k = k + 1
 end
-* a point that could not be measured must not pass a row: every figure is then set to fail its limit
+* an unmeasured point fails every row
 if nbad > 0
   let f_low_mhz = 1e4
   let f_high_mhz = 0

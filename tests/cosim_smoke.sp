@@ -23,11 +23,11 @@ a_ref [ref] [ref_clk] adc_clk
 a_bus [rst_n reg_re reg_we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 fb_clk pfd_wide vc_lo vc_hi] bus_src
 
 * the logic: din[19:0] = {vc_hi, vc_lo, pfd_wide, fb_clk, reg_re, reg_we, reg_wdata[7:0],
-* reg_addr[3:0], rst_n, ref_clk}; dout[27:0] = {reg_rdata[7:0], lock, pd, vsel[4:0], preset,
+* reg_addr[3:0], rst_n, ref_clk}; dout[28:0] = {div_hold, reg_rdata[7:0], lock, pd, vsel[4:0], preset,
 * cp_en, msel[2:0], icp[3:0], band[3:0]}; d_cosim lists each vector MSB first (rtl/kagero_cosim.sv)
 .model kagero_logic_model d_cosim(simulation="build/cosim/kagero_cosim.so" delay=100p)
 a_logic [vc_hi vc_lo pfd_wide fb_clk reg_re reg_we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 rst_n ref_clk]
-+ [d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_lock d_pd d_vs4 d_vs3 d_vs2 d_vs1 d_vs0
++ [d_div_hold d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_lock d_pd d_vs4 d_vs3 d_vs2 d_vs1 d_vs0
 +  d_preset d_cp_en d_m2 d_m1 d_m0 d_icp3 d_icp2 d_icp1 d_icp0 d_b3 d_b2 d_b1 d_b0] kagero_logic_model
 
 * digital to CMOS levels for the analog blocks

@@ -1,14 +1,14 @@
 # 001 the loop, from behavioural blocks to transistors: the order of the swaps
-Not a failure: the record the issue asks for, of each swap and what it changed. Every run N = 16,
+Not a failure: the record of each swap and what it changed. Every run N = 16,
 50 MHz reference, 2 ns initial phase error (reference leading), 40 reference cycles, tt.
 
 1. Behavioural reference loop, benches/loop_behav.sp (XSPICE oscillator, divider and flip-flop PFD,
-   B-source pump, the architecture's first values Icp(8) = 28 uA, R = 18 k, C1 = 25 p, C2 = 0.4 p,
+   B-source pump, the first design values Icp(8) = 28 uA, R = 18 k, C1 = 25 p, C2 = 0.4 p,
    Kvco = 356 MHz/V), plain ngspice (`make loop-behav`, 2026-12-20): settle_ns = 158.6,
    pe_late_ps = 124.6; the phase error crosses zero near 190 ns and undershoots to -246 ps at 400 ns
    before it creeps back (the slow pole of the zero at f_c/5).
 2. ring_core, c2d, bias, lpf, div2, pcount and outbuf as transistors, logic by d_cosim, pfd and cp
-   still behavioural (a lead's stand-in file, not committed), benches/loop.py through signoff sim
+   still behavioural (a stand-in file, not committed), benches/loop.py through signoff sim
    (2026-12-20): V800 = 1.0031 V in band 2, Kvco = 516.6 MHz/V measured (the hand estimate was 356),
    so the code came out 6, not 8; settle_ns = 158.4, pe_late_ps = 126.2, f_out_mhz = 799.79,
    power_mw = 3.94 (without pfd and cp). What changed: the gain is the measured one; the transistor

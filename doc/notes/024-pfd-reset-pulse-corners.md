@@ -4,5 +4,5 @@ Cause: the pulse is seven gate delays (NAND, rst driver, NOR to q, the output sp
 spreads 1.9x from ff_cold to ss_hot, wider than the 150-250 ps window (1.67x), so no centring fits every
 corner. The dead zone is not at risk (dz_5ps_ps 6.0-6.5 ps for a 5 ps error at every corner run); the
 longer pulse costs pump noise and mismatch x pulse width in the static phase error at ss_hot.
-Fix: not made. Kept centred near 200 ps at tt (the architecture's target column); pending until the
+Fix: not made. Kept centred near 200 ps at tt (the block's target); pending until the
 pfdcp bench shows whether ss_hot's 284 ps matters for spe_max_ps.

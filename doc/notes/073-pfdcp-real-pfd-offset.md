@@ -6,6 +6,6 @@ widths the pump delivers -0.97 fC (code 8; -0.55 fC at code 4, -1.49 fC at code 
 Cause: the pump's switching charge depends on its drive; the pfd's edges (20-80 % rise: up 30 ps, upb 37 ps,
 dn 30 ps, dnb 37 ps; up overshoots to 1.88 V) are not the stand-in's (18 ps, exactly complementary).
 Which switch carries the excess charge was not traced.
-Fix: not made: every row passes (limit 100 ps), but the architecture's budget for injection and
+Fix: not made: every row passes (limit 100 ps), but the budget for injection and
 feedthrough (10 ps) is spent three times over. Pending for the pump: measure the up and down paths'
 charge apart (split vctrl at the two enable gates in a scratch copy), then match the out-switches' drive.

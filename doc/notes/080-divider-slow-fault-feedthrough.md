@@ -1,5 +1,5 @@
 # 080 divider_slow fault first cut also failed at low speed (TSPC clock feedthrough)
-Seen: pcount alone on an ideal c2 (scratch sweep of the faults helper, M = 4..8, 2026-12-20): with the
+Seen: pcount alone on an ideal c2 (scratch sweep, M = 4..8, 2026-12-20): with the
 flip-flops' evaluating stacks made long (XT5 XT6 XT8 XT9 W=1 L=1.0, or XT8 XT9 W=0.42 L=8) the counter
 miscounted at c2 = 0.1 GHz too (tt, ff_cold); XT8 XT9 W=1 L=10 drove the dynamic q nodes to -0.6 V and
 +2.5 V at each ck edge. A fault that fails at every speed is not the case R12 asks the bench to catch.
