@@ -1,28 +1,4 @@
-// kagero_logic: the digital part of kagero-clk (first cut: register block and manual path).
-//
-// Ports:
-//   ref_clk          in   50 MHz CMOS reference; clocks every flop in this issue
-//   rst_n            in   asynchronous reset, active low; released synchronously to ref_clk
-//                         (kagero_rst_sync: registers leave reset at the 2nd rising edge after rst_n rises)
-//   reg_addr[3:0], reg_wdata[7:0], reg_we, reg_re, reg_rdata[7:0]
-//                         register port, ref_clk domain; map in sw/kagero_regs.h
-//   fb_clk           in   feedback clock from pcount (<= 143 MHz)           -- unused in this issue
-//   pfd_wide         in   PFD wide-pulse flag, settled at ref's rising edge  -- unused in this issue
-//   vc_lo, vc_hi     in   vctrl below 0.3 / above 0.7 vdd                   -- unused in this issue
-//   band[3:0]        out  ring bank code (0 = no caps, fastest); reset 0
-//   icp[3:0]         out  pump code, Icp = icp x Iunit; reset 8
-//   msel[2:0]        out  ratio select, N = 8 + 2 msel; reset 4 (N = 16)
-//   cp_en            out  pump live; reset 0
-//   preset           out  preset vctrl and C1's plate to tap vsel; reset 0
-//   vsel[4:0]        out  preset tap 0..16 (8 = v50); reset 8
-//   pd               out  standby (CTRL.standby); reset 0
-//   lock             out  lock indicator; 0 in this issue (lock detector: next issue)
-//
-// Built in this issue: the reset synchroniser, the register block and its manual path
-// (kagero_regs). Not built here, coming in the next issue: the sequencer, the fb-domain Gray
-// counters and their synchronisers, the lock / loss-of-lock detector and the standby sequence.
-// Until then the STATUS fields, STICKY set sources, COUNT and GAIN are tied to 0 below and
-// fb_clk, pfd_wide, vc_lo, vc_hi reach nothing.
+// Logic of kagero-clk: registers, sequencer, feedback counters, lock detector and watchdog.
 module kagero_logic (
     input  logic       ref_clk,
     input  logic       rst_n,
@@ -31,12 +7,10 @@ module kagero_logic (
     input  logic       reg_we,
     input  logic       reg_re,
     output logic [7:0] reg_rdata,
-    /* verilator lint_off UNUSEDSIGNAL */
-    input  logic       fb_clk,    // used from the next issue (fb counters)
-    input  logic       pfd_wide,  // used from the next issue (lock detector)
-    input  logic       vc_lo,     // used from the next issue (loss of lock)
-    input  logic       vc_hi,     // used from the next issue (loss of lock)
-    /* verilator lint_on UNUSEDSIGNAL */
+    input  logic       fb_clk,
+    input  logic       pfd_wide,
+    input  logic       vc_lo,
+    input  logic       vc_hi,
     output logic [3:0] band,
     output logic [3:0] icp,
     output logic [2:0] msel,
@@ -44,40 +18,96 @@ module kagero_logic (
     output logic       preset,
     output logic [4:0] vsel,
     output logic       pd,
+    output logic       div_hold,
     output logic       lock
 );
-    logic rst_sync_n;
+    localparam int W = 10;
 
-    kagero_rst_sync u_rst_sync (
-        .clk       (ref_clk),
-        .rst_n     (rst_n),
-        .rst_sync_n(rst_sync_n)
-    );
+    // RESETS
+    logic rst_sync_n, fb_rst_n;
+
+    kagero_rst_sync u_rst_ref (.clk(ref_clk), .rst_n(rst_n), .rst_sync_n(rst_sync_n));
+    kagero_rst_sync u_rst_fb  (.clk(fb_clk),  .rst_n(rst_n), .rst_sync_n(fb_rst_n));
+
+    // DETECTOR FLAGS
+    // pfd_wide changes at ref_clk's falling edge (the detector's latch), read at the rising: one flop
+    // CDC: vc_lo, vc_hi (comparators, asynchronous) -> ref domain, two-flop synchroniser
+    logic wide_q, vc_meta, vc_near;
+
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
+            wide_q  <= 1'b0;
+            vc_meta <= 1'b0;
+            vc_near <= 1'b0;
+        end else begin
+            wide_q  <= pfd_wide;
+            vc_meta <= vc_lo | vc_hi;
+            vc_near <= vc_meta;
+        end
+    end
+
+    // FEEDBACK COUNTS AND WATCHDOG
+    logic [W-1:0] rise_cnt, fall_cnt;
+    logic         no_fb, ref_lost, gap_evt;
+
+    kagero_fbcount #(.W(W)) u_fbcount (
+        .fb_clk, .fb_rst_n, .ref_clk, .rst_sync_n, .rise_cnt, .fall_cnt, .no_fb);
+
+    kagero_watchdog u_watchdog (
+        .ref_clk, .rst_sync_n, .fb_clk, .fb_rst_n, .ref_lost, .gap_evt);
+
+    // REGISTERS
+    logic       auto_d, standby_d, man_cp_en_d, man_preset_d;
+    logic [3:0] man_band_d, man_icp_d, band_wval;
+    logic [2:0] man_msel_d;
+    logic [4:0] man_vsel_d;
+    logic       start_evt, ratio_evt, band_evt;
+    logic       st_busy, st_no_band, st_near_end;
+    logic [2:0] st_state;
+    logic [3:0] sticky_set;
+    logic [7:0] count_q, gain_q;
+    logic       lock_q;
 
     kagero_regs u_regs (
-        .ref_clk    (ref_clk),
-        .rst_sync_n (rst_sync_n),
-        .reg_addr   (reg_addr),
-        .reg_wdata  (reg_wdata),
-        .reg_we     (reg_we),
-        .reg_re     (reg_re),
-        .reg_rdata  (reg_rdata),
-        .st_locked  (lock),
-        .st_busy    (1'b0),      // sequencer: next issue
-        .st_no_band (1'b0),      // sequencer: next issue
-        .st_near_end(1'b0),      // sequencer: next issue
-        .st_state   (3'd0),      // sequencer: next issue
-        .sticky_set (3'b000),    // lock detector and sequencer: next issue
-        .count_in   (8'h00),     // fb counters: next issue
-        .gain_in    (8'h00),     // trim: next issue
-        .band       (band),
-        .icp        (icp),
-        .msel       (msel),
-        .vsel       (vsel),
-        .cp_en      (cp_en),
-        .preset     (preset),
-        .pd         (pd)
-    );
+        .ref_clk, .rst_sync_n, .reg_addr, .reg_wdata, .reg_we, .reg_re, .reg_rdata,
+        .st_locked(lock), .st_busy, .st_no_band, .st_near_end, .st_state, .sticky_set,
+        .count_in(count_q), .gain_in(gain_q),
+        .band_live(band), .icp_live(icp), .vsel_live(vsel), .pd_live(pd),
+        .auto_d, .standby_d, .man_cp_en_d, .man_preset_d, .man_band_d, .man_icp_d,
+        .man_msel_d, .man_vsel_d, .start_evt, .ratio_evt, .band_evt, .band_wval);
 
-    assign lock = 1'b0;  // lock detector: next issue
+    always_ff @(posedge ref_clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) pd <= 1'b0;
+        else             pd <= standby_d;
+    end
+
+    // TRIM LAW
+    logic       trim_start, trim_busy, trim_done;
+    logic [4:0] trim_n, trim_tap;
+    logic [9:0] trim_ct, c25, c75;
+    logic [3:0] trim_code;
+
+    kagero_trim u_trim (
+        .clk(ref_clk), .rst_n(rst_sync_n), .start(trim_start), .n(trim_n), .c25, .c75,
+        .ct(trim_ct), .busy(trim_busy), .done(trim_done), .code(trim_code), .tap(trim_tap));
+
+    // LOCK DETECTOR
+    logic ld_run, ld_watch, lock_ok, lol;
+
+    kagero_lockdet #(.W(W)) u_lockdet (
+        .ref_clk, .rst_sync_n, .run(ld_run), .watch(ld_watch), .pfd_wide(wide_q), .rise_cnt,
+        .no_fb, .gap_evt, .lock_ok, .lol);
+
+    // SEQUENCER
+    kagero_seq #(.W(W)) u_seq (
+        .ref_clk, .rst_sync_n, .auto_d, .standby_d, .man_cp_en_d, .man_preset_d, .man_band_d,
+        .man_icp_d, .man_msel_d, .man_vsel_d, .start_evt, .ratio_evt, .band_evt, .band_wval,
+        .rise_cnt, .fall_cnt, .gap_evt, .vc_near, .lock_ok, .lol,
+        .trim_start, .trim_n, .trim_ct, .c25, .c75, .trim_busy, .trim_done, .trim_code,
+        .trim_tap, .band, .icp, .msel, .vsel, .cp_en, .preset, .div_hold, .lock_q,
+        .ld_run, .ld_watch, .st_busy, .st_no_band, .st_near_end, .st_state, .sticky_set,
+        .count_q, .gain_q);
+
+    // LOCK PIN: the ref-domain flag, dropped at once by the fb-domain watchdog (R9)
+    assign lock = lock_q & ~ref_lost;
 endmodule

@@ -5,7 +5,7 @@ package kagero_pkg;
     localparam real FC_TARGET_HZ = 1.7e6;   // closed-loop bandwidth ~2.7 MHz after trim (R13)
 
     // PUMP RATIO
-    localparam real RHO = 0.0335;           // Icp(1) R / VDD: Icp(8) R / VDD = 0.268 measured, tt
+    localparam real RHO = 0.0178;           // Icp(1) R / VDD: Icp(8) R / VDD = 0.1428 (pfdcp, tt, 2026-12-21)
 
     // TRIM CONSTANT
     // code = round(K N c25 c75 / (Delta ct^2)), K = 8 pi FC_TARGET Tref / rho

@@ -1,33 +1,14 @@
-/*
- * kagero_regs.h: register map of the kagero-clk PLL IP (the one source of the map).
- *
- * Port: 8-bit registers on the ref_clk domain, addressed by reg_addr[3:0]. A write is
- * reg_we = 1 with reg_addr and reg_wdata held over one rising edge of ref_clk; the register and
- * the analog controls it drives change at that edge. A read is reg_re = 1 over one rising
- * edge; reg_rdata holds the value from that edge until the next read. Reserved bits read 0.
- *
- * rtl/kagero_regs.sv implements this map; tests/test_regmap.py parses this file and checks
- * the RTL's addresses, fields and reset values against it (make test-logic).
- *
- * Built in this issue: the register block and the manual path. The sequencer, the fb
- * counters, the lock detector and the standby sequence come in the next issue; every field
- * that depends on them is marked "later" below and reads 0 until then.
- *
- * Macro names: KAGERO_<REG>_ADDR, KAGERO_<REG>_RESET, KAGERO_<REG>_<FIELD>_SHIFT and _MASK
- * (the mask is in place, already shifted), single-bit fields also as KAGERO_<REG>_<FIELD>.
- * Access: a register with KAGERO_<REG>_RW_MASK is read/write (those bits); one with
- * KAGERO_<REG>_W1C_MASK is write-1-to-clear; any other is read-only.
- */
+/* Register map of kagero-clk: 8-bit registers on the ref_clk domain, reg_addr[3:0]. */
 #ifndef KAGERO_REGS_H
 #define KAGERO_REGS_H
 
 /* ---- CTRL (0x0, read/write) ------------------------------------------------------------
- * enable  : start the automatic sequence (later: read by the sequencer; no effect yet).
- * standby : drives pd (1 = standby: every block off but the bias core, codes kept).
- * manual  : 1 = the analog controls follow the registers (manual path, built here).
- *           0 = automatic (later); until the sequencer exists cp_en and preset stay 0 and
- *           band, icp, msel, vsel follow BAND, TRIM, RATIO, TAP in either mode.
- * restart : write 1 to restart the sequence (later); self-clearing, always reads 0.
+ * enable  : with manual = 0, the automatic sequence runs; written 0 -> 1, a cold start.
+ * standby : drives pd (1 = standby: every block off but the bias core; codes and the
+ *           lock-point tap kept; exit bias, preset, close).
+ * manual  : 1 = band, icp, msel, vsel follow BAND, TRIM, RATIO, TAP, and cp_en, preset follow
+ *           CTRL (manual path). With enable = 0 the same holds, cp_en and preset stay 0.
+ * restart : write 1 in automatic mode for a cold start; never stored, reads 0.
  * cp_en   : pump live; reaches the cp_en output when manual = 1 and standby = 0.
  * preset  : drive vctrl and C1's plate to tap TAP.vsel; reaches the preset output when
  *           manual = 1 and standby = 0.
@@ -55,8 +36,11 @@
 #define KAGERO_CTRL_PRESET          0x20u
 
 /* ---- RATIO (0x1, read/write) -----------------------------------------------------------
- * msel: feedback ratio N = 8 + 2*msel (M = 4 + msel), 0..4 -> N = 8..16.
- * A write above 4 is stored as 4 (pcount counts M = 4..8 only).
+ * msel: feedback ratio N = 8 + 2*msel (M = 4 + msel), 0..4 -> N = 8..16; in automatic mode
+ * the target. A write above 4 is stored as 4 (pcount counts M = 4..8 only). In automatic
+ * mode a change keeps the band and the trim counts when the new target count 16 N lies
+ * between them (new code and tap, preset, close), else searches again; a write of the
+ * present value does nothing.
  */
 #define KAGERO_RATIO_ADDR           0x1u
 #define KAGERO_RATIO_RESET          0x04u
@@ -67,7 +51,8 @@
 #define KAGERO_N_FROM_MSEL(m)       (8u + 2u * (m))
 
 /* ---- BAND (0x2, read/write) ------------------------------------------------------------
- * band: ring capacitor bank code, 0 = no bank caps = fastest, 15 = slowest.
+ * band: ring capacitor bank code, 0 = no bank caps = fastest, 15 = slowest. Reads the band
+ * driven. In automatic mode a write of another band trims again in that band.
  */
 #define KAGERO_BAND_ADDR            0x2u
 #define KAGERO_BAND_RESET           0x00u
@@ -76,7 +61,8 @@
 #define KAGERO_BAND_BAND_MASK       0x0Fu
 
 /* ---- TRIM (0x3, read/write) ------------------------------------------------------------
- * icp: pump current Icp = icp x Iunit, 0..15 (later: written by the trim, read back here).
+ * icp: pump current Icp = icp x Iunit, 0..15. Reads the code driven (the trim's code in
+ * automatic mode); a write sets the manual value.
  */
 #define KAGERO_TRIM_ADDR            0x3u
 #define KAGERO_TRIM_RESET           0x08u
@@ -86,7 +72,7 @@
 
 /* ---- TAP (0x4, read/write) -------------------------------------------------------------
  * vsel: preset tap k = 0..16, t_k = (24 + k)/64 * vdd; 8 = v50. A write above 16 is stored
- * as 16 (the ladder has 17 taps).
+ * as 16 (the ladder has 17 taps). Reads the tap driven; a write sets the manual value.
  */
 #define KAGERO_TAP_ADDR             0x4u
 #define KAGERO_TAP_RESET            0x08u
@@ -96,12 +82,12 @@
 #define KAGERO_TAP_VSEL_MAX         16u
 
 /* ---- STATUS (0x5, read-only; writes ignored) ---------------------------------------------
- * locked  : the lock output (later: lock detector; reads 0 now).
- * busy    : sequence running (later; reads 0 now).
- * standby : pd as driven to the analog (built: equals CTRL.standby).
- * no_band : no band reaches the target, FAIL (later; reads 0 now).
- * near_end: locked vctrl outside the middle half (later; reads 0 now).
- * state   : sequencer state (later; reads 0 now).
+ * locked  : the lock output.
+ * busy    : sequence running (bias, search, trim, preset, close).
+ * standby : pd as driven to the analog.
+ * no_band : no band reaches the target (state FAIL).
+ * near_end: locked with vctrl below 0.3 or above 0.7 vdd (vc_lo, vc_hi); no loss of lock.
+ * state   : KAGERO_STATE_* below.
  */
 #define KAGERO_STATUS_ADDR          0x5u
 #define KAGERO_STATUS_RESET         0x00u
@@ -122,15 +108,24 @@
 #define KAGERO_STATUS_NEAR_END      0x10u
 #define KAGERO_STATUS_STATE_SHIFT   5u
 #define KAGERO_STATUS_STATE_MASK    0xE0u
+#define KAGERO_STATE_IDLE           0u  /* manual, disabled or standby */
+#define KAGERO_STATE_BIAS           1u
+#define KAGERO_STATE_SEARCH         2u
+#define KAGERO_STATE_TRIM           3u
+#define KAGERO_STATE_PRESET         4u
+#define KAGERO_STATE_CLOSE          5u
+#define KAGERO_STATE_LOCKED         6u
+#define KAGERO_STATE_FAIL           7u
 
 /* ---- STICKY (0x6, read / write 1 to clear) ---------------------------------------------
- * lol        : loss of lock seen (later: set by the lock detector; nothing sets it yet).
- * search_fail: no band reached the target (later: set by the sequencer; nothing sets it yet).
- * lock_seen  : lock was reached (later: set by the lock detector; nothing sets it yet).
+ * lol        : loss of lock, or no lock within 256 cycles of closing.
+ * search_fail: no band reached the target.
+ * lock_seen  : lock was reached.
+ * gap        : the reference stopped (feedback-domain watchdog).
  */
 #define KAGERO_STICKY_ADDR              0x6u
 #define KAGERO_STICKY_RESET             0x00u
-#define KAGERO_STICKY_W1C_MASK          0x07u  /* bits a written 1 clears */
+#define KAGERO_STICKY_W1C_MASK          0x0Fu  /* bits a written 1 clears */
 #define KAGERO_STICKY_LOL_SHIFT         0u
 #define KAGERO_STICKY_LOL_MASK          0x01u
 #define KAGERO_STICKY_LOL               0x01u
@@ -140,9 +135,13 @@
 #define KAGERO_STICKY_LOCK_SEEN_SHIFT   2u
 #define KAGERO_STICKY_LOCK_SEEN_MASK    0x04u
 #define KAGERO_STICKY_LOCK_SEEN         0x04u
+#define KAGERO_STICKY_GAP_SHIFT         3u
+#define KAGERO_STICKY_GAP_MASK          0x08u
+#define KAGERO_STICKY_GAP               0x08u
 
 /* ---- COUNT (0x7, read-only) ------------------------------------------------------------
- * count: fb count of the last window (later: fb counters; reads 0 now).
+ * count: fb count of the last window: rising edges over 32 cycles in the search, half the
+ *        count of both edges over 64 cycles in the trim.
  */
 #define KAGERO_COUNT_ADDR           0x7u
 #define KAGERO_COUNT_RESET          0x00u
@@ -150,7 +149,7 @@
 #define KAGERO_COUNT_COUNT_MASK     0xFFu
 
 /* ---- GAIN (0x8, read-only) -------------------------------------------------------------
- * gain: the trim's gain measurement (later: its encoding comes with the trim; reads 0 now).
+ * gain: the trim's Delta = c75 - c25, both fb edges over 64 cycles at N = 8, 255 at most.
  */
 #define KAGERO_GAIN_ADDR            0x8u
 #define KAGERO_GAIN_RESET           0x00u

@@ -1,14 +1,6 @@
 cosim_smoke: kagero_logic under d_cosim (Verilator), register writes and reads at 50 MHz
-* Plain ngspice, no kit. Run from the project root after `make cosim`:
-*   ngspice -b tests/cosim_smoke.sp        (or: make cosim-smoke)
-* ref_clk: an analog 50 MHz clock through an adc_bridge, as in the loop deck. Register port: a
-* d_source reading tests/cases/cosim_smoke.vec (bus changes at 20k ns, sampled at 10 + 20k ns).
-* Outputs: dac_bridges to analog nodes named as the blocks' ports (b0..b3, icp0..icp3, m0..m2,
-* vs0..vs4, cp_en, preset, pd) and rd0..rd7, lock. The .control section decodes them at 15 ns
-* after each edge, prints a CHECK line a sample, a FAIL line for each field that differs, and
-* `cosim_smoke_failures = N`; it quits with status 1 when N > 0.
-* Delays (XSPICE defaults are 1 ns, so every one is given): adc_bridge 10 ps, d_cosim 100 ps
-* (stands for a sky130hd clock-to-q), dac_bridge rise/fall 100 ps.
+* run from the project root after 'make cosim' (make cosim-smoke)
+* delays given explicitly (XSPICE defaults 1 ns): adc_bridge 10 ps, d_cosim 100 ps, dac_bridge 100 ps
 
 .param vdd=1.8
 Vdd vdd 0 {vdd}
@@ -18,7 +10,7 @@ Vref ref 0 PULSE(0 {vdd} 9.95n 0.1n 0.1n 9.9n 20n)
 .model adc_clk adc_bridge(in_low={0.5*vdd-0.01} in_high={0.5*vdd+0.01} rise_delay=10p fall_delay=10p)
 a_ref [ref] [ref_clk] adc_clk
 
-* register port stimulus (and the four inputs unused in this issue, held at 0)
+* register port stimulus; fb_clk, pfd_wide, vc_lo, vc_hi held at 0
 .model bus_src d_source(input_file="tests/cases/cosim_smoke.vec")
 a_bus [rst_n reg_re reg_we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 fb_clk pfd_wide vc_lo vc_hi] bus_src
 

@@ -1,22 +1,6 @@
-// tb_regmap: testbench of tests/test_regmap.py. It replays an operation file written by that
-// script from sw/kagero_regs.h (every expected value comes from the header) against
-// kagero_logic (the chip's logic top) and a bare kagero_regs whose STATUS / STICKY / COUNT / GAIN
-// inputs it drives (nothing drives them in kagero_logic yet).
-//
-// Operation file (+ops=FILE), one operation a line, five hex numbers: op addr data sel exp
-//   op 0 write   addr <- data (reg_we over one rising edge)
-//   op 1 read    addr on kagero_logic, check reg_rdata == exp
-//   op 2 read    addr on the bare kagero_regs, check its reg_rdata == exp
-//   op 3 check   kagero_logic output number sel == exp (0 band, 1 icp, 2 msel, 3 vsel,
-//                4 cp_en, 5 preset, 6 pd, 7 lock, 8 reg_rdata)
-//   op 4 drive   bare kagero_regs input number sel <- data (0 st_locked, 1 st_busy,
-//                2 st_no_band, 3 st_near_end, 4 st_state, 5 count_in, 6 gain_in, 7 sticky_set
-//                for one cycle)
-//   op 5 rst_n   <- data, at a falling edge of ref_clk
-//   op 6 wait    data falling edges
-// Every operation starts and ends at a falling edge of ref_clk, so the bus is set half a cycle
-// before the rising edge that samples it and a write or read takes one cycle.
-// Prints "FAIL <line> got <g> exp <e>" per failed check, then regmap_checks and regmap_failures.
+// Replays tests/test_regmap.py's operation file against kagero_logic and a bare kagero_regs.
+// op addr data sel exp: 0 write, 1 read logic, 2 read bare, 3 check output sel, 4 drive bare
+// input sel, 5 rst_n, 6 wait; each starts and ends at a falling edge of ref_clk.
 `timescale 1ns/1ps
 module tb_regmap;
     logic clk = 1'b0, rst_n = 1'b0;
@@ -27,22 +11,25 @@ module tb_regmap;
     logic [3:0] band, icp;
     logic [2:0] msel;
     logic [4:0] vsel;
-    logic cp_en, preset, pd, lock;
+    logic cp_en, preset, pd, lock, div_hold;
     logic st_locked = 1'b0, st_busy = 1'b0, st_no_band = 1'b0, st_near_end = 1'b0;
-    logic [2:0] st_state = '0, sticky_set = '0;
+    logic [2:0] st_state = '0;
+    logic [3:0] sticky_set = '0;
     logic [7:0] count_in = '0, gain_in = '0;
 
     always #10 clk = ~clk;  // 50 MHz ref_clk
 
     kagero_logic dut (.ref_clk(clk), .rst_n, .reg_addr, .reg_wdata, .reg_we, .reg_re,
         .reg_rdata(rdata_l), .fb_clk(1'b0), .pfd_wide(1'b0), .vc_lo(1'b0), .vc_hi(1'b0),
-        .band, .icp, .msel, .cp_en, .preset, .vsel, .pd, .lock);
+        .band, .icp, .msel, .cp_en, .preset, .vsel, .pd, .div_hold, .lock);
 
     /* verilator lint_off PINCONNECTEMPTY */
     kagero_regs regs (.ref_clk(clk), .rst_sync_n(dut.rst_sync_n), .reg_addr, .reg_wdata,
         .reg_we, .reg_re, .reg_rdata(rdata_r), .st_locked, .st_busy, .st_no_band, .st_near_end,
-        .st_state, .sticky_set, .count_in, .gain_in, .band(), .icp(), .msel(), .vsel(),
-        .cp_en(), .preset(), .pd());
+        .st_state, .sticky_set, .count_in, .gain_in, .band_live(4'd0), .icp_live(4'd0),
+        .vsel_live(5'd0), .pd_live(pd), .auto_d(), .standby_d(), .man_cp_en_d(),
+        .man_preset_d(), .man_band_d(), .man_icp_d(), .man_msel_d(), .man_vsel_d(),
+        .start_evt(), .ratio_evt(), .band_evt(), .band_wval());
     /* verilator lint_on PINCONNECTEMPTY */
 
     int fd, n, line_no = 0, checks = 0, failures = 0;
@@ -59,6 +46,7 @@ module tb_regmap;
             5: return int'(preset);
             6: return int'(pd);
             7: return int'(lock);
+            9: return int'(div_hold);
             default: return int'(rdata_l);
         endcase
     endfunction
@@ -101,7 +89,7 @@ module tb_regmap;
                     5: count_in    = data[7:0];
                     6: gain_in     = data[7:0];
                     default: begin
-                        sticky_set = data[2:0]; @(negedge clk); sticky_set = '0;
+                        sticky_set = data[3:0]; @(negedge clk); sticky_set = '0;
                     end
                 endcase
                 5: rst_n = data[0];

@@ -1,17 +1,5 @@
 #!/usr/bin/env python3
-"""test_regmap: the RTL register block agrees with sw/kagero_regs.h.
-
-Parses the header (addresses, reset values, fields, RW / W1C masks, saturation maxima) and
-writes an operation file whose expected values all come from it; tests/tb_regmap.sv, built by
-Verilator (--binary), replays it against kagero_logic (the chip's logic top, for reset values,
-the reset synchroniser, access and the manual path to the analog controls) and against a bare
-kagero_regs (whose STATUS, STICKY, COUNT and GAIN inputs the testbench drives, since nothing
-drives them yet in kagero_logic). g++ also compiles the header and must read the same addresses and reset values.
-Prints `regmap_checks = N` and `regmap_failures = N`; exits 1 on any failure, on a header it
-cannot read or compile, or when Verilator or g++ is missing (a check that cannot run never passes).
-
-Run from anywhere: python3 tests/test_regmap.py   (also `make test-logic`)
-"""
+"""The RTL register block against sw/kagero_regs.h (Verilator, tests/tb_regmap.sv)."""
 import os
 import re
 import shutil
@@ -22,7 +10,9 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 HEADER = os.path.join(ROOT, "sw", "kagero_regs.h")
 RTL = [os.path.join(ROOT, "rtl", f) for f in
-       ("kagero_rst_sync.sv", "kagero_regs.sv", "kagero_logic.sv")]
+       ("kagero_pkg.sv", "kagero_rst_sync.sv", "kagero_fbcount.sv", "kagero_watchdog.sv",
+        "kagero_trim.sv", "kagero_lockdet.sv", "kagero_regs.sv", "kagero_seq.sv",
+        "kagero_logic.sv")]
 TB = os.path.join(ROOT, "tests", "tb_regmap.sv")
 BUILD_TESTS = os.path.join(ROOT, "build", "tests")
 WORK = None  # this run's own folder under build/tests (runs at once must not share one)
@@ -33,7 +23,7 @@ FIELD_OUTPUT = {("RATIO", "MSEL"): "msel", ("BAND", "BAND"): "band",
 # STATUS field -> kagero_regs input that feeds it (STANDBY comes from pd itself)
 STATUS_INPUT = {"LOCKED": "st_locked", "BUSY": "st_busy", "NO_BAND": "st_no_band",
                 "NEAR_END": "st_near_end", "STATE": "st_state"}
-STICKY_FIELDS = ("LOL", "SEARCH_FAIL", "LOCK_SEEN")
+STICKY_FIELDS = ("LOL", "SEARCH_FAIL", "LOCK_SEEN", "GAP")
 
 
 def die(msg):
@@ -86,7 +76,7 @@ def stored(reg, w):
 
 
 OUT_SEL = {"band": 0, "icp": 1, "msel": 2, "vsel": 3, "cp_en": 4, "preset": 5, "pd": 6,
-           "lock": 7, "reg_rdata": 8}
+           "lock": 7, "reg_rdata": 8, "div_hold": 9}
 IN_SEL = {"st_locked": 0, "st_busy": 1, "st_no_band": 2, "st_near_end": 3, "st_state": 4,
           "count_in": 5, "gain_in": 6, "sticky_set": 7}
 
@@ -135,9 +125,11 @@ def build_ops(regs):
         """Expected analog controls of kagero_logic for register contents {REG: value}."""
         c = state["CTRL"]
         bit = lambda f: (c >> cb[f]) & 1
+        if bit("ENABLE") and not bit("MANUAL"):
+            return {"pd": bit("STANDBY"), "lock": 0}  # automatic: the sequencer drives the rest
         exp = {"cp_en": bit("MANUAL") & bit("CP_EN") & (1 - bit("STANDBY")),
                "preset": bit("MANUAL") & bit("PRESET") & (1 - bit("STANDBY")),
-               "pd": bit("STANDBY"), "lock": 0}
+               "pd": bit("STANDBY"), "lock": 0, "div_hold": 0}
         for (r, f), port in FIELD_OUTPUT.items():
             s, m, _ = regs[r]["fields"][f]
             exp[port] = (state[r] & m) >> s
@@ -181,7 +173,7 @@ def build_ops(regs):
             check_outputs(state, "%s = 0x%02x" % (name, w))
             t.rd(reg["addr"], state[name], "%s = 0x%02x read back" % (name, w))
 
-    # -- STATUS.standby follows CTRL.standby; every other STATUS field reads 0 in kagero_logic
+    # -- STATUS.standby follows CTRL.standby; every other STATUS field reads 0 out of automatic mode
     for sb in (1, 0):
         w = (state["CTRL"] & ~ctrl["fields"]["STANDBY"][1]) | (sb << cb["STANDBY"])
         state["CTRL"] = stored(ctrl, w)
@@ -233,7 +225,7 @@ def build_ops(regs):
             t.drive(port, v)
             t.rd(regs[name]["addr"], v, "%s reads %s = 0x%02x" % (name, port, v), dut="regs")
         t.drive(port, 0)
-    t.rd(sk["addr"], 0, "STICKY reads 0 in kagero_logic (nothing sets it yet)")
+    t.rd(sk["addr"], 0, "STICKY reads 0 in kagero_logic (no sequence ran)")
     # reg_rdata holds between reads
     t.rd(regs["TRIM"]["addr"], state["TRIM"], "read TRIM")
     t.wait(3)

@@ -1,0 +1,94 @@
+"""The model bench's logic runs: cold start over the five ratios on a given table, and the trim law
+on given rows (tests/logic/run_model_cases.py)."""
+import csv
+import json
+import os
+
+import cocotb
+
+from rig import Rig, cold_start
+
+
+@cocotb.test()
+async def cold_starts(dut):
+    from model.tables import load
+    tab = load(os.environ["MODEL_TABLES"])
+    out = []
+    for n in (8, 10, 12, 14, 16):
+        r = await cold_start(Rig(dut), tab, n, max_cycles=2500)
+        out.append(dict(n=n, locked=bool(r["locked"]), state=r["state"], band=int(r["band"]), icp=int(r["icp"]),
+                        c25=r["c25"], c75=r["c75"], vctrl=float(r["vctrl"]), cold_us=float(r["cold_us"]),
+                        middle=bool(r["middle"])))
+    with open(os.path.join(os.environ["MODEL_OUT"], "cold_starts.json"), "w") as fh:
+        json.dump(out, fh, indent=1)
+
+
+@cocotb.test()
+async def trim_law(dut):
+    rows = []
+    with open(os.environ["MODEL_CSV"]) as fh:
+        for row in csv.reader(fh):
+            if not row or not row[0].strip() or row[0].strip().startswith("#") or not row[0].strip().isdigit():
+                continue
+            rows.append(tuple(int(float(x)) for x in row[:4]))
+    rig = Rig(dut)
+    await rig.start()
+    out = []
+    for n, c25, c75, ct in rows:
+        dut.tl_n.value, dut.tl_c25.value, dut.tl_c75.value, dut.tl_ct.value = n, c25, c75, ct
+        dut.tl_start.value = 1
+        await rig.step()
+        dut.tl_start.value = 0
+        for _ in range(40):
+            await rig.step()
+            if not int(dut.tl_busy.value):
+                break
+        out.append(dict(n=n, c25=c25, c75=c75, ct=ct, code=int(dut.tl_code.value), tap=int(dut.tl_tap.value)))
+    with open(os.path.join(os.environ["MODEL_OUT"], "trim_law.json"), "w") as fh:
+        json.dump(out, fh, indent=1)
+
+
+@cocotb.test()
+async def relocks(dut):
+    """Locked at N = 16: standby of 1 ms, 100 ms and 1 s (the table's leakage, and with vctrl at 0 V and
+    at VDD), each exit timed to |pe| <= 250 ps; then a one-step ratio change inside the band, if the
+    counts hold one."""
+    from model.tables import load
+    from rig import R, STATES, settle_k
+    tab = load(os.environ["MODEL_TABLES"])
+    rig = Rig(dut)
+    r = await cold_start(rig, tab, 16, max_cycles=2500)
+    out = []
+    if not r["locked"]:
+        out.append(dict(case="cold start", locked=False, relock_us=r["cold_us"]))
+    else:
+        for t in (1e-3, 100e-3, 1.0):
+            for rail in (None, 0.0, tab.vdd):
+                await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_STANDBY"])
+                await rig.step(20)
+                rig.loop.standby(t)
+                if rail is not None:
+                    rig.loop.vctrl = rig.loop.vcz = rail
+                out.append(await timed(rig, "standby %g s%s" % (t, "" if rail is None else ", vctrl %.2f V" % rail),
+                                       "CTRL", R["CTRL_ENABLE"]))
+        n2 = 14 if r["c25"] <= 16 * 14 <= r["c75"] else None
+        if n2:
+            out.append(await timed(rig, "ratio N 16 -> 14 in band", "RATIO", 3))
+        else:
+            out.append(dict(case="ratio N 16 -> 14: outside the band's counts (c25 %d, c75 %d), not run"
+                            % (r["c25"], r["c75"]), locked=None, relock_us=None))
+    with open(os.path.join(os.environ["MODEL_OUT"], "relocks.json"), "w") as fh:
+        json.dump(out, fh, indent=1)
+
+
+async def timed(rig, case, reg, value):
+    """Write reg, run to lock + 64 cycles; the time from the write's edge to |pe| held within 250 ps."""
+    from rig import run_to_lock, settle_k
+    rig.trace, rig.rec = [], True
+    k0 = rig.k + 1
+    await rig.write(reg, value)
+    locked = await run_to_lock(rig, 1500)
+    rig.rec = False
+    ks = settle_k([x for x in rig.trace if x[0] >= k0])
+    end = ks if (locked and ks is not None) else rig.k
+    return dict(case=case, locked=bool(locked), relock_us=(end - k0) * 0.02)

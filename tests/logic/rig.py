@@ -1,0 +1,215 @@
+"""kagero_logic under cocotb, closed around the sampled loop (model.sampled) one reference period a step."""
+import math
+import os
+import re
+
+from cocotb.triggers import Timer
+from cocotb.utils import get_sim_time
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+TREF = 20e-9
+TREF_PS = 20000
+T0_PS = 5000              # first reference instant of tests/logic/tb_logic.sv
+
+
+def reg_map():
+    """Every #define of sw/kagero_regs.h, without the KAGERO_ prefix."""
+    regs = {}
+    with open(os.path.join(ROOT, "sw", "kagero_regs.h")) as fh:
+        for m in re.finditer(r"^#define\s+KAGERO_(\w+)\s+\(?(0x[0-9A-Fa-f]+|\d+)u?\)?", fh.read(), re.M):
+            regs[m.group(1)] = int(m.group(2), 0)
+    return regs
+
+
+def pkg_constants():
+    """FC_TARGET_HZ, RHO and K_FIX's fraction bits from rtl/kagero_pkg.sv."""
+    with open(os.path.join(ROOT, "rtl", "kagero_pkg.sv")) as fh:
+        text = fh.read()
+    get = lambda name: float(re.search(r"localparam\s+real\s+%s\s*=\s*([0-9.eE+-]+)" % name, text).group(1))
+    return get("FC_TARGET_HZ"), get("RHO"), int(re.search(r"K_FRAC\s*=\s*(\d+)", text).group(1))
+
+
+R = reg_map()
+FC, RHO, K_FRAC = pkg_constants()
+K = 8 * math.pi * FC * TREF / RHO
+K_FIX = int(K * 2 ** K_FRAC + 0.5)
+
+
+def law_code(n, c25, c75, ct, k_fix=K_FIX):
+    """code = round(K N c25 c75 / (Delta ct^2)), clipped to 1..15, with the RTL's fixed-point K."""
+    d = c75 - c25
+    if d <= 0:
+        return 15
+    x = k_fix * n * c25 * c75
+    y = d * ct * ct * 2 ** K_FRAC
+    return min(15, max(1, (2 * x + y) // (2 * y)))
+
+
+def law_tap(c25, c75, ct):
+    """tap = round(16 c75 (ct - c25) / (ct Delta)), clipped to 0..16."""
+    d = c75 - c25
+    if d <= 0 or ct <= 0:
+        return 16
+    x = 16 * c75 * max(0, ct - c25)
+    y = ct * d
+    return min(16, (2 * x + y) // (2 * y))
+
+
+def decode(v):
+    """tb_logic's ctl = {div_hold, lock, pd, vsel[4:0], preset, cp_en, msel[2:0], icp[3:0], band[3:0]}."""
+    return {"band": v & 15, "icp": (v >> 4) & 15, "msel": (v >> 8) & 7, "cp_en": (v >> 11) & 1,
+            "preset": (v >> 12) & 1, "vsel": (v >> 13) & 31, "pd": (v >> 18) & 1,
+            "lock": (v >> 19) & 1, "div_hold": (v >> 20) & 1}
+
+
+class Rig:
+    """One reference period a step: at 1 ps after reference instant k the controls are read, the loop
+    advances one period from them, and its feedback edges, pfd_wide, vc_lo and vc_hi are handed to the
+    testbench, which plays the edges from instant k; bus operations set now are sampled at edge k + 1."""
+
+    def __init__(self, dut, loop=None):
+        self.dut = dut
+        self.loop = loop
+        self.k = 0                 # periods stepped
+        self.seq = 0
+        self.skip = 0              # reference edges still to skip
+        self.stopped = False       # this period has no reference edge
+        self.fb_on = True
+        self.ctl = decode(0)
+        self.last = None           # the last Period
+        self.rec = False
+        self.trace = []            # (k, ctl, Period) while recording
+        self.hook = None           # called each period after the controls are read
+
+    async def start(self, loop=None):
+        d = self.dut
+        self.loop = loop
+        for name, v in (("rst_n", 0), ("reg_addr", 0), ("reg_wdata", 0), ("reg_we", 0), ("reg_re", 0),
+                        ("ref_run", 1), ("fb_prog", 0), ("fb_free", 0), ("fb_half_ps", 1000),
+                        ("fb_start_ps", 1), ("fb_free_go", 0), ("chk_en", 0), ("tl_start", 0),
+                        ("tl_n", 8), ("tl_c25", 0), ("tl_c75", 0), ("tl_ct", 0)):
+            getattr(d, name).value = v
+        now = get_sim_time("ps")
+        nxt = T0_PS + 1 + TREF_PS * max(0, math.ceil((now - T0_PS - 1) / TREF_PS))
+        if nxt > now:
+            await Timer(nxt - now, "ps")
+        self.skip, self.stopped, self.fb_on = 0, False, True
+        await self.step(3)
+        d.rst_n.value = 1
+        await self.step(3)
+
+    async def step(self, n=1):
+        d = self.dut
+        for _ in range(n):
+            self.ctl = c = decode(int(d.ctl.value))
+            if self.hook:
+                self.hook(self)
+            prog = (self.seq & 1) << 143
+            self.seq += 1
+            if self.loop is not None:
+                p = self.loop.period(c, ref_stopped=self.stopped) if self.stopped else self.loop.period(c)
+                self.last = p
+                if self.rec:
+                    self.trace.append((self.k, c, p))
+                if self.fb_on:
+                    ev = sorted([(t, 1) for t in p.fb_rise] + [(t, 0) for t in p.fb_fall])
+                    if len(ev) > 8:
+                        raise RuntimeError("more than 8 feedback edges in one reference period")
+                    for i, (t, lvl) in enumerate(ev):
+                        off = min(TREF_PS - 1, max(2, int(round(t * 1e12))))
+                        prog |= off << (16 * i) | lvl << (128 + i)
+                    prog |= len(ev) << 136
+                prog |= int(bool(p.pfd_wide)) << 140 | int(bool(p.vc_lo)) << 141 | int(bool(p.vc_hi)) << 142
+            d.fb_prog.value = prog
+            self.stopped = self.skip > 0
+            d.ref_run.value = 0 if self.stopped else 1
+            if self.skip:
+                self.skip -= 1
+            self.k += 1
+            await Timer(TREF_PS, "ps")
+            d.reg_we.value = 0
+            d.reg_re.value = 0
+        self.ctl = decode(int(d.ctl.value))
+
+    async def write(self, name, value):
+        d = self.dut
+        d.reg_addr.value = R[name + "_ADDR"]
+        d.reg_wdata.value = value
+        d.reg_we.value = 1
+        await self.step()
+
+    async def read(self, name):
+        d = self.dut
+        d.reg_addr.value = R[name + "_ADDR"]
+        d.reg_re.value = 1
+        await self.step()
+        return int(d.reg_rdata.value)
+
+    def state(self):
+        return int(self.dut.dut.u_seq.state.value)
+
+    def stop_ref(self, cycles):
+        """Skip the next `cycles` reference edges (the loop sees those periods with no reference edge)."""
+        self.skip = cycles
+
+
+# kagero_seq's state enum, in its order
+STATES = ("IDLE", "BIAS", "SEARCH", "TRIM", "CALC", "PRESET", "CLOSE", "LOCKED", "FAIL", "STANDBY")
+PE_OK = 250e-12           # phase error held within this counts as settled
+
+
+def tables_path():
+    return os.environ.get("LOGIC_TABLES", os.path.join(ROOT, "tests", "cases", "tables_tt.json"))
+
+
+def new_loop(tab, seed=0, **kw):
+    from model.sampled import SampledLoop
+    return SampledLoop(tab, seed=seed, **kw)
+
+
+def settle_k(trace):
+    """The period after the last one with the pump off or |pe| above 250 ps (None: never settled)."""
+    last = None
+    for k, c, p in trace:
+        if not c["cp_en"] or abs(p.pe) > PE_OK:
+            last = k
+    if last is None or last == trace[-1][0]:
+        return None
+    return last + 1
+
+
+async def run_to_lock(rig, max_cycles, extra=64):
+    """Step until the lock pin rises (then `extra` more) or the sequencer fails; True when locked."""
+    for _ in range(max_cycles):
+        await rig.step()
+        if rig.ctl["lock"]:
+            await rig.step(extra)
+            return bool(rig.ctl["lock"])
+        if rig.state() == STATES.index("FAIL"):
+            return False
+    return False
+
+
+async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
+    """Reset, RATIO for N, CTRL.enable; run to lock + 64 cycles. Returns the figures of the run."""
+    await rig.start(new_loop(tab, seed=seed, **loop_kw))
+    await rig.write("RATIO", (n - 8) // 2)
+    rig.trace = []
+    rig.rec = True
+    k_en = rig.k + 1                     # the edge that samples the enable write
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    locked = await run_to_lock(rig, max_cycles)
+    rig.rec = False
+    seq = rig.dut.dut.u_seq
+    tr = [t for t in rig.trace if t[0] >= k_en]
+    ks = settle_k(tr)
+    early = [k for k, c, p in tr if c["lock"] and abs(p.pe) > PE_OK]
+    tail = [p.vctrl for k, c, p in tr[-32:]]
+    res = dict(n=n, locked=locked, state=STATES[rig.state()], band=rig.ctl["band"], icp=rig.ctl["icp"],
+               c25=int(seq.c25.value), c75=int(seq.c75.value), vctrl=sum(tail) / len(tail),
+               k_en=k_en, k_settle=ks, early=early, k_end=rig.k,
+               k_lock=next((k for k, c, p in tr if c["lock"]), None))
+    end = ks if (locked and ks is not None) else rig.k
+    res["cold_us"] = (end - k_en) * TREF * 1e6
+    res["middle"] = locked and tab.v25 <= res["vctrl"] <= tab.v75
+    return res

@@ -1,0 +1,714 @@
+"""Cases of the logic bench: kagero_logic alone and closed around the sampled loop."""
+import math
+import os
+import random
+
+import cocotb
+from cocotb.triggers import Timer
+
+from rig import FC, K, R, RHO, ROOT, Rig, decode, law_code, law_tap
+
+
+
+def report(name, ok, detail):
+    """One line a case, read by tests/logic/run_logic.py."""
+    line = "%s %s: %s" % ("PASS" if ok else "FAIL", name, detail)
+    cocotb.log.info(line)
+    with open(os.environ.get("LOGIC_REPORT", "logic_report.txt"), "a") as fh:
+        fh.write(line + "\n")
+    assert ok, line
+
+
+# ---------------------------------------------------------------------------------------------
+# COUNTERS (R10): free-running fb, random phase, every 32-cycle and 64-cycle window within one
+# ---------------------------------------------------------------------------------------------
+async def counters_at(dut, f_hz, seed, windows=10000, phases=10):
+    rig = Rig(dut)
+    await rig.start()
+    rnd = random.Random(seed)
+    half = 0.5e12 / f_hz
+    err = dev = nwin = 0
+    for _ in range(phases):
+        dut.chk_en.value = 0
+        dut.fb_free.value = 0
+        await Timer(40, "ns")
+        # half period in whole ps, dithered per phase so the phase walks
+        dut.fb_half_ps.value = int(half) + rnd.randint(0, 1)
+        dut.fb_start_ps.value = rnd.randint(1, 20000)
+        dut.fb_free.value = 1
+        dut.fb_free_go.value = 1 - int(dut.fb_free_go.value)
+        await Timer(3, "us")
+        w0, e0 = int(dut.chk_windows.value), int(dut.chk_err.value)
+        dut.chk_en.value = 1
+        await Timer(int(windows / phases * 32 * 20 + 1500), "ns")
+        nwin += int(dut.chk_windows.value) - w0
+        err += int(dut.chk_err.value) - e0
+        dev = max(dev, int(dut.chk_maxdev.value))
+    dut.chk_en.value = 0
+    dut.fb_free.value = 0
+    return nwin, err, dev
+
+
+for _f in (15e6, 25e6, 50e6, 143e6):
+    async def _case(dut, f=_f):
+        nwin, err, dev = await counters_at(dut, f, seed=int(f))
+        report("r10_counts_%dmhz" % round(f / 1e6), nwin >= 10000 and err == 0 and dev <= 1,
+               "fb %.0f MHz, %d windows of 32 and 64 cycles, %d off by more than one, largest deviation %d"
+               % (f / 1e6, nwin, err, dev))
+    _case.__name__ = _case.__qualname__ = "r10_counts_%dmhz" % round(_f / 1e6)
+    globals()[_case.__name__] = cocotb.test()(_case)
+
+
+# ---------------------------------------------------------------------------------------------
+# TRIM LAW: the RTL's code and tap against the law, over ratios, counts and targets
+# ---------------------------------------------------------------------------------------------
+async def trim_rows(dut, rig, rows):
+    out = []
+    for n, c25, c75, ct in rows:
+        dut.tl_n.value, dut.tl_c25.value, dut.tl_c75.value, dut.tl_ct.value = n, c25, c75, ct
+        dut.tl_start.value = 1
+        await rig.step()
+        dut.tl_start.value = 0
+        for _ in range(40):
+            await rig.step()
+            if not int(dut.tl_busy.value):
+                break
+        out.append((int(dut.tl_code.value), int(dut.tl_tap.value)))
+    return out
+
+
+@cocotb.test()
+async def trim_law(dut):
+    rig = Rig(dut)
+    await rig.start()
+    rnd = random.Random(7)
+    rows = []
+    for n in (8, 10, 12, 14, 16):
+        ct = 16 * n
+        for _ in range(40):
+            c25 = rnd.randint(int(ct / 1.25), ct)
+            c75 = rnd.randint(max(ct, int(c25 * 1.1)), max(ct, int(c25 * 1.4)))
+            rows.append((n, c25, c75, ct))
+    got = await trim_rows(dut, rig, rows)
+    bad = [(r, g) for r, g in zip(rows, got) if g != (law_code(*r), law_tap(r[1], r[2], r[3]))]
+    # the fixed-point law against the real one: within half a step
+    worst = max(abs(g[0] - min(15, max(1, K * r[0] * r[1] * r[2] / ((r[2] - r[1]) * r[3] ** 2))))
+                for r, g in zip(rows, got))
+    report("trim_law", not bad and worst <= 0.5 + 1e-6,
+           "%d rows (N 8..16), %d differ from the law%s; largest |code - law| %.3f"
+           % (len(rows), len(bad), (": first %s -> %s" % bad[0]) if bad else "", worst))
+
+
+@cocotb.test()
+async def r10_no_fb(dut):
+    """A running fb never reads as missing; a stopped one does within 16 + 3 cycles."""
+    rig = Rig(dut)
+    await rig.start()
+    dut.fb_half_ps.value = 33333           # 15 MHz, the slowest fb
+    dut.fb_start_ps.value = 777
+    dut.fb_free.value = 1
+    dut.fb_free_go.value = 1 - int(dut.fb_free_go.value)
+    seen = 0
+    for _ in range(400):
+        await rig.step()
+        seen |= int(dut.dut.no_fb.value) if rig.k > 30 else 0
+    dut.fb_free.value = 0
+    n = None
+    for i in range(40):
+        await rig.step()
+        if int(dut.dut.no_fb.value):
+            n = i + 1
+            break
+    report("r10_no_fb", not seen and n is not None and n <= 20,
+           "fb at 15 MHz read as missing: %s; stopped fb flagged after %s cycles (limit 20)"
+           % ("yes" if seen else "no", n))
+
+
+@cocotb.test()
+async def r3_trim_edges(dut):
+    """R3: a ring with 1/f linear in vctrl, target at v25 and at v75 of a band: code within 8 % of
+    the local ideal 2 pi N f_c / (rho VDD Kvco)."""
+    rig = Rig(dut)
+    await rig.start()
+    rows, ideal = [], []
+    for n in (8, 12, 16):
+        ft = n * 50e6
+        for where in (0.0, 1.0):                 # target at v25, at v75
+            for span in (1.16, 1.22, 1.30):      # f75 / f25 of the band
+                # 1/f = (1/f25) (1 - s x), x = (v - v25) / (v75 - v25), f75 / f25 = 1 / (1 - s)
+                s = 1 - 1 / span
+                f25 = ft * (1 - s * where)
+                f75 = f25 * span
+                c25, c75 = round(16 * f25 / 50e6), round(16 * f75 / 50e6)
+                dv = 0.25                        # v75 - v25 in units of VDD
+                kvco_vdd = ft ** 2 * s / (f25 * dv)  # df/dv at the target, Hz per VDD
+                code = 2 * math.pi * n * FC / (RHO * kvco_vdd)
+                rows.append((n, c25, c75, 16 * n))
+                ideal.append(code)
+    got = await trim_rows(dut, rig, rows)
+    errs = [g[0] / c - 1 for g, c in zip(got, ideal)]
+    inside = [e for e, c in zip(errs, ideal) if 7 <= c <= 15]
+    worst = max(abs(e) for e in inside) if inside else float("nan")
+    report("r3_trim_edges", bool(inside) and worst <= 0.08,
+           "%d rows with the ideal code in 7..15 (of %d): largest code error %.1f %% (limit 8 %%)"
+           % (len(inside), len(rows), 100 * worst))
+
+
+@cocotb.test()
+async def manual_path(dut):
+    """tests/cases/loop_preset.vec's writes: band, icp, msel and cp_en from the registers."""
+    rig = Rig(dut)
+    await rig.start()
+    await rig.write("BAND", 2)
+    await rig.write("TRIM", 6)
+    await rig.write("RATIO", 4)
+    await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_MANUAL"] | R["CTRL_CP_EN"])
+    c = decode(int(dut.ctl.value))
+    ok = (c["band"], c["icp"], c["msel"], c["cp_en"], c["preset"], c["pd"], c["div_hold"]) == (2, 6, 4, 1, 0, 0, 0)
+    await rig.step(50)
+    c2 = decode(int(dut.ctl.value))
+    ok = ok and c2 == c and rig.state() == 0
+    report("manual_path", ok, "after the writes: band %d icp %d msel %d cp_en %d preset %d pd %d div_hold %d; "
+           "unchanged 50 cycles later: %s" % (c["band"], c["icp"], c["msel"], c["cp_en"], c["preset"], c["pd"],
+                                              c["div_hold"], c2 == c))
+
+
+# ---------------------------------------------------------------------------------------------
+# CLOSED AROUND THE SAMPLED LOOP (model.sampled) on the tt table
+# ---------------------------------------------------------------------------------------------
+from rig import STATES, PE_OK, cold_start, new_loop, run_to_lock, tables_path  # noqa: E402
+
+_TAB = None
+COLD = {}
+
+
+def tab():
+    global _TAB
+    if _TAB is None:
+        from model.tables import load
+        _TAB = load(tables_path())
+    return _TAB
+
+
+def cold_line(r):
+    return ("N %d: %s, band %d code %d c25 %d c75 %d, vctrl %.3f V, cold start %.2f us"
+            % (r["n"], "locked" if r["locked"] else "not locked (%s)" % r["state"], r["band"], r["icp"],
+               r["c25"], r["c75"], r["vctrl"], r["cold_us"]))
+
+
+for _n in (8, 10, 12, 14, 16):
+    async def _cold(dut, n=_n):
+        rig = Rig(dut)
+        r = await cold_start(rig, tab(), n)
+        COLD[n] = r
+        law = law_code(n, r["c25"], r["c75"], 16 * n)
+        delta = r["c75"] - r["c25"]
+        ok = r["locked"] and r["middle"] and r["icp"] == law and r["cold_us"] <= 12.0 and delta >= 23
+        report("cold_start_n%d" % n, ok, cold_line(r) + "; code by the law %d; Delta %d (at least 23); "
+               "vctrl in the middle half: %s" % (law, delta, "yes" if r["middle"] else "no"))
+    _cold.__name__ = _cold.__qualname__ = "cold_start_n%d" % _n
+    globals()[_cold.__name__] = cocotb.test()(_cold)
+
+
+@cocotb.test()
+async def r9_lock_not_early(dut):
+    """R9: over the five cold starts, the lock pin is never high with |pe| above 250 ps."""
+    bad = {n: len(r["early"]) for n, r in COLD.items() if r["early"]}
+    report("r9_lock_not_early", len(COLD) == 5 and not bad,
+           "%d cold starts; periods with lock high and |pe| > 250 ps: %s" % (len(COLD), bad or "none"))
+
+
+async def sticky(rig):
+    """STICKY, two cycles on (a set reaches the register one cycle after the state)."""
+    await rig.step(2)
+    v = await rig.read("STICKY")
+    return {f: bool(v & R["STICKY_" + f]) for f in ("LOL", "SEARCH_FAIL", "LOCK_SEEN", "GAP")}
+
+
+@cocotb.test()
+async def unreachable(dut):
+    """A ring at half speed: no band reaches 800 MHz; FAIL, STICKY.search_fail, lock low, no retry."""
+    rig = Rig(dut)
+    r = await cold_start(rig, tab(), 16, max_cycles=2500, f_scale=0.5)
+    await rig.step(300)
+    st = await rig.read("STATUS")
+    sk = await sticky(rig)
+    ok = (not r["locked"] and STATES[rig.state()] == "FAIL" and sk["SEARCH_FAIL"] and not rig.ctl["lock"]
+          and st & R["STATUS_NO_BAND"] and (st & R["STATUS_STATE_MASK"]) >> R["STATUS_STATE_SHIFT"] == R["STATE_FAIL"])
+    report("unreachable", ok, "state %s, STATUS 0x%02x, STICKY.search_fail %d, lock %d, 300 cycles later"
+           % (STATES[rig.state()], st, sk["SEARCH_FAIL"], rig.ctl["lock"]))
+
+
+@cocotb.test()
+async def fail_retry_after_gap(dut):
+    """R18: the unreachable ring with the reference stopped 20 cycles in the first search window:
+    the gap is discarded, the sequence fails, retries once from the search and fails for good."""
+    rig = Rig(dut)
+    seq = dut.dut.u_seq
+    states = []
+    first = []
+
+    def hook(r):
+        st = STATES[int(seq.state.value)]
+        if not states or states[-1] != st:
+            states.append(st)
+        if st == "SEARCH" and not first and int(seq.cyc.value) == 21 and r.skip == 0:
+            first.append(r.k)
+            r.stop_ref(20)
+    rig.hook = hook
+    await cold_start(rig, tab(), 16, max_cycles=2500, f_scale=0.5)
+    await rig.step(600)
+    rig.hook = None
+    sk = await sticky(rig)
+    ok = states.count("SEARCH") == 2 and states[-1] == "FAIL" and sk["GAP"] and sk["SEARCH_FAIL"]
+    report("fail_retry_after_gap", ok, "states %s; STICKY.gap %d, STICKY.search_fail %d"
+           % ("-".join(states), sk["GAP"], sk["SEARCH_FAIL"]))
+
+
+async def locked_at(rig, n, seed=0, **kw):
+    """A cold start to lock at N; the run's figures."""
+    r = await cold_start(rig, tab(), n, seed=seed, **kw)
+    if not r["locked"]:
+        raise AssertionError("no lock to start from: " + cold_line(r))
+    return r
+
+
+def states_of(rig, trace_states):
+    out = []
+    for s in trace_states:
+        if not out or out[-1] != s:
+            out.append(s)
+    return out
+
+
+async def watch(rig, cycles, stop=None):
+    """Step, recording the sequencer's state and the controls each period."""
+    seen = []
+    for _ in range(cycles):
+        await rig.step()
+        seen.append((STATES[rig.state()], dict(rig.ctl), rig.last))
+        if stop and stop(seen[-1]):
+            break
+    return seen
+
+
+@cocotb.test()
+async def r9_scaled_096(dut):
+    """R9: locked at N = 16, the ring scaled by 0.96: STICKY.lol within 2 us."""
+    rig = Rig(dut)
+    await locked_at(rig, 16)
+    await rig.write("STICKY", 0xF)
+    rig.loop.f_scale = 0.96
+    seen = await watch(rig, 100, stop=lambda s: not s[1]["lock"])
+    k_drop = len(seen) if not seen[-1][1]["lock"] else None
+    await rig.step(100 - len(seen))
+    sk = await sticky(rig)
+    report("r9_scaled_096", sk["LOL"] and k_drop is not None,
+           "lock dropped after %s cycles; STICKY.lol %d at 2 us" % (k_drop, sk["LOL"]))
+
+
+@cocotb.test()
+async def r9_ref_stop(dut):
+    """R9: locked at N = 16, ref_clk stopped: the lock pin drops within 64 fb cycles; STICKY.gap and
+    STICKY.lol set when it returns, and the loop locks again."""
+    rig = Rig(dut)
+    await locked_at(rig, 16)
+    await rig.write("STICKY", 0xF)
+    rig.stop_ref(100)
+    seen = await watch(rig, 101)
+    drop = next((i for i, s in enumerate(seen) if not s[1]["lock"]), None)
+    fb = sum(len(s[2].fb_rise) for s in seen[:drop + 1]) if drop is not None else None
+    await rig.step(10)
+    sk = await sticky(rig)
+    relock = await run_to_lock(rig, 1500, extra=8)
+    report("r9_ref_stop", drop is not None and fb <= 64 and sk["GAP"] and sk["LOL"] and relock,
+           "lock pin low %s fb cycles after the stop (limit 64); STICKY.gap %d, STICKY.lol %d; locked again: %s"
+           % (fb, sk["GAP"], sk["LOL"], relock))
+
+
+@cocotb.test()
+async def r10_fb_stop(dut):
+    """R10: locked at N = 16, fb stopped: lock drops, STICKY.lol."""
+    rig = Rig(dut)
+    await locked_at(rig, 16)
+    await rig.write("STICKY", 0xF)
+    rig.fb_on = False
+    seen = await watch(rig, 40, stop=lambda s: not s[1]["lock"])
+    n = len(seen) if not seen[-1][1]["lock"] else None
+    sk = await sticky(rig)
+    rig.fb_on = True
+    report("r10_fb_stop", n is not None and n <= 24 and sk["LOL"],
+           "lock dropped %s cycles after the fb stopped (limit 24); STICKY.lol %d" % (n, sk["LOL"]))
+
+
+def standby_name(t, rail):
+    return "r11_standby_%s" % ("%gms" % (t * 1e3) if t < 1 else "%gs" % t) if rail is None else \
+        "r17_standby_rail_%s" % rail
+
+
+for _t, _rail in ((1e-3, None), (100e-3, None), (1.0, None), (1.0, "0v"), (1.0, "vdd")):
+    async def _standby(dut, t=_t, rail=_rail):
+        rig = Rig(dut)
+        r = await locked_at(rig, 16)
+        kept = (rig.ctl["band"], rig.ctl["icp"], int(dut.dut.u_trim.tap.value))
+        await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_STANDBY"])
+        seen = await watch(rig, 20)
+        pd_ok = all(s[1]["pd"] and not s[1]["cp_en"] and not s[1]["lock"] for s in seen[1:])
+        rig.loop.standby(t)
+        if rail is not None:                       # C1 drifted to a rail (R17)
+            rig.loop.vctrl = rig.loop.vcz = 0.0 if rail == "0v" else tab().vdd
+        v_exit = rig.loop.vctrl
+        rig.trace, rig.rec = [], True
+        k_exit = rig.k + 1
+        await rig.write("CTRL", R["CTRL_ENABLE"])
+        seen = await watch(rig, 600, stop=lambda s: s[1]["lock"])
+        seen += await watch(rig, 64)
+        rig.rec = False
+        path = states_of(rig, [s[0] for s in seen])
+        presets = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
+        codes = {(s[1]["band"], s[1]["icp"]) for s in seen}
+        from rig import settle_k
+        ks = settle_k([x for x in rig.trace if x[0] >= k_exit])
+        early = sum(1 for k, c, p in rig.trace if c["lock"] and abs(p.pe) > PE_OK)
+        relock_us = (ks - k_exit) * 20e-3 if ks is not None else float("nan")
+        held = all(s[1]["div_hold"] for s in seen if s[0] in ("BIAS", "PRESET"))
+        closes = [s for s in seen if s[0] == "CLOSE"]
+        # dividers released at CLOSE's first edge, the pump one edge later
+        released = (len(closes) >= 2 and not closes[0][1]["div_hold"] and not closes[0][1]["cp_en"]
+                    and closes[1][1]["cp_en"])
+        ok = (pd_ok and path[:4] == ["BIAS", "PRESET", "CLOSE", "LOCKED"] and presets == {kept[2]}
+              and codes == {kept[:2]} and seen[-1][1]["lock"] and held and released and not early)
+        report(standby_name(t, rail), ok,
+               "standby %g s (vctrl %.3f V at exit): path %s, preset tap %s (kept %d), band/code %s (kept %s), "
+               "dividers held through bias and preset: %s, released at close and the pump one cycle later: %s, "
+               "relock %.2f us, lock high with |pe| > 250 ps in %d cycles"
+               % (t, v_exit, "-".join(path), sorted(presets), kept[2], sorted(codes), kept[:2],
+                  "yes" if held else "no", "yes" if released else "no", relock_us, early))
+    _standby.__name__ = _standby.__qualname__ = standby_name(_t, _rail)
+    globals()[_standby.__name__] = cocotb.test()(_standby)
+
+
+@cocotb.test()
+async def close_timeout(dut):
+    """C1: no lock within 256 cycles of closing (fb withheld in CLOSE): STICKY.lol, search again, then
+    lock once the fb returns."""
+    rig = Rig(dut)
+    await rig.start(new_loop(tab()))
+    await rig.write("RATIO", 4)
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    await watch(rig, 1500, stop=lambda s: s[0] == "CLOSE")
+    rig.fb_on = False
+    seen = await watch(rig, 300, stop=lambda s: s[0] != "CLOSE")
+    n_close = len(seen)
+    rig.fb_on = True
+    sk = await sticky(rig)
+    after = STATES[rig.state()]
+    locked = await run_to_lock(rig, 1500)
+    ok = 256 <= n_close <= 258 and seen[-1][0] == "SEARCH" and sk["LOL"] and locked
+    report("close_timeout", ok, "CLOSE left after %d cycles for %s; STICKY.lol %d; then %s, locked again: %s"
+           % (n_close, seen[-1][0], sk["LOL"], after, locked))
+
+
+# ---------------------------------------------------------------------------------------------
+# REFERENCE GAPS AND IMPLAUSIBLE COUNTS (R18)
+# ---------------------------------------------------------------------------------------------
+T_SNAP = 9                               # kagero_seq: settle 6 + synchroniser 3
+
+
+T_SEARCH, T_TRIM = T_SNAP + 32, T_SNAP + 64
+CLEAN = {}
+GAPRUN = {}
+
+
+def window_hook(seq, windows, gaps=None, g=0):
+    """Each period: the window counts the sequencer takes (key, count, discarded), and with `gaps` the
+    reference stopped g cycles 12 cycles into each window's first try."""
+    def hook(r):
+        st = STATES[int(seq.state.value)]
+        if st not in ("SEARCH", "TRIM"):
+            return
+        cyc = int(seq.cyc.value)
+        key = (st, int(seq.sbit.value) if st == "SEARCH" else int(seq.tphase.value), r.ctl["band"])
+        if cyc == (T_SEARCH if st == "SEARCH" else T_TRIM):
+            cnt = int(seq.win_r.value) if st == "SEARCH" else int(seq.win_both.value)
+            windows.append((key, cnt, int(seq.gap_bad.value)))
+        elif gaps is not None and cyc == T_SNAP + 12 and r.skip == 0 and key not in gaps:
+            gaps.add(key)
+            r.stop_ref(g)
+    return hook
+
+
+for _n, _g in ((8, 10), (8, 20), (16, 10), (16, 20)):
+    async def _gap(dut, n=_n, g=_g):
+        rig = Rig(dut)
+        seq = dut.dut.u_seq
+        if n not in CLEAN:
+            w = []
+            rig.hook = window_hook(seq, w)
+            CLEAN[n] = (await cold_start(rig, tab(), n), {k: c for k, c, bad in w})
+        clean, cw = CLEAN[n]
+        w, gaps = [], set()
+        rig.hook = window_hook(seq, w, gaps, g)
+        r = await cold_start(rig, tab(), n, max_cycles=2500)
+        rig.hook = None
+        sk = await sticky(rig)
+        GAPRUN[(n, g)] = (r, clean, sk)
+        taken = [(k, c) for k, c, bad in w if not bad]
+        common = [(k, c, cw[k]) for k, c in taken if k in cw]
+        off = [x for x in common if abs(x[1] - x[2]) > 1]
+        repeated = {k for k, c, bad in w if bad}
+        ok = (r["locked"] and sk["GAP"] and len(gaps) >= 6 and gaps <= repeated and len(common) >= 4
+              and not off and r["icp"] == law_code(n, r["c25"], r["c75"], 16 * n) and abs(r["band"] - clean["band"]) <= 1)
+        report("r18_gap_n%d_%d" % (n, g), ok,
+               "ref stopped %d cycles in %d windows, %d of them discarded and repeated; %d windows taken, %d also "
+               "in the clean run, %d of those off by more than one; %s; clean run band %d code %d; STICKY.gap %d"
+               % (g, len(gaps), len(gaps & repeated), len(taken), len(common), len(off), cold_line(r),
+                  clean["band"], clean["icp"], sk["GAP"]))
+    _gap.__name__ = _gap.__qualname__ = "r18_gap_n%d_%d" % (_n, _g)
+    globals()[_gap.__name__] = cocotb.test()(_gap)
+
+# R18's test as written: band and code as the clean run, gap bit set (the same gapped runs as above)
+for _n, _g in ((8, 10), (8, 20), (16, 10), (16, 20)):
+    async def _same(dut, n=_n, g=_g):
+        if (n, g) not in GAPRUN:
+            report("r18_same_n%d_%d" % (n, g), False, "the gapped run r18_gap_n%d_%d did not finish" % (n, g))
+        r, clean, sk = GAPRUN[(n, g)]
+        ok = r["locked"] and sk["GAP"] and r["band"] == clean["band"] and r["icp"] == clean["icp"]
+        report("r18_same_n%d_%d" % (n, g), ok, "gapped run band %d code %d, clean run band %d code %d; STICKY.gap %d"
+               % (r["band"], r["icp"], clean["band"], clean["icp"], sk["GAP"]))
+    _same.__name__ = _same.__qualname__ = "r18_same_n%d_%d" % (_n, _g)
+    globals()[_same.__name__] = cocotb.test()(_same)
+
+
+def squeezed(t, ratio):
+    """The table with every band's f(v75) / f(v25) brought to `ratio` about its v50 frequency."""
+    import dataclasses
+    import numpy as np
+    rows = []
+    for b in range(16):
+        f25, f50, f75 = (t.f(b, v) for v in (t.v25, 0.5 * (t.v25 + t.v75), t.v75))
+        a = math.log(ratio) / math.log(f75 / f25)
+        rows.append(list(f50 * (np.asarray(t.f_out[b]) / f50) ** a))
+    return dataclasses.replace(t, f_out=rows)
+
+
+@cocotb.test()
+async def r18_ratio_reject(dut):
+    """R18: bands whose c75 / c25 is 1.05: the trim rejects its counts (twice) and the IP fails."""
+    rig = Rig(dut)
+    await rig.start(new_loop(squeezed(tab(), 1.05)))
+    await rig.write("RATIO", 4)
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    locked = await run_to_lock(rig, 2500)
+    seq = dut.dut.u_seq
+    c25, c75 = int(seq.c25.value), int(seq.c75.value)
+    rej = int(seq.rejected.value)
+    await rig.step(2)
+    sk = await sticky(rig)
+    report("r18_ratio_reject", not locked and STATES[rig.state()] == "FAIL" and rej and sk["SEARCH_FAIL"],
+           "state %s, last counts c25 %d c75 %d (ratio %.3f), rejected %d, STICKY.search_fail %d"
+           % (STATES[rig.state()], c25, c75, c75 / max(c25, 1), rej, sk["SEARCH_FAIL"]))
+
+
+# ---------------------------------------------------------------------------------------------
+# REGISTER WRITES WHILE RUNNING (R19, C1) AND THE IN-BAND RATIO CHANGE
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def r19_ratio_rewrite(dut):
+    """R19: locked, RATIO written with its own value: lock stays, no preset."""
+    rig = Rig(dut)
+    await locked_at(rig, 16)
+    await rig.write("RATIO", 4)
+    seen = await watch(rig, 150)
+    path = states_of(rig, [s[0] for s in seen])
+    ok = path == ["LOCKED"] and all(s[1]["lock"] and not s[1]["preset"] for s in seen)
+    report("r19_ratio_rewrite", ok, "states after the write: %s; lock held %d of %d cycles"
+           % ("-".join(path), sum(s[1]["lock"] for s in seen), len(seen)))
+
+
+@cocotb.test()
+async def r19_band_step(dut):
+    """R19: locked, BAND written one up: the trim runs in that band, GAIN and COUNT are its own."""
+    rig = Rig(dut)
+    r = await locked_at(rig, 16)
+    g0, n0 = await rig.read("GAIN"), await rig.read("COUNT")
+    b = r["band"] + 1
+    await rig.write("BAND", b)
+    seen = await watch(rig, 2000, stop=lambda s: s[1]["lock"])
+    await rig.step(8)
+    path = states_of(rig, [s[0] for s in seen])
+    trim_bands = {s[1]["band"] for s in seen if s[0] == "TRIM"}
+    seq = dut.dut.u_seq
+    c25, c75 = int(seq.c25.value), int(seq.c75.value)
+    g1, n1 = await rig.read("GAIN"), await rig.read("COUNT")
+    ok = ("TRIM" in path and b in trim_bands and "SEARCH" not in path and rig.ctl["lock"]
+          and g1 == min(255, c75 - c25) and n1 == c75 // 2)
+    report("r19_band_step", ok, "band %d -> BAND %d: path %s, trimmed in bands %s, GAIN %d -> %d, COUNT %d -> %d "
+           "(final counts c25 %d c75 %d), locked %d" % (r["band"], b, "-".join(path), sorted(trim_bands), g0, g1,
+                                                       n0, n1, c25, c75, rig.ctl["lock"]))
+
+
+async def relock_at_n8(rig, seen_before):
+    seen = await watch(rig, 2500, stop=lambda s: s[1]["lock"])
+    await rig.step(32)
+    path = states_of(rig, [s[0] for s in seen_before + seen])
+    return path, rig.ctl["lock"] and rig.ctl["msel"] == 0
+
+
+@cocotb.test()
+async def c1_standby_ratio(dut):
+    """C1: locked at N = 16, standby, RATIO for N = 8, exit: the IP searches again and locks at N = 8."""
+    rig = Rig(dut)
+    await locked_at(rig, 16)
+    await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_STANDBY"])
+    await rig.step(10)
+    await rig.write("RATIO", 0)
+    await rig.step(10)
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    path, ok = await relock_at_n8(rig, [])
+    report("c1_standby_ratio", ok and "SEARCH" in path, "after the exit: %s; locked at N = 8: %s"
+           % ("-".join(path), ok))
+
+
+for _when in ("PRESET", "CLOSE"):
+    async def _c1(dut, when=_when):
+        rig = Rig(dut)
+        await rig.start(new_loop(tab()))
+        await rig.write("RATIO", 4)
+        await rig.write("CTRL", R["CTRL_ENABLE"])
+        seen = await watch(rig, 1500, stop=lambda s: s[0] == when)
+        await rig.step(3)
+        await rig.write("RATIO", 0)
+        path, ok = await relock_at_n8(rig, [])
+        report("c1_%s_ratio" % when.lower(), ok and "SEARCH" in path and seen[-1][0] == when,
+               "RATIO for N = 8 written in %s: then %s; locked at N = 8: %s" % (when, "-".join(path), ok))
+    _c1.__name__ = _c1.__qualname__ = "c1_%s_ratio" % _when.lower()
+    globals()[_c1.__name__] = cocotb.test()(_c1)
+
+
+@cocotb.test()
+async def ratio_in_band(dut):
+    """A ratio change whose target count lies between the kept c25 and c75 (bands widened to
+    f75 / f25 = 1.38 so that one does): new code by the law, the new target's tap, preset and close,
+    no search and no trim."""
+    t = squeezed(tab(), 1.38)
+    rig = Rig(dut)
+    pair = r = None
+    for n in (12, 14, 10):
+        r = await cold_start(rig, t, n)
+        if r["locked"]:
+            n2 = next((m for m in (n + 2, n - 2) if r["c25"] <= 16 * m <= r["c75"]), None)
+            if n2:
+                pair = (n, n2)
+                break
+    if pair is None:
+        report("ratio_in_band", False, "no ratio pair lies inside one band's counts: last " + cold_line(r))
+        return
+    n, n2 = pair
+    await rig.write("RATIO", (n2 - 8) // 2)
+    seen = await watch(rig, 600, stop=lambda s: s[1]["lock"])
+    await rig.step(16)
+    path = states_of(rig, [s[0] for s in seen])
+    taps = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
+    code, tap = law_code(n2, r["c25"], r["c75"], 16 * n2), law_tap(r["c25"], r["c75"], 16 * n2)
+    ok = (path[:4] == ["CALC", "PRESET", "CLOSE", "LOCKED"] and rig.ctl["icp"] == code and taps == {tap}
+          and rig.ctl["band"] == r["band"] and rig.ctl["lock"] and rig.ctl["msel"] == (n2 - 8) // 2)
+    report("ratio_in_band", ok, "N %d -> %d in band %d (c25 %d c75 %d): path %s, code %d (law %d), preset tap %s "
+           "(law %d), locked %d" % (n, n2, r["band"], r["c25"], r["c75"], "-".join(path), rig.ctl["icp"], code,
+                                    sorted(taps), tap, rig.ctl["lock"]))
+
+
+@cocotb.test()
+async def ratio_in_band_twice(dut):
+    """Two in-band ratio writes 5 cycles apart (the second while the first's code is computed): the code
+    and tap are the law's for the last ratio."""
+    t = squeezed(tab(), 1.38)
+    rig = Rig(dut)
+    r = await cold_start(rig, t, 12)
+    ok = r["locked"] and r["c25"] <= 16 * 14 <= r["c75"]
+    if ok:
+        await rig.write("RATIO", 3)
+        await rig.step(5)
+        await rig.write("RATIO", 2)
+        seen = await watch(rig, 600, stop=lambda s: s[1]["lock"])
+        await rig.step(16)
+        path = states_of(rig, [s[0] for s in seen])
+        code, tap = law_code(12, r["c25"], r["c75"], 192), law_tap(r["c25"], r["c75"], 192)
+        taps = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
+        ok = (rig.ctl["lock"] and rig.ctl["msel"] == 2 and rig.ctl["icp"] == code and taps == {tap}
+              and "SEARCH" not in path and "TRIM" not in path)
+        detail = "N 12 -> 14 -> 12: path %s, code %d (law %d), preset tap %s (law %d), locked %d" % (
+            "-".join(path), rig.ctl["icp"], code, sorted(taps), tap, rig.ctl["lock"])
+    else:
+        detail = "N 14 outside the counts of the N 12 lock: " + cold_line(r)
+    report("ratio_in_band_twice", ok, detail)
+
+
+# ---------------------------------------------------------------------------------------------
+# TEMPERATURE DRIFT (C2) AND A RESTART STORM
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def c2_temp_ramp(dut):
+    """C2: locked at N = 16, the ring sped up slowly (cooling) until vctrl sits between the control
+    range's low end and vc_lo: lock stays, STATUS.near_end rises, no STICKY.lol."""
+    rig = Rig(dut)
+    r = await locked_at(rig, 16)
+    t = tab()
+    await rig.write("STICKY", 0xF)
+    v_end = 0.5 * (t.band_v[0] + t.vlo)
+    s_end = 16 * 50e6 / t.f(r["band"], v_end)
+    n = 4000
+    low = True
+    for i in range(n):
+        rig.loop.f_scale = 1 + (s_end - 1) * (i + 1) / n
+        await rig.step()
+        low = low and rig.ctl["lock"]
+    await rig.step(200)
+    low = low and rig.ctl["lock"]
+    st = await rig.read("STATUS")
+    sk = await sticky(rig)
+    ok = low and st & R["STATUS_NEAR_END"] and not sk["LOL"]
+    report("c2_temp_ramp", ok, "ring x%.3f over %d us: vctrl %.3f V (vc_lo at %.3f), lock held: %s, "
+           "STATUS.near_end %d, STICKY.lol %d" % (s_end, n * 20 // 1000, rig.last.vctrl, t.vlo, "yes" if low else "no",
+                                                  bool(st & R["STATUS_NEAR_END"]), sk["LOL"]))
+
+
+@cocotb.test()
+async def restart_storm(dut):
+    """Restarts, standby, ratio, band and manual writes at random moments, then a clean restart:
+    the IP locks at N = 16 with the law's code in the middle half."""
+    rig = Rig(dut)
+    await rig.start(new_loop(tab(), seed=3))
+    rnd = random.Random(11)
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    ev = []
+    for _ in range(30):
+        await rig.step(rnd.randint(5, 400))
+        kind = rnd.choice(("restart", "standby", "ratio", "band", "manual", "sticky"))
+        ev.append(kind)
+        if kind == "restart":
+            await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_RESTART"])
+        elif kind == "standby":
+            await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_STANDBY"])
+            await rig.step(rnd.randint(1, 60))
+            await rig.write("CTRL", R["CTRL_ENABLE"])
+        elif kind == "ratio":
+            await rig.write("RATIO", rnd.randint(0, 4))
+        elif kind == "band":
+            await rig.write("BAND", rnd.randint(0, 15))
+        elif kind == "manual":
+            await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_MANUAL"])
+            await rig.step(rnd.randint(1, 30))
+            await rig.write("CTRL", R["CTRL_ENABLE"])
+        else:
+            await rig.write("STICKY", 0xF)
+    await rig.write("RATIO", 4)
+    await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_RESTART"])
+    locked = await run_to_lock(rig, 1500)
+    seq = dut.dut.u_seq
+    c25, c75 = int(seq.c25.value), int(seq.c75.value)
+    t = tab()
+    ok = (locked and rig.ctl["icp"] == law_code(16, c25, c75, 256) and t.v25 <= rig.last.vctrl <= t.v75)
+    report("restart_storm", ok, "%d random events (%s), then a restart: locked %s, band %d code %d (law %d), "
+           "vctrl %.3f V" % (len(ev), ", ".join("%s %d" % (k, ev.count(k)) for k in sorted(set(ev))), locked,
+                             rig.ctl["band"], rig.ctl["icp"], law_code(16, c25, c75, 256), rig.last.vctrl))
