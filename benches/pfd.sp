@@ -1,21 +1,29 @@
 pfd bench: reset pulse, output skews, dead zone, pfd_wide thresholds, supply current
-* Ideal 50 MHz ref and fb pulses (50 ps edges, 50 % duty); fb = ref delayed by tdel.
-* Prints: reset_pulse_ps  min width of up and dn at zero phase error (cycles at 62 and 82 ns, at vdd/2)
-*         up_dn_skew_ps   rise of up minus rise of dn at zero phase error
-*         up_upb_skew_ps, dn_dnb_skew_ps  |vdd/2 crossing of up(rise) minus upb(fall)|, and fall/rise,
-*                         worst of the two edges
-*         dz_5ps_ps, dz_m5ps_ps  (up width - dn width) at +5 ps and -5 ps phase error (ideal +-5)
-*         wide_at_0p3ns, wide_at_1ns, wide_at_m1ns  pfd_wide (0/1) after 4 cycles at that phase
-*                         error (m = fb leads)
-*         i_pfd_ua        average supply current at zero phase error, 50 MHz
-* Loads: 10 fF on each of up/upb/dn/dnb (estimate of the pump's switch gates and wiring, goes when
-*        the pump's input capacitance is measured), 5 fF on pfd_wide.
 .param tdel=0
 .param tp=20n
 Vdd vdd 0 {vdd}
-Vref ref 0 pulse(0 {vdd} 2n 50p 50p {tp/2-50p} {tp})
-Vfb fb 0 pulse(0 {vdd} {2n+tdel} 50p 50p {tp/2-50p} {tp})
+
+* CLOCKS
+* ideal edges through 1 kOhm into two inverters: real edges and source impedance at the pfd;
+* fb = ref delayed by tdel
+.subckt clkdrv a y vdd vss
+Rs a ai 1k
+XM1 b ai vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XM2 b ai vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XM3 y b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XM4 y b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+.ends
+Vref refs 0 pulse(0 {vdd} 2n 50p 50p {tp/2-50p} {tp})
+Vfb fbs 0 pulse(0 {vdd} {2n+tdel} 50p 50p {tp/2-50p} {tp})
+* the drivers' own supply: i_pfd_ua is the detector's alone
+Vdrv vdrv 0 {vdd}
+XDr refs ref vdrv 0 clkdrv
+XDf fbs fb vdrv 0 clkdrv
+
+* DETECTOR
 Xp ref fb up upb dn dnb wide vdd 0 pfd
+* LOADS
+* the pump's steering-switch gates (~5 fF) and wiring: estimate
 Cu up 0 10f
 Cub upb 0 10f
 Cd dn 0 10f
@@ -23,7 +31,7 @@ Cdb dnb 0 10f
 Cw wide 0 5f
 .control
 set num_threads=1
-* ---- zero phase error: cycles at 62 ns and 82 ns; edges timed at vdd/2 ----
+* ---- ZERO PHASE ERROR: CYCLES AT 62 AND 82 NS, EDGES AT VDD/2 ----
 tran 5p 102n
 let h = vecmax(v(vdd))/2
 meas tran ur3 when v(up)=h rise=1 from=61n
@@ -69,7 +77,7 @@ let s3 = s3*1e12
 echo "dn_dnb_skew_ps = $&s3"
 let ipfd = -iavg*1e6
 echo "i_pfd_ua = $&ipfd"
-* ---- +5 ps and -5 ps: up width minus dn width in the cycle at 42 ns ----
+* ---- +5 AND -5 PS: UP WIDTH MINUS DN WIDTH, CYCLE AT 42 NS ----
 alterparam tdel=5p
 reset
 tran 5p 45n
@@ -90,7 +98,7 @@ meas tran bdr when v(dn)=h rise=1 from=41n
 meas tran bdf when v(dn)=h fall=1 from=41n
 let dz2 = ((buf - bur) - (bdf - bdr))*1e12
 echo "dz_m5ps_ps = $&dz2"
-* ---- pfd_wide at 0.3 ns, 1 ns, -1 ns: level just before the 5th rising edge of ref (82 ns) ----
+* ---- PFD_WIDE AT 0.3, 1 AND -1 NS: LEVEL BEFORE THE 5TH REFERENCE EDGE (82 NS) ----
 alterparam tdel=0.3n
 reset
 tran 10p 85n

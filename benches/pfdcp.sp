@@ -1,63 +1,81 @@
-pfdcp: detector and pump (pfd + cp + bias), vctrl forced: net pump charge per reference cycle against phase
-* Ideal 50 MHz CMOS ref and fb into the pfd (50 ps edges, 50 % duty); fb's rising edge comes td after ref's
-* (td > 0: the reference leads and the pump should raise vctrl). vctrl and C1's plate are one forced node;
-* the pump's output is that source's current. The filter R (lpf) sits alone across 1 V for its kit value.
-* Points: vctrl = 0.25, 0.375, 0.5, 0.625, 0.75 vdd x codes 4, 8, 15 (15 points).
-* Prints:
-*   spe_max_ps        largest |phase of zero net charge| over the 15 points. Each point: the charge of the
-*                     first reference cycle after the operating point (from it, 2 ns before the ref edge, to
-*                     19 ns after the edge) at td = 0, then at 60 ps on the side where a rising
-*                     characteristic would cross (+60 ps when q(0) < 0), then -60 ps, then +-150 ps, each
-*                     only while no crossing has been found; the crossing is interpolated on the segment
-*                     whose ends differ in sign; with none inside +-150 ps it prints 150 (the sweep's
-*                     edge, a failing value)
-*   gain_sign         +1 when the charge rises with reference lead on every segment measured, else -1
-*   dead_zone_ps      code 8, v50: the line through the charges at phi0 + 5 and + 10 ps and the line through
-*                     phi0 - 5 and - 10 ps each cross zero; the span between the crossings is the phase the
-*                     pump loses near lock (0 for a straight characteristic). A side whose slope is under 1/4
-*                     of Icp prints 20 (the probes' span: no charge near lock)
-*   mismatch_max_pct  200 |Iup - Idn| / (Iup + Idn), static currents with the pfd holding up or dn high
-*   leak_max_na       |vctrl current| with cp_en = 0, code 15: pfd at rest (5 vctrl points), pfd holding up
-*                     or dn (0.25 and 0.75 vdd). Each state is held by .ic: a dc sweep let the pfd's latches
-*                     wander into states it cannot hold (up and dn both high) and read 4.7 uA at ff_cold
-*   i_cp_ua           Icp at code 8, v50 (mean of the static up and dn currents); rfilt_kohm (kit value of
-*                     lpf's R at the corner); icpr_vdd = Icp R / vdd
-* Static states: .ic holds the pfd's flip-flop outputs (qu, qd) for the operating point, then releases them;
-* with ref = fb = 0 both latched states are stable, so the first point of a 2 ps transient is the dc current.
-* Charge: Cq integrates a copy of the vctrl current with the simulator's own integration rule (a trapezoid
-* sum over saved points is off by up to ~0.7 fC wherever the simulator took backward-Euler steps, note 070);
-* Rq gives qn a dc path (10 us), its loss added back as the integral of v(qn)/Rq (vector arithmetic, not meas,
-* whose result lines would print as figures). One phase per transient: a cycle's charge leaks 4-13 % into
-* the next (note 071). Between points only source values change (alter); a reset (re-parse, ~2.5 s) only
-* where the .ic state changes. Run time: about 2 min of one core (signoff sim, tt, 2026-12-20).
+pfdcp: detector and pump (pfd + cp + bias), net charge per reference cycle
 .param su=0 sd=0
 Vdd vdd 0 {vdd}
-* bias block (pd = 0): nbias, pbias, ladder taps t0..t16, vlo, vhi
+
+* BIAS
 Vpd pd 0 0
 XB pd nb pb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
-* pump code (set per point by alter) and enable
+
+* PUMP CODE AND ENABLE
 Vi3 i3 0 {vdd}
 Vi2 i2 0 0
 Vi1 i1 0 0
 Vi0 i0 0 0
 Ven en 0 {vdd}
-Vref ref 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
-Vfb fb 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
+
+* CLOCKS
+* ideal edges through 1 kOhm into two inverters (a pcount-like output stage): real edges and source
+* impedance at the pfd; ref and fb drivers identical
+.subckt clkdrv a y vdd vss
+Rs a ai 1k
+XM1 b ai vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XM2 b ai vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XM3 y b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XM4 y b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+.ends
+Vref refs 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
+Vfb fbs 0 PULSE(0 {vdd} 2n 50p 50p 9.95n 20n)
+XDr refs ref vdd 0 clkdrv
+* the repeated-pulse case's feedback (Vsel = 1): one phase a cycle, listed in its section below
+Vfbw fbw 0 PWL(0 0
++ 2n 0 2.05n 1 12n 1 12.05n 0
++ 24n 0 24.05n 1 34n 1 34.05n 0
++ 44n 0 44.05n 1 54n 1 54.05n 0
++ 63n 0 63.05n 1 73n 1 73.05n 0
++ 82.5n 0 82.55n 1 92.5n 1 92.55n 0
++ 102.2n 0 102.25n 1 112.2n 1 112.25n 0
++ 122.1n 0 122.15n 1 132.1n 1 132.15n 0
++ 141.9n 0 141.95n 1 151.9n 1 151.95n 0
++ 161.8n 0 161.85n 1 171.8n 1 171.85n 0
++ 181.5n 0 181.55n 1 191.5n 1 191.55n 0
++ 201n 0 201.05n 1 211n 1 211.05n 0
++ 220n 0 220.05n 1 230n 1 230.05n 0
++ 240n 0 240.05n 1 250n 1 250.05n 0
++ 262.1n 0 262.15n 1 272.1n 1 272.15n 0
++ 282n 0 282.05n 1 292n 1 292.05n 0)
+Vsel sel 0 0
+Bfb fbm 0 V = v(sel) > 0.5 ? {vdd}*v(fbw) : v(fbs)
+XDf fbm fb vdd 0 clkdrv
+
+* DETECTOR AND PUMP
 XP ref fb up upb dn dnb wide vdd 0 pfd
 XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ vlo vhi nb pb vc vc vclo vchi vdd 0 cp
-* vctrl (and C1's plate) forced; its current is the pump's output
-Vvc vc 0 {0.5*vdd}
-Fq 0 qn Vvc 1
++ vlo vhi nb pb vp vzp vclo vchi vdd 0 cp
+
+* VCTRL
+* Vm and Vmz carry the pump's currents into vctrl and C1's plate; Vvc forces both through Rf and Rfz
+* (1 mOhm), or, with Rf at 10 MOhm and Rfz open, leaves them to the filter XLf (repeated-pulse case)
+Vm vp vc 0
+Vmz vzp vcz 0
+Rf vc vf 1e-3
+Rfz vcz vf 1e-3
+Vvc vf 0 {0.5*vdd}
+XLf vc vcz 0 lpf
+
+* CHARGE METER
+* Cq integrates a copy of the pump current by the simulator's own rule; Rq's loss added back
+Fq 0 qn Vm 1
 Cq qn 0 1p
 Rq qn 0 1e7
-* the pfd's flip-flop outputs for the operating point: su, sd = 1 hold up, dn high (0, 0 = at rest)
+
+* pfd flip-flops held for the operating point: su, sd = 1 hold up, dn high
 .ic v(xp.qu)={su*vdd} v(xp.xffu.qb)={(1-su)*vdd} v(xp.qd)={sd*vdd} v(xp.xffd.qb)={(1-sd)*vdd}
-* the filter resistor from the kit at this corner: 1 V across lpf's R
+
+* FILTER R OF THE KIT
 XL rt rb 0 lpf
 Vrt rt 0 1
 Vrb rb 0 0
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 method=trap
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap
 .control
 set num_threads=1
 op
@@ -70,7 +88,9 @@ set lk = 0
 set spe = 0
 set gs = 1
 set iul = ( )
-* ---- static up current (and leakage with cp_en = 0, code 15 at the range ends) ----
+set q15 = ( )
+
+* ---- STATIC UP CURRENT, LEAKAGE WITH UP HELD ----
 alterparam su = 1
 alterparam sd = 0
 reset
@@ -91,7 +111,7 @@ foreach cd 4 8 15
     let vc = $vv*$vdv
     alter Vvc dc = $&vc
     tran 1p 2p
-    let iv = i(Vvc)[0]
+    let iv = i(Vm)[0]
     set iul = ( $iul "$&iv" )
     if $cd = 15
       if $vv ne 0.375
@@ -99,7 +119,7 @@ foreach cd 4 8 15
           if $vv ne 0.625
             alter Ven dc = 0
             tran 1p 2p
-            let l = abs(i(Vvc)[0])*1e9
+            let l = abs(i(Vm)[0] + i(Vmz)[0])*1e9
             if l > $lk
               set lk = "$&l"
             end
@@ -110,8 +130,8 @@ foreach cd 4 8 15
     end
   end
 end
-echo "dbg iup $iul"
-* ---- static down current (and leakage as above); mismatch against the up current of the same point ----
+
+* ---- STATIC DOWN CURRENT, MISMATCH, LEAKAGE WITH DN HELD ----
 alterparam su = 0
 alterparam sd = 1
 reset
@@ -135,17 +155,21 @@ foreach cd 4 8 15
     let vc = $vv*$vdv
     alter Vvc dc = $&vc
     tran 1p 2p
-    let idn = -i(Vvc)[0]
+    let idn = -i(Vm)[0]
     let iup = $iul[$ix]
-    let m = 200*abs(iup - idn)/(iup + idn)
+    let m = 200*abs(iup - idn)/abs(iup + idn)
     echo "dbg static code $cd vc $vv iup_ua $&iup idn_ua $&idn mismatch_pct $&m"
     if m > $mm
       set mm = "$&m"
     end
-    if $cd = 8
-      if $vv = 0.5
+    if $vv = 0.5
+      if $cd = 8
         let i8 = (iup + idn)/2
         set icp8 = "$&i8"
+      end
+      if $cd = 15
+        set iu15 = "$&iup"
+        set id15 = "$&idn"
       end
     end
     if $cd = 15
@@ -154,7 +178,7 @@ foreach cd 4 8 15
           if $vv ne 0.625
             alter Ven dc = 0
             tran 1p 2p
-            let l = abs(i(Vvc)[0])*1e9
+            let l = abs(i(Vm)[0] + i(Vmz)[0])*1e9
             if l > $lk
               set lk = "$&l"
             end
@@ -165,7 +189,11 @@ foreach cd 4 8 15
     end
   end
 end
-* ---- pfd at rest: leakage with cp_en = 0 (code 15), then the charge of one cycle ----
+
+* ---- CHARGE OF ONE CYCLE AGAINST PHASE; LEAKAGE AT REST ----
+* each phase is the first reference cycle after its own operating point (a cycle's charge reaches
+* into the next); td = 0, then 60 ps on the side where a rising characteristic crosses, then -60,
+* then +-150 ps, each only while no crossing is found; no crossing within 150 ps prints 150
 alterparam su = 0
 alterparam sd = 0
 reset
@@ -184,26 +212,21 @@ foreach cd 4 8 15
   alter Vi2 dc = $&v2
   alter Vi1 dc = $&v1
   alter Vi0 dc = $&v0
-  alter Ven dc = $vdv
   foreach vv 0.25 0.375 0.5 0.625 0.75
     let vc = $vv*$vdv
     alter Vvc dc = $&vc
     if $cd = 15
-      * leakage with cp_en = 0, the pfd held at rest
       alter Ven dc = 0
       tran 1p 2p
-      let l = abs(i(Vvc)[0])*1e9
+      let l = abs(i(Vm)[0] + i(Vmz)[0])*1e9
       if l > $lk
         set lk = "$&l"
       end
       alter Ven dc = $vdv
     end
-    * charge of one cycle (fC) at td = 0, then at 60 ps on the side where a rising characteristic crosses
-    * (td = +60 ps when q(0) < 0), then at -60 ps on the other side, then at +-150 ps, each only if no
-    * crossing has been found yet
     let tds = 2e-9
     alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
-    tran 1n 21n 0 1n
+    tran 1n 10n 0 1n
     let vq = v(qn)
     let vi = integ(vq)
     let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
@@ -220,7 +243,7 @@ foreach cd 4 8 15
       if $zf = 0
         let tds = ($td)*1e-12 + 2e-9
         alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
-        tran 1n 21n 0 1n
+        tran 1n 10n 0 1n
         let vq = v(qn)
         let vi = integ(vq)
         let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
@@ -245,7 +268,7 @@ foreach cd 4 8 15
       foreach td 150 -150
         let tds = ($td)*1e-12 + 2e-9
         alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
-        tran 1n 21n 0 1n
+        tran 1n 10n 0 1n
         let vq = v(qn)
         let vi = integ(vq)
         let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
@@ -273,12 +296,18 @@ foreach cd 4 8 15
         set phi0 = "$z"
       end
     end
+    if $cd = 15
+      set q15 = ( $q15 "$q0" )
+    end
   end
 end
 alter @Vfb[pulse] = [ 0 $vdv 2n 50p 50p 9.95n 20n ]
 echo "spe_max_ps = $spe"
 echo "gain_sign = $gs"
-* ---- dead zone at code 8, v50: one cycle each at phi0 + 5, + 10, - 5, - 10 ps ----
+
+* ---- DEAD ZONE: CODE 8, V50, ONE CYCLE EACH AT PHI0 + 5, + 10, - 5, - 10 PS ----
+* the lines through each side's two charges cross zero; their span is the phase the pump loses
+* near lock; a side whose slope is under 1/4 of Icp prints 20 (no charge near lock)
 alter Vi3 dc = $vdv
 alter Vi2 dc = 0
 alter Vi1 dc = 0
@@ -290,7 +319,7 @@ set ql = ( )
 foreach k 1 2 -1 -2
   let tds = (($phi0) + ($k)*($a))*1e-12 + 2e-9
   alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
-  tran 0.5n 21n 0 0.5n
+  tran 0.5n 10n 0 0.5n
   let vq = v(qn)
   let vi = integ(vq)
   let q = (1e-12*(vq[length(vq)-1] - vq[0]) + vi[length(vi)-1]/1e7)*1e15
@@ -312,7 +341,6 @@ else
     let xr = $a - qr1/sr
     let xl = -$a - ql1/sl
     let dz = xr - xl
-    echo "dbg dead zone crossings of the two lines (ps from phi0) $&xr $&xl"
     if dz < 0
       let dz = 0
     end
@@ -320,13 +348,73 @@ else
 end
 echo "dbg dead zone q_fC at phi0+5 $&qr1 +10 $&qr2 -5 $&ql1 -10 $&ql2 slopes_fC_per_ps $&sr $&sl"
 echo "dead_zone_ps = $&dz"
+
+* ---- REPEATED PULSES WHILE VCTRL STEPS (R14): CODE 15, FROM V50, THE FILTER ON VCTRL ----
+* phases 0, 2, 2, 1, 0.5, 0.2, 0.1, -0.1, -0.2, -0.5, -1, -2, -2, 0.1, 0 ns, one a cycle (Vfbw); each
+* cycle's charge, from 2.5 ns before its reference edge, against Q0 + Icp pe: Icp the static current of
+* that sign (v50), Q0 the one-cycle charge at zero phase interpolated at the cycle's vctrl (both code
+* 15); error in percent of Icp |pe|
+alter Vi3 dc = $vdv
+alter Vi2 dc = $vdv
+alter Vi1 dc = $vdv
+alter Vi0 dc = $vdv
+let vc = 0.5*$vdv
+alter Vvc dc = $&vc
+alter Rf = 1e7
+alter Rfz = 1e12
+alter Vsel dc = 1
+tran 0.1n 302n
+linearize v(qn) v(vc)
+let vq = v(qn)
+let vi = integ(vq)
+let qq = (1e-12*(vq - vq[0]) + vi/1e7)*1e15
+let vcx = v(vc)
+let q0v = vector(5)
+let j = 0
+foreach qv $q15
+  let q0v[j] = $qv
+  let j = j + 1
+end
+set se = 0
+let k = 0
+foreach pe 0 2 2 1 0.5 0.2 0.1 -0.1 -0.2 -0.5 -1 -2 -2 0.1
+  if k > 0
+    let i0 = (20*k - 0.5)*10
+    let i1 = i0 + 200
+    let qk = qq[i1] - qq[i0]
+    let x = (vcx[i0]/$vdv - 0.25)/0.125
+    let jj = floor(x)
+    if jj < 0
+      let jj = 0
+    end
+    if jj > 3
+      let jj = 3
+    end
+    let q0k = q0v[jj] + (x - jj)*(q0v[jj + 1] - q0v[jj])
+    let ik = $iu15
+    if $pe < 0
+      let ik = $id15
+    end
+    let qe = q0k + ik*($pe)*1e6
+    let e = 100*abs(qk - qe)/abs(ik*($pe)*1e6)
+    let vck = vcx[i0]
+    echo "dbg repeated cycle $&k pe_ns $pe vctrl $&vck q_fC $&qk expected_fC $&qe err_pct $&e"
+    if e > $se
+      set se = "$&e"
+    end
+  end
+  let k = k + 1
+end
+echo "step_charge_err_pct = $se"
 let rk = $rfv/1000
 let icpr = $icp8*$rfv/$vdv
+let rho = icpr/8
 let i8u = $icp8*1e6
 echo "mismatch_max_pct = $mm"
 echo "leak_max_na = $lk"
 echo "i_cp_ua = $&i8u"
 echo "rfilt_kohm = $&rk"
 echo "icpr_vdd = $&icpr"
+echo "rho = $&rho"
 .endc
 .end

@@ -1,25 +1,4 @@
-* cp: current-steering charge pump with replica-matched up/down currents, 4-bit trim, V/R reference,
-*     preset buffer to 17 ladder taps, and the vctrl window comparators (architecture.md "cp"; R5, R6, R9).
-* Ports: up upb dn dnb   PFD outputs (CMOS; up = reference leads, charge vctrl up), with complements
-*        icp0..icp3       pump code (CMOS, icp3 = MSB); Icp = code x Iunit, Iunit = 0.375 vdd / (2 Ru), see below
-*        cp_en            1 = pump drives vctrl; 0 = output high impedance (both currents steered to the dummy)
-*        preset           1 = preset buffer drives vcz to the selected tap and the filter R is shorted
-*        vs0..vs4         preset tap select, 0..16 (vs4 = 1 selects t16 whatever vs3..vs0)
-*        t0..t16          ladder taps (24+k)/64 vdd; t0 = 0.375 vdd is also the Iunit reference
-*        vlo vhi          window thresholds 19/64 and 45/64 vdd
-*        nbias pbias      10 uA bias gates (nfet W=1 L=0.5, pfet W=2 L=0.5 diodes)
-*        vctrl vcz        loop control voltage (pump output); C1's plate (lpf)
-*        vc_lo vc_hi      CMOS flags: vctrl < vlo, vctrl > vhi
-*        vdd vss
-* Current: 0.120 mA at tt, code 8 (pump 2 x 27 uA, replica 14 uA, reference 7 uA, op-amp and comparator
-* tails from nbias/pbias); +0.166 mA while preset = 1 (preset buffer). Run: scratch op, tt, 2026-12-20.
-*
-* Iunit: an op-amp forces t0 = 0.375 vdd across Ru = 22 segments (the filter R is 4 of the same
-* res_high_po_1p41 segments) through Mref (2 pump units), so Iunit = 0.375 vdd / (2 Ru) and
-* Icp x R / vdd = code x 0.375 x 4 / (2 x 22) = 0.273 at code 8 (0.49 V at 1.8 V): R and vdd cancel (R5).
-* The up sources mirror Mref; the down sinks are set by the replica loop so that up = down at vctrl.
-
-* ---- helper cells (only used inside cp) ----
+* SUBCIRCUITS
 * inverter, minimum: drives steering-switch gates and tree gates only
 .subckt cp_inv a y vdd vss
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
@@ -35,35 +14,34 @@ XMp a cb b vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 X0 i0 y sb s vdd vss cp_tg
 X1 i1 y s sb vdd vss cp_tg
 .ends
-* OTA, nfet_01v8_lvt input (works for inputs above ~0.7 V at 1.71 V), pfet_lvt mirror load, 10 uA tail;
-* out = +A (inp - inn). Paired with cp_otap (outputs tied) for inputs over 0.25..0.75 vdd.
-.subckt cp_otan inp inn out nbias vdd vss wi=2 li=1 wl=4 ll=1
+* OTA, nfet_01v8_lvt input, pfet_lvt mirror load; tail mt x 10 uA; out = +A (inp - inn)
+.subckt cp_otan inp inn out nbias vdd vss wi=2 li=1 wl=4 ll=1 mt=1
 XM1 o1 inp tn vss sky130_fd_pr__nfet_01v8_lvt W={wi} L={li}
 XM2 out inn tn vss sky130_fd_pr__nfet_01v8_lvt W={wi} L={li}
-* load pfet_lvt: its low |Vgs| lifts the top of the input range to ~vdd - 0.2 V
+* pfet_lvt load: low |Vgs| lifts the input range to ~vdd - 0.2 V
 XM3 o1 o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W={wl} L={ll}
 XM4 out o1 vdd vdd sky130_fd_pr__pfet_01v8_lvt W={wl} L={ll}
-* tail: nbias mirror W=1 L=0.5 -> 10 uA
-XM5 tn nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
+XM5 tn nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m={mt}
 .ends
-* OTA, pfet_01v8_lvt input (works for inputs below ~0.8 V at 1.71 V), nfet mirror load, 10 uA tail
-.subckt cp_otap inp inn out pbias vdd vss wi=4 li=1 wl=1 ll=1
+* OTA, pfet_01v8_lvt input, nfet mirror load; tail mt x 10 uA
+.subckt cp_otap inp inn out pbias vdd vss wi=4 li=1 wl=1 ll=1 mt=1
 XM1 o1 inp tp vdd sky130_fd_pr__pfet_01v8_lvt W={wi} L={li}
 XM2 out inn tp vdd sky130_fd_pr__pfet_01v8_lvt W={wi} L={li}
 XM3 o1 o1 vss vss sky130_fd_pr__nfet_01v8 W={wl} L={ll}
 XM4 out o1 vss vss sky130_fd_pr__nfet_01v8 W={wl} L={ll}
-* tail: pbias mirror W=2 L=0.5 -> 10 uA
-XM5 tp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XM5 tp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m={mt}
 .ends
 
-* ---- cp ----
 .subckt cp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4 t0 t1 t2 t3 t4 t5 t6 t7 t8
 + t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi nbias pbias vctrl vcz vc_lo vc_hi vdd vss
 
-* -- reference: Iref = t0 / Ru = 0.675 V / 99 kOhm = 6.8 uA at 1.8 V, Iunit = Iref / 2 = 3.4 uA --
-* Mref: 2 pump units (W=8 L=1 each, |Vov| ~ 0.2 V for headroom at vctrl = 0.75 vdd, 1.71 V)
-XMrb rs vss vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=2
-XMref x pr rs vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=2
+* REFERENCE
+* Iref = t0 / Ru, Ru = 21 segments (the filter R is 4): Iunit = Iref / 4,
+* Icp R / vdd = code x 0.375 x 4 / (4 x 21) = code x 0.0179 (R5, R13)
+XMrb rs vss vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=4
+XMref rc pr rs vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=4
+* cascode at the units' current density at code 10 (9 of XMpc's 22.5 um): Mref sees the units' Vds
+XMrefc x pcas rc vdd sky130_fd_pr__pfet_01v8 W=2.25 L=0.5 m=4
 XRu0 x ru1 vss sky130_fd_pr__res_high_po_1p41 L=18.3
 XRu1 ru1 ru2 vss sky130_fd_pr__res_high_po_1p41 L=18.3
 XRu2 ru2 ru3 vss sky130_fd_pr__res_high_po_1p41 L=18.3
@@ -84,56 +62,80 @@ XRu16 ru16 ru17 vss sky130_fd_pr__res_high_po_1p41 L=18.3
 XRu17 ru17 ru18 vss sky130_fd_pr__res_high_po_1p41 L=18.3
 XRu18 ru18 ru19 vss sky130_fd_pr__res_high_po_1p41 L=18.3
 XRu19 ru19 ru20 vss sky130_fd_pr__res_high_po_1p41 L=18.3
-XRu20 ru20 ru21 vss sky130_fd_pr__res_high_po_1p41 L=18.3
-XRu21 ru21 vss vss sky130_fd_pr__res_high_po_1p41 L=18.3
+XRu20 ru20 vss vss sky130_fd_pr__res_high_po_1p41 L=18.3
 * op-amp: x against t0 (0.675 V: pfet_lvt input has headroom); pr up = less Iref
 Xaref x t0 pr pbias vdd vss cp_otap
-* Miller 1 pF pr -> x with Rz 9 kOhm (~1/gm of Mref, 80 uA/V) cancelling the right-half-plane zero;
-* unity gain ~ gm1 / Cc ~ 5 MHz below the pr pole gm(Mref)/C(pr, 1.4 pF) ~ 10 MHz
+* Miller 1 pF pr -> x, Rz 9 kOhm against the right-half-plane zero
 XCref pr czr sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 XRzr1 czr czr1 vss sky130_fd_pr__res_high_po_1p41 L=18.3
 XRzr2 czr1 x vss sky130_fd_pr__res_high_po_1p41 L=18.3
 
-* -- code inverters (the up legs' bit switches are pfets) --
+* CASCODE BIAS
+* pcas = vdd - Vsg(diode): the units keep 0.14-0.41 V of Vds under the cascodes (codes 1-15, 5 corners)
+XMcpn pcas nbias vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
+XMcpd pcas pcas vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=1
+* ncas = Vgs(diode), W=1 L=2: the sinks keep 0.16-0.43 V of Vds; W=2 left 0.11 V at the cold corners
+* and up and down 5 % apart at code 1
+XMcnp ncas pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMcnd ncas ncas vss vss sky130_fd_pr__nfet_01v8 W=1 L=2
+
+* DOWN REFERENCE
+* a copy of Iref (4 up units, cascoded) into 4 down units: down = up by mirrors alone, no loop that
+* a step of vctrl could disturb (R14); the replica loop before rang at ss_hot (note 140)
+XMcb cs0 vss vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=4
+XMcu cc pr cs0 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=4
+XMcc ng pcas cc vdd sky130_fd_pr__pfet_01v8 W=2.25 L=0.5 m=4
+* wide-swing mirror input: ng at the cascode's drain
+XMgc ng ncas gs vss sky130_fd_pr__nfet_01v8 W=1.12 L=0.5 m=4
+XMgu gs ng gb vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=4
+XMgb gb vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=4
+
+* CODE INVERTERS
 Xib0 icp0 icpb0 vdd vss cp_inv
 Xib1 icp1 icpb1 vdd vss cp_inv
 Xib2 icp2 icpb2 vdd vss cp_inv
 Xib3 icp3 icpb3 vdd vss cp_inv
 Xien cp_en enb vdd vss cp_inv
 
-* -- up sources: bit k = 2^k units (m), unit pfet W=8 L=1 at 3.4 uA; bit switch W=1 L=0.15 a unit --
+* UP SOURCES
+* bit k = 2^k units (m); unit pfet W=8 L=1 at 1.8 uA; bit switch W=1 L=0.15 a unit
 XMpb0 sp0 icpb0 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=1
-XMpu0 ps pr sp0 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=1
+XMpu0 cs pr sp0 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=1
 XMpb1 sp1 icpb1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=2
-XMpu1 ps pr sp1 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=2
+XMpu1 cs pr sp1 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=2
 XMpb2 sp2 icpb2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=4
-XMpu2 ps pr sp2 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=4
+XMpu2 cs pr sp2 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=4
 XMpb3 sp3 icpb3 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=8
-XMpu3 ps pr sp3 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=8
-* steering: W=4 for 51 uA (code 15) at ~20 mV; dummy side mirrors the out side
+XMpu3 cs pr sp3 vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=8
+* cascode: hides the units' drains from the steering node ps; W=22.5 keeps 0.1 V of Vds at code 15,
+* 0.75 vdd, 1.71 V; twice as wide put 82 ps of static phase error at ss_hot against 59 (pfdcp, code 4)
+XMpc ps pcas cs vdd sky130_fd_pr__pfet_01v8 W=11.25 L=0.5 m=2
+* steering: W=4 for 34 uA (code 15, ff_cold); W=2 raised the static phase error at ss_hot from 59 to
+* 66 ps; the dummy side mirrors the out side
 XMpo pe upb ps vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XMpd pd2 up ps vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
-* on copy of XMpe in the dummy path: ps sits at the same voltage in both states (its ~0.1 pF of unit
-* drains would otherwise share charge with vctrl at every switching)
+* on copy of the enable gate in the dummy path: ps sits at the same voltage in both states
 XMpd2 d vss pd2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XMpd2n d vdd pd2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* enable: a transmission gate, off at cp_en = 0 (output high impedance); a lone pfet left pe floating
-* near 1 V at vctrl < 0.6 V and leaking its charge into vctrl for ~10 ns after each pulse
+* enable: a transmission gate (a lone pfet floats pe at vctrl < 0.6 V)
 XMpe vctrl enb pe vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 XMpen vctrl cp_en pe vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* disabled: the up current goes to the dummy whatever up is, so XMpe sees Vds ~ 0 (leakage <= 1 nA)
-XMpx d cp_en ps vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* disabled: the current goes to the dummy whatever up is, so XMpe sees Vds ~ 0 (leakage <= 1 nA)
+XMpx d cp_en ps vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 
-* -- down sinks: unit nfet W=1 L=4 (Vov ~ 0.3 V puts ng ~ 1.0 V, inside the op-amp's output range at
-*    vctrl = 0.75 vdd); bit switch W=0.5 L=0.15 a unit --
+* DOWN SINKS
+* unit nfet W=2 L=2 at 1.8 uA (Vov ~ 0.15 V, room under the cascode at 0.25 vdd); bit switch
+* W=0.5 L=0.15 a unit
 XMnb0 sn0 icp0 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=1
-XMnu0 ns ng sn0 vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=1
+XMnu0 cn ng sn0 vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=1
 XMnb1 sn1 icp1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=2
-XMnu1 ns ng sn1 vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=2
+XMnu1 cn ng sn1 vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=2
 XMnb2 sn2 icp2 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=4
-XMnu2 ns ng sn2 vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4
+XMnu2 cn ng sn2 vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=4
 XMnb3 sn3 icp3 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=8
-XMnu3 ns ng sn3 vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=8
+XMnu3 cn ng sn3 vss sky130_fd_pr__nfet_01v8 W=2 L=2 m=8
+* cascode: hides the sinks' drains from ns; W=11.2
+XMnc ns ncas cn vss sky130_fd_pr__nfet_01v8 W=5.6 L=0.5 m=2
 XMno ne dn ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XMnd nd2 dnb ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XMnd2 d vdd nd2 vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
@@ -141,33 +143,15 @@ XMnd2p d vss nd2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
 * enable: transmission gate (a lone nfet floats ne at vctrl > 1.2 V)
 XMne vctrl cp_en ne vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 XMnep vctrl enb ne vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15
-XMnx d enb ns vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XMnx d enb ns vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
 
-* -- replica: 4 up units into 4 down units at node r, every series switch copied on (W x 4/15) --
-XMrpb rsp vss vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 m=4
-XMrpu rps pr rsp vdd sky130_fd_pr__pfet_01v8 W=8 L=1 m=4
-XMrpo rpe vss rps vdd sky130_fd_pr__pfet_01v8 W=1.07 L=0.15
-XMrpe r vss rpe vdd sky130_fd_pr__pfet_01v8 W=1.07 L=0.15
-XMrne r vdd rne vss sky130_fd_pr__nfet_01v8 W=0.53 L=0.15
-XMrno rne vdd rns vss sky130_fd_pr__nfet_01v8 W=0.53 L=0.15
-XMrnu rns ng rsn vss sky130_fd_pr__nfet_01v8 W=1 L=4 m=4
-XMrnb rsn vdd vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 m=4
-* replica op-amp: r against vctrl, ng up = more down current; both input types for 0.25..0.75 vdd
-Xarn r vctrl ng nbias vdd vss cp_otan
-Xarp r vctrl ng pbias vdd vss cp_otap
-* Miller 2 pF ng -> r with Rz 9 kOhm (~1/gm of the replica sinks): unity gain ~ 5 MHz below
-* gm(replica, ~140 uA/V) / C(ng, ~0.8 pF) ~ 28 MHz
-XCrep ng czn sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
-XRzn1 czn czn1 vss sky130_fd_pr__res_high_po_1p41 L=18.3
-XRzn2 czn1 r vss sky130_fd_pr__res_high_po_1p41 L=18.3
-
-* -- dummy node d held at vctrl: unity buffer, both input types, 2 x 10 uA; 1 pF holds d through
-*    a pulse (27 uA x 1 ns -> 27 mV) --
-* L=4 (gain ~ 300): the follower's error (~ (1 V - vctrl)/gain) times ~0.1 pF at ps and ns is charge
-* into vctrl at every pulse; L=1 gave 10 mV and 0.85 fC (note 030)
-Xadn vctrl d d nbias vdd vss cp_otan wi=8 li=4 wl=16 ll=4
-Xadp vctrl d d pbias vdd vss cp_otap wi=16 li=4 wl=4 ll=4
-XCd d vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
+* DUMMY NODE
+* d held at vctrl by a follower of both input types (0.25..0.75 vdd), 2 x 20 uA tails. Small inputs
+* (~0.1 pF of gate on vctrl) and 4 pF on d: a code change with the pump off moves vctrl < 1 mV; the
+* L=4 inputs before (0.7 pF) moved it 60 mV (note 141). Offset 10 mV at the range ends
+Xadn vctrl d d nbias vdd vss cp_otan wi=4 li=1 wl=8 ll=2 mt=2
+Xadp vctrl d d pbias vdd vss cp_otap wi=8 li=1 wl=2 ll=2 mt=2
+XCd d vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
 * -- preset: tap tree (vs0 first), buffer, switches --
 Xiv0 vs0 vsb0 vdd vss cp_inv
@@ -192,23 +176,56 @@ Xmc0 b0 b1 c0 vs2 vsb2 vdd vss cp_mux
 Xmc1 b2 b3 c1 vs2 vsb2 vdd vss cp_mux
 Xmd0 c0 c1 d0 vs3 vsb3 vdd vss cp_mux
 Xme0 d0 t16 tsel vs4 vsb4 vdd vss cp_mux
-* preset buffer: unity follower, 2 x 120 uA tails (>= 100 uA into C1, R6) on only while preset = 1;
-* nfet_lvt and pfet_lvt inputs cover the taps 0.375..0.625 vdd at 1.71 V
-XM1pn o1n tsel tnp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5
-XM2pn po po tnp vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.5
-XM3pn o1n o1n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5
-XM4pn po o1n vdd vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5
-XM5pn tnp nbias tnps vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=12
-XM6pn tnps preset vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15
-XM1pp o1p tsel tpp vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5
-XM2pp po po tpp vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.5
-XM3pp o1p o1p vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5
-XM4pp po o1p vss vss sky130_fd_pr__nfet_01v8 W=6 L=0.5
-XM5pp tpp pbias tpps vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m=12
-XM6pp tpps presetb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15
-* output switch to C1's plate and the switch shorting R: W=8/16, ~0.5 kOhm against R = 18 kOhm
-XMsn po preset vcz vss sky130_fd_pr__nfet_01v8 W=8 L=0.15
-XMsp po presetb vcz vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15
+* preset buffer: folded-cascode unity follower on only while preset = 1, C1 its compensation (note 161);
+* nfet_lvt and pfet_lvt pairs: each alone covers one end of the taps, 0.375..0.625 vdd at 1.71 V.
+* Output 360 uA either way; v25 -> v75 at 6.8 V/us at ss_hot, ~65 ns of the 6 settle cycles; static
+* error <= 1.1 mV (5 corners) against the 15 mV of the 5-transistor follower before (R6, R16)
+* local bias: 20 uA from pbias into nbl, an nfet diode of 2 units; the buffer takes no nbias, so its
+* switching and its taps' load stay off the filtered nbias of the ring's tails (v25's window -0.20 %
+* at tt with 23 nbias units here)
+XMlp nbl pbias slp vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m=2
+XMls slp presetb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XMlb nbl nbl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=2
+XMlo nbl presetb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* input pairs: W/L 120 (n), 240 (p) at 90 uA a side, moderate inversion: Vgs low for the taps' range
+XM1pn f1 tsel tnp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 m=3
+XM2pn f2 po tnp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 m=3
+* tails: 180 uA, nfet x9 of nbl, pfet 18 pbias units (its switch W=24 drops < 20 mV)
+XM5pn tnp nbl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=18
+XM1pp g1 tsel tpp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 m=6
+XM2pp g2 po tpp vdd sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 m=6
+XM5pp tpp pbias tpps vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m=18
+XM6pp tpps presetb vdd vdd sky130_fd_pr__pfet_01v8 W=24 L=0.15
+* fold sources: 360 uA, twice a tail, so the output sources and sinks 360 uA; x9 of a local 40 uA
+* diode, not of pbias: 72 more units on pbias doubled the bias start-up to 170 ns
+XM7pa f1 vfp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m=36
+XM7pb f2 vfp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m=36
+XMfd vfp vfp vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m=4
+XMfn vfp nbl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 m=4
+XMfu vfp preset vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* cascodes: lvt, so f1 f2 sit ~0.4 V below vdd and po reaches 0.625 vdd at 1.71 V
+XM9pa x1 vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=6
+XM9pb po vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 m=6
+XM10na x1 vcn g1 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=6
+XM10nb po vcn g2 vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 m=6
+* sinks: mirror from x1 (low-voltage cascode); W/L 48, Vov ~0.2 V under g1 g2 at 0.24-0.35 V
+XM11na g1 x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=12
+XM11nb g2 x1 vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 m=12
+* cascode gates from 10 uA diodes: vcp ~ vdd - 1.0 V, vcn ~ 0.9 V
+XMbp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=1.6
+XMbpn vcp nbl vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.5
+XMbn vcn vcn vss vss sky130_fd_pr__nfet_01v8 W=1 L=3
+XMbnp vcn pbias sbn vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5
+XMbns sbn presetb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+* off: x1 to vss, the sinks off
+XMx1 x1 presetb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* 2 pF on po: past the output switch's zero the loop crosses over on it, not on the fold nodes
+XCpo po vss sky130_fd_pr__cap_mim_m3_1 W=31.6 L=31.6
+* output switch to C1's plate: lvt, since at 1.0-1.1 V, 1.71 V and -40 C a nominal-vt gate is near off
+* on both sides (~10 kOhm: v75's window -3.4 % at sf_cold, note 161); the switch shorting R, W=8/16,
+* ~0.5 kOhm against R = 18 kOhm, carries only C2's charge
+XMsn po preset vcz vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15
+XMsp po presetb vcz vdd sky130_fd_pr__pfet_01v8_lvt W=32 L=0.35
 XMrn vctrl preset vcz vss sky130_fd_pr__nfet_01v8 W=8 L=0.15
 XMrp vctrl presetb vcz vdd sky130_fd_pr__pfet_01v8 W=16 L=0.15
 

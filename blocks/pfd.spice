@@ -1,21 +1,4 @@
-* pfd: tri-state phase-frequency detector of kagero-clk, with the pfd_wide phase-error detector.
-* Ports: ref      in,  50 MHz CMOS reference (its rising edge is the phase edge)
-*        fb       in,  CMOS feedback clock from pcount (rising edge)
-*        up, upb  out, up = reference leads (pump charges vctrl up); upb its complement, crossing matched
-*        dn, dnb  out, dn = feedback leads; dnb its complement
-*        pfd_wide out, 1 when, in the last reference cycle, an up or dn pulse held its lead over the
-*                 other for about 0.5 ns (threshold 0.5-0.6 ns of phase error at tt; the lead, not the
-*                 whole pulse, is timed, so the reset pulse's corner spread does not move it); set
-*                 from a latch sampled at each FALLING edge of ref, so logic clocked on ref's rising
-*                 edge sees a settled level
-*        vdd vss  supply
-* Structure: ref and fb through identical input buffers into two static resettable flip-flops
-* (D = vdd, NOR latches: master set while clk low, slave set on clk rise, both cleared by rst);
-* rst = AND(Qu, Qd) through a delay, so both outputs always make a full pulse (no dead zone);
-* each Q splits into true (2 inverters) and complement (always-on pass gate + inverter) outputs.
-* All helper cells are in this file and carry the pfd_ prefix.
-
-* ---- helper cells ----
+* SUBCIRCUITS
 .subckt pfd_inv a y vdd vss wn=0.42 wp=1
 XMN y a vss vss sky130_fd_pr__nfet_01v8 W={wn} L=0.15
 XMP y a vdd vdd sky130_fd_pr__pfet_01v8 W={wp} L=0.15
@@ -92,7 +75,8 @@ XT4P sf ckb s vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15
 .ends
 
 .subckt pfd ref fb up upb dn dnb pfd_wide vdd vss
-* ---- input buffers: identical for ref and fb (matched input paths, static phase error) ----
+* INPUT BUFFERS
+* identical for ref and fb: matched input paths (static phase error)
 Xir1 ref refb vdd vss pfd_inv wn=0.84 wp=2
 Xir2 refb refi vdd vss pfd_inv wn=0.84 wp=2
 Xif1 fb fbb vdd vss pfd_inv wn=0.84 wp=2
@@ -101,12 +85,13 @@ Xif2 fbb fbi vdd vss pfd_inv wn=0.84 wp=2
 Xrw refb refw vdd vss pfd_inv wn=0.42 wp=1
 Xfw fbb fbw vdd vss pfd_inv wn=0.42 wp=1
 
-* ---- the two flip-flops ----
+* FLIP-FLOPS
 Xffu refi rst qu vdd vss pfd_ff
 Xffd fbi rst qd vdd vss pfd_ff
 
-* ---- reset: AND(qu, qd); the pulse on up/dn is NAND + rst driver + NOR to q + the split, about
-* 190 ps at tt; two more inverters here made it 250 ps (pfd bench, tt, first cut) ----
+* RESET
+* AND(qu, qd); the pulse on up/dn is NAND + rst driver + NOR to q + the split, about 190 ps
+* at tt; two more inverters here made it 250 ps (pfd bench, tt, first cut)
 * NAND 1x, rst driver 4x: rst drives 2 x 3 NOR inputs (about 12 fF)
 * two half NANDs with the inputs swapped: qu and qd see the same stack position (the single NAND
 * made up 0.6 ps wider than dn at zero phase error, pfd bench, tt)
@@ -114,11 +99,13 @@ Xna qu qd rb0 vdd vss pfd_nand2 wn=0.42 wp=0.5
 Xnb qd qu rb0 vdd vss pfd_nand2 wn=0.42 wp=0.5
 Xd3 rb0 rst vdd vss pfd_inv wn=2 wp=5
 
-* ---- outputs: up/upb, dn/dnb from one split cell each (matched) ----
+* OUTPUTS
+* up/upb, dn/dnb from one split cell each (matched)
 Xsu qu up upb vdd vss pfd_split
 Xsd qd dn dnb vdd vss pfd_split
 
-* ---- pfd_wide: lead of one output over the other, held 0.5 ns ----
+* PFD_WIDE
+* lead of one output over the other, held 0.5 ns
 * a1 = up & !dn, a2 = dn & !up; each output sees one NOR input (matched loads)
 Xa1 upb dn a1 vdd vss pfd_nor2
 Xa2 dnb up a2 vdd vss pfd_nor2
