@@ -1,25 +1,15 @@
-bias bench: unit currents, ladder taps, start-up from pd release and from power-up, standby current
-* Prints: i_nbias_ua  current of a W=1 L=0.5 nfet_01v8 mirror of nbias at 0.9 V drain
-*         i_pbias_ua  current of a W=2 L=0.5 pfet_01v8 mirror of pbias at 0.9 V drain
-*         i_diode_n_ua, i_diode_p_ua  the same mirrors with drain at the diode's own voltage
-*         tap_err_max_mv  largest |t_k - (24+k)/64 vdd| over t0..t16, vlo, vhi (DC, pd = 0)
-*         t8_err_mv, vlo_err_mv, vhi_err_mv
-*         i_bias_ma   total supply current, pd = 0 (mirrors' own 0.9 V sources excluded)
-*         i_standby_ua  total supply current, pd = 1
-*         i_ladder_ua  ladder current
-*         t_start_ns  pd release (50 %) to nbias, pbias within 2 mV and t0, t16 within 2 mV of final
-*         t_powerup_ns  vdd ramp (0 -> vdd in 100 ns, pd = 0) end to nbias within 2 mV of final
-*         powerup_dv_mv  after a 2 us ramp from the all-off state, final nbias against the main copy's
-* Loads: nbias 2 pF, pbias 1 pF: estimate of the consumers' mirror gates (about 230 unit nfets of
-*        tails and 1 pF of pump mirrors) plus wiring; goes when the top-level netlist is extracted.
+bias: kagero-clk bias block alone, unit currents, ladder taps, start-up and standby
 
 Vdd vdd 0 {vdd}
 Vpd pd 0 pwl(0 0 1u 0 1.001u {vdd} 3u {vdd} 3.001u 0)
 Xb pd nbias pbias t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
-* consumer load estimate (see header)
+* LOAD ESTIMATE
+* the consumers' mirror gates and wiring, goes when the top level is extracted: nbias 2 pF (~230 unit
+* nfets of tails), pbias 1.2 pF (pump mirrors, the preset buffer's 21 units)
 Cnb nbias 0 2p
-Cpb pbias vdd 1p
-* unit mirrors measured at 0.9 V drain
+Cpb pbias vdd 1.2p
+* PROBES
+* unit mirrors at 0.9 V drain
 Xmn dmn nbias 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.5
 Vmn vm dmn 0
 Vdm vdm 0 {vdd}
@@ -36,17 +26,18 @@ Vmp2 dmp2 ep 0
 Ep ep 0 pbias 0 1
 * the probes have their own supplies (vm, vdm, vmq), so i(Vdd) is the block alone
 
-* power-up copies from the all-off state: fast (100 ns) and slow (2 us) supply ramps
+* POWER-UP COPIES
+* from the all-off state: fast (100 ns) and slow (2 us) supply ramps
 Vdd3 vdd3 0 pwl(0 0 2u {vdd})
 Vpd3 pd3 0 0
 Xb3 pd3 nb3 pb3 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 wlo whi vdd3 0 bias
 Cnb3 nb3 0 2p
-Cpb3 pb3 vdd3 1p
+Cpb3 pb3 vdd3 1.2p
 Vdd2 vdd2 0 pwl(0 0 100n {vdd})
 Vpd2 pd2 0 0
 Xb2 pd2 nb2 pb2 u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15 u16 ulo uhi vdd2 0 bias
 Cnb2 nb2 0 2p
-Cpb2 pb2 vdd2 1p
+Cpb2 pb2 vdd2 1.2p
 
 .control
 set num_threads=1

@@ -1,24 +1,15 @@
-* div2: differential-to-CMOS input stage and TSPC divide-by-2 of the ring's output.
-* Ports: rp rn  (ring's differential output, common mode ~ vdd - 0.23 V, +-0.45 V differential,
-*               up to ~1.8 GHz at ff_cold),
-*        nbias  (tail gate from bias: 10 uA per W=1 L=0.5 nfet_01v8),
-*        c2     (CMOS clock at half the ring frequency, rising edge per two ring periods, to pcount),
-*        vdd vss.
-* Path: an lvt pair takes rp/rn straight (its tail node sits ~0.6-1.0 V below the ring's common mode)
-* and steers its tail into two pfet_01v8_lvt diodes, whose mirrors (one turned down by an nfet mirror)
-* push and pull o1 rail to rail (note 040); two inverters square o1 into c1; a 9-transistor TSPC
-* flip-flop with its output fed back to D divides c1 by 2; two inverters buffer c2.
-* Input load on rp/rn: 2.8 fF a side, small signal at the ring's common mode (tt, 2026-12-20).
-* Current 0.30 mA at a 1.41 GHz ring (divider bench, tt, 2026-12-20), 80 uA of it the tail.
-.subckt div2 rp rn nbias c2 vdd vss
-* -- pair straight on rp/rn: lvt W=2 (Cin 2.8 fF a side); at the ring's common mode its tail node sits
-*    at 0.54-0.98 V over the corners and the 0.45 V differential turns the off side (nearly) off
+.subckt div2 rp rn nbias hold c2 vdd vss
+
+* INPUT PAIR
+* lvt W=2 straight on rp/rn (Cin 2.8 fF a side): its tail node sits at 0.54-0.98 V over the corners
+* and the 0.45 V differential turns the off side (nearly) off; no followers (note 040)
 XM1 da rp tp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
 XM2 db rn tp vss sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
-* pair tail: W=8 -> 80 uA (headroom ~1 V)
+* tail: W=8 -> 80 uA (headroom ~1 V)
 XMT3 tp nbias vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5
-* -- push-pull current output: o1 swings rail to rail whatever the tail node does (a mirror-loaded pair
-*    stops at its tail node, 0.54-0.98 V here; note 040)
+
+* PUSH-PULL OUTPUT
+* o1 swings rail to rail whatever the tail node does (a mirror-loaded pair stops at its tail node)
 * diode loads: W=6 at 80 uA keeps Vsg low (~0.65 V) so the pair's drains stay near its tail node
 XM3 da da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35
 XM4 db db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35
@@ -28,14 +19,28 @@ XM5 o1 da vdd vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35
 XM6 dn db vdd vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=0.35
 XM7 dn dn vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XM8 o1 dn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* -- squaring inverters: first one small (loads o1 lightly), second drives the TSPC clock (4 gates)
+
+* HOLD
+* hold = 1 gates c1 low and clears q: c2 low; after release c2 rises at the first rising edge of o1
+* holdb: minimum inverter, loads hold with ~2 fF
+XH1P holdb hold vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XH1N holdb hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+* SQUARING
+* first stage a NAND of o1 and holdb: series nfets W=1 (the 0.5 of an inverter, doubled), pfets
+* W=1; o1 sees 2 um of gate against 1.5 um for an inverter
 XI1P c1b o1 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XI1N c1b o1 vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
+XI1Q c1b holdb vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
+XI1N c1b o1 s0 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XI1M s0 holdb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
+* second stage drives the TSPC clock (4 gates)
 XI2P c1 c1b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XI2N c1 c1b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* -- TSPC divide-by-2 (positive edge of c1); q = not(d) at each rising edge, d = q
-* W = 1 throughout (stacks of two discharge ~3 fF in ~50 ps: toggles to 2.4 GHz at ss_hot, 3.2 GHz at
-* the other corners); stage 1's lone nfet 0.5 against its two series pfets
+
+* TSPC DIVIDE-BY-2
+* rising edge of c1, q = not(d) at each edge, d = q; W = 1 throughout (stacks of two discharge ~3 fF
+* in ~50 ps: toggles to 2.4 GHz at ss_hot, 3.2 GHz at the other corners); stage 1's lone nfet 0.5
+* against its two series pfets
 * stage 1 (transparent while c1 low): n1 = not d
 XT1 s1 q vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XT2 n1 c1 s1 vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
@@ -48,7 +53,12 @@ XT6 s2 c1 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XT7 q n2 vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XT8 q c1 s3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XT9 s3 n2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
-* -- output buffer: small first inverter loads the dynamic node q lightly; second drives pcount (~15 fF)
+* clear: with c1 held low n2 is precharged and XT7, XT8 are off, so a minimum nfet holds q low
+* against nothing but leakage
+XTC q hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+* OUTPUT BUFFER
+* small first inverter loads the dynamic node q lightly; second drives pcount (~15 fF)
 XB1P qb q vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XB1N qb q vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 XB2P c2 qb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15

@@ -1,28 +1,11 @@
-* pcount: programmable divide-by-M counter of c2, M = 4 + (m2 m1 m0) = 4..8, for the PLL feedback.
-* Ports: c2        (CMOS clock from div2, up to ~1 GHz at ff_cold),
-*        m0 m1 m2  (CMOS ratio select, m = 0..4; m = 5..7 is outside the range: the count stays in
-*                   7..5 and fb stays high, which the logic sees as no fb),
-*        fb        (CMOS feedback clock to the PFD and logic: one rising edge per M periods of c2,
-*                   high for the states 7, 6, 5 (and 4 at M = 8): 3/M, or 4/8 at M = 8),
-*        vdd vss.
-* Scheme: a 3-bit synchronous down counter q2 q1 q0 of TSPC flip-flops. It counts m, m-1, .., 0, 7, 6, 5
-* and at state 5 (terminal count) loads m again: M = m + 4 states a cycle with no adder. fb is the
-* buffered q2: it rises only on the step 0 -> 7, once per cycle, straight from a flip-flop, so it can't
-* glitch. m is read only at the load: a change of m takes effect at the next load, and every state
-* reaches state 5 within 8 clocks, so no state locks up. A change inside the ~0.1 ns setup window of the
-* load edge can give one period of another length; fb still has no runt pulse (its high time is >= 3
-* and its low time >= 1 clock period in every sequence).
-* 99 transistors. Current 0.08 mA with c2 at 0.70 GHz (divider bench, tt, 2026-12-20). Divides right
-* with an ideal c2 up to 1.4 GHz at ss_hot, 1.6 GHz at sf_cold and fs_cold, 1.8 GHz at tt, 2.4 GHz at ff_cold
-* (scratch sweep, M = 7, 2026-12-20); it needs 0.6 GHz (ss_hot) to 1.0 GHz (ff_cold).
-*
-* Gate cells (private to pcount; names carry the pc_ prefix).
-* Inverter: N 0.42 / P 0.84 (min width; P twice for the hole mobility).
+* GATE CELLS
+* private to pcount (pc_ prefix)
+* inverter: N 0.42 / P 0.84 (min width; P twice for the hole mobility)
 .subckt pc_inv a y vdd vss
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 .ends pc_inv
-* Output driver inverter: N 1 / P 2, drives fb into the PFD, the logic and ~20 fF of wire (estimate).
+* output driver inverter: N 1 / P 2, drives fb into the PFD, the logic and ~20 fF of wire (estimate).
 .subckt pc_invx a y vdd vss
 XP y a vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
 XN y a vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
@@ -36,6 +19,13 @@ XN1 y a n1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 XN2 n1 b n2 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 XN3 n2 c vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
 .ends pc_nand3
+* NAND2: two in series: N 0.84 (twice the inverter's 0.42); P 0.84
+.subckt pc_nand2 a b y vdd vss
+XP1 y a vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XP2 y b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15
+XN1 y a n1 vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+XN2 n1 b vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15
+.ends pc_nand2
 * NOR2: two P in series: P 1.68 (twice the inverter's 0.84); N 0.42.
 .subckt pc_nor2 a b y vdd vss
 XP1 n1 a vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15
@@ -68,11 +58,28 @@ XT8 q ck s3 vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 XT9 s3 n2 vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 .ends pc_tspc
 
-.subckt pcount c2 m0 m1 m2 fb vdd vss
-* clock buffer: two inverters shield c2 from the 12 clocked gates (~15 fF); second one N 1 / P 2
-XCK1 c2 ckb vdd vss pc_inv
+.subckt pcount c2 m0 m1 m2 hold fb vdd vss
+
+* HOLD
+* hold = 1 gates ck low and clears the state to 0; the first rising edge of c2 after release steps
+* 0 -> 7, so fb rises on it (then every M edges); holdb: minimum inverter
+XHB hold holdb vdd vss pc_inv
+* clear: with ck held low each n2 is precharged and the stage-3 devices are off, so a minimum nfet
+* holds each dynamic state node low against nothing but leakage
+XCL0 qd0 hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XCL1 qd1 hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+XCL2 qd2 hold vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
+
+* CLOCK
+* a NAND with holdb then the driver shield c2 from the 12 clocked gates (~15 fF); driver N 1 / P 2
+XCK1 c2 holdb ckb vdd vss pc_nand2
 XCK2 ckb ck vdd vss pc_invx
-* state flip-flops: D input is the complement of the next state, the dynamic output qd is the state
+
+* STATE
+* 3-bit synchronous down counter of TSPC flip-flops: m, m-1, .., 0, 7, 6, 5, and at state 5 (terminal
+* count) m again: M = m + 4 states with no adder; m is read only at the load and every state reaches
+* 5 within 8 clocks, so a change of m can't lock the counter up
+* D input is the complement of the next state, the dynamic output qd is the state
 XF0 nx0 ck qd0 vdd vss pc_tspc
 XF1 nx1 ck qd1 vdd vss pc_tspc
 XF2 nx2 ck qd2 vdd vss pc_tspc
@@ -83,6 +90,8 @@ XQB2 qd2 qb2 vdd vss pc_inv
 XQ0 qb0 q0 vdd vss pc_inv
 XQ1 qb1 q1 vdd vss pc_inv
 XQ2 qb2 q2 vdd vss pc_inv
+
+* NEXT STATE
 * terminal count: state 5 = q2 qb1 q0
 XTC qb1 q2 q0 tcb vdd vss pc_nand3
 XTCI tcb tc vdd vss pc_inv
@@ -95,6 +104,9 @@ XD2 q2 z qb2 zb dec2 vdd vss pc_aoi22
 XL0 tc m0 tcb qb0 nx0 vdd vss pc_aoi22
 XL1 tc m1 tcb dec1 nx1 vdd vss pc_aoi22
 XL2 tc m2 tcb dec2 nx2 vdd vss pc_aoi22
-* output: fb = q2 through the driver (rises only on the step 0 -> 7)
+
+* OUTPUT
+* fb = q2 through the driver: it rises only on the step 0 -> 7, once a cycle, straight from a
+* flip-flop, so it can't glitch (high >= 3 and low >= 1 clock periods in every sequence)
 XFB qb2 fb vdd vss pc_invx
 .ends pcount
