@@ -26,16 +26,16 @@ XB4p c4p b0 b1 b2 b3 vss band_bank
 XB4n c4n b0 b1 b2 b3 vss band_bank
 
 * WIRE-LOAD ESTIMATES
-* 24 fF a node: 0.63 of bare speed, 999 against 1583 MHz (R2)
+* 48 fF a node: 0.63 of bare speed, 999 against 1583 MHz (R2); 2x with the cells (note 242)
 * replaced by the extraction once the core is drawn
-CWmp mp vss 24f
-CWmn mn vss 24f
-CW1p rp vss 24f
-CW1n rn vss 24f
-CW2p c2p vss 24f
-CW2n c2n vss 24f
-CW3p c3p vss 24f
-CW3n c3n vss 24f
-CW4p c4p vss 24f
-CW4n c4n vss 24f
+CWmp mp vss 48f
+CWmn mn vss 48f
+CW1p rp vss 48f
+CW1n rn vss 48f
+CW2p c2p vss 48f
+CW2n c2n vss 48f
+CW3p c3p vss 48f
+CW3n c3n vss 48f
+CW4p c4p vss 48f
+CW4n c4n vss 48f
 .ends ring_core
