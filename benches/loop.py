@@ -1,72 +1,31 @@
 #!/usr/bin/env python3
-"""loop: the whole kagero-clk loop as transistors, the logic co-simulated by d_cosim (Verilator).
-
-N = 16, 50 MHz reference, 40 reference cycles, from the preset state with a 2 ns phase error (R8).
-
-1. Open-loop pre-runs (vctrl and C1 set by .ic, pump off) measure the ring's frequency f(vc) in the
-   preset band and find, by the secant rule, the control voltage V800 with
-       |f(V800) - 800 MHz| <= Kvco * 2 mV:
-   secant runs (kagero_osc alone: the oscillator and feedback path) until within 5 mV, then two runs of the
-   whole kagero_top at -+10 mV about it, with the pump code of step 2, give Kvco and by their line V800; a
-   third at V800 gives the feedback edges.
-2. The pump code is set for that gain:
-       f_c  = Icp R Kvco / (2 pi N),   Icp R = code * u * VDD,   u = Icp(1) R / VDD
-       code = round(2 pi N f_c / (u VDD Kvco)), clipped to 1..15,
-   with f_c = 2.0 MHz (the architecture's crossover 1.8 MHz centred at x1.1) and u the pump's design ratio
-   (Icp(code) = code * 0.375 VDD / Ru, R/Ru fixed by matched res_high_po; see U_ICPR below).
-3. The closed run: vctrl and C1's plate start at V800 by .ic; register writes from
-   tests/cases/loop_preset.vec set band, code and ratio, then enable the pump at the reference edge that
-   leads the feedback edge by pe0 = 2 ns. Two reference edges 5 ns apart just before that edge leave the
-   tri-state detector in its up state, so the first pulse that reaches the pump is the 2 ns lead and no
-   edge pairing from the open-loop start is carried over. The preamble edges (rst_n synchroniser and the open
-   writes) run at 5 ns spacing: the register block has no timing of its own under d_cosim.
-4. Per reference cycle, pe(k) = t_fb(k) - t_ref(k) (rising edges at vdd/2, paired with the nearest edge).
-   settle_ns: the reference edge after which |pe| stays <= 250 ps, timed from the start of the run;
-   pe_late_ps: max |pe| over 0.7-0.8 us; pe0_ps: pe at the loop-closing edge; f_out_mhz: clk_out over the
-   last 100 ns; power_mw: VDD x mean supply current over the last 100 ns (every transistor block, clk_out
-   into 100 fF; the logic is a d_cosim model and draws nothing here).
-
-Simulator settings: trap, at most 25 ps a step (50 a cycle at 800 MHz), reltol 1e-3, and xtrtol = 7: with
-XSPICE devices in a deck ngspice drops trtol from 7 to 1 by default, which halved the step and tripled the
-rejected steps here for no gain, since every figure is read off analog nodes (doc/notes/003).
-rshunt = 1 TOhm from every node to ground (1 pA at 1 V, a thousandth of the pump's leakage limit): the pump's
-tap tree and the counter have nodes that float with their switches off, and at ff_cold the operating point
-of the whole loop found no solution without it (doc/notes/006).
-
-Run by signoff as a command bench (signoff/kagero.toml, bench loop): $SIGNOFF_HEADER gives the kit models at
-the corner, $SIGNOFF_NETLIST the leaf cells; blocks/kagero_top.spice wraps them. Works in $SIGNOFF_DIR and
-exits non-zero when any simulation fails or a figure can't be measured. Writes loop_pe.csv (per-cycle phase
-error and vctrl) there for benches/plot_lock.py.
-"""
+import json
 import math
 import os
 import re
 import subprocess
 import sys
+import time
 
 import numpy as np
 
 ROOT = os.getcwd()
-DIR = os.environ.get("SIGNOFF_DIR", "")
-HEADER = os.environ.get("SIGNOFF_HEADER", "")
-NETLIST = os.environ.get("SIGNOFF_NETLIST", "")
+DIR, HEADER, NETLIST = (os.path.abspath(v) if v else "" for v in
+                        (os.environ.get(f"SIGNOFF_{k}", "") for k in ("DIR", "HEADER", "NETLIST")))
 VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 
 N = 16
 F_TARGET = 800e6          # N x 50 MHz
 TREF = 20e-9              # 50 MHz
 PE0 = 2e-9                # initial phase error, reference leading
-FC = 2.0e6                # crossover the code is set for
-# Icp(1) R / VDD: the pump's design ratio (R5: Icp = code x 0.375 VDD / Ru, Ru matched to the filter R), so
-# one number serves every corner; pfdcp prints Icp(8) R / VDD = 0.268 at tt (icpr_vdd, 2026-12-20).
-U_ICPR = 0.268 / 8
-# The preset band: the band whose middle half holds 800 MHz nearest v50, read off the vco bench's table at
-# that corner (vco bench, 2026-12-20, 16:12-16:37 UTC: 800 MHz at 0.558, 0.476, 0.532, 0.523, 0.460 vdd).
+T_REF_EDGE = 100e-12      # the reference source's ramp, before its driver
+# The first band tried: the band whose middle half held 800 MHz nearest v50 in the vco bench's table at that
+# corner (vco bench, 2026-12-20, 16:12-16:37 UTC: 800 MHz at 0.558, 0.476, 0.532, 0.523, 0.460 vdd).
 BAND800 = {"tt": 2, "ss_hot": 0, "ff_cold": 4, "sf_cold": 2, "fs_cold": 1}
 T_STOP = 800e-9           # 40 reference cycles
 PREAMBLE = 5e-9           # spacing of the preamble reference edges
-T_SEARCH = 40e-9          # length of a secant pre-run (frequency over 25-40 ns)
-T_EDGE = 80e-9            # length of the two gain pre-runs, which also give the feedback edges
+T_SEARCH = 40e-9          # length of a secant or gain pre-run (frequency over 25-40 ns)
+T_EDGE = 80e-9            # length of the open run at V800, which gives the feedback edges
 VEC = os.path.join(ROOT, "tests/cases/loop_preset.vec")
 COSIM_SO = os.path.join(ROOT, "build/cosim/kagero_cosim.so")
 
@@ -115,15 +74,16 @@ def writes(phase_ok, band, icp):
     return out
 
 
-def ref_edges(n_open, t_close):
-    """Rising edges of the reference: two for the reset synchroniser and one per open write at 5 ns
-    spacing; in the closed run, then the pair t_close - 5 ns and t_close, and every 20 ns after."""
+def ref_edges(n_open, t_close, d_ref=0.0):
+    """Rising edges of the reference source: two for the reset synchroniser and one per open write at 5 ns
+    spacing; in the closed run, then the pair t_close - 5 ns and t_close, and every 20 ns after, each
+    d_ref early so that the edge reaches ref_clk at its time through the reference driver."""
     edges = [PREAMBLE * (i + 1) for i in range(2 + n_open)]
     if t_close is not None:
-        edges.append(t_close - 5e-9)
+        edges.append(t_close - 5e-9 - d_ref)
         t = t_close
         while t < T_STOP + TREF:
-            edges.append(t)
+            edges.append(t - d_ref)
             t += TREF
     return edges
 
@@ -134,15 +94,15 @@ def write_times(n_open, t_close):
     return ts + ([t_close] if t_close is not None else [])
 
 
-def pwl_clock(edges, t_end, tr=20e-12):
-    """A 0/1 V PWL clock with a rising edge at each given time, high for half the gap to the next edge."""
-    pts = [(0.0, 0.0)]
+def pwl_clock(edges, t_end, tr=T_REF_EDGE):
+    """A 0/vdd PWL clock with a rising edge centred on each given time, high for half the gap to the next."""
+    pts = [(0.0, "0")]
     for i, t in enumerate(edges):
         nxt = edges[i + 1] if i + 1 < len(edges) else t + TREF
         w = min(TREF, nxt - t) / 2
-        pts += [(t - tr / 2, 0.0), (t + tr / 2, 1.0), (t + w - tr / 2, 1.0), (t + w + tr / 2, 0.0)]
-    pts.append((max(t_end, pts[-1][0] + tr), 0.0))
-    return " ".join(f"{a:.6e} {b:g}" for a, b in pts)
+        pts += [(t - tr / 2, "0"), (t + tr / 2, "{vdd}"), (t + w - tr / 2, "{vdd}"), (t + w + tr / 2, "0")]
+    pts.append((max(t_end, pts[-1][0] + tr), "0"))
+    return " ".join(f"{a:.6e} {b}" for a, b in pts)
 
 
 def bus_source(times, wr):
@@ -158,14 +118,14 @@ def bus_source(times, wr):
     return "\n".join(lines) + "\n"
 
 
-# The loop decks differ only in the instance: the closed run and the gain runs hold kagero_top; the secant
-# runs hold kagero_osc, the oscillator and feedback path alone, three times faster to simulate: with the pump
-# off, the detector and pump bear on the frequency only through the start-up kick of note 004, which the gain
-# runs then take in. Node names follow the instance.
+# The loop decks differ only in the instance: the closed run and the open run at V800 hold kagero_top; the
+# secant and gain runs hold kagero_osc, the oscillator and feedback path alone, three times faster to
+# simulate: with the pump off, the detector and pump bear on vctrl only through the code write's kick
+# (doc/notes/004, 200). Node names follow the instance.
 CLOSED = {"inst": """Xtop ref_clk clk_out fb_clk pfd_wide vc_lo vc_hi band0 band1 band2 band3 icp0 icp1 icp2 icp3
-+ msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd dll_vbn dll_ap dll_an vdd 0 kagero_top""",
++ msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd div_hold dll_vbn dll_ap dll_an vdd 0 kagero_top""",
           "vctrl": "xtop.vctrl", "vcz": "xtop.vcz", "osc": "xtop.xosc", "net": "xtop."}
-OPEN = {"inst": """Xosc pd band0 band1 band2 band3 msel0 msel1 msel2 vctrl vcz fb_clk clk_out dll_vbn dll_ap dll_an pbias
+OPEN = {"inst": """Xosc pd band0 band1 band2 band3 msel0 msel1 msel2 vctrl vcz fb_clk clk_out div_hold dll_vbn dll_ap dll_an pbias
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 kagero_osc
 * the detector's outputs into the logic, held low: the pump is off and no detector is simulated
 Vwide pfd_wide 0 0
@@ -173,14 +133,15 @@ Vlo vc_lo 0 0
 Vhi vc_hi 0 0""", "vctrl": "vctrl", "vcz": "vcz", "osc": "xosc", "net": ""}
 
 
-def ladder_nodeset(loop):
-    """.nodeset of the bias ladder: node k of its 64 equal segments at k/64 VDD (taps t0..t16 are nodes 24..40,
-    vlo 19, vhi 45). Without it the operating point at ff_cold diverges between the ladder's two switches and
-    falls through to ngspice's transient operating point, which ran for over 30 minutes (doc/notes/007)."""
-    xb = loop["osc"] + ".xbias."
-    named = {19: loop["net"] + "vlo", 45: loop["net"] + "vhi"}
-    named.update({24 + i: f"{loop['net']}t{i}" for i in range(17)})
-    nodes = [(xb + "lbot", 0.0), (xb + "ltop", VDD)]
+def ladder_nodeset(xbias, net):
+    """.nodeset of the bias ladder (instance xbias, taps named net + t0..t16, vlo, vhi): node k of its 64 equal
+    segments at k/64 VDD (taps t0..t16 are nodes 24..40, vlo 19, vhi 45). Without it the operating point at
+    ff_cold diverged between the ladder's switches and fell through to ngspice's transient operating point,
+    which ran for over 30 minutes (doc/notes/007)."""
+    xb = xbias + "."
+    named = {19: net + "vlo", 45: net + "vhi"}
+    named.update({24 + i: f"{net}t{i}" for i in range(17)})
+    nodes = [(xb + "ltop", VDD)]
     nodes += [(named.get(k, f"{xb}l{k}"), k / 64 * VDD) for k in range(1, 64)]
     return "\n".join(".nodeset " + " ".join(f"v({n})={v:.4f}" for n, v in nodes[i:i + 8])
                      for i in range(0, len(nodes), 8))
@@ -199,10 +160,19 @@ def deck(name, loop, vc0, edges, times, wr, t_stop, save):
 .include {ROOT}/blocks/kagero_top.spice
 .options method=trap reltol=1e-3 xtrtol=7 rshunt=1e12 klu
 Vdd vdd 0 {{vdd}}
-Vref refv 0 PWL({pwl_clock(edges, t_stop + TREF)})
 Vrst rstv 0 PWL(0 0 1n 0 1.02n {{vdd}})
-* reference into the IP: CMOS level
-Eref ref_clk 0 refv 0 {{vdd}}
+* REFERENCE
+* the SoC's reference buffer, not the IP's: an ideal 100 ps ramp into two kit inverters on their own
+* supply (their current is not the IP's power), the last sized like a clock buffer's output (W 2/4, about
+* 1 kOhm) with 20 fF of routing, 79 ps 10-90 % at ref_clk at tt: the detector's input stage sees a real slew
+* and source impedance (an ideal 16 ps edge read 27 ps less phase error at tt: that stage's delay)
+Vddr vddr 0 {{vdd}}
+Vref refv 0 PWL({pwl_clock(edges, t_stop + TREF)})
+XMr1n refb refv 0 0 sky130_fd_pr__nfet_01v8 W=1 L=0.15
+XMr1p refb refv vddr vddr sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XMr2n ref_clk refb 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15
+XMr2p ref_clk refb vddr vddr sky130_fd_pr__pfet_01v8 W=4 L=0.15
+Cref ref_clk 0 20f
 {loop["inst"]}
 Cout clk_out 0 100f
 {logic_block(src)}
@@ -210,7 +180,7 @@ Cout clk_out 0 100f
 * the feedback counter's TSPC state nodes float while its clock is low, so it has no DC state of its own:
 * the operating point starts it in state 0 (any state is reached within 8 clocks)
 .ic v({pc}.qd0)=0 v({pc}.qd1)=0 v({pc}.qd2)=0
-{ladder_nodeset(loop)}
+{ladder_nodeset(loop["osc"] + ".xbias", loop["net"])}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -231,7 +201,7 @@ def logic_block(bus_file):
     """The register block under d_cosim, with bridges (explicit delays: XSPICE defaults are 1 ns)."""
     return f"""* logic: rtl/kagero_cosim.sv built by 'make cosim' (Verilator through ngspice's vlnggen)
 * din  = {{vc_hi vc_lo pfd_wide fb_clk reg_re reg_we reg_wdata[7:0] reg_addr[3:0] rst_n ref_clk}} (bit 19..0)
-* dout = {{reg_rdata[7:0] lock pd vsel[4:0] preset cp_en msel[2:0] icp[3:0] band[3:0]}} (bit 27..0)
+* dout = {{div_hold reg_rdata[7:0] lock pd vsel[4:0] preset cp_en msel[2:0] icp[3:0] band[3:0]}} (bit 28..0)
 abus [addr3 addr2 addr1 addr0 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 we] busfile
 .model busfile d_source(input_file="{bus_file}")
 ain [ref_clk rstv fb_clk pfd_wide vc_lo vc_hi] [d_ref d_rst d_fb d_wide d_lo d_hi] adcm
@@ -240,12 +210,12 @@ are re d0
 .model d0 d_pulldown(load=0)
 * d_cosim lists are MSB first (rtl/kagero_cosim.sv)
 alogic [d_hi d_lo d_wide d_fb re we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 addr3 addr2 addr1 addr0 d_rst d_ref]
-+ [q_rd7 q_rd6 q_rd5 q_rd4 q_rd3 q_rd2 q_rd1 q_rd0 q_lock q_pd q_vs4 q_vs3 q_vs2 q_vs1 q_vs0 q_preset q_cp_en
++ [q_div_hold q_rd7 q_rd6 q_rd5 q_rd4 q_rd3 q_rd2 q_rd1 q_rd0 q_lock q_pd q_vs4 q_vs3 q_vs2 q_vs1 q_vs0 q_preset q_cp_en
 +  q_msel2 q_msel1 q_msel0 q_icp3 q_icp2 q_icp1 q_icp0 q_band3 q_band2 q_band1 q_band0] logicm
 .model logicm d_cosim(simulation="{COSIM_SO}" delay=100p)
 aout [q_band0 q_band1 q_band2 q_band3 q_icp0 q_icp1 q_icp2 q_icp3 q_msel0 q_msel1 q_msel2 q_cp_en q_preset
-+  q_vs0 q_vs1 q_vs2 q_vs3 q_vs4 q_pd]
-+ [band0 band1 band2 band3 icp0 icp1 icp2 icp3 msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd] dacm
++  q_vs0 q_vs1 q_vs2 q_vs3 q_vs4 q_pd q_div_hold]
++ [band0 band1 band2 band3 icp0 icp1 icp2 icp3 msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd div_hold] dacm
 .model dacm dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)"""
 
 
@@ -256,6 +226,11 @@ def run(path):
     text = open(log, errors="replace").read()
     if r.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|Timestep too small", text, re.M | re.I):
         fail(f"ngspice failed on {os.path.basename(path)} (see {log})")
+    return text
+
+
+def run_tran(path):
+    run(path)
     data = np.loadtxt(path[:-3] + ".txt", skiprows=1)
     names = open(path[:-3] + ".txt").readline().split()
     return {n: data[:, i] for i, n in enumerate(names)}
@@ -275,20 +250,257 @@ def ring_freq(d, osc, t0, t1):
     return (len(e) - 1) / (e[-1] - e[0])
 
 
+def mean_over(t, v, t0, t1):
+    sel = (t >= t0) & (t <= t1)
+    return np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0])
+
+
 def prerun(loop, vc, band, icp, tag, t_stop):
-    """Open loop (pump off): the ring's frequency over 25 ns to the end, and the feedback edges."""
+    """Open loop (pump off): the ring's frequency f and the mean vctrl over 25 ns to the end, vctrl's
+    largest move from its .ic, and the feedback and reference edges."""
     wr = writes({"open"}, band, icp)
     edges = ref_edges(len(wr), None)
-    osc = loop["osc"]
+    osc, vn = loop["osc"], f"v({loop['vctrl']})"
     p = deck(f"pre_{tag}", loop, vc, edges, write_times(len(wr), None), wr, t_stop,
-             [f"v({osc}.rp)", f"v({osc}.rn)", "v(fb_clk)"])
-    d = run(p)
-    return ring_freq(d, osc, 25e-9, t_stop), crossings(d["time"], d["v(fb_clk)"], 0.5 * VDD)
+             [f"v({osc}.rp)", f"v({osc}.rn)", "v(fb_clk)", "v(ref_clk)", vn])
+    d = run_tran(p)
+    t = d["time"]
+    return {"f": ring_freq(d, osc, 25e-9, t_stop), "v": mean_over(t, d[vn], 25e-9, t_stop),
+            "v_dev": float(np.max(np.abs(d[vn] - vc))),
+            "fb": crossings(t, d["v(fb_clk)"], 0.5 * VDD), "ref": d["v(ref_clk)"], "t": t, "edges": edges}
+
+
+def trim_constants():
+    """FC_TARGET_HZ and RHO = Icp(1) R / VDD from rtl/kagero_pkg.sv, the one place they are set."""
+    text = open(os.path.join(ROOT, "rtl/kagero_pkg.sv")).read()
+    out = []
+    for name in ("FC_TARGET_HZ", "RHO"):
+        m = re.search(rf"localparam\s+real\s+{name}\s*=\s*([0-9.eE+-]+)\s*;", text)
+        if not m:
+            fail(f"rtl/kagero_pkg.sv has no 'localparam real {name} = ...;'")
+        out.append(float(m.group(1)))
+    return out
 
 
 def pump_code(kvco):
-    """The code for the crossover FC at gain kvco (the docstring's step 2)."""
-    return int(min(15, max(1, round(2 * math.pi * N * FC / (U_ICPR * VDD * kvco)))))
+    """The code for the target crossover at gain kvco:
+        f_c = Icp R Kvco / (2 pi N),  Icp R = code RHO VDD
+        code = round(2 pi N FC_TARGET / (RHO VDD Kvco)), clipped to 1..15"""
+    fc, rho = trim_constants()
+    return int(min(15, max(1, round(2 * math.pi * N * fc / (rho * VDD * kvco)))))
+
+
+def ref_driver(pre):
+    """The reference driver's delay d_ref (source edge to ref_clk at vdd/2, median over the preamble edges)
+    and its 10-90 % rise time at ref_clk."""
+    t, v = pre["t"], pre["ref"]
+    c50, c10, c90 = (crossings(t, v, x * VDD) for x in (0.5, 0.1, 0.9))
+    if len(c50) < 3:
+        fail(f"ref_clk gave {len(c50)} rising edges in a pre-run")
+    d = [c50[np.argmin(abs(c50 - e))] - e for e in pre["edges"] if e < t[-1]]
+    rise = [c90[np.argmin(abs(c90 - x))] - c10[np.argmin(abs(c10 - x))] for x in c50]
+    return float(np.median(d)), float(np.median(rise))
+
+
+def reset_pulse(t, up, dn, tr):
+    """t_rst: per reference edge of the last 200 ns the shorter of the up and dn pulses (the lagging input's
+    pulse lasts just the detector's reset delay); the median."""
+    def pulses(v):
+        r, f = crossings(t, v, 0.5 * VDD), crossings(t, v, 0.5 * VDD, rising=False)
+        return [(a, f[f > a][0] - a) for a in r if np.any(f > a)]
+    pu, pd = pulses(up), pulses(dn)
+    w = []
+    for x in tr[tr >= T_STOP - 200e-9]:
+        wu = [b for a, b in pu if abs(a - x) < TREF / 2]
+        wd = [b for a, b in pd if abs(a - x) < TREF / 2]
+        if wu and wd:
+            w.append(min(wu[0], wd[0]))
+    if len(w) < 4:
+        fail(f"the detector gave both pulses at only {len(w)} reference edges of the last 200 ns")
+    return float(np.median(w))
+
+
+def pump_filter(icp, v_lo, v_hi, v_ac):
+    """The pump at code icp and the filter at the corner: bias, cp, c2d and lpf with vctrl forced by Vvc.
+    Per vctrl point, the source's current I (+ = into vctrl) at rest, up held and dn held:
+        leak_on = I_rest,  Iup = I_up - I_rest,  Idn = I_rest - I_dn
+    leak = I at vctrl = v_ac with the pump off (cp_en = 0);
+    R = 1 V / I through a second lpf's R;  C1 = Im Y(vcz) / w at 100 kHz with its vctrl grounded;
+    C2 = Im Y(vctrl) / w - Im(1 / (R + 1 / (j w C1))) / w at 50 MHz and vctrl = v_ac, every gate on vctrl
+    in (the pump's op-amps no longer follow vctrl there, so their input gates count whole);
+    i_preset = min |I| while the preset buffer drives tap 8 with vctrl at v50 -+ 0.3 V."""
+    bits = [VDD * ((icp >> k) & 1) for k in range(4)]
+    step = (v_hi - v_lo) / 8
+    text = f"""kagero-clk loop: pump and filter
+.include {HEADER}
+.include {NETLIST}
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+Vdd vdd 0 {{vdd}}
+Vpd pd 0 0
+Xbias pd nb pb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
+Xc2d vc t8 nb ap an vdd 0 c2d
+Vup up 0 0
+Vupb upb 0 {{vdd}}
+Vdn dn 0 0
+Vdnb dnb 0 {{vdd}}
+Vi0 i0 0 {bits[0]:g}
+Vi1 i1 0 {bits[1]:g}
+Vi2 i2 0 {bits[2]:g}
+Vi3 i3 0 {bits[3]:g}
+Ven en 0 {{vdd}}
+Vpre pre 0 0
+Vs3 s3 0 0
+Xcp up upb dn dnb i0 i1 i2 i3 en pre 0 0 0 s3 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
++ vlo vhi nb pb vc vcz vclo vchi vdd 0 cp
+Xlpf vc vcz 0 lpf
+Vvc vc 0 dc {v_ac:.6f} ac 1
+* R and C1 alone
+Xlm ra rb 0 lpf
+Vra ra 0 dc 1
+Vrb rb 0 dc 0 ac 1
+{ladder_nodeset("xbias", "")}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let r = 1/abs(i(vra))
+let v25 = v(t0)
+let v75 = v(t16)
+let vl = v(vlo)
+let vh = v(vhi)
+echo "tab r = $&r"
+echo "tab v25 = $&v25"
+echo "tab v75 = $&v75"
+echo "tab vlo = $&vl"
+echo "tab vhi = $&vh"
+dc vvc {v_lo:.6f} {v_hi + step / 2:.6f} {step:.6f}
+wrdata pump_rest.txt i(vvc)
+alter vup dc = {VDD:g}
+alter vupb dc = 0
+dc vvc {v_lo:.6f} {v_hi + step / 2:.6f} {step:.6f}
+wrdata pump_up.txt i(vvc)
+alter vup dc = 0
+alter vupb dc = {VDD:g}
+alter vdn dc = {VDD:g}
+alter vdnb dc = 0
+dc vvc {v_lo:.6f} {v_hi + step / 2:.6f} {step:.6f}
+wrdata pump_dn.txt i(vvc)
+alter vdn dc = 0
+alter vdnb dc = {VDD:g}
+alter ven dc = 0
+op
+let il = i(vvc)
+echo "tab leak = $&il"
+alter ven dc = {VDD:g}
+ac lin 1 50meg 50meg
+let cv = imag(-i(vvc))/(2*pi*50e6)
+echo "tab cvc = $&cv"
+ac lin 1 100k 100k
+let cz = imag(-i(vrb))/(2*pi*100e3)
+echo "tab c1 = $&cz"
+alter vpre dc = {VDD:g}
+alter vs3 dc = {VDD:g}
+alter vvc dc = {0.5 * VDD + 0.3:.6f}
+op
+let ia = abs(i(vvc))
+echo "tab ipre_hi = $&ia"
+alter vvc dc = {0.5 * VDD - 0.3:.6f}
+op
+let ib = abs(i(vvc))
+echo "tab ipre_lo = $&ib"
+quit 0
+.endc
+.end
+"""
+    path = os.path.join(DIR, "pump.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    log = run(path)
+    val = {m.group(1): float(m.group(2)) for m in re.finditer(r"^tab (\w+) = (\S+)", log, re.M)}
+    for k in ("r", "v25", "v75", "vlo", "vhi", "leak", "cvc", "c1", "ipre_hi", "ipre_lo"):
+        if k not in val or not math.isfinite(val[k]):
+            fail(f"the pump deck gave no {k} (see {path[:-3]}.log)")
+    cur = {}
+    for state in ("rest", "up", "dn"):
+        d = np.loadtxt(os.path.join(DIR, f"pump_{state}.txt"), skiprows=1)
+        cur[state] = d
+    v = cur["rest"][:, 0]
+    i_rest, i_up, i_dn = cur["rest"][:, 1], cur["up"][:, 1], cur["dn"][:, 1]
+    R, C1 = val["r"], val["c1"]
+    w = 2 * math.pi * 50e6
+    c2 = val["cvc"] - (1 / (R + 1 / (1j * w * C1))).imag / w
+    return {"cp_v": v, "icp_up": i_up - i_rest, "icp_dn": i_rest - i_dn, "leak_on": i_rest, "leak": val["leak"],
+            "R": R, "C1": C1, "C2": c2, "v25": val["v25"], "v75": val["v75"], "vlo": val["vlo"],
+            "vhi": val["vhi"], "i_preset": min(val["ipre_hi"], val["ipre_lo"])}
+
+
+def write_tables(path, band, icp, ring, pump, t_rst, v_lock):
+    """The corner's tables in the model's format: the ring's f_out(vctrl) in the preset band and the pump's
+    currents at the loop's code only (other rows null); both leakages at the locked vctrl."""
+    pts = sorted(ring)
+    band_v, f = [], []
+    for v, fv in pts:
+        if band_v and v - band_v[-1] < 1e-3:
+            continue
+        band_v.append(v)
+        f.append(fv)
+    def rows(n, k, row):
+        return [list(map(float, row)) if j == k else [None] * n for j in range(16)]
+    tab = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": VDD,
+           "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
+           "band_v": band_v, "f_out": rows(len(band_v), band, f),
+           "cp_v": list(map(float, pump["cp_v"])), "icp_up": rows(len(pump["cp_v"]), icp, pump["icp_up"]),
+           "icp_dn": rows(len(pump["cp_v"]), icp, pump["icp_dn"]), "leak": pump["leak"],
+           "leak_on": float(np.interp(v_lock, pump["cp_v"], pump["leak_on"])),
+           "R": pump["R"], "C1": pump["C1"], "C2": pump["C2"], "t_rst": t_rst,
+           "v25": pump["v25"], "v75": pump["v75"], "vlo": pump["vlo"], "vhi": pump["vhi"],
+           "i_preset": pump["i_preset"], "preset_err": {},
+           "generated": f"benches/loop.py at {os.environ.get('SIGNOFF_CORNER', '')}, "
+                        f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}: band {band}, code {icp} only"}
+    with open(path, "w") as fo:
+        json.dump(tab, fo, indent=1)
+
+
+def model_pe(path, band, icp, v0, pe0, n):
+    """The sampled model's per-cycle phase error from the same preset state and step (model.sampled)."""
+    sys.path.insert(0, ROOT)
+    try:
+        from model import sampled, tables
+    except ImportError as e:
+        fail(f"the model can't be imported ({e}): agree_err_pct can't be measured")
+    try:
+        tab = tables.load(path)
+        return np.asarray(sampled.step_response(tab, N, band, icp, v0, pe0, n), dtype=float)
+    except Exception as e:
+        fail(f"the model failed on {path} ({type(e).__name__}: {e}): agree_err_pct can't be measured")
+
+
+def secant(band):
+    """V800 in band by the secant rule (kagero_osc, pump off) from v50 and a first step sized by the first
+    hand estimate of the gain (356 MHz/V), until within 5 mV of 800 MHz by the latest slope k:
+        v(i+1) = v(i) + (800 MHz - f(i)) / k,   k = (f(i) - f(i-1)) / (v(i) - v(i-1)),  v in 0.25-0.75 VDD
+    side = -1 when 800 MHz lies beyond the range's fast end (a faster band, one lower), +1 beyond its slow end."""
+    pts = []
+
+    def at(v, i):
+        p = prerun(OPEN, v, band, 8, f"s{band}_{i}", T_SEARCH)
+        pts.append((p["v"], p["f"]))
+        return p["f"]
+    v0 = 0.5 * VDD
+    f0 = at(v0, 0)
+    v1 = min(max(v0 + (F_TARGET - f0) / 356e6, 0.25 * VDD), 0.75 * VDD)
+    f1 = at(v1, 1)
+    for it in range(8):
+        if f1 == f0:
+            fail("the ring's frequency does not move with vctrl")
+        k = (f1 - f0) / (v1 - v0)
+        if abs(F_TARGET - f1) <= abs(k) * 5e-3:
+            return {"v": v1, "k": k, "pts": pts, "side": 0}
+        v2 = min(max(v1 + (F_TARGET - f1) / k, 0.25 * VDD), 0.75 * VDD)
+        if v2 == v1:
+            return {"v": v1, "k": k, "pts": pts, "side": -1 if f1 < F_TARGET else 1}
+        v0, f0, v1, f1 = v1, f1, v2, at(v2, it + 2)
+    fail(f"the secant search did not reach 800 MHz in band {band} (last {v1:.4f} V, {f1 / 1e6:.2f} MHz)")
 
 
 def main():
@@ -302,78 +514,73 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     if corner not in BAND800:
         fail(f"no preset band is listed for corner '{corner}'")
-    BAND = BAND800[corner]
 
-    # 1. V800 by the secant rule from v50 and a first step sized by the architecture's gain (356 MHz/V),
-    #    until the answer lies within 5 mV (judged by the latest slope) of 800 MHz
-    v0 = 0.5 * VDD
-    f0, _ = prerun(OPEN, v0, BAND, 8, "s0", T_SEARCH)
-    v1 = min(max(v0 + (F_TARGET - f0) / 356e6, 0.25 * VDD), 0.75 * VDD)
-    f1, _ = prerun(OPEN, v1, BAND, 8, "s1", T_SEARCH)
-    for it in range(8):
-        if f1 == f0:
-            fail("the ring's frequency does not move with vctrl")
-        k = (f1 - f0) / (v1 - v0)
-        if abs(F_TARGET - f1) <= abs(k) * 5e-3:
+    # BAND AND V800
+    # from the vco bench's band at the corner, a band a step towards one whose middle half (v25-v75, taps
+    # 0.375-0.625 VDD) holds V800, at most three steps; of the bands tried, the one with V800 nearest v50
+    tried = {}
+    band = BAND800[corner]
+    for _ in range(4):
+        sc = secant(band)
+        tried[band] = sc
+        step = sc["side"] or (-1 if sc["v"] > 0.625 * VDD else 1 if sc["v"] < 0.375 * VDD else 0)
+        if step == 0 or not 0 <= band + step <= 15 or band + step in tried:
             break
-        v2 = min(max(v1 + (F_TARGET - f1) / k, 0.25 * VDD), 0.75 * VDD)
-        if v2 == v1:
-            fail(f"no control voltage in 0.25-0.75 VDD gives 800 MHz in band {BAND} ({f1 / 1e6:.1f} MHz at {v1:.3f} V)")
-        f2, _ = prerun(OPEN, v2, BAND, 8, f"s{it + 2}", T_SEARCH)
-        v0, f0, v1, f1 = v1, f1, v2, f2
-    else:
-        fail(f"the secant search did not reach 800 MHz in band {BAND} (last {v1:.4f} V, {f1 / 1e6:.2f} MHz)")
-    # 2. Kvco from V -+ 10 mV about the secant's answer; V800 where the line through them gives 800 MHz
-    #    (1/f is linear in vctrl within a band: the line's error within 10 mV beyond the pair is far below
-    #    the 2 mV asked). These two runs hold the whole kagero_top, pump off, and the closed run's pump code:
-    #    the code's write moves vctrl before the loop closes (21 mV at fs_cold, doc/notes/004, 008), and the
-    #    closed run starts the same way only with the same code. Their code comes from the secant's slope; when
-    #    their own gain gives another code, they run once more with that one, which the closed run keeps.
-    icp = pump_code(k)
-    for rnd in range(2):
-        fa, _ = prerun(CLOSED, v1 - 0.01, BAND, icp, f"ka{rnd}", T_EDGE)
-        fb, _ = prerun(CLOSED, v1 + 0.01, BAND, icp, f"kb{rnd}", T_EDGE)
-        kvco = (fb - fa) / 0.02
-        if kvco <= 0:
-            fail(f"Kvco near 800 MHz is {kvco / 1e6:.1f} MHz/V: vctrl up must make the ring faster")
-        if rnd == 1 or pump_code(kvco) == icp:
-            break
-        icp = pump_code(kvco)
-    v800 = v1 - 0.01 + (F_TARGET - fa) / kvco
+        band += step
+    ok = {b: sc for b, sc in tried.items() if sc["side"] == 0}
+    if not ok:
+        fail(f"no control voltage in 0.25-0.75 VDD gives 800 MHz in bands {sorted(tried)}")
+    BAND = min(ok, key=lambda b: abs(ok[b]["v"] - 0.5 * VDD))
+    v1, ring = ok[BAND]["v"], list(ok[BAND]["pts"])
+
+    # GAIN RUNS
+    # Kvco from V -+ 10 mV about the secant's answer, V800 where their line gives 800 MHz (1/f is linear in
+    # vctrl within a band). kagero_osc, as the secant: with the pump in, its code write drives a settling
+    # current into vctrl through R while C1 stays, which biased V800 by 9 mV at tt (doc/notes/004, 200).
+    pa = prerun(OPEN, v1 - 0.01, BAND, 8, "ka", T_SEARCH)
+    pb = prerun(OPEN, v1 + 0.01, BAND, 8, "kb", T_SEARCH)
+    fa, fb = pa["f"], pb["f"]
+    kvco = (fb - fa) / (pb["v"] - pa["v"])
+    if kvco <= 0:
+        fail(f"Kvco near 800 MHz is {kvco / 1e6:.1f} MHz/V: vctrl up must make the ring faster")
+    ring += [(pa["v"], fa), (pb["v"], fb)]
+    v800 = pa["v"] + (F_TARGET - fa) / kvco
     if abs(v800 - v1) > 0.02:
-        fail(f"the gain runs put V800 at {v800:.4f} V, more than 10 mV beyond their own -+10 mV")
+        fail(f"the gain runs put V800 at {v800:.4f} V, more than 20 mV from the secant's {v1:.4f} V")
+    icp = pump_code(kvco)
 
-    # 3. the loop-closing edge: the feedback edges of one more open run at V800 itself, which the closed run
-    #    repeats up to its closing edges (edges interpolated between the gain runs missed by up to 0.2 ns at
-    #    fs_cold: doc/notes/008)
-    _, fbe = prerun(CLOSED, v800, BAND, icp, "k800", T_EDGE)
+    # LOOP-CLOSING EDGE
+    # the feedback edges of an open run at V800 of the whole kagero_top with the closed run's code, which the
+    # closed run repeats up to its closing edges (doc/notes/008); its reference edges give the driver's delay,
+    # by which the closing source edges come early
+    pk = prerun(CLOSED, v800, BAND, icp, "k800", T_EDGE)
+    d_ref, ref_rise = ref_driver(pk)
+    fbe = pk["fb"]
     n_open = len(writes({"open"}, BAND, icp))
     t_open_end = ref_edges(n_open, None)[-1]
     cand = [t for t in fbe if t - PE0 - 5e-9 > t_open_end + 2e-9]
     if len(cand) < 2:
-        fail("too few feedback edges after the open writes in the gain runs")
+        fail("too few feedback edges after the open writes in the run at V800")
     t_close = cand[0] - PE0
     prev = fbe[fbe < cand[0]]
     if len(prev) and prev[-1] > t_close - 5e-9 - 0.5e-9:
         # keep the two closing reference edges free of feedback edges: take the next one
         t_close = cand[1] - PE0
 
-    # 4. the closed loop
+    # CLOSED LOOP
     wr = writes({"open", "close"}, BAND, icp)
-    edges = ref_edges(n_open, t_close)
-    p = deck("loop", CLOSED, v800, edges, write_times(n_open, t_close), wr, T_STOP,
-             ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xtop.vctrl)", "i(vdd)"])
-    d = run(p)
+    edges = ref_edges(n_open, t_close, d_ref)
+    p = deck("loop", CLOSED, v800, edges, write_times(n_open, t_close - d_ref), wr, T_STOP,
+             ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"])
+    d = run_tran(p)
     t = d["time"]
     tr = crossings(t, d["v(ref_clk)"], 0.5 * VDD)
-    tr = tr[tr >= t_close - 1e-10]
+    tr = tr[tr >= t_close - 2e-10]
     tf = crossings(t, d["v(fb_clk)"], 0.5 * VDD)
     if len(tr) < 30 or len(tf) < 30:
         fail(f"too few edges: {len(tr)} reference, {len(tf)} feedback")
     pe = np.array([tf[np.argmin(abs(tf - x))] - x for x in tr])
     vct = np.interp(tr, t, d["v(xtop.vctrl)"])
-    np.savetxt(os.path.join(DIR, "loop_pe.csv"), np.column_stack([tr, pe, vct]), delimiter=",",
-               header="t_ref_s,pe_s,vctrl_v", comments="")
     bad = np.where(np.abs(pe) > 250e-12)[0]
     if len(bad) == 0:
         settle = tr[0]
@@ -391,16 +598,60 @@ def main():
     f_out = (len(eo) - 1) / (eo[-1] - eo[0])
     sel = t >= T_STOP - 100e-9
     i_mean = -np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    t_rst = reset_pulse(t, d["v(xtop.up)"], d["v(xtop.dn)"], tr)
+    csv = os.path.join(DIR, "loop_pe.csv")
+    np.savetxt(csv, np.column_stack([tr, pe, vct]), delimiter=",", header="t_ref_s,pe_s,vctrl_v", comments="")
 
     print(f"v800_v = {v800:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
     print(f"icp_code = {icp}")
     print(f"band = {BAND}")
+    # vctrl's largest move in the open run at V800, pump off: the code write's kick (doc/notes/004)
+    print(f"open_vctrl_dev_mv = {pk['v_dev'] * 1e3:.1f}")
+    print(f"ref_delay_ps = {d_ref * 1e12:.1f}")
+    print(f"ref_rise_ps = {ref_rise * 1e12:.1f}")
     print(f"pe0_ps = {pe[0] * 1e12:.1f}")
     print(f"settle_ns = {settle * 1e9:.1f}")
     print(f"pe_late_ps = {late.max() * 1e12:.1f}")
     print(f"f_out_mhz = {f_out / 1e6:.3f}")
     print(f"power_mw = {i_mean * VDD * 1e3:.3f}")
+    sys.stdout.flush()
+
+    # MODEL TABLES
+    # over the vctrl range the closed run visits, 20 mV beyond it: the ring at both ends (kagero_osc), the
+    # pump and filter by their own deck
+    vrun = d["v(xtop.vctrl)"][t >= t_close - 1e-9]
+    v_lo = max(vrun.min() - 0.02, 0.2 * VDD)
+    v_hi = min(vrun.max() + 0.02, 0.8 * VDD)
+    for tag, v in (("lo", v_lo), ("hi", v_hi)):
+        p = prerun(OPEN, v, BAND, icp, f"r{tag}", T_SEARCH)
+        ring.append((p["v"], p["f"]))
+    v_lock = float(vct[-1])
+    pump = pump_filter(icp, v_lo, v_hi, v_lock)
+    tab_path = os.path.join(DIR, "tables.json")
+    write_tables(tab_path, BAND, icp, ring, pump, t_rst, v_lock)
+    ic = int(np.argmin(abs(pump["cp_v"] - v_lock)))
+    print(f"icp_up_ua = {pump['icp_up'][ic] * 1e6:.3f}")
+    print(f"icp_dn_ua = {pump['icp_dn'][ic] * 1e6:.3f}")
+    print(f"leak_na = {pump['leak'] * 1e9:.4f}")
+    print(f"leak_on_na = {float(np.interp(v_lock, pump['cp_v'], pump['leak_on'])) * 1e9:.4f}")
+    print(f"r_kohm = {pump['R'] / 1e3:.3f}")
+    print(f"c1_pf = {pump['C1'] * 1e12:.3f}")
+    print(f"c2_pf = {pump['C2'] * 1e12:.3f}")
+    print(f"t_rst_ps = {t_rst * 1e12:.1f}")
+
+    # MODEL AGAINST TRANSISTORS
+    #   agree_err_pct = 100 max_k |pe_model(k) - pe(k)| / 2 ns, from the preset state vctrl = vcz = V800
+    #   and the transistor run's own phase error at the closing edge
+    pem = model_pe(tab_path, BAND, icp, v800, float(pe[0]), len(pe))
+    n = min(len(pem), len(pe))
+    if n < 30 or not np.all(np.isfinite(pem[:n])):
+        fail(f"the model gave {np.sum(np.isfinite(pem[:n]))} phase errors of {len(pe)} cycles")
+    col = np.full(len(pe), np.nan)
+    col[:n] = pem[:n]
+    np.savetxt(csv, np.column_stack([tr, pe, vct, col]), delimiter=",",
+               header="t_ref_s,pe_s,vctrl_v,pe_model_s", comments="")
+    print(f"agree_err_pct = {100 * np.max(np.abs(pem[:n] - pe[:n])) / PE0:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,17 +1,12 @@
 #!/usr/bin/env python3
-"""Lock transient plot: per-cycle phase error and vctrl against time.
-
-    python3 benches/plot_lock.py RUN_DIR CAPTION [OUT.png]
-
-RUN_DIR holds loop_pe.csv, written by benches/loop.py (t_ref_s, pe_s, vctrl_v per reference edge).
-CAPTION names the run that made the data; it is printed under the plot.
-    python3 benches/plot_lock.py --behav TXT
-reads the behavioural reference loop's wrdata file (benches/loop_behav.sp) and prints its per-cycle
-phase error and the same figures as the transistor loop (settle_ns, pe_late_ps).
-"""
 import sys
+import textwrap
 
 import numpy as np
+
+USAGE = """usage: plot_lock.py RUN_DIR CAPTION [OUT.png]   (RUN_DIR holds benches/loop.py's loop_pe.csv)
+       plot_lock.py --behav TXT                   (wrdata file of benches/loop_behav.sp)"""
+PE0 = 2e-9
 
 
 def rising(t, v, level):
@@ -20,6 +15,7 @@ def rising(t, v, level):
 
 
 def figures(tr, pe, t_end=800e-9):
+    """settle: the reference edge after which |pe| stays <= 250 ps; late: max |pe| over 0.7-0.8 us."""
     bad = np.where(np.abs(pe) > 250e-12)[0]
     settle = tr[0] if len(bad) == 0 else (tr[bad[-1] + 1] if bad[-1] + 1 < len(tr) else 10 * t_end)
     late = np.abs(pe[(tr >= 0.7e-6) & (tr <= t_end)]).max()
@@ -43,21 +39,32 @@ def plot(run_dir, caption, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    d = np.loadtxt(f"{run_dir}/loop_pe.csv", delimiter=",", skiprows=1)
-    t, pe, vc = d[:, 0] * 1e9, d[:, 1] * 1e12, d[:, 2]
+    path = f"{run_dir}/loop_pe.csv"
+    names = open(path).readline().strip().split(",")
+    d = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    col = {n: d[:, i] for i, n in enumerate(names)}
+    t = col["t_ref_s"] * 1e9
     fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    a1.plot(t, pe, "o-", ms=3)
+    a1.plot(t, col["pe_s"] * 1e12, "o-", ms=3, label="transistor loop")
+    if "pe_model_s" in col:
+        # agreement: max_k |pe_model(k) - pe(k)| / 2 ns
+        pm = col["pe_model_s"]
+        ok = np.isfinite(pm)
+        err = 100 * np.max(np.abs(pm[ok] - col["pe_s"][ok])) / PE0
+        a1.plot(t[ok], pm[ok] * 1e12, "s--", ms=2.5, color="C2",
+                label=f"sampled model, same tables and step (max difference {err:.1f} % of 2 ns)")
     a1.axhline(250, color="r", lw=0.8, ls="--")
     a1.axhline(-250, color="r", lw=0.8, ls="--")
     a1.set_ylabel("phase error (ps)")
+    a1.legend(fontsize=7)
     a1.grid(alpha=0.3)
-    a2.plot(t, vc * 1e3, "o-", ms=3, color="C1")
-    a2.set_ylabel("vctrl (mV)")
+    a2.plot(t, col["vctrl_v"] * 1e3, "o-", ms=3, color="C1")
+    a2.set_ylabel("vctrl (mV), transistor loop")
     a2.set_xlabel("time (ns), per reference edge")
     a2.grid(alpha=0.3)
     fig.suptitle("kagero-clk lock transient, N = 16, 800 MHz, 2 ns initial phase error", fontsize=10)
-    fig.text(0.01, 0.005, caption, fontsize=7)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.text(0.01, 0.005, "\n".join(textwrap.wrap(caption, 110)), fontsize=7)
+    fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=90)
     print(f"wrote {out}")
 
@@ -68,4 +75,4 @@ if __name__ == "__main__":
     elif len(sys.argv) in (3, 4):
         plot(sys.argv[1], sys.argv[2], sys.argv[3] if len(sys.argv) == 4 else "doc/plots/lock_transient.png")
     else:
-        sys.exit(__doc__)
+        sys.exit(USAGE)
