@@ -107,9 +107,9 @@ module kagero_seq #(
     assign srch_tgt = {n_tgt, 1'b0};
     assign ct_d     = 10'd128 + {2'b0, man_msel_d, 5'b0};
     assign in_band  = codes_valid && (c25 <= ct_d) && (ct_d <= c75);
-    // c75 / c25 within 1.1 .. 1.4 (R18)
+    // c75 / c25 within 1.1 .. 1.6 (R18): the bands span 1.23-1.47 over the corners
     assign ratio_ok = (14'd10 * 14'(win_both) >= 14'd11 * 14'(c25)) &&
-                      (14'd5 * 14'(win_both) <= 14'd7 * 14'(c25));
+                      (14'd5 * 14'(win_both) <= 14'd8 * 14'(c25));
     assign gap_bad  = win_gap | gap_evt;
 
     assign trim_n  = n_tgt;

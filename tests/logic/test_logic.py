@@ -492,11 +492,11 @@ def squeezed(t, ratio):
     return dataclasses.replace(t, f_out=rows)
 
 
-@cocotb.test()
-async def r18_ratio_reject(dut):
-    """R18: bands whose c75 / c25 is 1.05: the trim rejects its counts (twice) and the IP fails."""
+async def ratio_reject(dut, name, ratio):
+    """R18: bands whose c75 / c25 is `ratio`, outside 1.1-1.6: the trim rejects its counts (twice) and the
+    IP fails."""
     rig = Rig(dut)
-    await rig.start(new_loop(squeezed(tab(), 1.05)))
+    await rig.start(new_loop(squeezed(tab(), ratio)))
     await rig.write("RATIO", 4)
     await rig.write("CTRL", R["CTRL_ENABLE"])
     locked = await run_to_lock(rig, 2500)
@@ -505,9 +505,19 @@ async def r18_ratio_reject(dut):
     rej = int(seq.rejected.value)
     await rig.step(2)
     sk = await sticky(rig)
-    report("r18_ratio_reject", not locked and STATES[rig.state()] == "FAIL" and rej and sk["SEARCH_FAIL"],
+    report(name, not locked and STATES[rig.state()] == "FAIL" and rej and sk["SEARCH_FAIL"],
            "state %s, last counts c25 %d c75 %d (ratio %.3f), rejected %d, STICKY.search_fail %d"
            % (STATES[rig.state()], c25, c75, c75 / max(c25, 1), rej, sk["SEARCH_FAIL"]))
+
+
+@cocotb.test()
+async def r18_ratio_reject(dut):
+    await ratio_reject(dut, "r18_ratio_reject", 1.05)
+
+
+@cocotb.test()
+async def r18_ratio_reject_high(dut):
+    await ratio_reject(dut, "r18_ratio_reject_high", 1.8)
 
 
 # ---------------------------------------------------------------------------------------------
