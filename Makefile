@@ -8,22 +8,26 @@ PYTHON    ?= python3
 # vlnggen is an ngspice script installed with ngspice; ngspice finds it on its sourcepath
 VLNGGEN_DIR ?= /usr/local/share/ngspice/scripts
 
-.PHONY: all check-tools cosim cosim-smoke lint-logic synth-logic test-logic clean
+.PHONY: all deps check-tools cosim cosim-smoke logic-sim logic lint-logic synth-logic test-logic clean
 
 all: cosim
 
 # ---------------------------------------------------------------------------------------------
 # tools
 # ---------------------------------------------------------------------------------------------
-check-tools:
+# Python packages the benches, the model and the logic bench import (pinned in requirements.txt)
+deps:
+	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r $(ROOT)/requirements.txt
+
+check-tools: deps
 	@ok=1; \
 	if [ -z "$$PDK_ROOT" ]; then echo "check-tools: PDK_ROOT is not set (the sky130A kit lives under it)"; ok=0; \
 	elif [ ! -d "$$PDK_ROOT/sky130A" ]; then echo "check-tools: PDK_ROOT=$$PDK_ROOT holds no sky130A"; ok=0; fi; \
-	for t in $(NGSPICE) $(VERILATOR) signoff; do \
+	for t in $(NGSPICE) $(VERILATOR) iverilog vvp yosys signoff; do \
 	  command -v $$t >/dev/null 2>&1 || { echo "check-tools: $$t not found on PATH"; ok=0; }; \
 	done; \
 	if [ ! -f "$(VLNGGEN_DIR)/vlnggen" ]; then echo "check-tools: ngspice's vlnggen script not found in $(VLNGGEN_DIR)"; ok=0; fi; \
-	if [ $$ok = 1 ]; then echo "check-tools: PDK_ROOT, ngspice, verilator, signoff found"; else exit 1; fi
+	if [ $$ok = 1 ]; then echo "check-tools: PDK_ROOT, ngspice, verilator, iverilog, yosys, signoff found"; else exit 1; fi
 
 # ---------------------------------------------------------------------------------------------
 # logic
@@ -64,6 +68,33 @@ cosim-smoke: $(COSIM_SO)
 	  rc=$$?; grep -E '^(CHECK|FAIL|cosim_smoke|write_edge)' $$log; \
 	  if grep -q '^cosim_smoke_failures = 0$$' $$log && [ $$rc = 0 ]; then rm -f $$log; \
 	  else echo "cosim-smoke: failed (rc $$rc; log $$log)"; exit 1; fi
+
+# The logic bench's simulator: kagero_logic in tests/logic/tb_logic.sv, Verilator with cocotb's
+# VPI library, as cocotb's runner builds it, at two make jobs.
+LOGIC_DIR := $(BUILD)/logic
+LOGIC_SIM := $(LOGIC_DIR)/tb_logic
+LOGIC_TB  := $(ROOT)/tests/logic/tb_logic.sv
+
+logic-sim: $(LOGIC_SIM)
+
+$(LOGIC_SIM): $(RTL) $(LOGIC_TB)
+	@command -v $(VERILATOR) >/dev/null 2>&1 || { echo "logic-sim: verilator not found"; exit 1; }
+	@$(PYTHON) -c "import cocotb" 2>/dev/null || { echo "logic-sim: cocotb not installed (requirements.txt)"; exit 1; }
+	@mkdir -p $(LOGIC_DIR)
+	@libs=$$(cocotb-config --lib-dir); \
+	  share=$$(cocotb-config --share); \
+	  $(VERILATOR) -cc --exe -Mdir $(LOGIC_DIR) --top-module tb_logic --vpi --public-flat-rw \
+	    --prefix Vtop -o tb_logic --timing --no-sched-zero-delay --timescale 1ps/1ps \
+	    -LDFLAGS "-Wl,-rpath,$$libs -L$$libs -lcocotbvpi_verilator" \
+	    $$share/lib/verilator/verilator.cpp $(filter-out %/kagero_cosim.sv,$(RTL)) $(LOGIC_TB) \
+	    > $(LOGIC_DIR)/verilator.log 2>&1 || { tail -30 $(LOGIC_DIR)/verilator.log; exit 1; }
+	@$(MAKE) --no-print-directory -j2 -C $(LOGIC_DIR) -f Vtop.mk >> $(LOGIC_DIR)/verilator.log 2>&1 \
+	  || { tail -30 $(LOGIC_DIR)/verilator.log; echo "logic-sim: build failed"; exit 1; }
+	@echo "logic-sim: built $(LOGIC_SIM)"
+
+# The logic bench as signoff runs it (tests, failures, a line a case).
+logic: $(LOGIC_SIM)
+	cd $(ROOT) && $(PYTHON) tests/logic/run_logic.py
 
 lint-logic:
 	$(VERILATOR) --lint-only -Wall --top-module kagero_cosim $(RTL)
@@ -109,9 +140,10 @@ LOOP_DIR := $(BUILD)/signoff/kagero.sim.loop/spec/loop/tt
 
 loop: check-tools $(COSIM_SO)
 	cd $(ROOT) && signoff sim signoff/kagero.toml loop --corner tt | tee $(BUILD)/loop_tt.out
-	@grep -q '^loop tt:.*settle_ns=' $(BUILD)/loop_tt.out || { echo "loop: the bench printed no figures"; exit 1; }
+	@grep -q '^loop tt:.*settle_ns=' $(BUILD)/loop_tt.out && grep -q '^loop tt:.*agree_err_pct=' $(BUILD)/loop_tt.out \
+	  || { echo "loop: the bench printed no lock or agreement figures"; exit 1; }
 	cd $(ROOT) && $(PYTHON) benches/plot_lock.py $(LOOP_DIR) \
-	  "run: signoff sim signoff/kagero.toml loop --corner tt, $$(date -u +%Y-%m-%d); schematic (no extraction)"
+	  "run: signoff sim signoff/kagero.toml loop --corner tt, $$(date -u +%Y-%m-%d); schematic (no extraction); model on the run's own tables"
 
 loop-behav:
 	@mkdir -p $(BUILD)/loop_behav
@@ -124,8 +156,44 @@ tuning: check-tools
 	cd $(ROOT) && $(PYTHON) benches/plot_tuning.py $(BUILD)/signoff/kagero.sim.vco/spec/vco/tt/run.log --corner tt \
 	  --run "signoff sim signoff/kagero.toml vco"
 
-signoff: check-tools $(COSIM_SO)
+# Phase noise by source at typical: the jitter bench (benches/jitter_meas.py: ISF, .noise, the loop's
+# shaping) through signoff, then doc/plots/phase_noise.png; the caption names this run.
+PN_TT := $(BUILD)/signoff/kagero.sim.jitter/spec/jitter/tt
+
+phase-noise: check-tools
+	cd $(ROOT) && signoff sim signoff/kagero.toml jitter --corner tt | tee $(BUILD)/jitter_tt.out
+	@test -f $(PN_TT)/jitter.json || { echo "phase-noise: the jitter bench wrote no jitter.json"; exit 1; }
+	cd $(ROOT) && $(PYTHON) benches/plot_phase_noise.py $(PN_TT)/jitter.json \
+	  "run: signoff sim signoff/kagero.toml jitter --corner tt, $$(date -u +%Y-%m-%d)"
+
+signoff: check-tools $(COSIM_SO) $(LOGIC_SIM)
 	cd $(ROOT) && signoff run signoff/kagero.toml
+
+# The preset bench at typical: the sequencer's preset timing from C1 = 0 V, window and code errors.
+.PHONY: preset crossings
+preset: check-tools
+	cd $(ROOT) && signoff sim signoff/kagero.toml preset --corner tt
+
+# Each block's shortest bench at the crossing corners signoff's five leave out (ss at -40 C, ff at
+# 1.71 V and 105 C, tt with high and with low R and C): one table against the locked limits. About
+# 30 core-minutes, two runs at a time; runs in build/crossings/. Outside signoff run and CI.
+crossings: check-tools
+	cd $(ROOT) && $(PYTHON) benches/crossings.py $(BUILD)/crossings --jobs 2
+
+# ---------------------------------------------------------------------------------------------
+# model: tests/cases/tables_tt.json, the tables at tt for the logic bench, measured by the model
+# bench's own decks (benches/model.py, KAGERO_MODEL_TABLES_ONLY=1: ring, pump, filter, detector; no
+# preset deck, since the sampled loop slews and settles the preset itself)
+# ---------------------------------------------------------------------------------------------
+MODEL_TT := $(BUILD)/signoff/kagero.sim.model/spec/model/tt
+
+tables: check-tools
+	cd $(ROOT) && KAGERO_MODEL_TABLES_ONLY=1 signoff sim signoff/kagero.toml model --corner tt | head -1
+	@test -f $(MODEL_TT)/tables.json || { echo "tables: the model bench wrote no tables.json"; exit 1; }
+	cd $(ROOT) && $(PYTHON) -c "from model.tables import load; t = load('$(MODEL_TT)/tables.json'); \
+	  t.generated = 'generated by make tables (signoff sim signoff/kagero.toml model --corner tt, ' \
+	  'KAGERO_MODEL_TABLES_ONLY=1): ' + t.generated + '; do not edit'; t.save('tests/cases/tables_tt.json')"
+	@echo "tables: wrote tests/cases/tables_tt.json"
 
 # ---------------------------------------------------------------------------------------------
 # test: the README's test command. signoff exits 0 on PASS and OPEN (all that fails is pending),
