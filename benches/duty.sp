@@ -1,6 +1,7 @@
 duty: kagero-clk output duty cycle, outbuf on the ring into 100 fF, 400 and 800 MHz
 
-.option method=trap klu
+* rshunt 1 TOhm (1 pA at 1 V): an operating point at ff_cold with the outbuf_skew fault (note 261)
+.option method=trap klu rshunt=1e12
 .csparam vddp = {vdd}
 
 * SUPPLIES

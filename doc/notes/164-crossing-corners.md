@@ -14,3 +14,8 @@ Cause: not found here; each is for its block's bench: the output buffer at 800 M
 slow devices and high R and C; the pump's static error at 1.71 V and 105 C with fast devices; the bias
 core's PTAT lean (note 026) and the nbias filter's bypass time (note 163).
 Fix: open, each a row of signoff/pending (crossing/...). Rerun: make crossings.
+Rerun on the blocks of 2026-12-21 03:02 UTC (pump of note 140, nbias filter of notes 240 and 246, ring of
+note 242; make crossings with four runs at a time): duty_high 100 % at ss_cold (the 800 MHz case again gave
+no usable edges) and static_phase_error 135 ps at ff_hot still miss; every other row met (preset_settle at
+0.086-0.270 %, the v75 window at ss_cold 0.27 % above the 0.2 % target); bias unit current 6.75 uA (ss_cold) and 14.55 uA (ff_hot), start-up
+234 ns (ss_cold), 133 ns (ff_hot), 133 ns (tt, low R and C).
