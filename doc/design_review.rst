@@ -5,17 +5,19 @@ One row for each finding of the design review (R1-R19) and each case (C1, C2): t
 severity, the fix (or the reason for none), the test or run that covers it, and its result as far as a
 run shows it today. Runs named in the table:
 
-- **CI 23:35**: ``.ci/run`` on a clean clone, 2026-12-20 23:35 UTC, which runs
-  ``signoff run signoff/kagero.toml`` (every bench at every corner, the mismatch samples and the planted
-  faults). Its figures are the schematic's: every block as transistors, the ring core with wire-load
-  estimates; no layout is drawn.
+- **CI 04:04**: ``.ci/run`` on a clean clone, 2026-12-21, started 04:04 UTC, which runs the logic's
+  tests and ``signoff run signoff/kagero.toml`` (every bench at every corner, the mismatch samples and
+  the planted faults). Its transistor figures are the schematic's: every block as transistors, the ring
+  core with wire-load estimates; no layout is drawn. Its model figures are the sampled and z-domain loop
+  on tables measured on the schematic at each corner; the logic bench runs the RTL with the model on the
+  tables of tt.
 - **sim BENCH**: ``signoff sim signoff/kagero.toml BENCH --corner C``, at the corners and on the date
   given.
+- **scratch**: a bench's script or a copy of its deck run outside signoff, on the date given.
 
-"Not run yet" names the bench or test that will cover the row; its result is filled in from the next
-CI run. Severity: *high*, a binding row of the specification fails or the IP stops working; *medium*, a
-margin or a stretch row is lost, or a fault hides from the benches without breaking a binding row;
-*low*, a nuisance with no row at stake.
+Severity: *high*, a binding row of the specification fails or the IP stops working; *medium*, a margin
+or a stretch row is lost, or a fault hides from the benches without breaking a binding row; *low*, a
+nuisance with no row at stake.
 
 .. list-table::
    :header-rows: 1
@@ -34,179 +36,229 @@ margin or a stretch row is lost, or a fault hides from the benches without break
        range.
      - high: no lock at N = 8 or 16 at a corner.
      - Band centres 990 -> 290 MHz at tt; rows range_mid_low, range_mid_high and mid_overlap added.
-     - vco bench at every corner (rows range_mid_low, range_mid_high, mid_overlap); model
-       outside_middle_count at N = 8 and 16 at every corner.
-     - CI 23:35, five corners: mid_low 193.86-330.57 MHz (worst ff_cold, limit 400), mid_high
-       912.16-1411 MHz (worst ss_hot, limit 800), mid_overlap at least 27.681 % (ss_hot, limit 3): met
-       on the schematic. outside_middle_count: not run yet (model bench).
+     - vco bench at every corner (rows range_mid_low, range_mid_high, mid_overlap); model bench
+       outside_middle_count (the RTL's cold starts at N = 8..16 around the sampled loop) at every corner.
+     - CI 04:04, five corners: mid_low 195.98-331.79 MHz (worst ff_cold, limit 400), mid_high
+       913.46-1435.9 MHz (worst ss_hot, limit 800), mid_overlap at least 25.402 % (ss_hot, limit 3);
+       outside_middle_count 0 at every corner (model bench): met.
    * - R2
      - The extraction spread had no room: an extracted ring runs at 0.45-0.8 of its bare schematic. At
        0.45 and ss_hot f_high is about 694 MHz; at 0.8 and ff_cold f_low is about 461 MHz.
      - high: the range rows fail on the extracted core.
-     - Wire-load capacitors in the schematic to about 0.65 of bare (24 fF a node in ring_core: 999
-       against 1583 MHz bare, band 0, v50, tt, quick test with a stand-in bias, 2026-12-20); one re-centring of bank and RL
-       after the first extraction; the layout script takes unit capacitor and RL as parameters.
+     - Wire-load capacitors in the schematic to about 0.63 of bare: 48 fF a node in ring_core with the
+       cells at twice the current (999 against 1583 MHz bare, band 0, v50, tt; doc/notes/242); one
+       re-centring of bank and RL after the first extraction; the layout script takes unit capacitor
+       and RL as parameters.
      - vco bench on the extracted ring core at every corner.
-     - Not run yet: the ring core is not drawn. The schematic with the wire-load estimates meets every
-       vco row at five corners (CI 23:35).
+     - Not measured yet: the ring core is not drawn, so there is no extraction. The schematic with the
+       wire-load estimates meets every vco row at five corners (CI 04:04: f_low at most 305.06 MHz,
+       ff_cold; f_high at least 1040.3 MHz, ss_hot; band_step at least 4.4422 %).
    * - R3
      - The trim used the middle half's average gain, but inside a band Kvco is proportional to f^2. A
        target at v75 got 1.22x the loop gain, at v25 0.82x: bandwidth 3.4-4.1 MHz and 1.5-1.6 MHz. An
        in-band ratio change rescaled by N_new/N_old moved the gain by (N_new/N_old)^2.
      - high: rows bandwidth_low and bandwidth_high fail.
-     - code = round(K N c25 c75 / (Delta ct^2)); an in-band ratio change rescales by N_old/N_new.
-     - Model rows bw_min_mhz and bw_max_mhz over every ratio, usable band and corner, targets at both
-       middle-half edges; a cocotb case on a synthetic table with the target at v25 and at v75 (code
-       within 8 % of the local ideal).
-     - Not run yet (model bench; cocotb trim case). The loop bench sets its code from the gain at its own
-       lock point: Kvco 538.9 MHz/V, code 6 at tt (CI 23:35).
+     - code = round(K N c25 c75 / (Delta ct^2)) in kagero_trim; an in-band ratio change reruns the law
+       with the new N.
+     - Model rows bw_min_mhz and bw_max_mhz over every ratio, usable band and corner, lock points at the
+       target and at both middle-half edges; logic cases trim_law (200 rows against the law) and
+       r3_trim_edges (synthetic table, targets at v25 and v75: code within 8 % of the local ideal).
+     - CI 04:04, logic: trim_law (200 rows, none off the law) and r3_trim_edges (largest code error
+       4.7 %) pass. Model: bw_min_mhz 1.540 (ff_cold) and 1.556 (sf_cold) miss 1.7, bw_max_mhz 3.697
+       (ff_cold) misses 3.4; tt, ss_hot and fs_cold within 1.713-3.172 MHz. The misses sit at lock points
+       near the middle-half edges with R15's spreads, where the ring's local gain is 0.77-0.86 (v25) and
+       1.13-1.21 (v75) of the v25-v75 chord the law uses: open (signoff/pending).
    * - R4
      - The gain count was too coarse: Delta = c75 - c25 is 11.6-14.2 at N = 8, so 2 counts are 17 %.
      - medium: the trim's own error fills most of the bandwidth window.
      - Both fb edges counted: Delta at least 23, 8.6 % a count.
-     - The model's bandwidth rows with the count windows forced one count off at each end.
-     - Not run yet (model bench).
+     - The model's bandwidth rows with Delta 2 counts high and low (R15's spreads); logic cold starts
+       at N = 8..16 check Delta at least 23.
+     - CI 04:04: Delta 39-70 in the logic bench's cold starts at N = 8..16 (at least 23): met. The
+       model's rows with Delta 2 high and low: see R3 and R15.
    * - R5
      - Icp R followed the beta multiplier, not the trim: the bandwidth moved x0.75 at ff_cold and x1.32
        at ss_hot before any other spread.
      - high: the bandwidth rows fail at ss_hot and ff_cold.
-     - Iunit from an op-amp forcing a ladder fraction of VDD across res_high_po Ru, interleaved with the
-       filter R: R and VDD cancel against the trim.
-     - pfdcp prints icpr_vdd = Icp(8) R / VDD at every corner (spread at most 4 %); model bandwidth rows
-       at ss_hot and ff_cold.
-     - sim pfdcp, five corners, 2026-12-20: icpr_vdd 0.2684 (tt), 0.2692 (ss_hot), 0.2679 (ff_cold),
-       0.2636 (sf_cold), 0.2657 (fs_cold): -1.5/+0.3 % about tt; 0.244-0.282 over 30 mismatch samples at
-       tt. Model rows: not run yet.
+     - Iunit = 0.375 VDD / (4 Ru): an op-amp forces tap t0 across Ru (21 segments of the filter R's
+       res_high_po_1p41), R and VDD cancel against the trim; Icp(1) R / VDD = 0.0179 by design.
+     - pfdcp prints rho = Icp(1) R / VDD and icpr_vdd = Icp(8) R / VDD at every corner; model bandwidth
+       rows at every corner.
+     - CI 04:04, pfdcp: rho 0.01785 (tt), 0.01788 (ss_hot), 0.01784 (ff_cold), 0.01771 (sf_cold),
+       0.01773 (fs_cold): -0.8/+0.2 % about tt; 0.0166-0.0193 over 30 mismatch samples at tt. Model
+       bandwidth rows: see R3.
    * - R6
      - The preset could not settle in 4 cycles: C1 behind R fed from ladder taps sagged the taps and the
        c2d's reference by 20-45 mV for the whole count; Delta read 5-23 % low.
      - high: wrong trim codes and a search started from a sagged ladder.
-     - A preset buffer of at least 100 uA drives vctrl and C1's plate (R shorted); precharge in BIAS;
-       6-cycle settles; a ladder of at least 100 uA.
-     - preset bench, row preset_settle (frequency error over each count window at most 1 %).
-     - Not run yet: the preset bench printed no figure in CI 23:35 (row "not measured"). The pump's
-       preset buffer and 17-tap tree exist.
+     - A folded-cascode preset buffer, 360 uA either way, drives vctrl and C1's plate (R shorted);
+       precharge in BIAS; 6-cycle settles; a 131 uA ladder; no preset load on the filtered nbias, and
+       c2d's tails on a local diode (doc/notes/161, 246).
+     - preset bench, row preset_settle (frequency error over each count window at most 1 %), at every
+       corner.
+     - CI 04:04, preset bench: freq_err_pct 0.094574-0.15135 % (worst ff_cold, limit 1): met. The
+       crossing corners (make crossings, 2026-12-21 03:02-03:13 UTC): 0.086-0.270 %.
    * - R7
      - Settling after CLOSE took 2.5 us, not 1 us: the zero at f_c/8 left a slow closed-loop pole; cold
        start with one band step 12.9 us; in-band relock 2.6 us.
      - high: row cold_start fails (and the relock stretch row).
-     - Zero at f_c/5 (C1 about 25 pF, 30 pF after R15); a PRESET state to the tap nearest the lock
-       voltage before every CLOSE.
-     - Model cold_start and relock at every ratio and corner, timed from the phase error, with a forced
-       band step (at most 12 us and 2 us).
-     - Not run yet (model bench with the logic).
+     - Zero at about f_c/6 (C1 29.9 pF, R15); a PRESET state to the tap nearest the lock voltage before
+       every CLOSE.
+     - Model cold_start and relock at every ratio and corner, timed from the phase error (at most 12 us
+       and 2 us); logic cold starts at N = 8..16 on the tt table.
+     - CI 04:04, model: cold_start_max_us 8.64-9.10 (worst fs_cold, limit 12) and relock_max_us
+       0.54-1.48 (worst sf_cold, limit 2): met. Logic cold starts at tt: 7.64-8.78 us.
    * - R8
      - The loop bench could not meet lock from the three ladder taps: at tt 800 MHz sits 96-141 mV from
        v50, and from there the phase error at 0.7-0.8 us was 1.8-3.1 ns.
      - medium: a bench fault; the lock rows could not be shown.
-     - The loop bench finds its own 800 MHz control voltage by open-loop pre-runs (within 2 mV), sets
-       vctrl and C1 by .ic, and uses the code from the measured gain; it prints f_out_mhz.
+     - The loop bench finds its own 800 MHz control voltage by open-loop runs of kagero_osc (within
+       2 mV), sets vctrl and C1 by .ic, uses the code of the trim's target crossover at the measured
+       gain, feeds the reference through kit inverters, and prints f_out_mhz (doc/notes/200).
      - loop bench at every corner (rows lock, lock_typ).
-     - CI 23:35: V800 = 0.997 V in band 2 at tt; pe0 1976.8-2000.6 ps at every corner; f_out_mhz 800.101
-       at tt. lock_typ 318.4 ns (met). pe_late_ps 68.3 (tt), 126.9 (ff_cold), 65.7 (sf_cold), 160.0
-       (fs_cold): met; 1202.5 at ss_hot: missed, the loop does not settle (doc/notes/005).
+     - CI 04:04: V800 = 0.996 V in band 2 at tt; pe0 1990.8-1996.0 ps at every corner; f_out_mhz
+       799.742-799.848. lock_typ 178.4 ns (met). pe_late_ps 92.9 (tt), 131.9 (ss_hot), 84.1 (ff_cold),
+       80.3 (sf_cold), 88.9 (fs_cold): met.
    * - R9
      - The lock flag measured frequency only: it rose with about 5 ns of phase error; a loop 4-5 % off
        never lost lock; a stopped reference froze lock at 1.
      - high: a false lock reaches the PHY.
      - pfd_wide from the detector (a pulse still high 0.5 ns after it began); lock after 32 clean
        cycles; loss of lock on pfd_wide in 4 of 16 cycles, a count off by 2 over 256 cycles, or no fb;
-       an fb-domain watchdog for a stopped reference.
-     - cocotb with the model: lock never rises before the phase error is within 250 ps; a table scaled
-       by 0.96 sets STICKY.lol within 2 us; a stopped ref_clk drops lock within 64 fb cycles.
-     - pfd_wide: sim pfd, five corners, 2026-12-20: reads 0 at 0.3 ns, 1 at 1 ns and -1 ns of phase
-       error. Lock detector: not run yet (cocotb with the model).
+       an fb-domain watchdog for a stopped reference drops the lock pin at once.
+     - pfd bench (pfd_wide at five corners); logic cases with the model: r9_lock_not_early (lock never
+       before the phase error is within 250 ps), r9_scaled_096 (table x0.96: STICKY.lol within 2 us),
+       r9_ref_stop (lock pin low within 64 fb cycles); planted fault lol_not_sticky (logic_tests).
+     - pfd_wide: sim pfd, five corners, 2026-12-20: reads 0 at 0.3 ns, 1 at 1 ns and -1 ns of phase error.
+       CI 04:04, logic: r9_lock_not_early (no period with lock high and the phase error over 250 ps in
+       five cold starts), r9_scaled_096 (lock dropped after 8 cycles, STICKY.lol set by 2 us), r9_ref_stop
+       (lock pin low 5 fb cycles after the stop): pass. Planted fault lol_not_sticky: 6 of 45 cases fail
+       (r9_scaled_096, r9_ref_stop, r10_fb_stop and close_timeout besides the 2 that fail without it), but
+       signoff counts it as not caught, since logic_tests fails without it too.
    * - R10
      - The count crossing raced at low fb (15-25 MHz): a read met the fb counter mid-increment, counts
        low by one or torn, and the binary search took the wrong half and then FAIL.
      - high: the search fails.
-     - Free-running Gray counters in the fb domain, two-flop synchronisers, differences across
+     - Free-running 10-bit Gray counters of both fb edges, two-flop synchronisers, differences across
        windows; no change for 16 cycles means no fb.
-     - cocotb at fb = 15, 25, 50 and 143 MHz with random phase over 10^4 windows (every count within 1);
-       a stopped fb drops lock.
-     - Not run yet (cocotb).
+     - Logic cases r10_counts at fb = 15, 25, 50 and 143 MHz, random phase, 10^4 windows each (every
+       count within one); r10_no_fb; r10_fb_stop (lock drops, STICKY.lol).
+     - CI 04:04, logic: r10_counts at 15, 25, 50 and 143 MHz, 10023-10024 windows each, none off by
+       more than one; r10_no_fb (a stopped fb flagged after 16 cycles); r10_fb_stop (lock dropped 21
+       cycles after, STICKY.lol): pass.
    * - R11
      - Standby's held vctrl droops: 1 nA on 25-40 pF drifts 25-40 mV/ms; after 10 ms the exit started
        12 % off and relock took about 3 us; the 25-cycle BIAS wait had no margin.
      - medium: the relock stretch row.
-     - The bias core stays alive in standby (at most 30 uA); exit BIAS 10 cycles -> PRESET to the kept
-       tap -> CLOSE.
-     - Model relock after 1 ms, 100 ms and 1 s of standby at ss_hot with the pump bench's leakage (at
-       most 2 us).
-     - Not run yet (model bench with the logic). The bias core stays alive with pd = 1.
+     - The bias core stays alive in standby (21 uA); exit BIAS 10 cycles at the kept tap -> PRESET 16
+       -> CLOSE.
+     - Model relock after 1 ms, 100 ms and 1 s of standby with the table's leakage at every corner (at
+       most 2 us); logic cases r11_standby at 1 ms, 100 ms and 1 s.
+     - CI 04:04, model: standby exits after 1 ms, 100 ms and 1 s relock in 0.54 us (tt, ss_hot,
+       fs_cold), 1.20 us (ff_cold) and 1.06-1.18 us (sf_cold): met. Logic r11_standby: 0.54 us at all
+       three times: pass. The bias core draws 21 uA in standby (bias bench, 2026-12-21).
    * - R12
      - Benches that would pass a broken circuit: swapped up and down keep the zero-charge crossing; an
        open band bit 0-2 keeps the overlap above 40 %; no bench ran the dividers at M = 4-7 or at the
        ring's top; a missing zero crossing could drop a point.
      - high: a broken circuit signs off.
      - Rows pump_gain_sign, dead_zone, band_step and divider; pfdcp prints the sweep's edge as a
-       failing value when no crossing exists; the loop prints f_out_mhz; planted faults.
+       failing value when no crossing exists; the loop prints f_out_mhz; planted faults, each a patch on
+       a copy.
      - The four rows at every corner; faults bank_bit_open (band_step), divider_slow (divider),
        pump_polarity (pump_gain_sign), pfd_no_delay (dead_zone), outbuf_skew (duty_high), each at
-       every corner; search_direction, trim_ignores_n, lol_not_sticky (logic tests) and icp_bit_open
-       (bandwidth_low).
-     - CI 23:35: gain_sign 1, dead_zone at most 1.8493 ps, band_step at least 4.3544 %, div_errors 0:
-       met at five corners; the five faults ran (40.2 core-minutes). Each fault failed its row at tt
-       in scratch runs of 2026-12-20, divider_slow and outbuf_skew at five corners (div_errors 44-45,
-       doc/notes/080; duty_max_pct 58.32-61.80 %, doc/notes/081). Logic faults and icp_bit_open: not
-       run yet.
+       every corner; search_direction, trim_ignores_n, lol_not_sticky (logic_tests) and icp_bit_open
+       (bandwidth_low, through the model bench at every corner).
+     - CI 04:04: gain_sign 1, dead_zone at most 2.4232 ps (fs_cold), band_step at least 4.4422 %,
+       div_errors 0: met at five corners. Faults: bank_bit_open (band_step
+       0.0012-0.0060 %), divider_slow (div_errors 39-40), pump_polarity (gain_sign -1), pfd_no_delay
+       (dead_zone 20 ps) caught at five corners. outbuf_skew: duty_max_pct 58.32-61.95 % at five
+       corners: caught (the duty deck has rshunt since the run of 03:14 UTC, where ff_cold found no
+       operating point, doc/notes/261).
+       search_direction, trim_ignores_n, lol_not_sticky (31, 10 and 6 of 45 cases fail, against 2
+       without a fault) and icp_bit_open (bw_min_mhz 0.001-0.326): not counted as caught, since
+       logic_tests and bandwidth_low fail without them: pending (kagero:faults:...). SIGNOFF OPEN.
    * - R13
      - The bandwidth sat near its upper limit while the lock row needs it high: with a code for f_c =
        2.0 MHz the closed-loop bandwidth is 2.9-3.2 MHz; lowering it costs the lock row (144 ps at
        2.6 MHz, 214 ps at 2.0 MHz at 0.7 us, before the static phase error).
      - high: bandwidth_high or lock fails.
-     - Trimmed bandwidth target 2.7 MHz (f_c = 1.7 MHz, FC_TARGET_HZ in rtl/kagero_pkg.sv), one constant
-       for the RTL's K and the loop bench's code; codes within 7..15 by a smaller Iunit.
-     - Model bandwidth rows over every ratio, band edge and corner; loop bench at every corner with the
-       trimmed code.
-     - Not run yet (model bench; loop bench).
+     - Trimmed crossover f_c = 1.7 MHz (FC_TARGET_HZ in rtl/kagero_pkg.sv, bandwidth about 2.7 MHz), one
+       constant for the RTL's K and the loop bench's code; a smaller Iunit (RHO = Icp(1) R / VDD =
+       0.0178) puts the codes near the middle of 1..15.
+     - Model bandwidth rows over every ratio, band, middle-half edge and corner; loop bench at every
+       corner with the code from FC_TARGET_HZ and RHO.
+     - CI 04:04: loop bench pe_late_ps 80.3-131.9 (worst ss_hot, code 15) with codes 8-15 from
+       FC_TARGET_HZ and RHO: met. Model: bw_max_mhz 3.697 at ff_cold over 3.4, bw_min_mhz 1.540 and
+       1.556 at ff_cold and sf_cold under 1.7 (see R3): open.
    * - R14
      - The pump loses charge balance while vctrl steps: at tt a 450 ps bump at 100-160 ns with a 57 mV
        dip of vctrl, absent with the behavioural pump; at ss_hot a 1 ns limit cycle of 240 ns period.
      - high: row lock fails at ss_hot; model_agreement fails on the bump.
-     - The pump delivers code x Iunit x width within 2 % for repeated 0.1-2 ns pulses while vctrl steps;
-       a code change with the pump off moves vctrl at most 1 mV.
-     - A repeated-pulse case in the pfdcp bench at every corner; loop bench at ss_hot; agree_err_pct.
-     - Not run yet (pfdcp repeated-pulse case; loop bench). CI 23:35 shows the failing case: pe_late_ps
-       1202.5 at ss_hot.
+     - No replica loop: up sources and down sinks are cascoded mirrors of one reference (doc/notes/140);
+       the dummy node's follower has small inputs and 4 pF, so a code change with the pump off moves
+       vctrl 0.38-0.78 mV (doc/notes/141). Target: code x Iunit x width within 2 % for repeated
+       0.1-2 ns pulses while vctrl steps; not met for the shortest pulses (doc/notes/142).
+     - pfdcp repeated-pulse case (step_charge_err_pct) at every corner; loop bench at every corner
+       (ss_hot's limit cycle); model_agreement (agree_err_pct).
+     - CI 04:04: the ss_hot limit cycle is gone (pe_late_ps 131.9, settle 183.0 ns); agree_err_pct
+       5.26-8.45 (limit 20): met. pfdcp step_charge_err_pct 26.9 (tt), 48.4 (ss_hot), 8.6 (ff_cold),
+       17.3 (sf_cold), 17.9 (fs_cold), 23.1-32.0 over 30 mismatch samples: R14's 2 % not met, a 0.1 ns
+       pulse right after two 2 ns pulses misses the most (signoff/pending cp/repeated_pulse_charge).
    * - R15
      - Peaking at ff_cold had no margin after trim: the trim holds Icp R Kvco but not R C1 (x0.70 at
        ff_cold); with C1 = 25 pF peaking is 2.0 dB at loop gain 0.85 and 2.1 dB at 0.8.
      - medium: row peaking is lost inside the trim's spread.
-     - C1 about 30 pF (1.8 dB at 0.8), the tail at 0.7 us unchanged.
-     - Model at ff_cold, N = 8 and 16, targets at both middle-half edges, Delta 2 counts high and the
-       code one step low: peaking at most 2 dB; at ss_hot, Delta 2 low and the code one step high:
-       bandwidth at most 3.4 MHz.
-     - Not run yet (model bench).
+     - C1 29.9 pF (4 x 61 x 61 um MIM; 1.8 dB at 0.8), the tail at 0.7 us unchanged.
+     - Model at every corner and ratio, lock points at the target and both middle-half edges, Delta 2
+       counts high with the code one step low (peaking at most 2 dB) and Delta 2 low with the code one
+       step high (bandwidth at most 3.4 MHz).
+     - CI 04:04, model: peak_max_db 0.998-1.825 (worst ff_cold, limit 2): met. bw_max_mhz 3.697 at
+       ff_cold over 3.4 (Delta 2 low, code one step high, lock near v75): not met (see R3).
    * - R16
      - Preset errors reach the trim code ten times larger: band 1 at tt, both windows 1 % off with the
        signs slewing gives, code +11 %, bandwidth about 3.43 MHz; at ss_hot the buffer needs 6.4 of the
        6 settle cycles from v25 to v75.
      - medium: bandwidth_high is lost at a corner of the trim.
-     - Each trim window settles to 0.2 %; the preset bench prints the code error against the static
-       table (target at most 2 %); the model bench runs the preset deck and applies its window errors.
-     - preset bench at ss_hot with the sequencer's timing; model bandwidth rows with those errors.
-     - Not run yet (preset bench; model bench).
+     - The folded-cascode buffer of R6 (static error at most 1.1 mV, slew 5.2-8.7 V/us); the preset
+       bench prints the code error against the static table (target at most 2 %); the model bench runs
+       the preset deck and scales its trim counts by the window errors.
+     - preset bench at every corner with the sequencer's timing (code_err_pct); model bandwidth rows with
+       those errors.
+     - CI 04:04, preset bench: code_err_pct -0.65 (ff_cold) to +0.19 (ss_hot), within the 2 %
+       target; window errors at most 0.15 %. The model's bandwidth rows carry them (see R3).
    * - R17
      - Standby exit misses the 2 us relock at ss_hot: after 100 ms at 1 nA C1 has drifted to a rail and
        an 8-cycle PRESET moves 0.54 V (about 2.7 us in all); with no drift, nothing aligns the divider,
        so CLOSE starts from an arbitrary phase (1.98-2.12 us).
      - low: the relock stretch row only.
-     - div_hold holds div2 and pcount in reset through PRESET and releases them on a reference edge; the
-       exit drives the kept tap as soon as the bias is up, with a PRESET sized for a slew from a rail.
-     - Model relock at ss_hot after 1 s of standby with vctrl at 0 V and at VDD, fb phase at CLOSE swept
-       over 16 points: at most 2 us.
-     - Not run yet (model bench with the logic). The div_hold output and port exist.
+     - div_hold (a hold input on div2 and pcount: c2 and fb low) through the exit's BIAS and PRESET; the
+       exit drives the kept tap as soon as the bias is up; PRESET 16 cycles for a slew from a rail;
+       CLOSE releases the dividers at its first edge and the pump one edge later (doc/notes/103).
+     - Model relock at every corner after 1 s of standby with vctrl at 0 V and at VDD (at most 2 us);
+       logic cases r17_standby_rail at 0 V and VDD. The fb phase at CLOSE is not swept by a case.
+     - CI 04:04, model: relock after 1 s of standby with vctrl at 0 V and at VDD 0.54 us (tt, ss_hot,
+       fs_cold), 1.20 us (ff_cold), 1.06-1.18 us (sf_cold): met. Logic r17_standby_rail at 0 V and
+       VDD: 0.54 us, dividers held through bias and preset, pump one cycle after the release: pass.
+       Not covered: a kept tap that runs the ring fast, where the detector starts a cycle off (0.8-2.1 us
+       in a scratch sweep; signoff/pending pfd/up_held_through_preset).
    * - R18
      - A reference gap during SEARCH or TRIM kills the IP or corrupts the trim: a 20-cycle gap in
        SEARCH ends in FAIL with no retry; a 10-cycle gap in TRIM at ss_hot gives code x0.62 and
        1.55 MHz with lock flagged and no status.
      - high: the IP stops, or locks with a bandwidth out of its row, unflagged.
-     - The watchdog's gap flag crosses into the ref domain (sticky); a window that overlaps a gap is
-       repeated; c75/c25 outside 1.1-1.4 is rejected; FAIL after a gap retries once.
-     - cocotb with the model, ref_clk stopped 10 and 20 cycles inside every SEARCH and TRIM window at
-       N = 8 and 16: band and code as the clean run, gap bit set.
-     - Not run yet (cocotb with the model).
+     - The watchdog's gap event crosses into the ref domain (STICKY.gap); a window that overlaps a gap
+       is discarded and repeated; c75/c25 outside 1.1-1.6 is rejected (the bands span 1.23-1.47 over
+       the corners, doc/notes/260); FAIL after a gap retries the search once.
+     - Logic cases with the model, ref_clk stopped 10 and 20 cycles inside every SEARCH and TRIM window
+       at N = 8 and 16: r18_gap (every gapped window discarded and repeated, counts within one of the
+       clean run's) and r18_same (the review's test as written: band and code as the clean run);
+       r18_ratio_reject (1.05) and r18_ratio_reject_high (1.8); fail_retry_after_gap.
+     - CI 04:04, logic: r18_gap at N = 8 and 16 with 10 and 20 cycles (every gapped window discarded
+       and repeated, counts within one of the clean run's), r18_ratio_reject, r18_ratio_reject_high and
+       fail_retry_after_gap pass; r18_same at N = 16 passes. r18_same_n8_10 and r18_same_n8_20 fail:
+       code 10 against the clean run's 11 in band 9, the repeated windows' counts one edge off the
+       clean run's (doc/notes/100; signoff/pending kagero:spec:logic_tests).
    * - R19
      - The write rule keyed on the target count alone: a write of BAND = 2 while locked in band 1 kept
        codes_valid (code 14 % high, GAIN and COUNT of band 1); a read-modify-write of RATIO with its own
@@ -214,9 +266,10 @@ margin or a stretch row is lost, or a fault hides from the benches without break
      - medium: a wrong code or a dropped clock on a harmless write.
      - A write that changes nothing does nothing; a BAND change always clears codes_valid; the in-band
        path serves only a ratio change with the band unchanged.
-     - cocotb, locked: rewrite RATIO unchanged (lock stays, no PRESET); write BAND + 1 (TRIM reruns, new
-       GAIN and COUNT).
-     - Not run yet (cocotb).
+     - Logic cases, locked: r19_ratio_rewrite (RATIO rewritten unchanged: lock stays, no PRESET);
+       r19_band_step (BAND + 1: TRIM reruns, new GAIN and COUNT).
+     - CI 04:04, logic: r19_ratio_rewrite (LOCKED throughout, lock held 150 of 150 cycles) and
+       r19_band_step (band 1 -> 2: TRIM-CALC-PRESET-CLOSE-LOCKED, GAIN 70 -> 66): pass.
    * - C1
      - A ratio written in standby, PRESET or CLOSE kept the old band: locked at N = 16, standby, RATIO
        for N = 8, exit: codes_valid still set, CLOSE on the 800 MHz band, which can't reach 400 MHz, and
@@ -224,9 +277,11 @@ margin or a stretch row is lost, or a fault hides from the benches without break
      - high: no lock and no failure flag.
      - The write rules of R19 in every state; a CLOSE time-out (256 cycles) sets STICKY.lol and returns
        to SEARCH.
-     - cocotb with the model, the same sequence: the IP searches again and locks; likewise for writes
-       during PRESET and CLOSE.
-     - Not run yet (cocotb with the model; signoff/pending case/c1_ratio_write_keeps_band).
+     - Logic cases with the model: c1_standby_ratio, c1_preset_ratio, c1_close_ratio (the IP searches
+       again and locks at N = 8); close_timeout.
+     - CI 04:04, logic: c1_standby_ratio, c1_preset_ratio and c1_close_ratio (each searches again and
+       locks at N = 8) and close_timeout (CLOSE left after 256 cycles, STICKY.lol, locked again):
+       pass.
    * - C2
      - Temperature drift inside the control range tripped loss of lock: locked near v25 at 105 C and
        cooled to -40 C, the loop follows to about 0.27 VDD, still in range, but 64 cycles of vc_lo
@@ -234,7 +289,9 @@ margin or a stretch row is lost, or a fault hides from the benches without break
      - medium: a good clock is dropped.
      - vc_lo and vc_hi set STATUS.near_end only; loss of lock comes from pfd_wide, the fb count and a
        missing fb.
-     - cocotb with the model, a slow temperature ramp while locked: lock stays high, near_end rises.
-     - Not run yet (cocotb with the model; signoff/pending case/c2_vc_lo_drops_good_clock).
+     - Logic case with the model c2_temp_ramp: a slow ramp of the ring's frequency while locked, lock
+       stays high, near_end rises.
+     - CI 04:04, logic: c2_temp_ramp (ring x1.130 over 80 us, vctrl to 0.492 V below vc_lo's
+       0.534 V: lock held, STATUS.near_end 1, STICKY.lol 0): pass.
 
 Open items, each with its reason, are in ``signoff/pending``.

@@ -4,16 +4,25 @@ kagero-clk is an integer-N charge-pump PLL that clocks the DDR PHY of a memory-c
 multiplies a 50 MHz reference by N = 8, 10, 12, 14 or 16 to 400-800 MHz, with a 2.5 MHz loop bandwidth,
 on SKY130 at 1.8 V ±5 % from -40 to 105 °C. The oscillator is an interpolating ring of four
 source-coupled delay cells and a current-steering mux, with a 4-bit MIM bank on every stage output for
-the band. A tri-state detector, a trimmed current-steering pump, a second-order filter, a ÷2 and ÷M
-(M = 4..8) feedback divider, a beta-multiplier bias and a differential-to-CMOS output buffer complete the
-analog part (hand-written SPICE for ngspice 45); the logic (SystemVerilog) holds the register block and
-drives the analog through the nets below.
+the band. A tri-state detector, a trimmed current-steering pump with a preset buffer, a second-order
+filter, a ÷2 and ÷M (M = 4..8) feedback divider that the logic can hold, a beta-multiplier bias with a
+filtered tail bias and a differential-to-CMOS output buffer complete the analog part (hand-written SPICE
+for ngspice 45); the logic (SystemVerilog) holds the registers, the band search, the pump trim, the
+preset, the lock detector and the standby sequence.
 
-Every figure on this page is from the schematic: each block as transistors on the kit's models, the ring
-core with wire-load estimates (no layout is drawn, so no figure is from an extracted netlist; the model
-is not built, so no figure is from the model). "CI 23:35" is the run `.ci/run` on a clean clone,
-2026-12-20 23:35 UTC (`signoff run signoff/kagero.toml`: every bench at every corner, mismatch samples,
-planted faults).
+Runs named on this page:
+
+- **CI 04:04**: `.ci/run` on a clean clone, 2026-12-21, started 04:04 UTC: `make test`, that is the
+  logic's tests and `signoff run signoff/kagero.toml` (every bench at every corner, the mismatch samples
+  and the planted faults).
+- **sim BENCH**: `signoff sim signoff/kagero.toml BENCH --corner C`, at the corners and on the date given.
+- **scratch**: a bench's script or a copy of its deck run outside signoff, on the date given.
+
+Sources: *schematic*, every block as transistors on the kit's models, the ring core with wire-load
+estimates (no layout is drawn, so no figure is from an extracted netlist); *model*, the sampled and
+z-domain loop (model/) on tables measured on the schematic at the same corner; *RTL with the model*, the
+logic in Verilator closed around the sampled loop (on the corner's tables in the model bench, on the
+tables of tt in the logic bench).
 
 ## Top-level ports
 
@@ -21,17 +30,18 @@ planted faults).
 |---|---|---|
 | vdd, vss | supply | 1.71-1.89 V, one domain |
 | ref_clk | in | 50 MHz CMOS reference |
-| rst_n | in | asynchronous reset, active low, released synchronously to ref_clk (registers leave reset at the 2nd rising edge after rst_n rises) |
+| rst_n | in | asynchronous reset, active low, released synchronously in each clock domain (the registers leave reset at the 2nd rising edge of ref_clk after rst_n rises) |
 | reg_addr[3:0], reg_wdata[7:0], reg_we, reg_re | in | register port, ref_clk domain (register map below) |
 | reg_rdata[7:0] | out | register read data, held from the read edge to the next read |
 | clk_out | out | CMOS clock, 400-800 MHz into 100 fF |
-| lock | out | lock indicator (also STATUS.locked); 0 until the lock detector is built |
+| lock | out | lock indicator (also STATUS.locked): high after 32 clean reference cycles in CLOSE; dropped by loss of lock, and at once by the feedback-domain watchdog when the reference stops |
 | dll_vbn, dll_ap, dll_an | out | ring tail bias and alpha, for a later DQS delay line |
 
 ## Analog-logic nets
 
 Between the logic (rtl/kagero_logic.sv) and the analog part (blocks/kagero_top.spice). In SPICE a bus is
-single nets, LSB 0: band0..band3, icp0..icp3, msel0..msel2, vs0..vs4.
+single nets, LSB 0: band0..band3, icp0..icp3, msel0..msel2, vs0..vs4. Reset values are those of the idle
+state (CTRL = 0), in which the controls follow the registers.
 
 | net | from → to | reset | meaning |
 |---|---|---|---|
@@ -42,14 +52,11 @@ single nets, LSB 0: band0..band3, icp0..icp3, msel0..msel2, vs0..vs4.
 | preset | logic → pump | 0 | the preset buffer drives vctrl and C1's plate to tap vsel, filter R shorted |
 | vsel[4:0] (vs0..vs4) | logic → pump | 8 | preset tap k = 0..16, t_k = (24 + k)/64 VDD (8 = v50; vs4 = 1 selects t16) |
 | pd | logic → every block | 0 | standby: every block off but the bias core, codes kept |
-| div_hold | logic → div2, pcount | 0 | holds the dividers in reset (c2 and fb low) through PRESET, released on a reference edge (R17) |
-| fb_clk | pcount → logic, detector | - | feedback clock, ring / N, at most 143 MHz |
-| pfd_wide | detector → logic | - | 1 when in the last reference cycle an up or dn pulse led the other by about 0.5 ns; updated at ref_clk's falling edge |
-| vc_lo | pump → logic | - | vctrl below vlo = 19/64 VDD (about 0.3 VDD) |
-| vc_hi | pump → logic | - | vctrl above vhi = 45/64 VDD (about 0.7 VDD) |
-
-fb_clk, pfd_wide, vc_lo and vc_hi reach no logic yet (the counters, the lock detector and the sequencer
-are not built).
+| div_hold | logic → div2, pcount | 0 | holds the dividers (c2 and fb low) from the trim law's start, or a standby exit's BIAS, through PRESET; released at CLOSE's first reference edge, the pump enabled one edge later (R17, doc/notes/103) |
+| fb_clk | pcount → logic, detector | - | feedback clock, ring / N, at most 143 MHz; both edges counted by the feedback counters, rising edges by the watchdog |
+| pfd_wide | detector → logic | - | 1 when in the last reference cycle an up or dn pulse led the other by about 0.5 ns; updated at ref_clk's falling edge, read at the rising edge by the lock detector |
+| vc_lo | pump → logic | - | vctrl below vlo = 19/64 VDD (about 0.3 VDD); STATUS.near_end only |
+| vc_hi | pump → logic | - | vctrl above vhi = 45/64 VDD (about 0.7 VDD); STATUS.near_end only |
 
 ## Block ports
 
@@ -64,13 +71,24 @@ them.
 | clk_out | out | CMOS clock, 400-800 MHz into 100 fF (the load is the bench's) |
 | fb_clk, pfd_wide, vc_lo, vc_hi | out | to the logic (nets above) |
 | band0..band3, icp0..icp3, msel0..msel2, cp_en, preset, vs0..vs4, pd, div_hold | in | from the logic (nets above) |
-| dll_vbn, dll_ap, dll_an | out | ring tail bias (= nbias) and alpha |
+| dll_vbn, dll_ap, dll_an | out | ring tail bias (= nbias, the filtered one) and alpha |
 | vdd, vss | supply | |
 
-kagero_osc, inside kagero_top, is the oscillator and feedback path alone (bias, c2d, ring_core, lpf, div2,
-pcount, outbuf); the loop bench's open-loop pre-runs simulate it. Its ports: pd, band0..band3,
-msel0..msel2, vctrl, vcz, fb_clk, clk_out, div_hold, dll_vbn, dll_ap, dll_an, then the bias outputs the
-pump takes (pbias, t0..t16, vlo, vhi), vdd, vss.
+### kagero_osc (blocks/kagero_top.spice)
+
+Inside kagero_top: the oscillator and feedback path alone (bias, c2d, ring_core, lpf, div2, pcount,
+outbuf), with no detector or pump. The loop bench's secant and gain runs simulate it.
+
+| port | dir | meaning |
+|---|---|---|
+| pd | in | standby, as kagero_top |
+| band0..band3, msel0..msel2 | in | band and ratio, as kagero_top |
+| div_hold | in | holds div2 and pcount (c2 and fb low) |
+| vctrl, vcz | inout | the filter's two nodes (the pump drives them in kagero_top) |
+| fb_clk, clk_out | out | feedback clock, output clock |
+| dll_vbn, dll_ap, dll_an | out | nbias and alpha |
+| pbias, t0..t16, vlo, vhi | out | the bias outputs the pump takes |
+| vdd, vss | supply | |
 
 ### ring_core
 
@@ -78,22 +96,24 @@ pump takes (pbias, t0..t16, vlo, vhi), vdd, vss.
 |---|---|---|
 | ap, an | in | mux steering gates from c2d; alpha (the slow loop's share) rises with ap - an |
 | b0..b3 | in | band bits, CMOS, b0 = LSB; band 0 = no bank capacitors = fastest |
-| nbias | in | tail bias gate (diode nfet_01v8 W=1 L=0.5 at 10 µA) |
+| nbias | in | tail bias gate (unit: nfet_01v8 W=1 L=0.5 at 10 µA) |
 | rp, rn | out | ring output (cell 1's output, in both loops): the node div2 and outbuf load |
 | vdd, vss | supply | |
 
-Four inverting delay cells and an inverting mux: fast loop mux → cells 1-2, slow loop mux → cells 1-4;
-f = 1/(2[2 Td + Tmux + 2 alpha Td]). Current 5 × 160 µA = 0.8 mA; 0.79 mA at band 0, v50, tt (vco bench,
-2026-12-20 16:17 UTC). Wire-load estimates of 24 fF on each of the 10 stage outputs (R2) until the core is
-drawn.
+Four inverting delay cells and an inverting mux: fast loop mux → cells 1-2, slow loop mux → cells 1-4; f =
+1/(2[2 Td + Tmux + 2 alpha Td]). Every stage at 320 µA into 1.4 kΩ loads (twice the current of the first
+sizing at the same delays, against phase noise: doc/notes/242): 5 × 320 µA = 1.6 mA by design; measured at
+band 0, v50: 1.59 mA (tt), 1.56 mA (ss_hot), 1.60 mA (ff_cold), 1.23 mA (sf_cold and fs_cold, where the
+bias unit current is 22 % low) (vco bench, CI 04:04). Wire-load estimates of 48 fF on each of the 10 stage
+outputs (R2, 0.63 of the bare speed) until the core is drawn.
 
 ### scfl_delay
 
 | port | dir | meaning |
 |---|---|---|
 | inp, inn | in | differential input, common mode about VDD - 0.23 V, 0.45 V swing each side |
-| outp, outn | out | differential output, inverting (inp high → outp low), swing I·RL ≈ 0.45 V below VDD |
-| nbias | in | tail bias gate |
+| outp, outn | out | differential output, inverting (inp high → outp low), swing I·RL = 320 µA × 1.4 kΩ ≈ 0.45 V below VDD |
+| nbias | in | tail bias gate (32 units) |
 | vdd, vss | supply | |
 
 ### scfl_mux
@@ -104,7 +124,7 @@ drawn.
 | sp, sn | in | slow input, from delay cell 4 |
 | ap, an | in | steering gates from c2d's replica diodes (common mode about 1.0 V at tt, about ±0.1 V differential); alpha = the slow pair's share of the tail |
 | outp, outn | out | output, inverting (fp/sp high → outp low), swing 0.45 V below VDD |
-| nbias | in | tail bias gate |
+| nbias | in | tail bias gate (32 units) |
 | vdd, vss | supply | |
 
 ### band_bank
@@ -112,11 +132,12 @@ drawn.
 | port | dir | meaning |
 |---|---|---|
 | node | inout | the stage output it loads |
-| b0..b3 | in | band bits, CMOS, b0 = LSB; a bit high switches its capacitor on |
+| b0..b3 | in | band bits, CMOS, b0 = LSB; a bit high switches its capacitors on |
 | vss | supply | |
 
-Unit Cu = 11.1 fF, bit k = 2^k Cu; band 15 adds 167 fF to a 68 fF node. Band centres at v50, tt:
-981 → 288 MHz, 1/f linear in the code (vco bench, 2026-12-20 16:17 UTC).
+Unit Cu = 11.1 fF, bit k = 2^(k+1) Cu (2, 4, 8, 16 Cu, with the ring at twice the current); band 15
+adds 333 fF to a 136 fF node. Band centres at v50, tt: 992 → 289 MHz, 1/f linear in the code (vco bench,
+CI 04:04; 821 → 222 MHz at ss_hot, 1201 → 381 MHz at ff_cold).
 
 ### c2d
 
@@ -124,28 +145,34 @@ Unit Cu = 11.1 fF, bit k = 2^k Cu; band 15 adds 167 fF to a 68 fF node. Band cen
 |---|---|---|
 | vctrl | in | loop control voltage, 0.25-0.75 VDD; gate load only |
 | v50 | in | reference, ladder tap t8 = 0.5 VDD; gate load only |
-| nbias | in | tail bias gate |
+| nbias | in | bias gate: feeds a local diode through a 1:1 mirror, so the tails' gate charge stays off the filtered nbias (doc/notes/246) |
 | ap, an | out | to the mux's steering pair (diode gates, common mode about 1.0 V at tt); ap carries the v50 side's current, so ap rises (slower ring) as vctrl falls |
 | vdd, vss | supply | |
 
 alpha = 0.98 / 0.73 / 0.50 / 0.31 / 0.14 at vctrl = 0.25 / 0.375 / 0.5 / 0.625 / 0.75 VDD (DC, tt, with a
-stand-in bias), monotonic. Current 0.16 mA by design; 0.170 mA at tt with the bias block (vco bench,
-2026-12-20 16:17 UTC).
+stand-in bias, 2026-12-20), monotonic; the 4x block of 2026-12-21 is within 0.011 of that curve at nine
+points and five corners (scratch operating points, doc/notes/241). The block runs at 4x the first current
+for noise: 145 µA a tail at tt (stacks of four bias units, 72 wide), 36 nV/√Hz at 1 MHz referred to vctrl
+(scratch, 2026-12-21); supply current at band 0, v50: 0.77 mA (tt), 0.72 mA (ss_hot), 0.82 mA (ff_cold),
+0.56 mA (sf_cold), 0.62 mA (fs_cold) (vco bench, CI 04:04).
 
 ### bias
 
 | port | dir | meaning |
 |---|---|---|
 | pd | in | standby: 1 keeps the core alive, pulls nbias to vss and pbias to vdd, opens the ladder |
-| nbias | out | gate of a diode nfet_01v8 W=1 L=0.5 carrying 10 µA (source at vss) |
+| nbias | out | tail bias: the gate of a unit diode (nfet_01v8 W=1 L=0.5 at 10 µA, source at vss) through Rf = 2.0 MΩ into Cf ≈ 3.3 pF and the tails' gates (about 4.8 pF in all): pole near 20 kHz (doc/notes/240); a bypass switch shorts Rf in standby and for 0.27-0.46 µs after pd falls, while nbias starts (doc/notes/243) |
 | pbias | out | gate of a diode pfet_01v8 W=2 L=0.5 carrying 10 µA (source at vdd) |
 | t0..t16 | out | ladder taps t_k = (24 + k)/64 VDD (t0 = v25, t8 = v50, t16 = v75); at vss in standby |
 | vlo, vhi | out | 19/64 VDD (about 0.3 VDD) and 45/64 VDD (about 0.7 VDD) |
 | vdd, vss | supply | |
 
-Unit current 10.0 µA at tt, ss_hot and ff_cold, 7.8-7.9 µA at sf_cold and fs_cold (bias bench,
-2026-12-20; doc/notes/026). Current 0.21 mA at tt (ladder 131 µA, nbias 40 µA, pbias 20 µA, core 20 µA);
-21 µA in standby.
+Unit current 10.0 µA at tt, ss_hot and ff_cold, 7.8-7.9 µA at sf_cold and fs_cold (bias bench, 2026-12-20;
+doc/notes/026). Current 0.21 mA at tt (ladder 131 µA, nbias 40 µA, pbias 20 µA, core 20 µA; bias bench,
+2026-12-20); 21 µA in standby (bias bench, 2026-12-21, doc/notes/160). One ladder switch, at the top: the
+block converges by gmin stepping at ff_cold (doc/notes/160). With pd held low through a 2 µs supply ramp,
+nbias starts 9.7 mV low and settles over about 10 µs (scratch, tt, 2026-12-21; doc/notes/240): pd should
+be high while the logic is in reset.
 
 ### pfd
 
@@ -160,14 +187,15 @@ Unit current 10.0 µA at tt, ss_hot and ff_cold, 7.8-7.9 µA at sf_cold and fs_c
 
 Reset pulse 203 ps (tt), 151 ps (ff_cold), 188 ps (sf_cold), 284 ps (ss_hot, against a 150-250 ps target;
 doc/notes/024); pfd_wide reads 0 at 0.3 ns and 1 at 1 ns and -1 ns of phase error at five corners (pfd
-bench, 2026-12-20).
+bench, 2026-12-20). Reset overlap with the pump at code 8, v50: 207 ps (tt), 286 ps (ss_hot), 158 ps
+(ff_cold), 203 ps (sf_cold), 225 ps (fs_cold) (model bench tables, CI 04:04).
 
 ### cp
 
 | port | dir | meaning |
 |---|---|---|
 | up, upb, dn, dnb | in | detector outputs (CMOS) and complements |
-| icp0..icp3 | in | pump code, icp3 = MSB; Icp = code × Iunit, Iunit = 0.375 VDD / (2 Ru) |
+| icp0..icp3 | in | pump code, icp3 = MSB; Icp = code × Iunit, Iunit = 0.375 VDD / (4 Ru) |
 | cp_en | in | 1 = the pump drives vctrl; 0 = output high impedance, both currents in the dummy branch |
 | preset | in | 1 = the preset buffer drives vcz to the selected tap and the filter R is shorted |
 | vs0..vs4 | in | preset tap select 0..16 (vs4 = 1 selects t16 whatever vs3..vs0) |
@@ -179,9 +207,28 @@ bench, 2026-12-20).
 | vc_lo, vc_hi | out | CMOS flags: vctrl < vlo, vctrl > vhi |
 | vdd, vss | supply | |
 
-Icp·R/VDD = code × 0.375 × 4/(2 × 22) = 0.273 at code 8 by design (R and VDD cancel, R5); measured
-icpr_vdd 0.2636-0.2692 over five corners (pfdcp bench, 2026-12-20). Current 0.120 mA at tt, code 8, and
-0.166 mA more while preset = 1 (scratch operating point, tt, 2026-12-20).
+Reference: an op-amp forces t0 = 0.375 VDD across Ru (21 segments of res_high_po_1p41, the filter R's
+segment), Iref = t0 / Ru, and Iunit = Iref / 4; so Icp(1) R / VDD = 0.375 × 4 / (4 × 21) = 0.0179 by
+design, with R and VDD cancelling (R5). There is no replica loop: the up sources and the down sinks are
+cascoded mirrors of the one reference (a cascoded copy of Iref into four down units), so no loop rings
+when vctrl steps (R14, doc/notes/140). The dummy branch is held at vctrl by a follower of both input types
+(2 × 20 µA, 4 pF on its node, small inputs): a code change 0 → 15 with the pump off moves vctrl by
+0.38-0.78 mV at five corners (scratch, 2026-12-21, doc/notes/141).
+
+Measured (pfdcp bench, CI 04:04): Icp(1) R / VDD = 0.01785 (tt), 0.01788 (ss_hot), 0.01784 (ff_cold),
+0.01771 (sf_cold), 0.01773 (fs_cold), -0.8/+0.2 % about tt; Iunit = Icp(8) / 8 = 1.79 µA (tt), 1.44 µA
+(ss_hot), 2.24 µA (ff_cold), 1.73 µA (sf_cold and fs_cold); the largest up/down mismatch over 0.25-0.75
+VDD and codes 4, 8, 15 is 0.66 % (ss_hot) to 1.57 % (fs_cold), and 1.4-14.9 % (median 5.7 %) over 30
+mismatch samples at tt (doc/notes/144); leakage with the pump off at most 0.005 nA; a cycle's charge
+against code × Iunit × width in the repeated-pulse case misses by up to 26.9 % (tt), 48.4 % (ss_hot), 8.6
+% (ff_cold), 17.3 % (sf_cold), 17.9 % (fs_cold), against R14's 2 % (doc/notes/142). Supply current 120 µA
+at code 8 and 132 µA at code 15, 832 µA while preset = 1 (tt, 2026-12-21).
+
+Preset buffer: a folded-cascode unity follower, on only while preset = 1, biased from pbias through local
+diodes (no load on nbias): 360 µA out either way, static error at most 1.1 mV at five corners
+(doc/notes/161); vctrl's slew from v25 to v75 5.2 V/µs (sf_cold) to 8.7 V/µs (ff_cold) (preset bench,
+CI 04:04). Its output floats while preset = 0; at ss_hot its
+switch leaks about 1 nA into C1's plate (signoff/pending, cp/preset_output_floats).
 
 ### lpf
 
@@ -191,8 +238,11 @@ icpr_vdd 0.2636-0.2692 over five corners (pfdcp bench, 2026-12-20). Current 0.12
 | vcz | inout | C1's top plate, driven by the pump's preset buffer while preset = 1 |
 | vss | supply | |
 
-R about 18 kΩ (4 res_high_po_1p41 segments, the pump's Ru segment, R5), C1 29.9 pF (R15), C2 0.41 pF:
-zero about 0.30 MHz, pole about 22 MHz (values by design, from the kit's sheet and area figures).
+R about 18 kΩ (4 res_high_po_1p41 segments, the pump's Ru segment, R5), C1 29.9 pF (4 × 61 × 61 µm MIM,
+R15; 26.5 pF at ff_cold, 33.5 pF at ss_hot), C2 0.41 pF (14.2 × 14.2 µm): zero about 0.30 MHz, pole about
+22 MHz (values by design). Measured with every load on vctrl (model bench tables, CI 04:04): R 17.97 kΩ,
+C1 29.94 pF, C2 0.542 pF with the gate loads at tt; R 21.20 kΩ, C1 33.48 pF (ss_hot); R 15.04 kΩ, C1
+26.56 pF (ff_cold); C2 0.489-0.602 pF over the corners.
 
 ### div2
 
@@ -200,12 +250,14 @@ zero about 0.30 MHz, pole about 22 MHz (values by design, from the kit's sheet a
 |---|---|---|
 | rp, rn | in | the ring's differential output (common mode about VDD - 0.23 V, ±0.45 V differential, up to about 1.8 GHz at ff_cold) |
 | nbias | in | tail gate (10 µA per nfet_01v8 W=1 L=0.5) |
-| hold | in | div_hold: 1 holds c2 low (flip-flop cleared); after release c2 rises at the first rising edge of the squared input |
+| hold | in | div_hold: 1 gates the squared clock low and clears the flip-flop: c2 low; after release c2 rises at the first rising edge of the squared input |
 | c2 | out | CMOS clock at half the ring frequency, to pcount |
 | vdd, vss | supply | |
 
 Input load 2.8 fF a side, small signal at the ring's common mode (tt, 2026-12-20). Current 0.30 mA with
-the ring at 1.41 GHz (divider bench, tt, 2026-12-20).
+the ring at 1.41 GHz (divider bench, tt, 2026-12-20); 0.30 mA at 1.36 GHz with the ring of 2026-12-21
+(divider bench, tt, CI 04:04). With pcount, the first fb edge comes 0.43-1.31 ns after div_hold falls,
+M = 4..8, five corners (divider bench, CI 04:04).
 
 ### pcount
 
@@ -217,9 +269,10 @@ the ring at 1.41 GHz (divider bench, tt, 2026-12-20).
 | fb | out | CMOS feedback clock: one rising edge per M periods of c2, high for 3/M of the period (4/8 at M = 8) |
 | vdd, vss | supply | |
 
-Current 0.08 mA with c2 at 0.70 GHz (divider bench, tt, 2026-12-20). Divides right with an ideal c2 up to
-1.4 GHz at ss_hot, 1.6 GHz at sf_cold and fs_cold, 1.8 GHz at tt and 2.4 GHz at ff_cold, where it needs
-0.6 GHz (ss_hot) to 1.0 GHz (ff_cold) (scratch sweep, M = 7, 2026-12-20).
+Current 0.08 mA with c2 at 0.70 GHz (divider bench, tt, 2026-12-20; 0.078 mA at 0.68 GHz, CI 04:04).
+Divides right with an ideal c2 up to 1.4 GHz at ss_hot, 1.6 GHz at sf_cold and fs_cold, 1.8 GHz at tt and
+2.4 GHz at ff_cold, where it needs 0.6 GHz (ss_hot) to 1.0 GHz (ff_cold) (scratch sweep, M = 7,
+2026-12-20).
 
 ### outbuf
 
@@ -235,17 +288,37 @@ pair's offset, the inverters' trip mismatch and the chain's skew. At tt: current
 0.655 mA at 800 MHz (100 fF switching included), input capacitance 2.25 fF on rp at 1 GHz (duty bench,
 `signoff sim signoff/kagero.toml duty --corner tt`, 2026-12-21 00:24 UTC).
 
+## The logic
+
+rtl/, one module a file; kagero_logic is the top. Every flop is reset asynchronously by its domain's
+synchronised reset.
+
+| module | domain | what it does |
+|---|---|---|
+| kagero_logic | both | the top: the modules below, the detector flags' synchronisers, pd, and the lock pin (lock = the sequencer's lock flag and not the watchdog's ref_lost) |
+| kagero_rst_sync | each | asynchronous assertion, release on the second rising edge (one for ref_clk, one for fb_clk) |
+| kagero_regs | ref | the register map, its write rules and the manual values |
+| kagero_fbcount | fb → ref | free-running 10-bit Gray counters of fb's rising and of its falling edges, read in the ref domain; no_fb when the rising count stands still for 16 reference cycles |
+| kagero_watchdog | ref → fb → ref | a 4-bit Gray count of reference cycles, watched in the fb domain: a stop drops the lock pin at once (ref_lost, held 15 fb cycles after the reference returns) and sends one gap event to the ref domain |
+| kagero_lockdet | ref | lock after 32 consecutive cycles without pfd_wide with 31..33 fb edges in them; loss of lock on pfd_wide in 4 of 16 cycles, an fb count outside 255..257 over 256 cycles, no fb, or a gap |
+| kagero_trim | ref | the trim law and the preset tap from the two trim counts, one 20 × 10 multiplier stepped over eight products and a restoring division (about 24 cycles; doc/notes/102) |
+| kagero_seq | ref | the sequencer: bias, band search, trim, preset, close, lock, standby, fail |
+| kagero_pkg | - | FC_TARGET_HZ = 1.7 MHz, RHO = 0.0178, the trim constant K = 8π FC_TARGET_HZ Tref / RHO in fixed point |
+| kagero_cosim | both | kagero_logic with one input and one output vector for ngspice's d_cosim |
+
 ### kagero_logic (rtl/kagero_logic.sv)
 
 | port | dir | reset | meaning |
 |---|---|---|---|
-| ref_clk | in | - | 50 MHz reference; clocks every flop of the register block |
-| rst_n | in | - | asynchronous reset, active low, released synchronously (kagero_rst_sync) |
+| ref_clk | in | - | 50 MHz reference; clocks the registers, the sequencer, the trim law and the lock detector |
+| rst_n | in | - | asynchronous reset, active low, released synchronously in each domain (kagero_rst_sync) |
 | reg_addr[3:0], reg_wdata[7:0], reg_we, reg_re | in | - | register port |
 | reg_rdata[7:0] | out | 0 | read data |
-| fb_clk, pfd_wide, vc_lo, vc_hi | in | - | from the analog part; reach nothing yet |
+| fb_clk | in | - | feedback clock: the feedback counters (both edges) and the watchdog |
+| pfd_wide | in | - | the detector's wide-pulse flag: the lock detector |
+| vc_lo, vc_hi | in | - | the pump's window comparators: STATUS.near_end |
 | band[3:0], icp[3:0], msel[2:0], cp_en, preset, vsel[4:0], pd, div_hold | out | 0, 8, 4, 0, 0, 8, 0, 0 | to the analog part (nets above) |
-| lock | out | 0 | lock indicator; 0 until the lock detector is built |
+| lock | out | 0 | lock indicator |
 
 ### kagero_cosim (rtl/kagero_cosim.sv)
 
@@ -275,85 +348,166 @@ worked instance.
 the map, and tests/test_regmap.py checks the RTL against it. A write is reg_we = 1 with reg_addr and
 reg_wdata held over one rising edge of ref_clk; a read is reg_re = 1 over one rising edge, and reg_rdata
 holds the value until the next read. Reserved bits read 0; addresses 0x9-0xF ignore writes and read 0.
-Fields marked "not built" read 0 (or, for CTRL, are stored with no effect): the sequencer, fb counters,
-lock detector and standby sequence that set them are not built.
+A STICKY bit reaches the register one reference cycle after the state change that sets it (doc/notes/101);
+a set wins over a clear written in the same cycle.
 
 | addr | register | field | bits | reset | access | meaning |
 |---|---|---|---|---|---|---|
-| 0x0 | CTRL | enable | 0 | 0 | RW | start the automatic sequence (not built: no effect) |
-| 0x0 | CTRL | standby | 1 | 0 | RW | drives pd |
-| 0x0 | CTRL | manual | 2 | 0 | RW | 1 = the analog controls follow the registers |
-| 0x0 | CTRL | restart | 3 | 0 | W, reads 0 | restart the sequence, self-clearing (not built) |
+| 0x0 | CTRL | enable | 0 | 0 | RW | with manual = 0, the automatic sequence runs; written 0 → 1, a cold start |
+| 0x0 | CTRL | standby | 1 | 0 | RW | drives pd (every block off but the bias core; codes and the lock-point tap kept); on exit: bias, preset, close |
+| 0x0 | CTRL | manual | 2 | 0 | RW | 1 = band, icp, msel, vsel follow BAND, TRIM, RATIO, TAP and cp_en, preset follow CTRL (with enable = 0 likewise, cp_en and preset then 0) |
+| 0x0 | CTRL | restart | 3 | 0 | W, reads 0 | write 1 in automatic mode: a cold start; never stored |
 | 0x0 | CTRL | cp_en | 4 | 0 | RW | pump live; reaches cp_en when manual = 1 and standby = 0 |
 | 0x0 | CTRL | preset | 5 | 0 | RW | preset to TAP.vsel; reaches preset when manual = 1 and standby = 0 |
-| 0x1 | RATIO | msel | 2:0 | 4 | RW | N = 8 + 2 msel (M = 4 + msel); a write above 4 is stored as 4 |
-| 0x2 | BAND | band | 3:0 | 0 | RW | bank code, 0 fastest, 15 slowest |
-| 0x3 | TRIM | icp | 3:0 | 8 | RW | pump code, Icp = icp × Iunit |
-| 0x4 | TAP | vsel | 4:0 | 8 | RW | preset tap 0..16; a write above 16 is stored as 16 |
-| 0x5 | STATUS | locked | 0 | 0 | RO | the lock output (not built: 0) |
-| 0x5 | STATUS | busy | 1 | 0 | RO | sequence running (not built: 0) |
+| 0x1 | RATIO | msel | 2:0 | 4 | RW | N = 8 + 2 msel (M = 4 + msel); a write above 4 is stored as 4; in automatic mode the target (write rules below) |
+| 0x2 | BAND | band | 3:0 | 0 | RW | bank code, 0 fastest, 15 slowest; reads the band driven; in automatic mode a write of another band trims again in that band |
+| 0x3 | TRIM | icp | 3:0 | 8 | RW | pump code, Icp = icp × Iunit; reads the code driven (the trim's in automatic mode); a write sets the manual value |
+| 0x4 | TAP | vsel | 4:0 | 8 | RW | preset tap 0..16; a write above 16 is stored as 16; reads the tap driven; a write sets the manual value |
+| 0x5 | STATUS | locked | 0 | 0 | RO | the lock output |
+| 0x5 | STATUS | busy | 1 | 0 | RO | sequence running (bias, search, trim, preset, close) |
 | 0x5 | STATUS | standby | 2 | 0 | RO | pd as driven to the analog |
-| 0x5 | STATUS | no_band | 3 | 0 | RO | no band reaches the target, FAIL (not built: 0) |
-| 0x5 | STATUS | near_end | 4 | 0 | RO | locked vctrl outside the middle half (not built: 0) |
-| 0x5 | STATUS | state | 7:5 | 0 | RO | sequencer state (not built: 0) |
-| 0x6 | STICKY | lol | 0 | 0 | W1C | loss of lock seen (not built: nothing sets it) |
-| 0x6 | STICKY | search_fail | 1 | 0 | W1C | no band reached the target (not built) |
-| 0x6 | STICKY | lock_seen | 2 | 0 | W1C | lock was reached (not built) |
-| 0x7 | COUNT | count | 7:0 | 0 | RO | fb count of the last window (not built: 0) |
-| 0x8 | GAIN | gain | 7:0 | 0 | RO | the trim's gain measurement (not built: 0) |
+| 0x5 | STATUS | no_band | 3 | 0 | RO | no band reaches the target (state FAIL) |
+| 0x5 | STATUS | near_end | 4 | 0 | RO | locked with vctrl below 0.3 or above 0.7 VDD (vc_lo, vc_hi); no loss of lock (C2) |
+| 0x5 | STATUS | state | 7:5 | 0 | RO | 0 idle (manual, disabled or standby), 1 BIAS, 2 SEARCH, 3 TRIM (and the trim law), 4 PRESET, 5 CLOSE, 6 LOCKED, 7 FAIL |
+| 0x6 | STICKY | lol | 0 | 0 | W1C | loss of lock, or no lock within 256 cycles of closing |
+| 0x6 | STICKY | search_fail | 1 | 0 | W1C | no band reached the target |
+| 0x6 | STICKY | lock_seen | 2 | 0 | W1C | lock was reached |
+| 0x6 | STICKY | gap | 3 | 0 | W1C | the reference stopped (feedback-domain watchdog) |
+| 0x7 | COUNT | count | 7:0 | 0 | RO | fb count of the last window: rising edges over 32 cycles in the search, half the count of both edges over 64 cycles in the trim |
+| 0x8 | GAIN | gain | 7:0 | 0 | RO | the trim's Delta = c75 - c25, both fb edges over 64 cycles at N = 8, 255 at most |
 
-Until the sequencer is built, cp_en and preset stay 0 with manual = 0, and band, icp, msel and vsel follow
-BAND, TRIM, RATIO and TAP in either mode.
+Write rules in automatic mode (R19, C1): a write that changes nothing does nothing. A RATIO change keeps
+the band and the trim counts when the new target count 16 N lies between c25 and c75 (new code and tap by
+the trim law, then PRESET and CLOSE), else searches again; in standby it is taken at the exit. A BAND
+write of another band always trims again in that band. In FAIL, BAND and RATIO writes take effect only
+at the next cold start (enable 0 → 1, or restart).
+
+## Sequencer
+
+States and their timing in reference cycles (20 ns), rtl/kagero_seq.sv:
+
+| state | cycles | what happens |
+|---|---|---|
+| BIAS (cold) | 25 | bias starts (0.2 µs); preset on at v50 (C1 precharged), N = 16 |
+| SEARCH | 4 × (6 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, 6 cycles to settle, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
+| TRIM | 2 × (6 + 3 + 64) | N = 8, preset at v25 then v75: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; a window that overlaps a reference gap is discarded and repeated |
+| trim law | about 24 | code = round(K N c25 c75 / (Delta ct²)), ct = 16 N, clipped to 1..15; tap = round(16 c75 (ct - c25) / (ct Delta)), 0..16; N set to the target and div_hold raised |
+| PRESET | 16 | the lock-point tap, dividers held; sized for a slew from a rail (R17) |
+| CLOSE | up to 256 | dividers released at the first edge, the pump one edge later (doc/notes/103); lock after 32 clean cycles; no lock within 256 cycles sets STICKY.lol and searches again |
+| LOCKED | - | lock high; a loss of lock sets STICKY.lol and searches again |
+| FAIL | - | no band: preset at v50, pump off, STATUS.no_band, STICKY.search_fail; after a reference gap in the sequence one search is retried first |
+| standby | - | pd = 1; pump, preset and div_hold off; on exit BIAS 10 cycles at the kept tap with div_hold high, then PRESET 16 and CLOSE (R11, R17); with no valid codes a cold BIAS and SEARCH |
+
+A cold start at tt takes 7.64-8.78 µs to lock over N = 8..16 (logic bench, RTL with the model on the tt
+tables, CI 04:04); the model bench's figure per corner is under Figures.
+
+## Clock-domain crossings
+
+| signal | from → to | scheme |
+|---|---|---|
+| rst_n | asynchronous → ref, fb | asynchronous assertion, release through two flops in each domain (kagero_rst_sync) |
+| fb rising and falling counts | fb → ref | free-running 10-bit Gray counters, two-flop synchronisers, Gray to binary in the ref domain; a sample taken mid-change is off by one, never torn; windows are differences of counts |
+| reference cycle count | ref → fb | 4-bit Gray count, two-flop synchroniser (watchdog) |
+| gap event | fb → ref | a toggle, two-flop synchroniser and edge detect: one pulse a gap, 3 cycles after the reference returns |
+| vc_lo or vc_hi | asynchronous → ref | ORed, two-flop synchroniser |
+| pfd_wide | ref falling → ref rising | one flop: the detector latches it at ref_clk's falling edge |
+| lock pin | ref and fb | the ref-domain lock flag ANDed with the fb-domain ref_lost: the pin falls at once when the reference stops |
 
 ## Figures
 
-Every row of the specification, worst case over the corners (and mismatch samples) it runs at. Source:
-schematic (blocks as transistors, ring core with wire-load estimates), model, or extracted. "Not measured
-yet" rows are filled from the next CI run.
+Every row of the specification, worst case over the corners (and mismatch samples) it runs at, all from CI
+04:04. Sources as defined at the top: schematic, model, RTL with the model; no figure is from an extracted
+netlist. Verdict of CI 04:04: SIGNOFF OPEN (not signed off). 5 of the 9 planted
+faults were caught; the four on logic_tests and bandwidth_low count for nothing while those rows fail
+without them. They, the spec rows that miss and the power goal are open: they stand in signoff/pending
+with their reasons.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.07 (ff_cold; 177.22-305.07) | schematic; extracted once drawn | CI 23:35 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1037.5 (ss_hot; 1037.5-1739.4) | schematic | CI 23:35 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.515 (ss_hot; 61.515-76.16) | schematic | CI 23:35 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 330.57 (ff_cold; 193.86-330.57) | schematic | CI 23:35 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.16 (ss_hot; 912.16-1411) | schematic | CI 23:35 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 27.681 (ss_hot; 27.681-58.136) | schematic | CI 23:35 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.3544 (ff_cold; 4.3544-5.1383) | schematic | CI 23:35 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 23:35 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | not measured yet | schematic | - |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 318.4 | schematic | CI 23:35 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | 1202.5 (ss_hot; 65.7-1202.5): missed at ss_hot | schematic | CI 23:35 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 54.221 (ss_hot; 34.072-54.221) | schematic | CI 23:35 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 93.218 (sample 4; 22.788-93.218) | schematic | CI 23:35 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 23:35 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 1.8493 (ss_hot; 0-1.8493) | schematic | CI 23:35 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | not measured yet | model | - |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | not measured yet | model | - |
-| peaking | model.peak_max_db | ≤ 2 dB | all | not measured yet | model | - |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | not measured yet | logic with model | - |
-| search_centre | model.outside_middle_count | 0 | all | not measured yet | logic with model | - |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.061 (tt; 50.061-50.096) | schematic | CI 23:35 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.19 (sf_cold; 50.114-50.19) | schematic | CI 23:35 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.519 (sample 11; 49.519-50.475) | schematic | CI 23:35 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.58 (sample 17; 49.584-50.58) | schematic | CI 23:35 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | not measured yet | ISF and .noise of the schematic into the model | - |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 4.103 | schematic | CI 23:35 |
-| power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet | routed logic | - |
-| power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | not measured yet | model against schematic | - |
-| logic_tests | logic.failures | 0 | one run | not measured yet | RTL (cocotb) | - |
-| logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet | routed logic | - |
-| logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet | routed logic | - |
-| logic_drc | flow.drc_violations | 0 | one run | not measured yet | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | not measured yet | model | - |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | not measured yet | model | - |
-| ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet | drawn ring core | - |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.06 (ff_cold; 178.61-305.06) | schematic; extracted once drawn | CI 04:04 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1040.3 (ss_hot; 1040.3-1781.7) | schematic | CI 04:04 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.294 (ss_hot; 61.294-75.752) | schematic | CI 04:04 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.79 (ff_cold; 195.98-331.79) | schematic | CI 04:04 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 913.46 (ss_hot; 913.46-1435.9) | schematic | CI 04:04 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.402 (ss_hot; 25.402-56.693) | schematic | CI 04:04 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.1118) | schematic | CI 04:04 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 04:04 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15135 (ff_cold; 0.094574-0.15135) | schematic | CI 04:04 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 178.4 | schematic | CI 04:04 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | 131.9 (ss_hot; 80.3-131.9) | schematic | CI 04:04 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 27.078-59.73) | schematic | CI 04:04 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.585 (sample 1; 22.046-90.585) | schematic | CI 04:04 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 04:04 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.4232 (fs_cold; 0-2.4232) | schematic | CI 04:04 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.54 (ff_cold; 1.54-1.759): missed at ff_cold, sf_cold | model | CI 04:04 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.697 (ff_cold; 2.927-3.697): missed at ff_cold | model | CI 04:04 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.825 (ff_cold; 0.998-1.825) | model | CI 04:04 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 9.1 (fs_cold; 8.64-9.1) | RTL with the model | CI 04:04 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 04:04 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.045 (tt; 50.045-50.096) | schematic | CI 04:04 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.187 (sf_cold; 50.117-50.187) | schematic | CI 04:04 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.6 (sample 7; 49.6-50.633) | schematic | CI 04:04 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.685 (sample 3; 49.681-50.685) | schematic | CI 04:04 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 7.697 (fs_cold; 6.641-7.697) | estimate: ISF and .noise of the schematic into the model | CI 04:04 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.627 | schematic | CI 04:04 |
+| power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
+| power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.45 (ss_hot; 5.26-8.45) | model against schematic | CI 04:04 |
+| logic_tests | logic.failures | 0 | one run | 2 of 45 cases (r18_same_n8_10, r18_same_n8_20): missed | RTL with the model (tt tables) | CI 04:04 |
+| logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
+| logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
+| logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.48 (sf_cold; 0.54-1.48) | RTL with the model | CI 04:04 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -84.45 (ff_cold; -86.76 to -84.45) | model | CI 04:04 |
+| ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop of CI 23:35 at tt: V800 = 0.997 V in band 2, Kvco = 538.9 MHz/V, pump code 6,
-pe0 = 1992.4 ps, f_out_mhz = 800.101 (N = 16). pe_late_ps at the other corners: 126.9 (ff_cold), 65.7
-(sf_cold), 160.0 (fs_cold), 1202.5 (ss_hot, not settled: doc/notes/005). Plots: doc/plots/lock_transient.png
-(loop bench, tt) and doc/plots/tuning_curves.png (vco bench, tt), both from CI 23:35.
+The transistor loop (loop bench, CI 04:04, N = 16): at tt V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump
+code 10, pe0 = 1993 ps, settle_ns 178.4, pe_late_ps 92.9, f_out_mhz 799.792, power 6.63 mW. Over the
+corners (band, code, pe_late_ps, settle_ns, agree_err_pct): ss_hot 0, 15, 131.9, 183.0, 8.45; ff_cold 4, 8,
+84.1, 175.5, 5.26; sf_cold 2, 9, 80.3, 180.3, 7.16; fs_cold 1, 11, 88.9, 162.3, 8.39. The ss_hot limit
+cycle of the earlier pump is gone (R14, doc/notes/140).
+
+The model (model bench, CI 04:04), by corner (tt / ss_hot / ff_cold / sf_cold / fs_cold): bw_min_mhz
+1.751 / 1.759 / 1.540 / 1.556 / 1.713; bw_max_mhz 3.172 / 2.927 / 3.697 / 3.297 / 3.131; peak_max_db
+1.264 / 0.998 / 1.825 / 1.421 / 1.317; cold_start_max_us 8.78 / 8.78 / 8.64 / 8.86 / 9.10; relock_max_us
+0.54 / 0.54 / 1.20 / 1.48 / 0.54 (standby exits after 1 ms to 1 s, also from vctrl at either rail,
+0.54-1.20 µs; sf_cold's 1.48 µs is the in-band ratio change N = 16 → 14, run only where the band's counts
+hold it); spur_dbc -86.57 / -85.46 / -84.45 / -86.76 / -85.21. The bandwidth rows
+miss at ff_cold and sf_cold with R15's count spreads at lock points near the middle-half edges, where the
+ring's local gain is 0.77-0.86 (v25) and 1.13-1.21 (v75) of the v25-v75 chord the trim law uses
+(signoff/pending). Its tables at tt: Icp(1) R / VDD 0.0180, R 17.97 kΩ, C1 29.94 pF, C2 0.542 pF with
+gate loads, reset overlap 207 ps, preset buffer 247 µA.
+
+Jitter, an estimate from sensitivities (ISF) and device noise (.noise), not a noise transient, at
+800 MHz, 10 kHz-25 MHz (model bench, CI 04:04), in ps rms: 6.64 (tt), 7.47 (ss_hot), 7.02 (ff_cold), 7.59
+(sf_cold), 7.70 (fs_cold). By source at tt: ring 5.61, c2d 2.41, bias 1.99, filter R 1.36, pump 0.97,
+reference 0.26; the ring leads at every corner (5.61-6.53). Inside the 12 ps limit, over the 6 ps target;
+the ring's L(1 MHz) is -92.0 to -93.5 dBc/Hz against its -95 dBc/Hz target (jitter bench, scratch,
+2026-12-21). Left out: outbuf, div2, pcount, the detector and supply noise. doc/plots/phase_noise.png
+shows the spectrum by source at tt (jitter bench, `signoff sim signoff/kagero.toml jitter --corner tt`,
+2026-12-21 04:05 UTC: 8.06 ps, with the loop at the code the loop bench would choose, 17.8 uA; the model
+bench's 6.64 ps at tt comes from its own trimmed loop).
+
+The logic (logic bench, CI 04:04, RTL with the model on the tt tables): 45 cases, 43 pass. The two that
+fail are R18's test as written (band and code as the clean run) at N = 8: with the reference stopped 10
+or 20 cycles in every search and trim window the code is 10 against the clean run's 11; every gapped
+window was discarded and repeated and each repeated count is within one edge of the clean run's
+(r18_gap_n8_10 and r18_gap_n8_20 pass; doc/notes/100). Cold starts at N = 8..16: 7.64-8.78 µs.
+
+Planted faults (CI 04:04), each a patch applied to a copy and rerun on its row at every corner:
+bank_bit_open (band_step 0.0012-0.0060 %, limit 1), divider_slow (div_errors 39-40), pump_polarity
+(gain_sign -1) and pfd_no_delay (dead_zone 20 ps) fail their rows at five corners: caught. outbuf_skew
+raises duty_max_pct to 58.32-61.95 % at five corners: caught (its ff_cold run converges since the duty
+deck has rshunt, doc/notes/261; in the run of 03:14 UTC it had no operating point there). search_direction
+(31 of 45 cases fail), trim_ignores_n (10) and lol_not_sticky (6) fail more logic cases than the 2 that
+fail without a fault, and icp_bit_open drops bw_min_mhz to 0.001-0.326 MHz; but
+logic_tests and bandwidth_low fail without the faults too, so signoff counts none of these four as
+caught.
+
+Plots: doc/plots/lock_transient.png (loop bench, `signoff sim signoff/kagero.toml loop --corner tt`,
+2026-12-21: the transistor loop and the sampled model on the run's own tables, 6.7 % apart);
+doc/plots/tuning_curves.png (`make tuning`: vco bench, tt, 2026-12-21 04:05 UTC);
+doc/plots/phase_noise.png (above).
 
 ## How each figure is measured
 
@@ -372,15 +526,21 @@ thread a run.
 - **divider** (benches/divider.sp; ring_core, c2d, bias, div2, pcount): the ring in band 0 with vctrl at
   0.75 VDD, its highest frequency; one transient per M = 4..8, 8 checked fb periods after 2 settling ones.
   A period off by more than one ring period from 2M ring periods, or a missing edge, counts in div_errors.
-- **preset** (benches/preset.sp; bias, cp, lpf, c2d, ring_core): freq_err_pct, the frequency error averaged
-  over each count window against the tap's static frequency, with the sequencer's preset timing from
-  C1 = 0 V. Not run yet.
+- **preset** (benches/preset.sp; bias, cp, lpf, c2d, ring_core in band 15): from standby with C1 at 0 V,
+  the sequencer's preset timing: BIAS 25 cycles and the search window at v50, then the trim windows at
+  v25 (approached from above) and v75 (from below), each 6 settle cycles and a count window of 32 or 64
+  cycles. The ring's mean frequency over whole periods in each window against its static frequency with
+  c2d driven at the tap's dc value: freq_err_pct, the largest of the three errors; code_err_pct, the error
+  those window errors put into the trim law's code; trim_err_max_pct; slew_v_us, vctrl's steepest rise
+  from v25 to v75. The model bench runs the same deck for its window errors.
 - **pfdcp** (benches/pfdcp.sp; pfd, cp, bias, vctrl forced): the pump's net charge in the first reference
   cycle after each operating point, against phase, at vctrl = 0.25..0.75 VDD (5 points) × codes 4, 8, 15.
   spe_max_ps is the largest phase of zero net charge (150, the sweep's edge, when no crossing is found);
   gain_sign +1 when the charge rises with reference lead on every segment; dead_zone_ps from lines through
   ±5 and ±10 ps about the crossing (code 8, v50); mismatch_max_pct and leak_max_na from static states held
-  by .ic; icpr_vdd = Icp(8) R / VDD.
+  by .ic; icpr_vdd = Icp(8) R / VDD and rho = Icp(1) R / VDD. Repeated pulses (R14): code 15 from v50 with
+  the filter on vctrl, one pulse a cycle of 2, 2, 1, 0.5, 0.2, 0.1, -0.1, -0.2, -0.5, -1, -2, -2, 0.1 ns;
+  step_charge_err_pct is the largest error of a cycle's charge against code × Iunit × width.
 - **duty** (benches/duty.sp; ring_core, c2d, bias, outbuf into 100 fF): for 400 and 800 MHz the deck finds
   its band (vctrl at both ends of the control range, stepping bands from a first guess) and its vctrl
   (1/f interpolated between the ends, refined to 0.5 %); after 100 ns for the duty loop to settle, clk_out
@@ -388,26 +548,66 @@ thread a run.
   duty_800_pct, f400_mhz and f800_mhz (within 2 % of the target), band and vctrl of each, ibuf_400_ma and
   ibuf_800_ma (outbuf's supply, 100 fF switching included) and cin_ff (input capacitance of rp at the
   balanced point at 1 GHz). 2 fF a side on rp/rn stands for div2's input.
-- **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference. Open-loop
-  pre-runs of kagero_osc find the 800 MHz control voltage in the preset band by secant (within 2 mV); two
-  gain runs of kagero_top at ±10 mV give Kvco and the pump code; one open run at V800 gives the closing
-  feedback edge. The closed run (800 ns, 40 reference cycles) starts from vctrl and C1 set by .ic with the
-  reference leading by 2 ns. Prints settle_ns (time after which |phase error| stays within 250 ps),
-  pe_late_ps (largest |phase error| from 0.7 to 0.8 µs), pe0_ps, f_out_mhz (clk_out over the last 100 ns)
-  and power_mw (supply current over the last 100 ns × VDD).
+- **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference, fed
+  through a 100 ps ramp into two kit inverters with 20 fF on their own supply (79 ps rise, 88 ps delay at
+  tt). Open-loop secant runs of kagero_osc find the 800 MHz control voltage (within 2 mV), stepping the
+  band from the one whose middle half held 800 MHz in the vco bench until it lies in 0.375-0.625 VDD; two
+  gain runs of kagero_osc at ±10 mV give Kvco and V800; the code is
+  round(2π N FC_TARGET_HZ / (RHO VDD Kvco)) with the constants of rtl/kagero_pkg.sv, as the trim aims;
+  one open run of kagero_top at V800 with that code gives the closing feedback edge. The closed run
+  (800 ns, 40 reference cycles) starts from vctrl and C1 at V800 (.ic) with the reference leading by 2 ns.
+  Prints settle_ns (time after which |phase error| stays within 250 ps), pe_late_ps (largest |phase
+  error| from 0.7 to 0.8 µs), pe0_ps, f_out_mhz (clk_out over the last 100 ns), power_mw (supply current
+  over the last 100 ns × VDD: every analog block, preset buffer off). Then the model's tables at the
+  corner over the control range the run visited (ring, pump, filter, reset pulse) and agree_err_pct =
+  100 max |pe_model - pe| / 2 ns, the sampled model started from the transistor run's own closing phase
+  error.
+- **model** (benches/model.py, command; every block and the RTL): tables measured at the corner: the
+  ring's f(band, vctrl) for 16 bands × 9 control points with div2 and outbuf into 100 fF on rp/rn; the
+  pump's up and down currents at codes 1, 2, 4, 8, 15 and five control voltages (the other codes from
+  their bits), its leakage on and in standby; R by dc, C1 and C2 by ac at 2 MHz with every load on
+  vctrl; the preset buffer's currents; the detector's reset pulse and charge; the preset deck's window
+  errors. bw_min_mhz, bw_max_mhz, peak_max_db: for each ratio, every band whose middle half holds the
+  target, with the lock point at the target and moved to either middle-half edge, and R15's count
+  spreads (Delta 2 high with the code one step low, Delta 2 low with the code one step high), the code
+  from the RTL's trim law, the counts scaled by the preset windows' errors; the z-domain loop at that
+  code, Kvco, R, C1, C2 and reset pulse gives the -3 dB bandwidth and the peaking. cold_start_max_us and
+  outside_middle_count: the RTL (Verilator, cocotb) closed around the sampled loop on the corner's tables,
+  reset, RATIO and CTRL.enable for N = 8..16, timed to |phase error| held within 250 ps, with the locked
+  vctrl against v25..v75. relock_max_us: locked at N = 16, standby of 1 ms, 100 ms and 1 s with the
+  table's leakage and with vctrl at 0 V and at VDD, and a one-step ratio change inside the band when the
+  counts hold it. spur_dbc: the sampled loop locked at each ratio, the reference-frequency part V1 of
+  vctrl's ripple, spur = 20 log10(Kvco V1 / (2 Fref)). jitter_ps: the jitter bench's sources at 800 MHz
+  in the N = 16 lock's band and control voltage, shaped by that lock's z-domain loop.
+- **jitter** (benches/jitter_meas.py, model/noise.py; bias, ring_core, c2d, pfd, cp, lpf; a datasheet
+  bench, the model bench calls the same code): an estimate from sensitivities and device noise, not a
+  noise transient. The ring's impulse sensitivity function from transients of 35 charge kicks on its 17
+  nodes (10 stage outputs, 7 inside the stages), 16 phases a cycle; .noise at 16 points of the cycle with
+  every ring node held at its value there; flicker through the ISF's mean, white through its rms
+  (Hajimiri and Lee). c2d's and the bias's noise referred to vctrl; the pump's noise averaged over the
+  reset overlap; the filter R as 4kTR; the reference at -150 dBc/Hz. Each source is shaped by the z-domain
+  loop's transfer and integrated from 10 kHz to 25 MHz at 800 MHz (N = 16). The ring is bias, c2d and
+  ring_core at the lock's band and vctrl, 5 fF a side on rp/rn as in the vco bench. Kvco from the ISF agrees
+  with the measured within 0.5-3 %. Prints jitter_ps, each source's part, the ring's L(1 MHz) and the
+  spectra for doc/plots/phase_noise.png (`make phase-noise`). Left out: outbuf, div2, pcount, the detector
+  and supply noise.
+- **logic** (tests/logic/run_logic.py, command, no corners): reset_icarus (kagero_logic from reset in
+  Icarus, no unknown output) and 44 cocotb cases on Verilator (build/logic/tb_logic, `make logic-sim`),
+  most closed around the sampled loop on tests/cases/tables_tt.json (the model bench's tables at tt,
+  `make tables`), one reference period a step, seed 1: the feedback counters at 15, 25, 50 and 143 MHz
+  over 10^4 windows each; the trim law on 200 rows and at the middle-half edges; the manual path; cold
+  starts at N = 8..16; lock and loss of lock; a stopped reference and a stopped fb; standby exits;
+  reference gaps in the search and trim windows; implausible trim counts; the write rules; ratio changes;
+  a temperature ramp; a storm of restarts. Prints one PASS or FAIL line a case, tests and failures.
 - **bias** (benches/bias.sp; datasheet figures, no locked row): unit currents of nbias and pbias mirrors,
   ladder tap errors, start-up time from pd release and from power-up, supply and standby current.
 - **pfd** (benches/pfd.sp; datasheet figures, no locked row): reset pulse width, up/dn and up/upb skews,
   dead zone at ±5 ps, pfd_wide at 0.3, 1 and -1 ns of phase error, supply current.
-- **model** (command; every block): the sampled z-domain loop, from tables measured at the same corner,
-  closed around the RTL: bw_min_mhz, bw_max_mhz, peak_max_db, cold_start_max_us, outside_middle_count,
-  jitter_ps (ISF and .noise into the model, 10 kHz-25 MHz at 800 MHz, reference floor -150 dBc/Hz),
-  relock_max_us, spur_dbc. Not built yet.
-- **logic** (command, no corners): the cocotb benches of the logic closed around the model, bring-up code
-  included: failures, tests. Not built yet.
-- **flow** (command, no corners): the logic's OpenROAD flow on sky130hd: setup_slack_ns, hold_slack_ns,
-  drc_violations, power_mw, area_um2. Not built yet.
+- **flow** (no corners): the logic's OpenROAD flow on sky130hd (setup_slack_ns, hold_slack_ns,
+  drc_violations, power_mw, area_um2). Not written: its rows are not measured.
 
 Planted faults (tests/faults/*.patch, each applied to a copy with `patch -p1` and rerun on its row at
-every corner): bank_bit_open (band_step), divider_slow (divider), pump_polarity (pump_gain_sign),
-pfd_no_delay (dead_zone), outbuf_skew (duty_high).
+every corner its row runs at): bank_bit_open (band_step), divider_slow (divider), pump_polarity
+(pump_gain_sign), pfd_no_delay (dead_zone), outbuf_skew (duty_high); search_direction, trim_ignores_n
+and lol_not_sticky (logic_tests); icp_bit_open (bandwidth_low, through the model bench, whose cold
+starts run the RTL).
