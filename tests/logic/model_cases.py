@@ -6,7 +6,7 @@ import os
 
 import cocotb
 
-from rig import Rig, cold_start
+from rig import Rig, cold_start, trim_rows
 
 
 @cocotb.test()
@@ -33,17 +33,8 @@ async def trim_law(dut):
             rows.append(tuple(int(float(x)) for x in row[:4]))
     rig = Rig(dut)
     await rig.start()
-    out = []
-    for n, c25, c75, ct in rows:
-        dut.tl_n.value, dut.tl_c25.value, dut.tl_c75.value, dut.tl_ct.value = n, c25, c75, ct
-        dut.tl_start.value = 1
-        await rig.step()
-        dut.tl_start.value = 0
-        for _ in range(40):
-            await rig.step()
-            if not int(dut.tl_busy.value):
-                break
-        out.append(dict(n=n, c25=c25, c75=c75, ct=ct, code=int(dut.tl_code.value), tap=int(dut.tl_tap.value)))
+    out = [dict(n=n, c25=c25, c75=c75, ct=ct, code=code, tap=tap)
+           for (n, c25, c75, ct), (code, tap) in zip(rows, await trim_rows(dut, rig, rows))]
     with open(os.path.join(os.environ["MODEL_OUT"], "trim_law.json"), "w") as fh:
         json.dump(out, fh, indent=1)
 

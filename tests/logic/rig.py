@@ -213,3 +213,19 @@ async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
     res["cold_us"] = (end - k_en) * TREF * 1e6
     res["middle"] = locked and tab.v25 <= res["vctrl"] <= tab.v75
     return res
+
+
+async def trim_rows(dut, rig, rows):
+    """The RTL's trim law on (N, c25, c75, ct) rows through the testbench's trim port: (code, tap) each."""
+    out = []
+    for n, c25, c75, ct in rows:
+        dut.tl_n.value, dut.tl_c25.value, dut.tl_c75.value, dut.tl_ct.value = n, c25, c75, ct
+        dut.tl_start.value = 1
+        await rig.step()
+        dut.tl_start.value = 0
+        for _ in range(40):
+            await rig.step()
+            if not int(dut.tl_busy.value):
+                break
+        out.append((int(dut.tl_code.value), int(dut.tl_tap.value)))
+    return out

@@ -6,7 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
-from rig import FC, K, R, RHO, ROOT, Rig, decode, law_code, law_tap
+from rig import FC, K, R, RHO, ROOT, Rig, decode, law_code, law_tap, trim_rows
 
 
 
@@ -62,21 +62,6 @@ for _f in (15e6, 25e6, 50e6, 143e6):
 # ---------------------------------------------------------------------------------------------
 # TRIM LAW: the RTL's code and tap against the law, over ratios, counts and targets
 # ---------------------------------------------------------------------------------------------
-async def trim_rows(dut, rig, rows):
-    out = []
-    for n, c25, c75, ct in rows:
-        dut.tl_n.value, dut.tl_c25.value, dut.tl_c75.value, dut.tl_ct.value = n, c25, c75, ct
-        dut.tl_start.value = 1
-        await rig.step()
-        dut.tl_start.value = 0
-        for _ in range(40):
-            await rig.step()
-            if not int(dut.tl_busy.value):
-                break
-        out.append((int(dut.tl_code.value), int(dut.tl_tap.value)))
-    return out
-
-
 @cocotb.test()
 async def trim_law(dut):
     rig = Rig(dut)
