@@ -23,14 +23,14 @@ OUT_N = [q for _, _, q in STAGES]
 NODES = [n for _, p, q in STAGES for n in (p, q)] + INNER
 
 # ISF TRANSIENTS
-NPH = 16            # ISF and snapshot grid, points a cycle
+NPH = 8             # ISF and snapshot grid, points a cycle: Gamma_rms within 2 % of a 16-point grid's (tt)
 Q_KICK = 0.5e-15    # charge a kick, 2 % of C_node x swing (~25 fC): 0.5-4 ps; 0.25 fC gives the ISF within 2 %
 W_KICK = 20e-12     # triangle base, 1.6 % of a cycle
 M_KICK = 3          # cycles from kick to kick
 G_KICK = 1.5        # cycles left out after a kick (the amplitude recovers within one)
 T_SETTLE = 20e-9    # start-up and settling of c2d and the ring
 STEPS = 200         # trap steps a cycle
-N_TRAN = 4          # kick transients, two at a time
+N_TRAN = 2          # kick transients of 35 kicks, one after another (one ngspice at a time a run folder)
 
 # NOISE GRID
 F_NOISE = "dec 10 1e3 1e9"
@@ -41,14 +41,14 @@ def _fail(msg):
     raise RuntimeError(f"jitter_meas: {msg}")
 
 
-def _run(workdir, name, text, wait=True):
+def _run(workdir, name, text):
     workdir = os.path.abspath(workdir)
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
     log = open(os.path.join(workdir, name + ".log"), "w")
     p = subprocess.Popen(["ngspice", "-b", path], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    return _finish(workdir, name, p) if wait else (name, p)
+    return _finish(workdir, name, p)
 
 
 def _finish(workdir, name, p):
@@ -270,25 +270,20 @@ def isf(workdir, osc):
         plans.append([(n, t0 + (i * M_KICK + j / NPH) * T, j) for i, (n, j) in enumerate(kicks)])
     h = {n: np.full(NPH, np.nan) for n in NODES}
     checks, fit_rms = [], []
-    for r0 in range(0, N_TRAN, 2):
-        runs = []
-        for r in range(r0, min(r0 + 2, N_TRAN)):
-            t_stop = plans[r][-1][1] + (M_KICK + 1) * T
-            runs.append((r, _run(workdir, f"kick{r}", _kick_deck(osc, T, [(n, t) for n, t, _ in plans[r]], t_stop,
-                                                                  f"kick{r}.txt"), wait=False)))
-        for r, (name, p) in runs:
-            _finish(workdir, name, p)
-            k = _table(os.path.join(workdir, f"kick{r}.txt"))
-            D, ph, Tf, rms = _fit_kicks(k["time"], k["v(rp)"] - k["v(rn)"], [(n, t) for n, t, _ in plans[r]], T)
-            fit_rms.append(rms)
-            for (node, _, j), Dk, x in zip(plans[r], D, ph):
-                if abs((x - 2 * math.pi * j / NPH + math.pi) % (2 * math.pi) - math.pi) > 0.1:
-                    _fail(f"kick on {node} landed at {x:.2f} rad, planned {2 * math.pi * j / NPH:.2f}")
-                hv = -2 * math.pi * Dk / Tf / Q_KICK
-                if node in OUT_N:
-                    checks.append((node, j, hv))
-                else:
-                    h[node][j] = hv
+    for r in range(N_TRAN):
+        t_stop = plans[r][-1][1] + (M_KICK + 1) * T
+        _run(workdir, f"kick{r}", _kick_deck(osc, T, [(n, t) for n, t, _ in plans[r]], t_stop, f"kick{r}.txt"))
+        k = _table(os.path.join(workdir, f"kick{r}.txt"))
+        D, ph, Tf, rms = _fit_kicks(k["time"], k["v(rp)"] - k["v(rn)"], [(n, t) for n, t, _ in plans[r]], T)
+        fit_rms.append(rms)
+        for (node, _, j), Dk, x in zip(plans[r], D, ph):
+            if abs((x - 2 * math.pi * j / NPH + math.pi) % (2 * math.pi) - math.pi) > 0.1:
+                _fail(f"kick on {node} landed at {x:.2f} rad, planned {2 * math.pi * j / NPH:.2f}")
+            hv = -2 * math.pi * Dk / Tf / Q_KICK
+            if node in OUT_N:
+                checks.append((node, j, hv))
+            else:
+                h[node][j] = hv
     for n in INNER:
         h[n][NPH // 2:] = h[n][:NPH // 2]
     for pn, nn in zip(OUT_P, OUT_N):
@@ -506,10 +501,9 @@ quit 0
 .endc
 .end
 """
-        runs.append(_run(workdir, tag, text, wait=False))
+        runs.append(_run(workdir, tag, text))
     f = []
-    for name, p in runs:
-        log = _finish(workdir, name, p)
+    for log in runs:
         ta, tb = map(float, re.search(r"^per (\S+) (\S+)$", log, re.M).groups())
         f.append(10 / (tb - ta))
     return 2 * math.pi * (f[0] - f[1]) / 2e-3
@@ -595,7 +589,7 @@ def loop_noise(workdir, header, netlist, vdd, vctrl, k_in):
 
     Referred to vctrl: out = K_ap v(ap) + K_an v(an) + K_nb v(nbias) is the ring's frequency (rad/s) as the
     ISF gives it; S_vctrl = S_out / |d out / d vctrl|^2, ngspice's input noise with vctrl as the input."""
-    pfd = _run(workdir, "pfdon", _pfd_deck(header, netlist, vdd), wait=False)
+    pfd = _run(workdir, "pfdon", _pfd_deck(header, netlist, vdd))
     body = ["set filetype=ascii",
             f"noise v(fout) vvc {F_NOISE} 1", "setplot previous", "write vctrl.raw",
             "ac lin 1 1e3 1e3", "let kr = real(v(fout))", "echo \"kvc $&kr\"",
@@ -620,7 +614,7 @@ quit 0
 .end
 """
     log = _run(workdir, "loopnz", text)
-    m = re.search(r"^ton (\S+) (\S+) (\S+) (\S+)$", _finish(workdir, *pfd), re.M)
+    m = re.search(r"^ton (\S+) (\S+) (\S+) (\S+)$", pfd, re.M)
     if not m:
         _fail("the detector's reset overlap was not measured")
     tuf, tur, tdf, tdr = map(float, m.groups())

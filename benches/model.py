@@ -217,7 +217,8 @@ def pump_deck():
     """bias + c2d + lpf + cp, up and dn from ideal sources, vctrl forced by Va and C1's plate tied to it
     through the 0 V source Vz. R from a second lpf with 1 V across; C1 (i(Vz)) and C2 with every load on
     vctrl (i(Va) - i(Vz)) by ac at v50 and 2 MHz, pump on and idle. Static currents into vctrl (i(Va)) as
-    dc sweeps over CP_FRAC: idle, then up (up = 1) and down (dn = 1) for each code of CP_CODES. Preset
+    dc sweeps over CP_FRAC: idle, then up (up = 1) and down (dn = 1), each one sweep nested over the codes of
+    CP_CODES (Vcd steps the code's index; each point starts from the last one's solution). Preset
     buffer (pump off): tap 16 against vctrl at v25 and tap 0 against v75 (slew currents), +-5 mV about
     tap 16 (conductance). Leakage in standby: pd = 1, pump and preset off, v50."""
     v0, v1 = CP_FRAC[0] * VDD, CP_FRAC[-1] * VDD
@@ -239,10 +240,12 @@ Vup up 0 0
 Vupb upb 0 {{vdd}}
 Vdn dn 0 0
 Vdnb dnb 0 {{vdd}}
-Vi0 i0 0 0
-Vi1 i1 0 0
-Vi2 i2 0 0
-Vi3 i3 0 {{vdd}}
+* code bits: code 8 (Vcd = -1) or CP_CODES[Vcd] (Vcd = 0..4: 1, 2, 4, 8, 15)
+Vcd cd 0 -1
+Bi0 i0 0 V = ((v(cd) > -0.5 && v(cd) < 0.5) || v(cd) > 3.5) ? {{vdd}} : 0
+Bi1 i1 0 V = ((v(cd) > 0.5 && v(cd) < 1.5) || v(cd) > 3.5) ? {{vdd}} : 0
+Bi2 i2 0 V = ((v(cd) > 1.5 && v(cd) < 2.5) || v(cd) > 3.5) ? {{vdd}} : 0
+Bi3 i3 0 V = (v(cd) < -0.5 || v(cd) > 2.5) ? {{vdd}} : 0
 Ven en 0 {{vdd}}
 Vpre pre 0 0
 Vs0 vs0 0 0
@@ -297,27 +300,19 @@ foreach st up dn
     alter Vdn dc = $&vd
     alter Vdnb dc = 0
   end
+  dc Va {v0} {v1} {dv} Vcd 0 {len(CP_CODES) - 1} 1
+  let ii = i(Va)
+  set ic = 0
   foreach cd {" ".join(str(c) for c in CP_CODES)}
-    let b3 = floor($cd/8)
-    let b2 = floor(($cd - 8*b3)/4)
-    let b1 = floor(($cd - 8*b3 - 4*b2)/2)
-    let b0 = $cd - 8*b3 - 4*b2 - 2*b1
-    let x3 = b3*vd
-    let x2 = b2*vd
-    let x1 = b1*vd
-    let x0 = b0*vd
-    alter Vi3 dc = $&x3
-    alter Vi2 dc = $&x2
-    alter Vi1 dc = $&x1
-    alter Vi0 dc = $&x0
-    dc Va {v0} {v1} {dv}
-    let ii = i(Va)
     foreach k 0 1 2 3 4
-      let x = ii[$k]
+      let x = ii[{len(CP_FRAC)}*$ic + $k]
       echo "tab_$st$cd$us$k = $&x"
     end
+    let icn = $ic + 1
+    set ic = "$&icn"
   end
 end
+alter Vcd dc = -1
 * ---- preset buffer: pump off; tap 16 against vctrl at v25, tap 0 against v75; conductance at the tap ----
 alter Vup dc = 0
 alter Vupb dc = $&vd
@@ -449,12 +444,10 @@ def measure_pfd():
 # ---------------------------------------------------------------------------------------------
 def measure_preset():
     """The preset deck's window errors at this corner: every 'err_NAME_pct = x' line it prints (NAME =
-    v25, v50, v75: the count windows), as relative errors. Empty (and said) while benches/preset.sp does
-    not exist."""
+    v50 the search window; v25, v75, v50t the trim windows), as relative errors."""
     src = os.path.join(ROOT, "benches/preset.sp")
     if not os.path.exists(src):
-        print("model: benches/preset.sp does not exist: preset_err left empty (the trim's counts are exact)")
-        return {}
+        fail("benches/preset.sp is missing")
     lines = open(src).read().splitlines()
     text = f"{lines[0]}\n.include {HEADER}\n.include {NETLIST}\n" + "\n".join(lines[1:]) + "\n"
     text = text.replace("$ROOT", ROOT)
@@ -462,8 +455,9 @@ def measure_preset():
     log = ngspice("preset", text, may_fail=("tb",))
     err = {m.group(1): float(m.group(2)) / 100
            for m in re.finditer(r"^err_(\w+)_pct\s*=\s*(\S+)", log, re.M)}
-    if not err:
-        fail("the preset deck printed no window error (err_NAME_pct = x)")
+    missing = [k for k in ("v25", "v75", "v50t") if k not in err]
+    if missing:
+        fail(f"the preset deck printed no window error for {', '.join(missing)} (err_NAME_pct = x)")
     return err
 
 
@@ -503,12 +497,14 @@ def trim_cases(tab):
     """Every (N, band, lock point) the trim must serve, with the count spreads of R15.
     Bands: those whose middle half holds N / Tref. Lock points: the target itself, and the target moved
     to either middle-half edge by scaling the band's curve, s = f_t / f(band, v_edge) (a corner or layout
-    that shifts the band): counts c = 16 Tref s f(band, v) (both fb edges over 64 cycles at N = 8), times
-    (1 + the preset window's error) when the preset deck gave one; Kvco = s Kvco(band, v_lock).
-    Spreads: counts as rounded; c25 - 1, c75 + 1 (Delta 2 high) then the code one step low; c25 + 1,
-    c75 - 1 (Delta 2 low) then the code one step high."""
+    that shifts the band): counts c = 16 Tref s f(band, v) at v25, v50, v75 (both fb edges over 64 cycles
+    at N = 8), times (1 + the preset window's error) when the preset deck gave one; Kvco = s Kvco(band,
+    v_lock). Spreads: counts as rounded; c25 - 1, c75 + 1 (Delta 2 high) then the code one step low;
+    c25 + 1, c75 - 1 (Delta 2 low) then the code one step high."""
     e25 = tab.preset_err.get("v25", 0.0)
+    e50 = tab.preset_err.get("v50t", 0.0)
     e75 = tab.preset_err.get("v75", 0.0)
+    v50 = 0.5 * (tab.v25 + tab.v75)
     rows = []
     for N in RATIOS:
         f_t = N / TREF
@@ -524,13 +520,14 @@ def trim_cases(tab):
                     v = tab.v25 if where == "v25" else tab.v75
                     s = f_t / float(tab.f(b, v))
                 x25 = 16 * TREF * s * float(tab.f(b, tab.v25)) * (1 + e25)
+                x50 = 16 * TREF * s * float(tab.f(b, v50)) * (1 + e50)
                 x75 = 16 * TREF * s * float(tab.f(b, tab.v75)) * (1 + e75)
-                c25, c75 = int(round(x25)), int(round(x75))
+                c25, c50, c75 = int(round(x25)), int(round(x50)), int(round(x75))
                 kv = s * float(tab.kvco(b, v))
                 for spread, d25, d75, dcode in (("nominal", 0, 0, 0), ("delta+2;code-1", -1, 1, -1),
                                                 ("delta-2;code+1", 1, -1, 1)):
                     rows.append(dict(N=N, band=b, where=where, spread=spread, v=v, kvco=kv,
-                                     c25=c25 + d25, c75=c75 + d75, ct=16 * N, dcode=dcode))
+                                     c25=c25 + d25, c50=c50, c75=c75 + d75, ct=16 * N, dcode=dcode))
     return rows
 
 
@@ -538,21 +535,21 @@ def rtl_trim(rows):
     """Codes of the RTL's trim law (tests/logic/run_model_cases.py --trim-law) for every row."""
     path = os.path.join(DIR, "trim_cases.csv")
     with open(path, "w") as f:
-        f.write("# N, c25, c75, ct (model bench's trim cases)\n")
+        f.write("# N, c25, c50, c75, ct\n")
         for r in rows:
             if r["band"] is not None:
-                f.write(f"{r['N']},{r['c25']},{r['c75']},{r['ct']}\n")
+                f.write(f"{r['N']},{r['c25']},{r['c50']},{r['c75']},{r['ct']}\n")
     out = run_cmd(["python3", "tests/logic/run_model_cases.py", "--trim-law", path,
                    "--out", os.path.join(DIR, "trim_law")], "trim law")
     codes = {}
-    for m in re.finditer(r"^N=(\d+) c25=(\d+) c75=(\d+) ct=(\d+) code=(\d+)", out, re.M):
-        codes[tuple(int(m.group(k)) for k in range(1, 5))] = int(m.group(5))
+    for m in re.finditer(r"^N=(\d+) c25=(\d+) c50=(\d+) c75=(\d+) ct=(\d+) code=(\d+)", out, re.M):
+        codes[tuple(int(m.group(k)) for k in range(1, 6))] = int(m.group(6))
     for r in rows:
         if r["band"] is None:
             continue
-        key = (r["N"], r["c25"], r["c75"], r["ct"])
+        key = (r["N"], r["c25"], r["c50"], r["c75"], r["ct"])
         if key not in codes:
-            fail(f"the RTL's trim law printed no code for N={key[0]} c25={key[1]} c75={key[2]} ct={key[3]}")
+            fail("the RTL's trim law printed no code for N={} c25={} c50={} c75={} ct={}".format(*key))
         r["code"] = min(15, max(1, codes[key] + r["dcode"]))
     return rows
 
@@ -586,7 +583,7 @@ def bandwidths(tab, rows):
     worst = dict(bw_min=math.inf, bw_max=-math.inf, peak=-math.inf)
     with open(os.path.join(DIR, "bandwidth.csv"), "w", newline="") as fh:
         w = csv.writer(fh)
-        w.writerow(["N", "band", "lock", "spread", "c25", "c75", "ct", "code", "vctrl_v", "kvco_mhz_v",
+        w.writerow(["N", "band", "lock", "spread", "c25", "c50", "c75", "ct", "code", "vctrl_v", "kvco_mhz_v",
                     "icp_ua", "fc_mhz", "bw_mhz", "peak_db"])
         for r in rows:
             if r["band"] is None:
@@ -603,7 +600,7 @@ def bandwidths(tab, rows):
             worst["bw_min"] = min(worst["bw_min"], bw)
             worst["bw_max"] = max(worst["bw_max"], bw)
             worst["peak"] = max(worst["peak"], pk)
-            w.writerow([r["N"], r["band"], r["where"], r["spread"], r["c25"], r["c75"], r["ct"], r["code"],
+            w.writerow([r["N"], r["band"], r["where"], r["spread"], r["c25"], r["c50"], r["c75"], r["ct"], r["code"],
                         f"{r['v']:.4f}", f"{r['kvco'] / 1e6:.1f}", f"{p.Icp * 1e6:.2f}",
                         f"{zdomain.crossover_hz(p) / 1e6:.3f}", f"{bw / 1e6:.3f}", f"{pk:.3f}"])
     return worst

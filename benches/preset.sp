@@ -7,13 +7,16 @@ preset: kagero-clk preset from C1 = 0 V, the ring's frequency over each count wi
 .param ts0={tb0+25*tref}
 * TRIM from tt0: v25 (tap 0), 6 settle + 64 count (w25) + 3 sync, approached from above (R16)
 .param tt0={ts0+41*tref}
-* from tt1: v75 (tap 16), 6 settle + 64 count (w75), approached from below
+* from tt1: v75 (tap 16), 6 settle + 64 count (w75) + 3 sync, approached from below
 .param tt1={tt0+73*tref}
-.param tend={tt1+70*tref}
+* from tt2: v50 (tap 8), 6 settle + 64 count (w50t), approached from above
+.param tt2={tt1+73*tref}
+.param tend={tt2+70*tref}
 .csparam tref={tref}
 .csparam ts0={ts0}
 .csparam tt0={tt0}
 .csparam tt1={tt1}
+.csparam tt2={tt2}
 .csparam tend={tend}
 
 * static runs: stat = 1 drives c2d from an ideal source at vstat, the tap's dc value, with the preset
@@ -42,12 +45,12 @@ Vi2 i2 0 0
 Vi3 i3 0 {vdd}
 Ven en 0 0
 Vpr preset 0 PWL(0 0 {tb0} 0 {tb0+20p} {vdd*(1-stat)})
-* tap select: 8 (01000) from tb0, 0 at tt0, 16 (10000) at tt1
+* tap select: 8 (01000) from tb0, 0 at tt0, 16 (10000) at tt1, 8 at tt2
 Vs0 vs0 0 0
 Vs1 vs1 0 0
 Vs2 vs2 0 0
-Vs3 vs3 0 PWL(0 0 {tb0} 0 {tb0+20p} {vdd} {tt0} {vdd} {tt0+20p} 0)
-Vs4 vs4 0 PWL(0 0 {tt1} 0 {tt1+20p} {vdd})
+Vs3 vs3 0 PWL(0 0 {tb0} 0 {tb0+20p} {vdd} {tt0} {vdd} {tt0+20p} 0 {tt2} 0 {tt2+20p} {vdd})
+Vs4 vs4 0 PWL(0 0 {tt1} 0 {tt1+20p} {vdd} {tt2} {vdd} {tt2+20p} 0)
 Xcp up upb dn dnb i0 i1 i2 i3 en preset vs0 vs1 vs2 vs3 vs4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
 + t14 t15 t16 vlo vhi nbias pbias vctrl vcz vclo vchi vdd 0 cp
 
@@ -79,7 +82,7 @@ Ikick 0 rp PULSE(0 50u {0.1n + (1-stat)*200n} 0.1n 0.1n 0.3n)
 .control
 set num_threads=1
 * STATIC FREQUENCIES
-* each tap's dc value from a short run; the ring held at it, mean over 50 periods after 30 ns
+* each tap's dc value from a short run; the ring held at it, mean over 25 periods after 30 ns
 alterparam stat = 1
 reset
 tran 0.1n 2n
@@ -113,11 +116,11 @@ foreach w 0 1 2
     alterparam vstat = $vs16
   end
   reset
-  let tstop = 30e-9 + 55*($tmax*20)*2
+  let tstop = 30e-9 + 28*($tmax*20)*1.4
   tran $tmax $&tstop 0 $tmax
   meas tran sa when v(rp)=v(rn) rise=1 td=30n
-  meas tran sb when v(rp)=v(rn) rise=51 td=30n
-  let fs = 50/(sb - sa)
+  meas tran sb when v(rp)=v(rn) rise=26 td=30n
+  let fs = 25/(sb - sa)
   set fs_{$tap} = "$&fs"
   let fmhz = fs/1e6
   echo "fstat_{$tap}_mhz = $&fmhz"
@@ -132,7 +135,7 @@ tran $tmax $&tstop 0 $tmax
 * mean frequency over K whole periods from the first rise inside the window, K the largest that ends
 * inside it (corrected from the static frequency at most four times)
 set errmax = 0
-foreach w 0 1 2
+foreach w 0 1 2 3
   if $w = 0
     set tap = v50
     set fst = $fs_v50
@@ -150,6 +153,12 @@ foreach w 0 1 2
     set fst = $fs_v75
     let ws = tt1 + 6*tref
     let we = tt1 + 70*tref
+  end
+  if $w = 3
+    set tap = v50t
+    set fst = $fs_v50
+    let ws = tt2 + 6*tref
+    let we = tt2 + 70*tref
   end
   meas tran ta when v(rp)=v(rn) rise=1 td=$&ws
   let kp = floor((we - ta)*$fst)
@@ -181,18 +190,22 @@ foreach w 0 1 2
 end
 echo "freq_err_pct = $errmax"
 * TRIM
-* code ~ c25 c75 / (c75 - c25)^2, the counts in proportion to the frequencies
+* the trim law with the lock point at v50 (ct = c50, where its curvature term is zero):
+* code ~ c25 c75 / (c75 - c25), the counts in proportion to the frequencies
 let f25s = $fs_v25
 let f75s = $fs_v75
 let f25w = f25s*(1 + $e_v25/100)
 let f75w = f75s*(1 + $e_v75/100)
-let cs = f25s*f75s/(f75s - f25s)^2
-let cw = f25w*f75w/(f75w - f25w)^2
+let cs = f25s*f75s/(f75s - f25s)
+let cw = f25w*f75w/(f75w - f25w)
 let cerr = 100*(cw/cs - 1)
 echo "code_err_pct = $&cerr"
 let terr = abs($e_v25)
 if abs($e_v75) > terr
   let terr = abs($e_v75)
+end
+if abs($e_v50t) > terr
+  let terr = abs($e_v50t)
 end
 echo "trim_err_max_pct = $&terr"
 * SLEW

@@ -176,7 +176,9 @@ class SampledLoop:
         else:
             self._mode = "pump"
         if hold:
-            self.count = 0.0
+            # div2 and pcount cleared: after the release fb rises with c2's first edge, at the ring's first
+            # rising edge, 0-1 ring cycles on (blocks/div2.spice, pcount.spice): half a cycle here
+            self.count = N - 0.5
             self.fb_high = False
             self.N_cur = N
         wide = False

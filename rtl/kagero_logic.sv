@@ -84,11 +84,11 @@ module kagero_logic (
     // TRIM LAW
     logic       trim_start, trim_busy, trim_done;
     logic [4:0] trim_n, trim_tap;
-    logic [9:0] trim_ct, c25, c75;
+    logic [9:0] trim_ct, c25, c50, c75;
     logic [3:0] trim_code;
 
     kagero_trim u_trim (
-        .clk(ref_clk), .rst_n(rst_sync_n), .start(trim_start), .n(trim_n), .c25, .c75,
+        .clk(ref_clk), .rst_n(rst_sync_n), .start(trim_start), .n(trim_n), .c25, .c50, .c75,
         .ct(trim_ct), .busy(trim_busy), .done(trim_done), .code(trim_code), .tap(trim_tap));
 
     // LOCK DETECTOR
@@ -103,7 +103,7 @@ module kagero_logic (
         .ref_clk, .rst_sync_n, .auto_d, .standby_d, .man_cp_en_d, .man_preset_d, .man_band_d,
         .man_icp_d, .man_msel_d, .man_vsel_d, .start_evt, .ratio_evt, .band_evt, .band_wval,
         .rise_cnt, .fall_cnt, .gap_evt, .vc_near, .lock_ok, .lol,
-        .trim_start, .trim_n, .trim_ct, .c25, .c75, .trim_busy, .trim_done, .trim_code,
+        .trim_start, .trim_n, .trim_ct, .c25, .c50, .c75, .trim_busy, .trim_done, .trim_code,
         .trim_tap, .band, .icp, .msel, .vsel, .cp_en, .preset, .div_hold, .lock_q,
         .ld_run, .ld_watch, .st_busy, .st_no_band, .st_near_end, .st_state, .sticky_set,
         .count_q, .gain_q);

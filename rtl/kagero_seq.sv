@@ -28,6 +28,7 @@ module kagero_seq #(
     output logic [4:0]   trim_n,
     output logic [9:0]   trim_ct,
     output logic [9:0]   c25,
+    output logic [9:0]   c50,
     output logic [9:0]   c75,
     input  logic         trim_busy,
     input  logic         trim_done,
@@ -62,6 +63,8 @@ module kagero_seq #(
     localparam int W_TRIM     = 64;
     localparam int PRESET_CYC = 16;   // slew from a rail at 100 uA (R17)
     localparam int CLOSE_TMO  = 256;
+    // a window: dividers held through the settle, released on the edge at cyc SETTLE (R18); the snap
+    // at T_SNAP reads the still counter of that edge, the end sample the count W cycles after it
     localparam int T_SNAP     = SETTLE + SYNC;
     localparam int T_SEARCH   = T_SNAP + W_SEARCH;
     localparam int T_TRIM     = T_SNAP + W_TRIM;
@@ -69,6 +72,9 @@ module kagero_seq #(
     localparam logic [4:0] TAP_V25 = 5'd0;
     localparam logic [4:0] TAP_V50 = 5'd8;
     localparam logic [4:0] TAP_V75 = 5'd16;
+    localparam logic [1:0] PH_V25 = 2'd0;
+    localparam logic [1:0] PH_V75 = 2'd1;
+    localparam logic [1:0] PH_V50 = 2'd2;
     localparam logic [2:0] MSEL_N8  = 3'd0;
     localparam logic [2:0] MSEL_N16 = 3'd4;
 
@@ -79,7 +85,7 @@ module kagero_seq #(
     state_t       state;
     logic [8:0]   cyc;
     logic [1:0]   sbit;          // search bit under trial
-    logic         tphase;        // trim window: 0 v25, 1 v75
+    logic [1:0]   tphase;        // trim window: PH_V25, PH_V75, PH_V50
     logic         codes_valid;   // band, code, tap and counts from a completed trim
     logic         stepped;       // the trim stepped the band once
     logic         rejected;      // the trim rejected its counts once
@@ -144,7 +150,7 @@ module kagero_seq #(
             state       <= S_IDLE;
             cyc         <= '0;
             sbit        <= '0;
-            tphase      <= 1'b0;
+            tphase      <= PH_V25;
             codes_valid <= 1'b0;
             stepped     <= 1'b0;
             rejected    <= 1'b0;
@@ -156,6 +162,7 @@ module kagero_seq #(
             snap_f      <= '0;
             tgt         <= 3'd4;
             c25         <= '0;
+            c50         <= '0;
             c75         <= '0;
             band        <= 4'd0;
             icp         <= 4'd8;
@@ -175,7 +182,8 @@ module kagero_seq #(
             tgt        <= man_msel_d;
             cyc        <= cyc + 1'b1;
             if (gap_evt) gap_seen <= 1'b1;
-            win_gap    <= (cyc == 9'(T_SNAP)) ? gap_evt : (win_gap | gap_evt);
+            // a gap from the release on voids the window
+            win_gap    <= (cyc == 9'(SETTLE)) ? gap_evt : (win_gap | gap_evt);
 
             if (!auto_d) begin
                 // MANUAL OR IDLE: the controls follow the registers
@@ -253,14 +261,16 @@ module kagero_seq #(
 
                     // SEARCH: binary search on band, count over 32 cycles against 2 N at N = 16
                     S_SEARCH: begin
-                        if (cyc == 9'(T_SNAP)) begin
+                        if (cyc == 9'(SETTLE)) begin
+                            div_hold <= 1'b0;
+                        end else if (cyc == 9'(T_SNAP)) begin
                             snap_r <= rise_cnt;
                         end else if (cyc == 9'(T_SEARCH)) begin
-                            if (gap_bad) begin
-                                cyc <= 9'(T_SNAP);
-                            end else begin
+                            // next window, or this one again after a gap
+                            cyc      <= '0;
+                            div_hold <= 1'b1;
+                            if (!gap_bad) begin
                                 count_q <= sat8(10'(win_r));
-                                cyc     <= '0;
                                 // too fast: keep the bit (slower band)
                                 if (win_r < W'(srch_tgt)) band[sbit] <= 1'b0;
                                 if (sbit == 2'd0) begin
@@ -273,25 +283,37 @@ module kagero_seq #(
                         end
                     end
 
-                    // TRIM: both edges over 64 cycles at N = 8, at v25 then v75
+                    // TRIM: both edges over 64 cycles at N = 8, at v25, v75, then (the band kept) v50
                     S_TRIM: begin
-                        if (cyc == 9'(T_SNAP)) begin
+                        if (cyc == 9'(SETTLE)) begin
+                            div_hold <= 1'b0;
+                        end else if (cyc == 9'(T_SNAP)) begin
                             snap_r <= rise_cnt;
                             snap_f <= fall_cnt;
                         end else if (cyc == 9'(T_TRIM)) begin
-                            if (gap_bad) begin
-                                cyc <= 9'(T_SNAP);
-                            end else if (!tphase) begin
-                                c25     <= win_both;
+                            // next window, or this one again after a gap
+                            cyc      <= '0;
+                            div_hold <= 1'b1;
+                            if (!gap_bad) begin
                                 count_q <= win_both[8:1];
-                                tphase  <= 1'b1;
-                                vsel    <= TAP_V75;
-                                cyc     <= '0;
-                            end else begin
-                                c75     <= win_both;
-                                count_q <= win_both[8:1];
-                                gain_q  <= sat8(win_both - c25);
-                                trim_check(win_both);
+                                case (tphase)
+                                    PH_V25: begin
+                                        c25    <= win_both;
+                                        tphase <= PH_V75;
+                                        vsel   <= TAP_V75;
+                                    end
+                                    PH_V75: begin
+                                        c75    <= win_both;
+                                        gain_q <= sat8(win_both - c25);
+                                        trim_check(win_both);
+                                    end
+                                    default: begin
+                                        c50        <= win_both;
+                                        trim_start <= 1'b1;
+                                        state      <= S_CALC;
+                                        msel       <= tgt;
+                                    end
+                                endcase
                             end
                         end
                     end
@@ -381,7 +403,7 @@ module kagero_seq #(
         vsel     <= TAP_V50;
         preset   <= 1'b1;
         cp_en    <= 1'b0;
-        div_hold <= 1'b0;
+        div_hold <= 1'b1;
         lock_q   <= 1'b0;
         stepped  <= 1'b0;
         rejected <= 1'b0;
@@ -391,12 +413,12 @@ module kagero_seq #(
     task automatic go_trim();
         state    <= S_TRIM;
         cyc      <= '0;
-        tphase   <= 1'b0;
+        tphase   <= PH_V25;
         msel     <= MSEL_N8;
         vsel     <= TAP_V25;
         preset   <= 1'b1;
         cp_en    <= 1'b0;
-        div_hold <= 1'b0;
+        div_hold <= 1'b1;
         lock_q   <= 1'b0;
         pend_trim <= 1'b0;
     endtask
@@ -434,10 +456,8 @@ module kagero_seq #(
                 fail_or_retry();
             end
         end else begin
-            trim_start <= 1'b1;
-            state      <= S_CALC;
-            msel       <= tgt;
-            div_hold   <= 1'b1;
+            tphase <= PH_V50;
+            vsel   <= TAP_V50;
         end
     endtask
 

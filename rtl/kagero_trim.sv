@@ -1,4 +1,4 @@
-// Trim law and preset tap: pump code and lock-point tap from the two trim counts.
+// Trim law and preset tap: pump code and lock-point tap from the three trim counts.
 module kagero_trim
     import kagero_pkg::*;
 (
@@ -7,67 +7,134 @@ module kagero_trim
     input  logic       start,
     input  logic [4:0] n,      // ratio N = 8..16
     input  logic [9:0] c25,    // both fb edges over 64 cycles at N = 8, tap v25
+    input  logic [9:0] c50,    // likewise at v50
     input  logic [9:0] c75,    // likewise at v75
     input  logic [9:0] ct,     // target count 16 N
     output logic       busy,
     output logic       done,   // one-cycle pulse, code and tap valid from here
-    output logic [3:0] code,   // round(K N c25 c75 / (Delta ct^2)), 1..15
+    output logic [3:0] code,   // the three-point law, 1..15
     output logic [4:0] tap     // round(16 c75 (ct - c25) / (ct Delta)), 0..16
 );
-    // The law: Kvco at the lock point from 1/f linear in vctrl over v25..v75,
-    // f_c = code rho VDD Kvco / (2 pi N); the tap interpolates 1/ct between 1/c25 and 1/c75.
-    localparam int DW = 44;    // 2X + Y below 2^41
-    localparam int QW = 5;     // quotient 0..31, saturating
+    // The law: the chord law K N c25 c75 / (Delta ct^2) divided by 1 + G s, s the slope correction of a
+    // quadratic in 1/f through the three counts at the first-order lock position:
+    //   code = round(K N c25 c75 c50^2 Delta / (ct^2 c50^2 Delta^2 + 4 G ct c25 c75 E (c50 - ct)))
+    //   E = c50 (c25 + c75) - 2 c25 c75 (E = 0: the chord law); denominator <= 0 or Delta <= 0: 15.
+    // In integers, X = K_FIX N c25 c75 c50^2 Delta, D = 2^(G_SHIFT-2) (ct c50 Delta)^2 + G_NUM ct c25 c75 E
+    // (c50 - ct), code = floor((X + 2^(SH-1) D) / 2^SH D) = (floor(X / 2^(SH-1) D) + 1) >> 1.
+    // The tap interpolates 1/ct between 1/c25 and 1/c75: (floor(32 c75 (ct - c25) / ct Delta) + 1) >> 1.
 
-    typedef enum logic [1:0] {T_IDLE, T_MUL, T_DIV} tstate_t;
+    // WIDTHS, every count up to 1023
+    // X < 2^15 2^5 2^50 = 2^70; (ct c50 Delta)^2 < 2^60; |E| < 2^21, so |G_NUM ct c25 c75 E (c50 - ct)|
+    // < 2^3 2^10 2^20 2^21 2^10 = 2^64 and |D| < 2^61 + 2^64 < 2^65; the divisor 2^(SH-1) D from
+    // quotient bit 5, 2^11 D < 2^76 (d, 77 bits signed); X < 2^70 (p, 72 bits)
+    localparam int SH = K_FRAC - G_SHIFT + 2;   // 7
+    localparam int PW = 72;                     // three 24-bit limbs
+    localparam int DW = 77;
+
+    typedef enum logic [1:0] {T_IDLE, T_RUN, T_DIV} tstate_t;
+    typedef enum logic [1:0] {OP_LOAD, OP_MUL, OP_CODE} op_t;
     tstate_t st;
 
-    // ONE MULTIPLIER, 20 x 10 bits, one product a cycle
-    logic [3:0]  ms;           // product step 0..8
-    logic [19:0] mul_a;
-    logic [9:0]  mul_b;
-    logic [29:0] prod;
-    assign prod = 30'(mul_a) * 30'(mul_b);
-
-    logic [19:0] kn, cc, ct2, t1;
-    logic [29:0] y0, xl;
-    logic [9:0]  dl, ct_above;
+    // OPERANDS
+    logic [9:0]  dl, ct_above, dc_abs;
+    logic        dl_bad;
+    logic [20:0] ep;            // c50 (c25 + c75)
+    logic [19:0] cc;            // c25 c75
+    logic [22:0] e_s;           // E, signed
+    logic [20:0] e_abs;
+    logic        t2_neg;        // E (c50 - ct) < 0
     assign dl       = c75 - c25;
+    assign dl_bad   = (c75 <= c25);
     assign ct_above = (ct > c25) ? ct - c25 : 10'd0;   // 0 below v25
+    assign dc_abs   = (c50 >= ct) ? c50 - ct : ct - c50;
+    assign e_s      = 23'(ep) - 23'({cc, 1'b0});
+    assign e_abs    = e_s[22] ? 21'(-e_s) : e_s[20:0];
+    assign t2_neg   = (e_s[22] != (c50 < ct));
+
+    // PROGRAM: a load is one product; a step multiplies p by a count, one 24-bit limb a cycle from the
+    // low end, over the nl limbs p can fill at that step
+    logic [4:0]  ps;            // program step 0..20
+    logic [1:0]  li;            // limb
+    op_t         op;
+    logic [10:0] fac;
+    logic [1:0]  nl;
+    logic [23:0] ld_a;
+    logic [10:0] ld_b;
 
     always_comb begin
-        case (ms)
-            4'd0:    begin mul_a = 20'(K_FIX); mul_b = 10'(n);       end   // K_FIX N
-            4'd1:    begin mul_a = 20'(c25);   mul_b = c75;          end   // c25 c75
-            4'd2:    begin mul_a = 20'(ct);    mul_b = ct;           end   // ct^2
-            4'd3:    begin mul_a = ct2;        mul_b = dl;           end   // Delta ct^2
-            4'd4:    begin mul_a = kn;         mul_b = cc[9:0];      end   // X, low half
-            4'd5:    begin mul_a = kn;         mul_b = cc[19:10];    end   // X, high half
-            4'd6:    begin mul_a = 20'(c75);   mul_b = ct_above;     end   // c75 (ct - c25)
-            default: begin mul_a = 20'(ct);    mul_b = dl;           end   // ct Delta
+        op   = OP_MUL;
+        fac  = '0;
+        nl   = 2'd1;
+        ld_a = '0;
+        ld_b = '0;
+        case (ps)
+            // E
+            5'd0:  begin op = OP_LOAD; ld_a = 24'(c25) + 24'(c75); ld_b = 11'(c50); end   // c50 (c25 + c75)
+            5'd1:  begin op = OP_LOAD; ld_a = 24'(c25); ld_b = 11'(c75);             end   // c25 c75
+            // T1 = (ct c50 Delta)^2
+            5'd2:  begin op = OP_LOAD; ld_a = 24'(ct);  ld_b = 11'(c50);             end   // < 2^20
+            5'd3:  begin fac = 11'(dl);     nl = 2'd1; end                                 // < 2^30
+            5'd4:  begin fac = 11'(ct);     nl = 2'd2; end                                 // < 2^40
+            5'd5:  begin fac = 11'(c50);    nl = 2'd2; end                                 // < 2^50
+            5'd6:  begin fac = 11'(dl);     nl = 2'd3; end                                 // < 2^60
+            // T2 = G_NUM |E| ct c25 c75 |c50 - ct|
+            5'd7:  begin op = OP_LOAD; ld_a = 24'(e_abs); ld_b = 11'(G_NUM);         end   // < 2^24
+            5'd8:  begin fac = 11'(ct);     nl = 2'd1; end                                 // < 2^34
+            5'd9:  begin fac = 11'(c25);    nl = 2'd2; end                                 // < 2^44
+            5'd10: begin fac = 11'(c75);    nl = 2'd2; end                                 // < 2^54
+            5'd11: begin fac = 11'(dc_abs); nl = 2'd3; end                                 // < 2^64
+            // X = K_FIX N c25 c75 c50^2 Delta
+            5'd12: begin op = OP_LOAD; ld_a = 24'(K_FIX); ld_b = 11'(n);             end   // < 2^20
+            5'd13: begin fac = 11'(c25);    nl = 2'd1; end                                 // < 2^30
+            5'd14: begin fac = 11'(c75);    nl = 2'd2; end                                 // < 2^40
+            5'd15: begin fac = 11'(c50);    nl = 2'd2; end                                 // < 2^50
+            5'd16: begin fac = 11'(c50);    nl = 2'd3; end                                 // < 2^60
+            5'd17: begin fac = 11'(dl);     nl = 2'd3; end                                 // < 2^70
+            5'd18: op = OP_CODE;
+            // TAP: ct Delta, then c75 (ct - c25)
+            5'd19: begin op = OP_LOAD; ld_a = 24'(ct);  ld_b = 11'(dl);              end
+            default: begin op = OP_LOAD; ld_a = 24'(c75); ld_b = 11'(ct_above);     end
         endcase
     end
 
-    // RESTORING DIVISION, one quotient bit a cycle
-    logic [DW-1:0] num, den, rem, den_sh;
-    logic [QW-1:0] q;
-    logic [2:0]    bitn;       // next quotient bit; QW = saturation check, 7 = finished
-    logic          second;     // dividing for the tap
-    assign den_sh = den << bitn;
+    // ONE MULTIPLIER, 24 x 11 bits, plus the carry of the limb below
+    logic [PW-1:0]    p;
+    logic [23:0]      limb, mul_a;
+    logic [10:0]      mul_b, carry;
+    logic [34:0]      prod;
+    always_comb begin
+        case (li)
+            2'd0:    limb = p[23:0];
+            2'd1:    limb = p[47:24];
+            default: limb = p[71:48];
+        endcase
+    end
+    assign mul_a = (op == OP_MUL) ? limb : ld_a;
+    assign mul_b = (op == OP_MUL) ? fac : ld_b;
+    assign prod  = 35'(mul_a) * 35'(mul_b) + ((op == OP_MUL) ? 35'(carry) : 35'd0);
+
+    // RESTORING DIVISION, one quotient bit a cycle from bit 5, the divisor halved each cycle;
+    // bit 5 set saturates (code 15, tap 16)
+    logic signed [DW-1:0] d;
+    logic [DW:0]          diff;
+    logic                 ge;
+    logic [5:0]           q, qn;
+    logic [2:0]           bitn;
+    logic                 second;      // dividing for the tap
+    assign diff = {(DW + 1 - PW)'(0), p} - {1'b0, d};
+    assign ge   = !diff[DW];
+    assign qn   = q | (ge ? 6'(1) << bitn : 6'd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             st     <= T_IDLE;
-            ms     <= '0;
-            kn     <= '0;
+            ps     <= '0;
+            li     <= '0;
+            carry  <= '0;
+            p      <= '0;
+            d      <= '0;
+            ep     <= '0;
             cc     <= '0;
-            ct2    <= '0;
-            y0     <= '0;
-            xl     <= '0;
-            t1     <= '0;
-            num    <= '0;
-            den    <= '0;
-            rem    <= '0;
             q      <= '0;
             bitn   <= '0;
             second <= 1'b0;
@@ -78,64 +145,99 @@ module kagero_trim
             done <= 1'b0;
             // a start, even mid-way, begins again with the present inputs
             if (start) begin
-                st <= T_MUL;
-                ms <= '0;
+                st    <= T_RUN;
+                ps    <= '0;
+                li    <= '0;
+                carry <= '0;
             end else case (st)
                 T_IDLE: ;
-                // PRODUCTS
-                T_MUL: begin
-                    ms <= ms + 1'b1;
-                    case (ms)
-                        4'd0: kn  <= prod[19:0];
-                        4'd1: cc  <= prod[19:0];
-                        4'd2: ct2 <= prod[19:0];
-                        4'd3: y0  <= prod;
-                        4'd4: xl  <= prod;
-                        // code = floor((2X + Y) / 2Y), X = K_FIX N c25 c75, Y = Delta ct^2 2^K_FRAC
-                        4'd5: begin
-                            num    <= ((DW'(xl) + (DW'(prod) << 10)) << 1) + (DW'(y0) << K_FRAC);
-                            den    <= DW'(y0) << (K_FRAC + 1);
-                            q      <= '0;
-                            bitn   <= 3'(QW);
-                            second <= 1'b0;
-                            st     <= T_DIV;
+                T_RUN: begin
+                    case (op)
+                        // p times a count, limb li; the last limb's carry fills the limb above
+                        OP_MUL: begin
+                            case (li)
+                                2'd0:    p[23:0]  <= prod[23:0];
+                                2'd1:    p[47:24] <= prod[23:0];
+                                default: p[71:48] <= prod[23:0];
+                            endcase
+                            if (li == nl - 2'd1) begin
+                                if (li == 2'd0) p[47:24] <= 24'(prod[34:24]);
+                                if (li == 2'd1) p[71:48] <= 24'(prod[34:24]);
+                                carry <= '0;
+                                li    <= '0;
+                                ps    <= ps + 1'b1;
+                            end else begin
+                                carry <= prod[34:24];
+                                li    <= li + 1'b1;
+                            end
                         end
-                        4'd6: t1 <= prod[19:0];
-                        // tap = floor((2 X2 + Y2) / 2 Y2), X2 = 16 c75 (ct - c25), Y2 = ct Delta
+                        OP_LOAD: begin
+                            ps <= ps + 1'b1;
+                            case (ps)
+                                5'd0: begin
+                                    ep <= prod[20:0];
+                                    if (dl_bad) begin      // no gain measured
+                                        code <= 4'd15;
+                                        tap  <= 5'd16;
+                                        done <= 1'b1;
+                                        st   <= T_IDLE;
+                                    end
+                                end
+                                5'd1: cc <= prod[19:0];
+                                5'd2: p  <= PW'(prod);
+                                // D = 2^(G_SHIFT-2) T1; then T2
+                                5'd7: begin
+                                    d <= DW'(p) <<< (G_SHIFT - 2);
+                                    p <= PW'(prod);
+                                end
+                                // D += sign G_NUM T2; then X
+                                5'd12: begin
+                                    d <= d + (DW'(p) ^ {DW{t2_neg}}) + DW'(t2_neg);
+                                    p <= PW'(prod);
+                                end
+                                5'd19: d <= DW'(prod) << 5;          // ct Delta, from bit 5
+                                // floor(32 c75 (ct - c25) / ct Delta)
+                                default: begin
+                                    p      <= PW'(prod) << 5;
+                                    q      <= '0;
+                                    bitn   <= 3'd5;
+                                    second <= 1'b1;
+                                    st     <= T_DIV;
+                                end
+                            endcase
+                        end
+                        // floor(X / 2^(SH-1) D), or code 15 for D <= 0
                         default: begin
-                            num    <= (DW'(t1) << 5) + DW'(prod);
-                            den    <= DW'(prod) << 1;
-                            q      <= '0;
-                            bitn   <= 3'(QW);
-                            second <= 1'b1;
-                            st     <= T_DIV;
+                            if (d <= 0) begin
+                                code <= 4'd15;
+                                ps   <= ps + 1'b1;
+                            end else begin
+                                d      <= d <<< (SH - 1 + 5);
+                                q      <= '0;
+                                bitn   <= 3'd5;
+                                second <= 1'b0;
+                                st     <= T_DIV;
+                            end
                         end
                     endcase
                 end
+                // rounded: (quotient + 1) >> 1
                 T_DIV: begin
-                    if (bitn == 3'd7) begin
+                    if (ge) p <= diff[PW-1:0];
+                    d <= d >>> 1;
+                    if ((bitn == 3'd5 && ge) || bitn == 3'd0) begin
                         if (!second) begin
-                            code <= (q == '0) ? 4'd1 : (q > 5'd15) ? 4'd15 : q[3:0];
-                            st   <= T_MUL;       // on to step 6
+                            code <= (qn < 6'd2) ? 4'd1 : (qn > 6'd30) ? 4'd15 : 4'((qn + 1'b1) >> 1);
+                            st   <= T_RUN;
+                            ps   <= 5'd19;
                         end else begin
-                            tap  <= (q > 5'd16) ? 5'd16 : q;
+                            tap  <= (qn > 6'd31) ? 5'd16 : 5'((qn + 1'b1) >> 1);
                             done <= 1'b1;
                             st   <= T_IDLE;
                         end
-                    end else if (bitn == 3'(QW)) begin
-                        rem <= num;
-                        if (num >= den_sh) begin
-                            q    <= '1;
-                            bitn <= 3'd7;
-                        end else begin
-                            bitn <= bitn - 1'b1;
-                        end
                     end else begin
-                        if (rem >= den_sh) begin
-                            rem <= rem - den_sh;
-                            q   <= q | (QW'(1) << bitn);
-                        end
-                        bitn <= (bitn == 3'd0) ? 3'd7 : bitn - 1'b1;
+                        q    <= qn;
+                        bitn <= bitn - 1'b1;
                     end
                 end
                 default: st <= T_IDLE;

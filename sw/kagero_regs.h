@@ -141,7 +141,7 @@
 
 /* ---- COUNT (0x7, read-only) ------------------------------------------------------------
  * count: fb count of the last window: rising edges over 32 cycles in the search, half the
- *        count of both edges over 64 cycles in the trim.
+ *        count of both edges over 64 cycles in the trim (v25, v75, then v50).
  */
 #define KAGERO_COUNT_ADDR           0x7u
 #define KAGERO_COUNT_RESET          0x00u

@@ -17,8 +17,8 @@ async def cold_starts(dut):
     for n in (8, 10, 12, 14, 16):
         r = await cold_start(Rig(dut), tab, n, max_cycles=2500)
         out.append(dict(n=n, locked=bool(r["locked"]), state=r["state"], band=int(r["band"]), icp=int(r["icp"]),
-                        c25=r["c25"], c75=r["c75"], vctrl=float(r["vctrl"]), cold_us=float(r["cold_us"]),
-                        middle=bool(r["middle"])))
+                        c25=r["c25"], c50=r["c50"], c75=r["c75"], vctrl=float(r["vctrl"]),
+                        cold_us=float(r["cold_us"]), middle=bool(r["middle"])))
     with open(os.path.join(os.environ["MODEL_OUT"], "cold_starts.json"), "w") as fh:
         json.dump(out, fh, indent=1)
 
@@ -30,11 +30,13 @@ async def trim_law(dut):
         for row in csv.reader(fh):
             if not row or not row[0].strip() or row[0].strip().startswith("#") or not row[0].strip().isdigit():
                 continue
-            rows.append(tuple(int(float(x)) for x in row[:4]))
+            if len(row) < 5:
+                raise ValueError("a trim-law row is N, c25, c50, c75, ct: %s" % ",".join(row))
+            rows.append(tuple(int(float(x)) for x in row[:5]))
     rig = Rig(dut)
     await rig.start()
-    out = [dict(n=n, c25=c25, c75=c75, ct=ct, code=code, tap=tap)
-           for (n, c25, c75, ct), (code, tap) in zip(rows, await trim_rows(dut, rig, rows))]
+    out = [dict(n=n, c25=c25, c50=c50, c75=c75, ct=ct, code=code, tap=tap)
+           for (n, c25, c50, c75, ct), (code, tap) in zip(rows, await trim_rows(dut, rig, rows))]
     with open(os.path.join(os.environ["MODEL_OUT"], "trim_law.json"), "w") as fh:
         json.dump(out, fh, indent=1)
 

@@ -22,27 +22,47 @@ def reg_map():
 
 
 def pkg_constants():
-    """FC_TARGET_HZ, RHO and K_FIX's fraction bits from rtl/kagero_pkg.sv."""
+    """FC_TARGET_HZ, RHO, K_FIX's fraction bits and the curvature weight G = G_NUM / 2^G_SHIFT from
+    rtl/kagero_pkg.sv."""
     with open(os.path.join(ROOT, "rtl", "kagero_pkg.sv")) as fh:
         text = fh.read()
     get = lambda name: float(re.search(r"localparam\s+real\s+%s\s*=\s*([0-9.eE+-]+)" % name, text).group(1))
-    return get("FC_TARGET_HZ"), get("RHO"), int(re.search(r"K_FRAC\s*=\s*(\d+)", text).group(1))
+    geti = lambda name: int(re.search(r"localparam\s+int\s+%s\s*=\s*(\d+)" % name, text).group(1))
+    return get("FC_TARGET_HZ"), get("RHO"), geti("K_FRAC"), geti("G_NUM"), geti("G_SHIFT")
 
 
 R = reg_map()
-FC, RHO, K_FRAC = pkg_constants()
+FC, RHO, K_FRAC, G_NUM, G_SHIFT = pkg_constants()
+G = G_NUM / 2 ** G_SHIFT
 K = 8 * math.pi * FC * TREF / RHO
 K_FIX = int(K * 2 ** K_FRAC + 0.5)
 
 
-def law_code(n, c25, c75, ct, k_fix=K_FIX):
-    """code = round(K N c25 c75 / (Delta ct^2)), clipped to 1..15, with the RTL's fixed-point K."""
+def law_code(n, c25, c50, c75, ct, k_fix=K_FIX):
+    """code = round(K N c25 c75 c50^2 Delta / (ct^2 c50^2 Delta^2 + 4 G ct c25 c75 E (c50 - ct))),
+    E = c50 (c25 + c75) - 2 c25 c75, clipped to 1..15; 15 when Delta or the denominator is <= 0.
+    In the RTL's integers: X = K_FIX N c25 c75 c50^2 Delta, D = 2^(G_SHIFT-2) (ct c50 Delta)^2
+    + G_NUM ct c25 c75 E (c50 - ct), code = floor((X + 2^(SH-1) D) / 2^SH D), SH = K_FRAC - G_SHIFT + 2."""
     d = c75 - c25
     if d <= 0:
         return 15
-    x = k_fix * n * c25 * c75
-    y = d * ct * ct * 2 ** K_FRAC
-    return min(15, max(1, (2 * x + y) // (2 * y)))
+    e = c50 * (c25 + c75) - 2 * c25 * c75
+    dd = ((ct * c50 * d) ** 2 << (G_SHIFT - 2)) + G_NUM * ct * c25 * c75 * e * (c50 - ct)
+    if dd <= 0:
+        return 15
+    x = k_fix * n * c25 * c75 * c50 * c50 * d
+    sh = K_FRAC - G_SHIFT + 2
+    return min(15, max(1, (x + (dd << (sh - 1))) // (dd << sh)))
+
+
+def law_real(n, c25, c50, c75, ct, k=K):
+    """The law in reals, unrounded (inf when Delta or the denominator is <= 0)."""
+    d = c75 - c25
+    e = c50 * (c25 + c75) - 2 * c25 * c75
+    den = (ct * c50 * d) ** 2 + 4 * G * ct * c25 * c75 * e * (c50 - ct)
+    if d <= 0 or den <= 0:
+        return float("inf")
+    return k * n * c25 * c75 * c50 ** 2 * d / den
 
 
 def law_tap(c25, c75, ct):
@@ -79,6 +99,7 @@ class Rig:
         self.last = None           # the last Period
         self.rec = False
         self.trace = []            # (k, ctl, Period) while recording
+        self.states = []           # (k, sequencer state) while recording
         self.hook = None           # called each period after the controls are read
 
     async def start(self, loop=None):
@@ -87,7 +108,7 @@ class Rig:
         for name, v in (("rst_n", 0), ("reg_addr", 0), ("reg_wdata", 0), ("reg_we", 0), ("reg_re", 0),
                         ("ref_run", 1), ("fb_prog", 0), ("fb_free", 0), ("fb_half_ps", 1000),
                         ("fb_start_ps", 1), ("fb_free_go", 0), ("chk_en", 0), ("tl_start", 0),
-                        ("tl_n", 8), ("tl_c25", 0), ("tl_c75", 0), ("tl_ct", 0)):
+                        ("tl_n", 8), ("tl_c25", 0), ("tl_c50", 0), ("tl_c75", 0), ("tl_ct", 0)):
             getattr(d, name).value = v
         now = get_sim_time("ps")
         nxt = T0_PS + 1 + TREF_PS * max(0, math.ceil((now - T0_PS - 1) / TREF_PS))
@@ -111,8 +132,12 @@ class Rig:
                 self.last = p
                 if self.rec:
                     self.trace.append((self.k, c, p))
+                    self.states.append((self.k, self.state()))
                 if self.fb_on:
                     ev = sorted([(t, 1) for t in p.fb_rise] + [(t, 0) for t in p.fb_fall])
+                    # the hold clears pcount: fb falls at once (the model only stops its count)
+                    if c["div_hold"] and int(d.fb_list.value):
+                        ev.insert(0, (0.0, 0))
                     if len(ev) > 8:
                         raise RuntimeError("more than 8 feedback edges in one reference period")
                     for i, (t, lvl) in enumerate(ev):
@@ -194,7 +219,7 @@ async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
     """Reset, RATIO for N, CTRL.enable; run to lock + 64 cycles. Returns the figures of the run."""
     await rig.start(new_loop(tab, seed=seed, **loop_kw))
     await rig.write("RATIO", (n - 8) // 2)
-    rig.trace = []
+    rig.trace, rig.states = [], []
     rig.rec = True
     k_en = rig.k + 1                     # the edge that samples the enable write
     await rig.write("CTRL", R["CTRL_ENABLE"])
@@ -206,26 +231,38 @@ async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
     early = [k for k, c, p in tr if c["lock"] and abs(p.pe) > PE_OK]
     tail = [p.vctrl for k, c, p in tr[-32:]]
     res = dict(n=n, locked=locked, state=STATES[rig.state()], band=rig.ctl["band"], icp=rig.ctl["icp"],
-               c25=int(seq.c25.value), c75=int(seq.c75.value), vctrl=sum(tail) / len(tail),
-               k_en=k_en, k_settle=ks, early=early, k_end=rig.k,
+               c25=int(seq.c25.value), c50=int(seq.c50.value), c75=int(seq.c75.value),
+               vctrl=sum(tail) / len(tail), k_en=k_en, k_settle=ks, early=early, k_end=rig.k,
                k_lock=next((k for k, c, p in tr if c["lock"]), None))
     end = ks if (locked and ks is not None) else rig.k
     res["cold_us"] = (end - k_en) * TREF * 1e6
+    # cycles in each state from the enable to the lock pin, in their order
+    res["cycles"] = []
+    for k, st in rig.states:
+        if k < k_en or (res["k_lock"] is not None and k >= res["k_lock"]):
+            continue
+        if res["cycles"] and res["cycles"][-1][0] == STATES[st]:
+            res["cycles"][-1][1] += 1
+        else:
+            res["cycles"].append([STATES[st], 1])
     res["middle"] = locked and tab.v25 <= res["vctrl"] <= tab.v75
     return res
 
 
 async def trim_rows(dut, rig, rows):
-    """The RTL's trim law on (N, c25, c75, ct) rows through the testbench's trim port: (code, tap) each."""
+    """The RTL's trim law on (N, c25, c50, c75, ct) rows through the testbench's trim port: (code, tap) each."""
     out = []
-    for n, c25, c75, ct in rows:
-        dut.tl_n.value, dut.tl_c25.value, dut.tl_c75.value, dut.tl_ct.value = n, c25, c75, ct
+    for n, c25, c50, c75, ct in rows:
+        dut.tl_n.value, dut.tl_c25.value, dut.tl_c50.value = n, c25, c50
+        dut.tl_c75.value, dut.tl_ct.value = c75, ct
         dut.tl_start.value = 1
         await rig.step()
         dut.tl_start.value = 0
-        for _ in range(40):
+        for _ in range(100):
             await rig.step()
             if not int(dut.tl_busy.value):
                 break
+        else:
+            raise RuntimeError("the trim law still busy 100 cycles after its start: %s" % ((n, c25, c50, c75, ct),))
         out.append((int(dut.tl_code.value), int(dut.tl_tap.value)))
     return out

@@ -1,6 +1,6 @@
 """The RTL closed around the sampled loop for the model bench: cold start at N = 8..16 on a table,
 relock after standby and an in-band ratio change (--relock), or the RTL's trim law on given rows
-(--trim-law CASES.csv: N, c25, c75, ct a row)."""
+(--trim-law CASES.csv: N, c25, c50, c75, ct a row)."""
 import argparse
 import json
 import os
@@ -21,7 +21,7 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--tables", help="corner tables (JSON) for the cold starts")
     ap.add_argument("--out", required=True, help="folder for the run")
-    ap.add_argument("--trim-law", dest="trim_law", help="CSV of N, c25, c75, ct rows")
+    ap.add_argument("--trim-law", dest="trim_law", help="CSV of N, c25, c50, c75, ct rows")
     ap.add_argument("--relock", action="store_true", help="relock runs at N = 16 instead of the cold starts")
     a = ap.parse_args()
     if not os.path.exists(SIM):
@@ -64,7 +64,7 @@ def main():
         rows = json.load(fh)
     if a.trim_law:
         for r in rows:
-            print("N=%d c25=%d c75=%d ct=%d code=%d tap=%d" % (r["n"], r["c25"], r["c75"], r["ct"], r["code"], r["tap"]))
+            print("N=%d c25=%d c50=%d c75=%d ct=%d code=%d" % (r["n"], r["c25"], r["c50"], r["c75"], r["ct"], r["code"]))
         return
     if a.relock:
         for r in rows:

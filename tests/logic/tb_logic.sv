@@ -24,6 +24,7 @@ module tb_logic (
     input  logic         tl_start,
     input  logic [4:0]   tl_n,
     input  logic [9:0]   tl_c25,
+    input  logic [9:0]   tl_c50,
     input  logic [9:0]   tl_c75,
     input  logic [9:0]   tl_ct,
     output logic         tl_busy,
@@ -99,7 +100,7 @@ module tb_logic (
     /* verilator lint_off PINCONNECTEMPTY */
     kagero_trim u_tl (
         .clk(ref_clk), .rst_n(dut.rst_sync_n), .start(tl_start), .n(tl_n), .c25(tl_c25),
-        .c75(tl_c75), .ct(tl_ct), .busy(tl_busy), .done(), .code(tl_code), .tap(tl_tap));
+        .c50(tl_c50), .c75(tl_c75), .ct(tl_ct), .busy(tl_busy), .done(), .code(tl_code), .tap(tl_tap));
     /* verilator lint_on PINCONNECTEMPTY */
 
     // WINDOW CHECKER: the counts the sequencer takes against the edges generated

@@ -6,7 +6,7 @@ import random
 import cocotb
 from cocotb.triggers import Timer
 
-from rig import FC, K, R, RHO, ROOT, Rig, decode, law_code, law_tap, trim_rows
+from rig import FC, K_FIX, K_FRAC, R, RHO, ROOT, Rig, decode, law_code, law_real, law_tap, trim_rows
 
 
 
@@ -73,15 +73,31 @@ async def trim_law(dut):
         for _ in range(40):
             c25 = rnd.randint(int(ct / 1.25), ct)
             c75 = rnd.randint(max(ct, int(c25 * 1.1)), max(ct, int(c25 * 1.4)))
-            rows.append((n, c25, c75, ct))
+            # c50 within 4 % of the chord's middle count 2 c25 c75 / (c25 + c75): E of either sign
+            c50 = round(2 * c25 * c75 / (c25 + c75) * (1 + rnd.uniform(-0.04, 0.04)))
+            rows.append((n, c25, c50, c75, ct))
+    plausible = len(rows)
+    # E = 0 (the chord law), a denominator <= 0, Delta <= 0, and the count range's ends
+    rows += [(8, 120, 144, 180, 128), (16, 500, 100, 510, 50), (16, 500, 1000, 510, 1023), (8, 200, 190, 180, 128)]
+    rows += [(n, a, b, c, t) for n in (8, 31) for a in (1, 1023) for b in (1, 512, 1023) for c in (1, 1023)
+             for t in (1, 1023)]
     got = await trim_rows(dut, rig, rows)
-    bad = [(r, g) for r, g in zip(rows, got) if g != (law_code(*r), law_tap(r[1], r[2], r[3]))]
-    # the fixed-point law against the real one: within half a step
-    worst = max(abs(g[0] - min(15, max(1, K * r[0] * r[1] * r[2] / ((r[2] - r[1]) * r[3] ** 2))))
-                for r, g in zip(rows, got))
-    report("trim_law", not bad and worst <= 0.5 + 1e-6,
-           "%d rows (N 8..16), %d differ from the law%s; largest |code - law| %.3f"
-           % (len(rows), len(bad), (": first %s -> %s" % bad[0]) if bad else "", worst))
+    bad = [(r, g) for r, g in zip(rows, got) if g != (law_code(*r), law_tap(r[1], r[3], r[4]))]
+    e = [r[2] * (r[1] + r[3]) - 2 * r[1] * r[3] for r in rows]
+    nonpos = [r for r in rows if r[3] > r[1] and law_real(*r) == float("inf")]
+    # the chord law, round(K N c25 c75 / (Delta ct^2)) with the RTL's K
+    x, y = K_FIX * 8 * 120 * 180, 60 * 128 ** 2 * 2 ** K_FRAC
+    chord = law_code(8, 120, 144, 180, 128) == (2 * x + y) // (2 * y)
+    # the integer law against the real one with the RTL's K: within half a step
+    worst = max(abs(g[0] - min(15, max(1, law_real(*r, k=K_FIX / 2 ** K_FRAC))))
+                for r, g in zip(rows[:plausible], got))
+    report("trim_law", not bad and worst <= 0.5 + 1e-9 and len(nonpos) >= 2 and chord,
+           "%d rows (%d plausible, N 8..16: E < 0 in %d, E > 0 in %d; %d at the count range's ends), %d differ "
+           "from the law%s; denominator <= 0 in %d rows (code 15); E = 0 gives the chord law: %s; largest "
+           "|code - law| %.3f" % (len(rows), plausible, sum(1 for v in e[:plausible] if v < 0),
+                                  sum(1 for v in e[:plausible] if v > 0), len(rows) - plausible - 4, len(bad),
+                                  (": first %s -> %s" % bad[0]) if bad else "", len(nonpos),
+                                  "yes" if chord else "no", worst))
 
 
 @cocotb.test()
@@ -124,11 +140,12 @@ async def r3_trim_edges(dut):
                 s = 1 - 1 / span
                 f25 = ft * (1 - s * where)
                 f75 = f25 * span
-                c25, c75 = round(16 * f25 / 50e6), round(16 * f75 / 50e6)
+                f50 = 2 * f25 * f75 / (f25 + f75)     # 1/f linear: 1/f50 the mean
+                c25, c50, c75 = (round(16 * f / 50e6) for f in (f25, f50, f75))
                 dv = 0.25                        # v75 - v25 in units of VDD
                 kvco_vdd = ft ** 2 * s / (f25 * dv)  # df/dv at the target, Hz per VDD
                 code = 2 * math.pi * n * FC / (RHO * kvco_vdd)
-                rows.append((n, c25, c75, 16 * n))
+                rows.append((n, c25, c50, c75, 16 * n))
                 ideal.append(code)
     got = await trim_rows(dut, rig, rows)
     errs = [g[0] / c - 1 for g, c in zip(got, ideal)]
@@ -176,9 +193,9 @@ def tab():
 
 
 def cold_line(r):
-    return ("N %d: %s, band %d code %d c25 %d c75 %d, vctrl %.3f V, cold start %.2f us"
+    return ("N %d: %s, band %d code %d c25 %d c50 %d c75 %d, vctrl %.3f V, cold start %.2f us"
             % (r["n"], "locked" if r["locked"] else "not locked (%s)" % r["state"], r["band"], r["icp"],
-               r["c25"], r["c75"], r["vctrl"], r["cold_us"]))
+               r["c25"], r["c50"], r["c75"], r["vctrl"], r["cold_us"]))
 
 
 for _n in (8, 10, 12, 14, 16):
@@ -186,11 +203,12 @@ for _n in (8, 10, 12, 14, 16):
         rig = Rig(dut)
         r = await cold_start(rig, tab(), n)
         COLD[n] = r
-        law = law_code(n, r["c25"], r["c75"], 16 * n)
+        law = law_code(n, r["c25"], r["c50"], r["c75"], 16 * n)
         delta = r["c75"] - r["c25"]
         ok = r["locked"] and r["middle"] and r["icp"] == law and r["cold_us"] <= 12.0 and delta >= 23
         report("cold_start_n%d" % n, ok, cold_line(r) + "; code by the law %d; Delta %d (at least 23); "
-               "vctrl in the middle half: %s" % (law, delta, "yes" if r["middle"] else "no"))
+               "vctrl in the middle half: %s; cycles to the lock pin: %s"
+               % (law, delta, "yes" if r["middle"] else "no", ", ".join("%s %d" % tuple(x) for x in r["cycles"])))
     _cold.__name__ = _cold.__qualname__ = "cold_start_n%d" % _n
     globals()[_cold.__name__] = cocotb.test()(_cold)
 
@@ -397,27 +415,50 @@ async def close_timeout(dut):
 # ---------------------------------------------------------------------------------------------
 # REFERENCE GAPS AND IMPLAUSIBLE COUNTS (R18)
 # ---------------------------------------------------------------------------------------------
-T_SNAP = 9                               # kagero_seq: settle 6 + synchroniser 3
-
-
-T_SEARCH, T_TRIM = T_SNAP + 32, T_SNAP + 64
+SETTLE, T_SNAP = 6, 9                    # kagero_seq: release after settle 6, snap 3 later
+W_SEARCH, W_TRIM = 32, 64
+T_SEARCH, T_TRIM = T_SNAP + W_SEARCH, T_SNAP + W_TRIM
 CLEAN = {}
 GAPRUN = {}
 
 
-def window_hook(seq, windows, gaps=None, g=0):
-    """Each period: the window counts the sequencer takes (key, count, discarded), and with `gaps` the
-    reference stopped g cycles 12 cycles into each window's first try."""
+def window_hook(dut, windows, unheld, gaps=None, g=0, at=T_SNAP + 12):
+    """Each period: the window counts the sequencer takes (key, count, discarded, true count), the true
+    count being the testbench's fb edges from the release edge (cyc SETTLE) over the window. To `unheld`
+    go the settle's periods with the dividers not held, a release later than that edge, and an fb edge
+    between the settle's second period and the release. With `gaps` the reference is stopped g cycles at
+    cyc `at` of each window's first try (12 cycles into the count by default)."""
+    seq = dut.dut.u_seq
+    mark = {}
+
+    def edges(st):
+        return int(dut.true_r.value) + (int(dut.true_f.value) if st == "TRIM" else 0)
+
     def hook(r):
         st = STATES[int(seq.state.value)]
         if st not in ("SEARCH", "TRIM"):
             return
         cyc = int(seq.cyc.value)
+        w = W_SEARCH if st == "SEARCH" else W_TRIM
         key = (st, int(seq.sbit.value) if st == "SEARCH" else int(seq.tphase.value), r.ctl["band"])
-        if cyc == (T_SEARCH if st == "SEARCH" else T_TRIM):
+        if (cyc <= SETTLE) != bool(r.ctl["div_hold"]):
+            unheld.append((r.k, key, cyc, "hold %d" % r.ctl["div_hold"]))
+        # the first period at each mark (a stopped reference repeats it)
+        if cyc == 1 and mark.get("cyc") != cyc:
+            mark["held"] = edges(st)
+        elif cyc == SETTLE + 1 and mark.get("cyc") != cyc:
+            mark["start"] = edges(st)
+            if mark.get("held") != mark["start"]:
+                unheld.append((r.k, key, cyc, "%s edges in the hold" % (mark["start"] - mark.get("held", 0))))
+        elif cyc == SETTLE + 1 + w and mark.get("cyc") != cyc:
+            mark["end"] = edges(st)
+        mark["cyc"] = cyc
+        if cyc == T_SNAP + w:
             cnt = int(seq.win_r.value) if st == "SEARCH" else int(seq.win_both.value)
-            windows.append((key, cnt, int(seq.gap_bad.value)))
-        elif gaps is not None and cyc == T_SNAP + 12 and r.skip == 0 and key not in gaps:
+            true = mark.get("end", -1) - mark.get("start", 0)
+            windows.append((key, cnt, int(seq.gap_bad.value), true))
+            mark.clear()
+        elif gaps is not None and cyc == at and r.skip == 0 and key not in gaps:
             gaps.add(key)
             r.stop_ref(g)
     return hook
@@ -426,29 +467,38 @@ def window_hook(seq, windows, gaps=None, g=0):
 for _n, _g in ((8, 10), (8, 20), (16, 10), (16, 20)):
     async def _gap(dut, n=_n, g=_g):
         rig = Rig(dut)
-        seq = dut.dut.u_seq
         if n not in CLEAN:
-            w = []
-            rig.hook = window_hook(seq, w)
-            CLEAN[n] = (await cold_start(rig, tab(), n), {k: c for k, c, bad in w})
-        clean, cw = CLEAN[n]
-        w, gaps = [], set()
-        rig.hook = window_hook(seq, w, gaps, g)
+            w, u = [], []
+            rig.hook = window_hook(dut, w, u)
+            CLEAN[n] = (await cold_start(rig, tab(), n), w, u)
+        clean, cw, cu = CLEAN[n]
+        w, u, gaps = [], [], set()
+        rig.hook = window_hook(dut, w, u, gaps, g)
         r = await cold_start(rig, tab(), n, max_cycles=2500)
         rig.hook = None
         sk = await sticky(rig)
         GAPRUN[(n, g)] = (r, clean, sk)
-        taken = [(k, c) for k, c, bad in w if not bad]
-        common = [(k, c, cw[k]) for k, c in taken if k in cw]
+        taken = [(k, c) for k, c, bad, t in w if not bad]
+        ref = {k: c for k, c, bad, t in cw if not bad}
+        common = [(k, c, ref[k]) for k, c in taken if k in ref]
         off = [x for x in common if abs(x[1] - x[2]) > 1]
-        repeated = {k for k, c, bad in w if bad}
+        same = [x for x in common if x[1] == x[2]]
+        repeated = {k for k, c, bad, t in w if bad}
+        # every window taken, clean or gapped, counts the fb edges from its release edge exactly
+        inexact = [(k, c, t) for k, c, bad, t in cw + w if not bad and c != t]
+        law = law_code(n, r["c25"], r["c50"], r["c75"], 16 * n)
         ok = (r["locked"] and sk["GAP"] and len(gaps) >= 6 and gaps <= repeated and len(common) >= 4
-              and not off and r["icp"] == law_code(n, r["c25"], r["c75"], 16 * n) and abs(r["band"] - clean["band"]) <= 1)
+              and not off and r["icp"] == law and abs(r["band"] - clean["band"]) <= 1 and not inexact
+              and not u and not cu)
         report("r18_gap_n%d_%d" % (n, g), ok,
                "ref stopped %d cycles in %d windows, %d of them discarded and repeated; %d windows taken, %d also "
-               "in the clean run, %d of those off by more than one; %s; clean run band %d code %d; STICKY.gap %d"
-               % (g, len(gaps), len(gaps & repeated), len(taken), len(common), len(off), cold_line(r),
-                  clean["band"], clean["icp"], sk["GAP"]))
+               "in the clean run, %d of those equal to it, %d off by more than one; windows of both runs not equal "
+               "to the fb edges from their release: %d%s; hold faults (not held through the settle, held after "
+               "it, an fb edge in it): %d%s; %s; clean run band %d code %d; STICKY.gap %d"
+               % (g, len(gaps), len(gaps & repeated), len(taken), len(common), len(same), len(off), len(inexact),
+                  (" (first %s)" % (inexact[0],)) if inexact else "", len(u) + len(cu),
+                  (" (first %s)" % ((u + cu)[0],)) if u or cu else "", cold_line(r), clean["band"], clean["icp"],
+                  sk["GAP"]))
     _gap.__name__ = _gap.__qualname__ = "r18_gap_n%d_%d" % (_n, _g)
     globals()[_gap.__name__] = cocotb.test()(_gap)
 
@@ -463,6 +513,34 @@ for _n, _g in ((8, 10), (8, 20), (16, 10), (16, 20)):
                % (r["band"], r["icp"], clean["band"], clean["icp"], sk["GAP"]))
     _same.__name__ = _same.__qualname__ = "r18_same_n%d_%d" % (_n, _g)
     globals()[_same.__name__] = cocotb.test()(_same)
+
+
+# A gap inside each window's settle, the dividers held: no clock runs in the logic then, so the counts
+# are untouched, nothing is repeated, and the gap bit stays clear (printed, not required)
+for _n in (8, 16):
+    async def _settle_gap(dut, n=_n):
+        rig = Rig(dut)
+        if n not in CLEAN:
+            report("r18_settle_gap_n%d" % n, False, "the clean run of r18_gap_n%d_10 did not finish" % n)
+        clean, cw, cu = CLEAN[n]
+        w, u, gaps = [], [], set()
+        rig.hook = window_hook(dut, w, u, gaps, 20, at=3)
+        r = await cold_start(rig, tab(), n, max_cycles=2500)
+        rig.hook = None
+        sk = await sticky(rig)
+        ref = {k: c for k, c, bad, t in cw if not bad}
+        taken = [(k, c) for k, c, bad, t in w if not bad]
+        same = [k for k, c in taken if ref.get(k) == c]
+        inexact = [(k, c, t) for k, c, bad, t in w if not bad and c != t]
+        ok = (r["locked"] and len(gaps) >= 7 and len(same) == len(taken) == len(ref) and not inexact and not u
+              and r["band"] == clean["band"] and r["icp"] == clean["icp"])
+        report("r18_settle_gap_n%d" % n, ok,
+               "ref stopped 20 cycles at cyc 3 of %d windows; %d windows taken, %d equal to the clean run's (%d); "
+               "not equal to the fb edges from their release: %d; hold faults: %d; %s; clean run band %d code %d; "
+               "STICKY.gap %d" % (len(gaps), len(taken), len(same), len(ref), len(inexact), len(u), cold_line(r),
+                                  clean["band"], clean["icp"], sk["GAP"]))
+    _settle_gap.__name__ = _settle_gap.__qualname__ = "r18_settle_gap_n%d" % _n
+    globals()[_settle_gap.__name__] = cocotb.test()(_settle_gap)
 
 
 def squeezed(t, ratio):
@@ -534,13 +612,13 @@ async def r19_band_step(dut):
     path = states_of(rig, [s[0] for s in seen])
     trim_bands = {s[1]["band"] for s in seen if s[0] == "TRIM"}
     seq = dut.dut.u_seq
-    c25, c75 = int(seq.c25.value), int(seq.c75.value)
+    c25, c50, c75 = int(seq.c25.value), int(seq.c50.value), int(seq.c75.value)
     g1, n1 = await rig.read("GAIN"), await rig.read("COUNT")
     ok = ("TRIM" in path and b in trim_bands and "SEARCH" not in path and rig.ctl["lock"]
-          and g1 == min(255, c75 - c25) and n1 == c75 // 2)
+          and g1 == min(255, c75 - c25) and n1 == c50 // 2)
     report("r19_band_step", ok, "band %d -> BAND %d: path %s, trimmed in bands %s, GAIN %d -> %d, COUNT %d -> %d "
-           "(final counts c25 %d c75 %d), locked %d" % (r["band"], b, "-".join(path), sorted(trim_bands), g0, g1,
-                                                       n0, n1, c25, c75, rig.ctl["lock"]))
+           "(final counts c25 %d c50 %d c75 %d), locked %d" % (r["band"], b, "-".join(path), sorted(trim_bands), g0,
+                                                              g1, n0, n1, c25, c50, c75, rig.ctl["lock"]))
 
 
 async def relock_at_n8(rig, seen_before):
@@ -605,7 +683,7 @@ async def ratio_in_band(dut):
     await rig.step(16)
     path = states_of(rig, [s[0] for s in seen])
     taps = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
-    code, tap = law_code(n2, r["c25"], r["c75"], 16 * n2), law_tap(r["c25"], r["c75"], 16 * n2)
+    code, tap = law_code(n2, r["c25"], r["c50"], r["c75"], 16 * n2), law_tap(r["c25"], r["c75"], 16 * n2)
     ok = (path[:4] == ["CALC", "PRESET", "CLOSE", "LOCKED"] and rig.ctl["icp"] == code and taps == {tap}
           and rig.ctl["band"] == r["band"] and rig.ctl["lock"] and rig.ctl["msel"] == (n2 - 8) // 2)
     report("ratio_in_band", ok, "N %d -> %d in band %d (c25 %d c75 %d): path %s, code %d (law %d), preset tap %s "
@@ -628,7 +706,7 @@ async def ratio_in_band_twice(dut):
         seen = await watch(rig, 600, stop=lambda s: s[1]["lock"])
         await rig.step(16)
         path = states_of(rig, [s[0] for s in seen])
-        code, tap = law_code(12, r["c25"], r["c75"], 192), law_tap(r["c25"], r["c75"], 192)
+        code, tap = law_code(12, r["c25"], r["c50"], r["c75"], 192), law_tap(r["c25"], r["c75"], 192)
         taps = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
         ok = (rig.ctl["lock"] and rig.ctl["msel"] == 2 and rig.ctl["icp"] == code and taps == {tap}
               and "SEARCH" not in path and "TRIM" not in path)
@@ -701,9 +779,10 @@ async def restart_storm(dut):
     await rig.write("CTRL", R["CTRL_ENABLE"] | R["CTRL_RESTART"])
     locked = await run_to_lock(rig, 1500)
     seq = dut.dut.u_seq
-    c25, c75 = int(seq.c25.value), int(seq.c75.value)
+    c25, c50, c75 = int(seq.c25.value), int(seq.c50.value), int(seq.c75.value)
     t = tab()
-    ok = (locked and rig.ctl["icp"] == law_code(16, c25, c75, 256) and t.v25 <= rig.last.vctrl <= t.v75)
+    law = law_code(16, c25, c50, c75, 256)
+    ok = (locked and rig.ctl["icp"] == law and t.v25 <= rig.last.vctrl <= t.v75)
     report("restart_storm", ok, "%d random events (%s), then a restart: locked %s, band %d code %d (law %d), "
            "vctrl %.3f V" % (len(ev), ", ".join("%s %d" % (k, ev.count(k)) for k in sorted(set(ev))), locked,
-                             rig.ctl["band"], rig.ctl["icp"], law_code(16, c25, c75, 256), rig.last.vctrl))
+                             rig.ctl["band"], rig.ctl["icp"], law, rig.last.vctrl))
