@@ -2,6 +2,7 @@ divider: kagero-clk feedback dividers, M = 4..8, ring at its top, released from 
 
 * sparse solver (no KLU): with KLU the operating point hung at tt (note 041)
 .option method=trap
+.csparam vddp = {vdd}
 
 * SUPPLIES
 * the dividers on their own sources, for idd_div2_ua and idd_pcount_ua
@@ -42,9 +43,12 @@ Cfb fb 0 20f
 
 .control
 set num_threads=1
+* only what the measures read
+save v(rp) v(rn) v(c2) v(fb) i(vd2) i(vpc)
 * ring period from a short run, to size each M run in ring periods
-tran 5p 14n
-meas tran vdv find v(vdd) at=1n
+* 10 ps: 55 steps a cycle at the fastest ring (ff_cold, 1.8 GHz)
+tran 10p 14n
+let vdv = vddp
 let vh = vdv/2
 set vhalf = "$&vh"
 meas tran tra when v(rp)=v(rn) rise=5
@@ -68,12 +72,14 @@ while $m <= 8
   set trel = "$&trv"
   alterparam trel = $&trv
   reset
-  let tstop = $trel + ($kper + 1.5)*2*$m*$tr0
+  * kper + 1 fb edges: the first within a ring period and 1 ns of the release,
+  * then kper periods of 2 M ring periods, and 2 ring periods to spare
+  let tstop = $trel + 1e-9 + ($kper*2*$m + 3)*$tr0
   let tmax = $tr0/50
   tran $&tmax $&tstop 0 $&tmax
   * RING PERIOD
   * mean over the checked window
-  let nr = floor($trel/$tr0 + ($kper + 1)*2*$m)
+  let nr = floor($trel/$tr0 + $kper*2*$m)
   meas tran ra when v(rp)=v(rn) rise=4
   meas tran rb when v(rp)=v(rn) rise=$&nr
   let tr = (rb - ra)/(nr - 4)
@@ -96,8 +102,8 @@ while $m <= 8
   if tfirst > tr + 1e-9
     let nerr = nerr + 1
   end
-  echo "hold_first_ns_m$m = $&tfirst"
   let tf = tfirst*1e9
+  echo "hold_first_ns_m$m = $&tf"
   if tf < $fmin
     set fmin = "$&tf"
   end

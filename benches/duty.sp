@@ -34,17 +34,22 @@ Cdp rp 0 2f
 Cdn rn 0 2f
 
 * OUTBUF INTO 100 fF
-XDUT rp rn nbias clk_out vddb 0 outbuf
+XDUT rpb rnb nbias clk_out vddb 0 outbuf
 Cl clk_out 0 100f
 * duty loop's averaging node from vdd/2
-.ic v(xdut.sa)={vdd/2} v(xcin.sa)={vdd/2}
+.ic v(xdut.sa)={vdd/2}
 
-* INPUT CAPACITANCE
-* second outbuf at the ring's common mode, AC on rp
+* INPUT LINKS
+* transients: on the ring through 1 Ohm (~2 fs with the 2 fF of input)
+* ac: links open, on Vcp/Vcn at the ring's common mode, AC on rp
+* (a second outbuf for the ac cost 24 % of every transient)
+.param rl=1e12 rc=1
+Rlp rp rpb {rl}
+Rln rn rnb {rl}
+Rcp rpa rpb {rc}
+Rcn rna rnb {rc}
 Vcp rpa 0 dc {vdd-0.23} ac 1
 Vcn rna 0 dc {vdd-0.23}
-XCIN rpa rna nbias oa vdd 0 outbuf
-Cla oa 0 100f
 
 .control
 set num_threads=1
@@ -81,7 +86,10 @@ let tc = 0
 let te = 0
 let t1 = 0
 let t2 = 0
-let sl = 0
+let vp = 0
+let pp = 0
+let vq = 0
+let pq = 0
 let vcv = 0
 let ncy = 0
 let tst = 0
@@ -93,10 +101,18 @@ let kn = 0
 let fk = 0
 let rk = 0
 let ib = 0
+let eok = 0
+* targets without usable clk_out edges
+let nodu = 0
 
-op
+* only what the measures read
+save v(rp) v(rn) v(clk_out) i(vdb) i(vcp)
+* INPUT CAPACITANCE
 ac lin 1 1e9 1e9
 let w[7] = -imag(i(vcp)) / (2*pi*1e9) * 1e15
+* links closed for the transients
+alterparam rl = 1
+alterparam rc = 1e12
 
 foreach kk 0 1
   let ftv = ftg[$kk]
@@ -161,9 +177,13 @@ foreach kk 0 1
     end
   end
   * VCTRL SEARCH
-  * 1/f interpolated between the ends, up to 3 refinements to 0.5 %
-  let sl = (1/w[2] - 1/w[1])/(v75 - v25)
-  let w[3] = v25 + (1/ftv - 1/w[1])/sl
+  * 1/f interpolated between the ends, then up to 3 refinements to 0.5 %,
+  * each interpolated inside the bracket of the points measured so far
+  let vp = v25
+  let pp = 1/w[1]
+  let vq = v75
+  let pq = 1/w[2]
+  let w[3] = vp + (1/ftv - pp)*(vq - vp)/(pq - pp)
   repeat 3
     let vcv = w[3]
     alterparam va = $&vcv
@@ -186,16 +206,26 @@ foreach kk 0 1
     if abs(w[4]/ftv - 1) lt 0.005
       break
     end
-    let w[3] = w[3] + (1/ftv - 1/w[4])/sl
+    if w[4] gt 0
+      if w[4] lt ftv
+        let vp = w[3]
+        let pp = 1/w[4]
+      else
+        let vq = w[3]
+        let pq = 1/w[4]
+      end
+      let w[3] = vp + (1/ftv - pp)*(vq - vp)/(pq - pp)
+    end
   end
   * DUTY RUN
   * after 100 ns (loop tau ~ 30 ns), 6 or 10 periods at vdd/2
+  * 150 steps a cycle: duty within 0.012 % of 200 steps' (tt 800 MHz, ss_hot 400 MHz)
   let vcv = w[3]
   alterparam va = $&vcv
   alterparam vb = $&vcv
   let ncy = 6 + 4*$kk
   let tst = 100e-9
-  let tmx = 1/ftv/200
+  let tmx = 1/ftv/150
   let tstop = tst + (ncy + 2)/ftv
   reset
   tran $&tmx $&tstop 0 $&tmx
@@ -203,6 +233,8 @@ foreach kk 0 1
   let r0 = 0
   meas tran r0 when v(clk_out)=vh rise=1 td=$&tst > /dev/null
   let rr = r0
+  * each edge later than the one before, else no duty at this target
+  let eok = r0 gt tst
   let k = 0
   while k lt ncy
     let k = k + 1
@@ -211,14 +243,24 @@ foreach kk 0 1
     meas tran fk when v(clk_out)=vh fall=$&k td=$&r0 > /dev/null
     let kn = k + 1
     meas tran rk when v(clk_out)=vh rise=$&kn td=$&tst > /dev/null
+    if (fk le rr) | (rk le fk)
+      let eok = 0
+    end
     let sh = sh + fk - rr
     let rr = rk
   end
-  let ib = 0
-  meas tran ib avg i(vdb) from=$&r0 to=$&rr > /dev/null
-  let rf[$kk] = ncy/(rr - r0)/1e6
-  let rduty[$kk] = 100*sh/(rr - r0)
-  let ribuf[$kk] = -1e3*ib
+  if eok
+    let ib = 0
+    meas tran ib avg i(vdb) from=$&r0 to=$&rr > /dev/null
+    let rf[$kk] = ncy/(rr - r0)/1e6
+    let rduty[$kk] = 100*sh/(rr - r0)
+    let ribuf[$kk] = -1e3*ib
+  else
+    let rf[$kk] = 0
+    let rduty[$kk] = 0
+    let ribuf[$kk] = 0
+    let nodu = nodu + 1
+  end
   let rband[$kk] = w[0]
   let rvc[$kk] = w[3]/vddp
 end
@@ -234,8 +276,14 @@ let duty_400_pct = rduty[0]
 let duty_800_pct = rduty[1]
 let duty_min_pct = min(rduty[0], rduty[1])
 let duty_max_pct = max(rduty[0], rduty[1])
+* a target without usable clk_out edges fails both duty rows
+if nodu gt 0
+  let duty_min_pct = 0
+  let duty_max_pct = 100
+end
 let ibuf_400_ma = ribuf[0]
 let ibuf_800_ma = ribuf[1]
+echo "no_edges = $&nodu"
 echo "cin_ff = $&cin_ff"
 echo "f400_mhz = $&f400_mhz"
 echo "f800_mhz = $&f800_mhz"

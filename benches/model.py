@@ -254,7 +254,8 @@ Vs2 vs2 0 0
 Vs3 vs3 0 0
 Vs4 vs4 0 0
 {ladder_nodeset("xbias")}
-.options reltol=1e-4 abstol=1e-13
+* gmin stepping at once, in 30x steps: Newton from zero does not converge on the pump (as in pfdcp)
+.options reltol=1e-4 abstol=1e-13 klu noopiter gminfactor=30
 .control
 set num_threads=1
 set us = _j

@@ -1,5 +1,5 @@
 pfdcp: detector and pump (pfd + cp + bias), net charge per reference cycle
-.param su=0 sd=0
+.param su=1 sd=0
 Vdd vdd 0 {vdd}
 
 * BIAS
@@ -41,8 +41,7 @@ Vfbw fbw 0 PWL(0 0
 + 201n 0 201.05n 1 211n 1 211.05n 0
 + 220n 0 220.05n 1 230n 1 230.05n 0
 + 240n 0 240.05n 1 250n 1 250.05n 0
-+ 262.1n 0 262.15n 1 272.1n 1 272.15n 0
-+ 282n 0 282.05n 1 292n 1 292.05n 0)
++ 262.1n 0 262.15n 1 272.1n 1 272.15n 0)
 Vsel sel 0 0
 Bfb fbm 0 V = v(sel) > 0.5 ? {vdd}*v(fbw) : v(fbs)
 XDf fbm fb vdd 0 clkdrv
@@ -71,18 +70,21 @@ Rq qn 0 1e7
 * pfd flip-flops held for the operating point: su, sd = 1 hold up, dn high
 .ic v(xp.qu)={su*vdd} v(xp.xffu.qb)={(1-su)*vdd} v(xp.qd)={sd*vdd} v(xp.xffd.qb)={(1-sd)*vdd}
 
+* pfd_wide's seen latch and sampling flop held as in lock (seen = 0, master = 0): both states hold at
+* dc, and seen = 1 left the master to flip at the first reference edge (note 265)
+.ic v(xp.seen)=0 v(xp.xsmp.m)=0
+
 * FILTER R OF THE KIT
 XL rt rb 0 lpf
 Vrt rt 0 1
 Vrb rb 0 0
-.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap
+* KLU; gmin stepping at once, in 30x steps: Newton from zero never converges on the pump (a point took
+* 540 iterations at tt and 1470 at ff_cold, 450 and 620 with these; currents alike to 9 digits)
+.options reltol=1e-4 abstol=1e-12 vntol=1e-6 method=trap klu noopiter gminfactor=30
+* the vectors the control section reads (again after each 'delete all', which drops them too)
+.save v(vdd) i(Vrt) i(Vm) i(Vmz) v(qn) v(vc)
 .control
 set num_threads=1
-op
-let vd = v(vdd)
-set vdv = "$&vd"
-let rf = 1/abs(i(Vrt))
-set rfv = "$&rf"
 set mm = 0
 set lk = 0
 set spe = 0
@@ -91,9 +93,13 @@ set iul = ( )
 set q15 = ( )
 
 * ---- STATIC UP CURRENT, LEAKAGE WITH UP HELD ----
-alterparam su = 1
-alterparam sd = 0
-reset
+* each static point is a transient's first time point: the operating point with the flip-flops held
+stop after 1
+tran 1p 2p
+let vd = v(vdd)
+set vdv = "$&vd"
+let rf = 1/abs(i(Vrt))
+set rfv = "$&rf"
 foreach cd 4 8 15
   let b3 = floor($cd/8)
   let b2 = floor(($cd - 8*b3)/4)
@@ -111,7 +117,7 @@ foreach cd 4 8 15
     let vc = $vv*$vdv
     alter Vvc dc = $&vc
     tran 1p 2p
-    let iv = i(Vm)[0]
+    let iv = i(Vm)
     set iul = ( $iul "$&iv" )
     if $cd = 15
       if $vv ne 0.375
@@ -119,7 +125,7 @@ foreach cd 4 8 15
           if $vv ne 0.625
             alter Ven dc = 0
             tran 1p 2p
-            let l = abs(i(Vm)[0] + i(Vmz)[0])*1e9
+            let l = abs(i(Vm) + i(Vmz))*1e9
             if l > $lk
               set lk = "$&l"
             end
@@ -135,6 +141,7 @@ end
 alterparam su = 0
 alterparam sd = 1
 reset
+stop after 1
 set ix = 0
 foreach cd 4 8 15
   let b3 = floor($cd/8)
@@ -155,7 +162,7 @@ foreach cd 4 8 15
     let vc = $vv*$vdv
     alter Vvc dc = $&vc
     tran 1p 2p
-    let idn = -i(Vm)[0]
+    let idn = -i(Vm)
     let iup = $iul[$ix]
     let m = 200*abs(iup - idn)/abs(iup + idn)
     echo "dbg static code $cd vc $vv iup_ua $&iup idn_ua $&idn mismatch_pct $&m"
@@ -178,7 +185,7 @@ foreach cd 4 8 15
           if $vv ne 0.625
             alter Ven dc = 0
             tran 1p 2p
-            let l = abs(i(Vm)[0] + i(Vmz)[0])*1e9
+            let l = abs(i(Vm) + i(Vmz))*1e9
             if l > $lk
               set lk = "$&l"
             end
@@ -193,10 +200,14 @@ end
 * ---- CHARGE OF ONE CYCLE AGAINST PHASE; LEAKAGE AT REST ----
 * each phase is the first reference cycle after its own operating point (a cycle's charge reaches
 * into the next); td = 0, then 60 ps on the side where a rising characteristic crosses, then -60,
-* then +-150 ps, each only while no crossing is found; no crossing within 150 ps prints 150
+* then +-150 ps, each only while no crossing is found and the charge has not fallen with the phase
+* (gain_sign = -1); no crossing of a rising characteristic within 150 ps prints 150
 alterparam su = 0
 alterparam sd = 0
 reset
+* whole transients from here: the stop dropped, the saved vectors given again
+delete all
+save v(vdd) i(Vrt) i(Vm) i(Vmz) v(qn) v(vc)
 let icq = $icp8*1e3
 set icpq = "$&icq"
 foreach cd 4 8 15
@@ -217,8 +228,11 @@ foreach cd 4 8 15
     alter Vvc dc = $&vc
     if $cd = 15
       alter Ven dc = 0
+      stop after 1
       tran 1p 2p
-      let l = abs(i(Vm)[0] + i(Vmz)[0])*1e9
+      delete all
+      save v(vdd) i(Vrt) i(Vm) i(Vmz) v(qn) v(vc)
+      let l = abs(i(Vm) + i(Vmz))*1e9
       if l > $lk
         set lk = "$&l"
       end
@@ -233,6 +247,7 @@ foreach cd 4 8 15
     set q0 = "$&q"
     set z = 150
     set zf = 0
+    set fall = 0
     set t1 = 60
     set t2 = -60
     if q > 0
@@ -240,7 +255,7 @@ foreach cd 4 8 15
       set t2 = 60
     end
     foreach td $t1 $t2
-      if $zf = 0
+      if $zf + $fall = 0
         let tds = ($td)*1e-12 + 2e-9
         alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
         tran 1n 10n 0 1n
@@ -251,20 +266,23 @@ foreach cd 4 8 15
         echo "dbg charge code $cd vc $vv q0_fC $q0 q_fC $&q at_ps $td slope_fC_per_ps $&sl icp8_fC_per_ps $icpq"
         if sl <= 0
           set gs = -1
+          set fall = 1
         end
         if $td > 0
           set qp = "$&q"
         else
           set qm = "$&q"
         end
-        if ($q0)*q <= 0
-          let zz = ($td)*($q0)/(($q0) - q)
-          set z = "$&zz"
-          set zf = 1
+        if $fall = 0
+          if ($q0)*q <= 0
+            let zz = ($td)*($q0)/(($q0) - q)
+            set z = "$&zz"
+            set zf = 1
+          end
         end
       end
     end
-    if $zf = 0
+    if $zf + $fall = 0
       foreach td 150 -150
         let tds = ($td)*1e-12 + 2e-9
         alter @Vfb[pulse] = [ 0 $vdv $&tds 50p 50p 9.95n 20n ]
@@ -350,10 +368,11 @@ echo "dbg dead zone q_fC at phi0+5 $&qr1 +10 $&qr2 -5 $&ql1 -10 $&ql2 slopes_fC_
 echo "dead_zone_ps = $&dz"
 
 * ---- REPEATED PULSES WHILE VCTRL STEPS (R14): CODE 15, FROM V50, THE FILTER ON VCTRL ----
-* phases 0, 2, 2, 1, 0.5, 0.2, 0.1, -0.1, -0.2, -0.5, -1, -2, -2, 0.1, 0 ns, one a cycle (Vfbw); each
+* phases 0, 2, 2, 1, 0.5, 0.2, 0.1, -0.1, -0.2, -0.5, -1, -2, -2, 0.1 ns, one a cycle (Vfbw); each
 * cycle's charge, from 2.5 ns before its reference edge, against Q0 + Icp pe: Icp the static current of
 * that sign (v50), Q0 the one-cycle charge at zero phase interpolated at the cycle's vctrl (both code
-* 15); error in percent of Icp |pe|
+* 15); error in percent of Icp |pe|; the run ends after the last cycle's window (279.5 ns), steps of at
+* most 1 ns (against 0.1 ns: each cycle's error within 0.36, the largest within 0.03; tt)
 alter Vi3 dc = $vdv
 alter Vi2 dc = $vdv
 alter Vi1 dc = $vdv
@@ -363,7 +382,7 @@ alter Vvc dc = $&vc
 alter Rf = 1e7
 alter Rfz = 1e12
 alter Vsel dc = 1
-tran 0.1n 302n
+tran 0.1n 281n 0 1n
 linearize v(qn) v(vc)
 let vq = v(qn)
 let vi = integ(vq)

@@ -2,6 +2,7 @@ vco: kagero-clk oscillator, 16 bands x 9 control voltages
 
 * KLU: 30 % faster than sparse, figures within 0.05 MHz
 .option method=trap klu
+.csparam vddp = {vdd}
 
 * SUPPLIES
 * ring and c2d on their own sources, for i_ring_ma and i_c2d_ma
@@ -34,8 +35,8 @@ Vb3 b3 0 {bit3*vdd}
 
 * STEP TIMING
 * pb: nominal band period at v50, tt (990 -> 290 MHz, linear in 1/f)
-* step j: 2.5 ns + 1.5 pb settle (note 014), then 5 edges at up to g_j pb
-* g_j: 1.1 x the longest period/pb over tt, ss_hot, ff_cold
+* step j: 2.5 ns + 1.5 pb settle (note 014), then a window for 5 edges
+* w_j: step length, static here, set by the deck for each band
 .param pb=1.0101n
 .param tst={2n+3*pb}
 .param w0={2.6n+10.45*pb}
@@ -72,12 +73,22 @@ compose bt2 values 0 0 0 0 1 1 1 1 0 0 0 0 1 1 1 1
 compose bt3 values 0 0 0 0 0 0 0 0 1 1 1 1 1 1 1 1
 let ft = vector(144)
 * period guards g_j
+* g_j: 1.1 x the longest period/pb over tt, ss_hot, ff_cold
 compose gj values 1.79 1.73 1.64 1.54 1.44 1.35 1.25 1.16 1.07
 * ring current, c2d current (mA), vdd
 let res = vector(3)
 * points missing inside their step
 let nbad = 0
-foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+* bands run again: a window or the time step too short
+let nre = 0
+* periods of this band and of the band after (one step slower)
+let tc = vector(9)
+let tp = vector(9)
+let pbn = 0
+* only what the measures read
+save v(rp) v(rn) i(vring) i(vc2d)
+* slowest band first: each band's step and windows from the band after
+foreach bb 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   let x0 = bt0[$bb]
   let x1 = bt1[$bb]
   let x2 = bt2[$bb]
@@ -85,45 +96,105 @@ foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let pbv = 1e-9*(1/0.99 + $bb*(1/0.29 - 1/0.99)/15)
   let tstv = 2e-9 + 3*pbv
   let setv = 2.5e-9 + 1.5*pbv
-  * step starts c_j
-  let cj = vector(10)
-  let cj[0] = tstv
-  let m = 0
-  while m < 9
-    let cj[m+1] = cj[m] + 2.6e-9 + (1.5 + 5*gj[m])*pbv
-    let m = m + 1
+  * WINDOWS
+  * static: 5 edges at up to g_j pb
+  * from band 14, j < 8: 5 edges at 1.05 x the band after's period (a band is
+  * never slower than the one after), at most static
+  * j = 8 static: its 5th edge inside the run, no measure fails
+  let wst = 5*gj*pbv
+  let win = wst
+  if vecmin(tp) > 0
+    let m = 0
+    while m < 8
+      let win[m] = min(wst[m], 5*1.05*tp[m])
+      let m = m + 1
+    end
   end
-  let tstopv = cj[9]
-  * pb/105: >= 51 steps a cycle at the fastest point (ff_cold)
+  * TIME STEP
+  * pb/105: 51-58 steps a cycle at the fastest point at ff_cold, 72-100 at tt
+  * and ss_hot; from band 14 the larger of it and the band after's shortest
+  * period over 55 x 1.03 x the law's band ratio (>= 50 steps a cycle with
+  * one bank step stuck, figures within 0.08 %)
   let tmaxv = pbv/105
+  if vecmin(tp) > 0
+    let tmaxv = max(tmaxv, vecmin(tp)/(55*1.03*pbn/pbv))
+  end
   alterparam bit0 = $&x0
   alterparam bit1 = $&x1
   alterparam bit2 = $&x2
   alterparam bit3 = $&x3
   alterparam pb = $&pbv
-  reset
-  tran $&tmaxv $&tstopv 0 $&tmaxv
+  * RUN
+  * again with static windows after a missed point, or a shorter step
+  * where a period came under 50 steps
+  let pass = 0
+  while pass < 3
+    * step starts c_j
+    let cj = vector(10)
+    let cj[0] = tstv
+    let m = 0
+    while m < 9
+      let wv = 2.6e-9 + 1.5*pbv + win[m]
+      let cj[m+1] = cj[m] + wv
+      alterparam w$&m = $&wv
+      let m = m + 1
+    end
+    let tstopv = cj[9]
+    reset
+    tran $&tmaxv $&tstopv 0 $&tmaxv
+    let nmiss = 0
+    foreach jj 0 1 2 3 4 5 6 7 8
+      let tdv = cj[$jj] + setv
+      let tev = cj[$jj+1]
+      let ta = 0
+      let tb = 0
+      meas tran ta when v(rp)=v(rn) rise=1 td=$&tdv
+      meas tran tb when v(rp)=v(rn) rise=5 td=$&tdv
+      * a 5th edge past the step's end: slow ring
+      if (ta > 0) & (tb > ta) & (tb < tev)
+        let tc[$jj] = (tb - ta)/4
+      else
+        let tc[$jj] = 0
+        let nmiss = nmiss + 1
+      end
+      if ($bb = 0) & ($jj = 4)
+        meas tran iav avg i(vring) from=$&ta to=$&tb
+        meas tran icv avg i(vc2d) from=$&ta to=$&tb
+        let res[0] = -iav*1e3
+        let res[1] = -icv*1e3
+        let res[2] = vddp
+      end
+    end
+    let pass = pass + 1
+    let again = 0
+    if (nmiss > 0) & (vecmax(wst - win) > 0)
+      let win = wst
+      let again = 1
+    end
+    if (nmiss = 0) & (vecmin(tc) < 50*tmaxv)
+      let tmaxv = vecmin(tc)/55
+      let again = 1
+    end
+    if again = 0
+      break
+    end
+    let nre = nre + 1
+  end
   foreach jj 0 1 2 3 4 5 6 7 8
-    let tdv = cj[$jj] + setv
-    let tev = cj[$jj+1]
-    let ta = 0
-    let tb = 0
-    meas tran ta when v(rp)=v(rn) rise=1 td=$&tdv
-    meas tran tb when v(rp)=v(rn) rise=5 td=$&tdv
-    * a 5th edge past the step's end: slow ring
-    if (ta > 0) & (tb > ta) & (tb < tev)
-      let ft[$bb*9+$jj] = 4/(tb - ta)/1e6
+    let fv = 0
+    if tc[$jj] > 0
+      let fv = 1/tc[$jj]/1e6
     else
-      let ft[$bb*9+$jj] = 0
       let nbad = nbad + 1
     end
-    if ($bb = 0) & ($jj = 4)
-      meas tran iav avg i(vring) from=$&ta to=$&tb
-      meas tran icv avg i(vc2d) from=$&ta to=$&tb
-      let res[0] = -iav*1e3
-      let res[1] = -icv*1e3
-      let res[2] = v(vdd)[0]
-    end
+    let ft[$bb*9+$jj] = fv
+  end
+  let tp = tc
+  let pbn = pbv
+end
+* TABLE
+foreach bb 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach jj 0 1 2 3 4 5 6 7 8
     let fv = ft[$bb*9+$jj]
     echo "f_b$bb$us$jj = $&fv"
   end
@@ -209,6 +280,7 @@ if nbad > 0
   let band_step_min_pct = -100
 end
 echo "bad_points = $&nbad"
+echo "band_reruns = $&nre"
 echo "f_low_mhz = $&f_low_mhz"
 echo "f_high_mhz = $&f_high_mhz"
 echo "overlap_min_pct = $&overlap_min_pct"

@@ -301,9 +301,9 @@ synchronised reset.
 | kagero_fbcount | fb → ref | free-running 10-bit Gray counters of fb's rising and of its falling edges, read in the ref domain; no_fb when the rising count stands still for 16 reference cycles |
 | kagero_watchdog | ref → fb → ref | a 4-bit Gray count of reference cycles, watched in the fb domain: a stop drops the lock pin at once (ref_lost, held 15 fb cycles after the reference returns) and sends one gap event to the ref domain |
 | kagero_lockdet | ref | lock after 32 consecutive cycles without pfd_wide with 31..33 fb edges in them; loss of lock on pfd_wide in 4 of 16 cycles, an fb count outside 255..257 over 256 cycles, no fb, or a gap |
-| kagero_trim | ref | the trim law and the preset tap from the two trim counts, one 20 × 10 multiplier stepped over eight products and a restoring division (about 24 cycles; doc/notes/102) |
+| kagero_trim | ref | the trim law from the three trim counts and the preset tap from two, one 24 × 11 multiplier stepped over 24-bit limbs and a restoring division (49 cycles at tt in the logic bench; doc/notes/102, 262) |
 | kagero_seq | ref | the sequencer: bias, band search, trim, preset, close, lock, standby, fail |
-| kagero_pkg | - | FC_TARGET_HZ = 1.7 MHz, RHO = 0.0178, the trim constant K = 8π FC_TARGET_HZ Tref / RHO in fixed point |
+| kagero_pkg | - | FC_TARGET_HZ = 1.8 MHz, RHO = 0.0178, the trim constant K = 8π FC_TARGET_HZ Tref / RHO in fixed point, the curvature weight G = 5/8 |
 | kagero_cosim | both | kagero_logic with one input and one output vector for ngspice's d_cosim |
 
 ### kagero_logic (rtl/kagero_logic.sv)
@@ -373,7 +373,7 @@ a set wins over a clear written in the same cycle.
 | 0x6 | STICKY | search_fail | 1 | 0 | W1C | no band reached the target |
 | 0x6 | STICKY | lock_seen | 2 | 0 | W1C | lock was reached |
 | 0x6 | STICKY | gap | 3 | 0 | W1C | the reference stopped (feedback-domain watchdog) |
-| 0x7 | COUNT | count | 7:0 | 0 | RO | fb count of the last window: rising edges over 32 cycles in the search, half the count of both edges over 64 cycles in the trim |
+| 0x7 | COUNT | count | 7:0 | 0 | RO | fb count of the last window: rising edges over 32 cycles in the search, half the count of both edges over 64 cycles in the trim (after a trim c50 / 2) |
 | 0x8 | GAIN | gain | 7:0 | 0 | RO | the trim's Delta = c75 - c25, both fb edges over 64 cycles at N = 8, 255 at most |
 
 Write rules in automatic mode (R19, C1): a write that changes nothing does nothing. A RATIO change keeps
@@ -389,9 +389,9 @@ States and their timing in reference cycles (20 ns), rtl/kagero_seq.sv:
 | state | cycles | what happens |
 |---|---|---|
 | BIAS (cold) | 25 | bias starts (0.2 µs); preset on at v50 (C1 precharged), N = 16 |
-| SEARCH | 4 × (6 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, 6 cycles to settle, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
-| TRIM | 2 × (6 + 3 + 64) | N = 8, preset at v25 then v75: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; a window that overlaps a reference gap is discarded and repeated |
-| trim law | about 24 | code = round(K N c25 c75 / (Delta ct²)), ct = 16 N, clipped to 1..15; tap = round(16 c75 (ct - c25) / (ct Delta)), 0..16; N set to the target and div_hold raised |
+| SEARCH | 4 × (6 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, dividers held through 6 cycles of settling and released on the edge that starts the count, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
+| TRIM | 3 × (6 + 3 + 64) | N = 8, preset at v25 then v75, each window counted from a divider release: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; then v50 gives c50; a window that overlaps a reference gap is discarded and repeated whole (doc/notes/263) |
+| trim law | 49 | code = round(K N c25 c75 c50² Delta / (ct² c50² Delta² + 4 G ct c25 c75 E (c50 - ct))), E = c50 (c25 + c75) - 2 c25 c75, ct = 16 N, G = 5/8, clipped to 1..15 (a denominator at or below 0 gives 15): the chord law corrected by 5/8 of a quadratic in 1/f through the three counts (doc/notes/262); tap = round(16 c75 (ct - c25) / (ct Delta)), 0..16; N set to the target and div_hold raised |
 | PRESET | 16 | the lock-point tap, dividers held; sized for a slew from a rail (R17) |
 | CLOSE | up to 256 | dividers released at the first edge, the pump one edge later (doc/notes/103); lock after 32 clean cycles; no lock within 256 cycles sets STICKY.lol and searches again |
 | LOCKED | - | lock high; a loss of lock sets STICKY.lol and searches again |
