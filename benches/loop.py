@@ -334,7 +334,8 @@ def pump_filter(icp, v_lo, v_hi, v_ac):
     text = f"""kagero-clk loop: pump and filter
 .include {HEADER}
 .include {NETLIST}
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7
+* gmin stepping at once, in 30x steps: Newton from zero does not converge on the pump (as in pfdcp)
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu noopiter gminfactor=30
 Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 Xbias pd nb pb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias

@@ -92,15 +92,15 @@ meas tran vd16 find v(t16) at=1n
 set vs0 = "$&vd0"
 set vs8 = "$&vd8"
 set vs16 = "$&vd16"
-* time step: 20 a period at v75, the fastest, in every run here, so that the integration's own
-* frequency error is the same in the static and the preset runs (50 steps: window errors within
-* 0.001 %, tt)
+* time step: 16 a period at v75, the fastest, in every run here, so that the integration's own
+* frequency error is the same in the static and the preset runs (20 steps: window errors within
+* 0.005 %, tt and ff_cold; 10 steps: 0.11 % off at v25, tt)
 alterparam vstat = $vs16
 reset
 tran 20p 80n
 meas tran fa when v(rp)=v(rn) rise=5
 meas tran fb when v(rp)=v(rn) rise=15
-let tmax = (fb - fa)/10/20
+let tmax = (fb - fa)/10/16
 set tmax = "$&tmax"
 foreach w 0 1 2
   if $w = 0
@@ -116,7 +116,7 @@ foreach w 0 1 2
     alterparam vstat = $vs16
   end
   reset
-  let tstop = 30e-9 + 28*($tmax*20)*1.4
+  let tstop = 30e-9 + 28*($tmax*16)*1.6
   tran $tmax $&tstop 0 $tmax
   meas tran sa when v(rp)=v(rn) rise=1 td=30n
   meas tran sb when v(rp)=v(rn) rise=26 td=30n
