@@ -5,6 +5,9 @@ One row for each finding of the design review (R1-R19) and each case (C1, C2): t
 severity, the fix (or the reason for none), the test or run that covers it, and its result as far as a
 run shows it today. Runs named in the table:
 
+- **CI 08:22**: ``.ci/run`` on a clean clone, 2026-12-21, started 08:22 UTC, as CI 04:04 below, on the
+  three-point trim law (doc/notes/262), the count windows that start from a divider release
+  (doc/notes/263) and the faster benches. Rows whose result it changed name it.
 - **CI 04:04**: ``.ci/run`` on a clean clone, 2026-12-21, started 04:04 UTC, which runs the logic's
   tests and ``signoff run signoff/kagero.toml`` (every bench at every corner, the mismatch samples and
   the planted faults). Its transistor figures are the schematic's: every block as transistors, the ring
@@ -59,22 +62,24 @@ nuisance with no row at stake.
        in-band ratio change rescaled by N_new/N_old moved the gain by (N_new/N_old)^2.
      - high: rows bandwidth_low and bandwidth_high fail.
      - code = round(K N c25 c75 / (Delta ct^2)) in kagero_trim; an in-band ratio change reruns the law
-       with the new N.
+       with the new N. Then a third count at v50 and 5/8 of a quadratic's curvature in 1/f (the ring's
+       1/f is S-shaped at the cold corners), FC_TARGET_HZ 1.8 MHz (doc/notes/262).
      - Model rows bw_min_mhz and bw_max_mhz over every ratio, usable band and corner, lock points at the
        target and at both middle-half edges; logic cases trim_law (200 rows against the law) and
        r3_trim_edges (synthetic table, targets at v25 and v75: code within 8 % of the local ideal).
-     - CI 04:04, logic: trim_law (200 rows, none off the law) and r3_trim_edges (largest code error
-       4.7 %) pass. Model: bw_min_mhz 1.540 (ff_cold) and 1.556 (sf_cold) miss 1.7, bw_max_mhz 3.697
-       (ff_cold) misses 3.4; tt, ss_hot and fs_cold within 1.713-3.172 MHz. The misses sit at lock points
-       near the middle-half edges with R15's spreads, where the ring's local gain is 0.77-0.86 (v25) and
-       1.13-1.21 (v75) of the v25-v75 chord the law uses: open (signoff/pending).
+     - CI 04:04, with the chord law: bw_min_mhz 1.540 (ff_cold) and 1.556 (sf_cold) missed 1.7,
+       bw_max_mhz 3.697 (ff_cold) missed 3.4, at lock points near the middle-half edges where the ring's
+       local gain is 0.77-0.86 (v25) and 1.13-1.21 (v75) of the chord. CI 08:22, three-point law: logic
+       trim_law (252 rows, none off the law) and r3_trim_edges (largest code error 5.6 %, limit 8 %)
+       pass; model bw_min_mhz 1.760-1.935 and bw_max_mhz 3.031-3.259 over the five corners: met.
    * - R4
      - The gain count was too coarse: Delta = c75 - c25 is 11.6-14.2 at N = 8, so 2 counts are 17 %.
      - medium: the trim's own error fills most of the bandwidth window.
      - Both fb edges counted: Delta at least 23, 8.6 % a count.
      - The model's bandwidth rows with Delta 2 counts high and low (R15's spreads); logic cold starts
        at N = 8..16 check Delta at least 23.
-     - CI 04:04: Delta 39-70 in the logic bench's cold starts at N = 8..16 (at least 23): met. The
+     - CI 08:22: Delta 38-72 in the logic bench's cold starts at N = 8..16 (at least 23): met; each window
+       now counts from a divider release, so its start carries no quantization (doc/notes/263). The
        model's rows with Delta 2 high and low: see R3 and R15.
    * - R5
      - Icp R followed the beta multiplier, not the trim: the bandwidth moved x0.75 at ff_cold and x1.32
@@ -106,8 +111,9 @@ nuisance with no row at stake.
        every CLOSE.
      - Model cold_start and relock at every ratio and corner, timed from the phase error (at most 12 us
        and 2 us); logic cold starts at N = 8..16 on the tt table.
-     - CI 04:04, model: cold_start_max_us 8.64-9.10 (worst fs_cold, limit 12) and relock_max_us
-       0.54-1.48 (worst sf_cold, limit 2): met. Logic cold starts at tt: 7.64-8.78 us.
+     - CI 08:22, model: cold_start_max_us 10.48-10.76 (worst sf_cold, limit 12; the trim's third window
+       adds 74 cycles) and relock_max_us 0.60-1.94 (worst sf_cold, limit 2): met. Logic cold starts at
+       tt: 9.68-10.48 us (BIAS 25, SEARCH 168, TRIM 222, CALC 49 cycles, then PRESET and CLOSE).
    * - R8
      - The loop bench could not meet lock from the three ladder taps: at tt 800 MHz sits 96-141 mV from
        v50, and from there the phase error at 0.7-0.8 us was 1.8-3.1 ns.
@@ -169,28 +175,25 @@ nuisance with no row at stake.
        pump_polarity (pump_gain_sign), pfd_no_delay (dead_zone), outbuf_skew (duty_high), each at
        every corner; search_direction, trim_ignores_n, lol_not_sticky (logic_tests) and icp_bit_open
        (bandwidth_low, through the model bench at every corner).
-     - CI 04:04: gain_sign 1, dead_zone at most 2.4232 ps (fs_cold), band_step at least 4.4422 %,
-       div_errors 0: met at five corners. Faults: bank_bit_open (band_step
-       0.0012-0.0060 %), divider_slow (div_errors 39-40), pump_polarity (gain_sign -1), pfd_no_delay
-       (dead_zone 20 ps) caught at five corners. outbuf_skew: duty_max_pct 58.32-61.95 % at five
-       corners: caught (the duty deck has rshunt since the run of 03:14 UTC, where ff_cold found no
-       operating point, doc/notes/261).
-       search_direction, trim_ignores_n, lol_not_sticky (31, 10 and 6 of 45 cases fail, against 2
-       without a fault) and icp_bit_open (bw_min_mhz 0.001-0.326): not counted as caught, since
-       logic_tests and bandwidth_low fail without them: pending (kagero:faults:...). SIGNOFF OPEN.
+     - CI 08:22: gain_sign 1, dead_zone at most 2.3149 ps (sf_cold), band_step at least 4.4422 %,
+       div_errors 0: met at five corners. All nine faults caught: bank_bit_open (band_step -0.041 to
+       -0.0038 %), divider_slow (div_errors 39-40), pump_polarity (gain_sign -1), pfd_no_delay
+       (dead_zone 20 ps), outbuf_skew (duty_max_pct 58.31-61.95 %) and icp_bit_open (bw_min_mhz
+       0.001-0.515) at five corners; search_direction, trim_ignores_n and lol_not_sticky (33, 10 and 4 of
+       47 logic cases fail, none without a fault). SIGNOFF OPEN (the flow rows are not written).
    * - R13
      - The bandwidth sat near its upper limit while the lock row needs it high: with a code for f_c =
        2.0 MHz the closed-loop bandwidth is 2.9-3.2 MHz; lowering it costs the lock row (144 ps at
        2.6 MHz, 214 ps at 2.0 MHz at 0.7 us, before the static phase error).
      - high: bandwidth_high or lock fails.
-     - Trimmed crossover f_c = 1.7 MHz (FC_TARGET_HZ in rtl/kagero_pkg.sv, bandwidth about 2.7 MHz), one
-       constant for the RTL's K and the loop bench's code; a smaller Iunit (RHO = Icp(1) R / VDD =
-       0.0178) puts the codes near the middle of 1..15.
+     - Trimmed crossover f_c = 1.7 MHz (FC_TARGET_HZ in rtl/kagero_pkg.sv), one constant for the RTL's K
+       and the loop bench's code; a smaller Iunit (RHO = Icp(1) R / VDD = 0.0178) puts the codes near the
+       middle of 1..15. The model's bandwidth is 1.34-1.41 f_c, not the 1.6 assumed, so FC_TARGET_HZ
+       1.8 MHz centres the trimmed spread in 1.7-3.4 MHz (doc/notes/262).
      - Model bandwidth rows over every ratio, band, middle-half edge and corner; loop bench at every
        corner with the code from FC_TARGET_HZ and RHO.
-     - CI 04:04: loop bench pe_late_ps 80.3-131.9 (worst ss_hot, code 15) with codes 8-15 from
-       FC_TARGET_HZ and RHO: met. Model: bw_max_mhz 3.697 at ff_cold over 3.4, bw_min_mhz 1.540 and
-       1.556 at ff_cold and sf_cold under 1.7 (see R3): open.
+     - CI 08:22: loop bench pe_late_ps 67.1-131.9 (worst ss_hot, code 15) with codes 9-15 from
+       FC_TARGET_HZ and RHO: met. Model: bw_min_mhz 1.760-1.935, bw_max_mhz 3.031-3.259: met (see R3).
    * - R14
      - The pump loses charge balance while vctrl steps: at tt a 450 ps bump at 100-160 ns with a 57 mV
        dip of vctrl, absent with the behavioural pump; at ss_hot a 1 ns limit cycle of 240 ns period.
@@ -201,10 +204,10 @@ nuisance with no row at stake.
        0.1-2 ns pulses while vctrl steps; not met for the shortest pulses (doc/notes/142).
      - pfdcp repeated-pulse case (step_charge_err_pct) at every corner; loop bench at every corner
        (ss_hot's limit cycle); model_agreement (agree_err_pct).
-     - CI 04:04: the ss_hot limit cycle is gone (pe_late_ps 131.9, settle 183.0 ns); agree_err_pct
-       5.26-8.45 (limit 20): met. pfdcp step_charge_err_pct 26.9 (tt), 48.4 (ss_hot), 8.6 (ff_cold),
-       17.3 (sf_cold), 17.9 (fs_cold), 23.1-32.0 over 30 mismatch samples: R14's 2 % not met, a 0.1 ns
-       pulse right after two 2 ns pulses misses the most (signoff/pending cp/repeated_pulse_charge).
+     - CI 08:22: the ss_hot limit cycle is gone (pe_late_ps 131.9, settle 183.0 ns); agree_err_pct
+       6.12-8.45 (limit 20): met. pfdcp step_charge_err_pct 26.5 (tt), 49.1 (ss_hot), 8.6 (ff_cold),
+       17.5 (sf_cold), 18.3 (fs_cold): R14's 2 % not met, a 0.1 ns pulse right after two 2 ns pulses
+       misses the most (signoff/pending cp/repeated_pulse_charge).
    * - R15
      - Peaking at ff_cold had no margin after trim: the trim holds Icp R Kvco but not R C1 (x0.70 at
        ff_cold); with C1 = 25 pF peaking is 2.0 dB at loop gain 0.85 and 2.1 dB at 0.8.
@@ -213,8 +216,8 @@ nuisance with no row at stake.
      - Model at every corner and ratio, lock points at the target and both middle-half edges, Delta 2
        counts high with the code one step low (peaking at most 2 dB) and Delta 2 low with the code one
        step high (bandwidth at most 3.4 MHz).
-     - CI 04:04, model: peak_max_db 0.998-1.825 (worst ff_cold, limit 2): met. bw_max_mhz 3.697 at
-       ff_cold over 3.4 (Delta 2 low, code one step high, lock near v75): not met (see R3).
+     - CI 08:22, model: peak_max_db 0.930-1.581 (worst ff_cold, limit 2): met; bw_max_mhz 3.259 at
+       ff_cold (Delta 2 low, code one step high): met (see R3).
    * - R16
      - Preset errors reach the trim code ten times larger: band 1 at tt, both windows 1 % off with the
        signs slewing gives, code +11 %, bandwidth about 3.43 MHz; at ss_hot the buffer needs 6.4 of the
@@ -225,8 +228,9 @@ nuisance with no row at stake.
        the preset deck and scales its trim counts by the window errors.
      - preset bench at every corner with the sequencer's timing (code_err_pct); model bandwidth rows with
        those errors.
-     - CI 04:04, preset bench: code_err_pct -0.65 (ff_cold) to +0.19 (ss_hot), within the 2 %
-       target; window errors at most 0.15 %. The model's bandwidth rows carry them (see R3).
+     - CI 08:22, preset bench (four windows, the trim's v50 window included): code_err_pct -0.42
+       (ff_cold) to +0.01 (ss_hot), within the 2 % target; window errors at most 0.152 %. The model's
+       bandwidth rows carry them (see R3).
    * - R17
      - Standby exit misses the 2 us relock at ss_hot: after 100 ms at 1 nA C1 has drifted to a rail and
        an 8-cycle PRESET moves 0.54 V (about 2.7 us in all); with no drift, nothing aligns the divider,
@@ -237,9 +241,10 @@ nuisance with no row at stake.
        CLOSE releases the dividers at its first edge and the pump one edge later (doc/notes/103).
      - Model relock at every corner after 1 s of standby with vctrl at 0 V and at VDD (at most 2 us);
        logic cases r17_standby_rail at 0 V and VDD. The fb phase at CLOSE is not swept by a case.
-     - CI 04:04, model: relock after 1 s of standby with vctrl at 0 V and at VDD 0.54 us (tt, ss_hot,
-       fs_cold), 1.20 us (ff_cold), 1.06-1.18 us (sf_cold): met. Logic r17_standby_rail at 0 V and
-       VDD: 0.54 us, dividers held through bias and preset, pump one cycle after the release: pass.
+     - CI 08:22, model (fb's first rise half a ring cycle after a release, as div2 and pcount give):
+       relock_max_us 0.60 (tt), 0.64 (ss_hot), 1.02 (ff_cold), 1.94 (sf_cold), 0.88 (fs_cold), standby
+       exits and in-band ratio changes together: met. Logic r17_standby_rail at 0 V and VDD, dividers
+       held through bias and preset, pump one cycle after the release: pass.
        Not covered: a kept tap that runs the ring fast, where the detector starts a cycle off (0.8-2.1 us
        in a scratch sweep; signoff/pending pfd/up_held_through_preset).
    * - R18
@@ -248,17 +253,19 @@ nuisance with no row at stake.
        1.55 MHz with lock flagged and no status.
      - high: the IP stops, or locks with a bandwidth out of its row, unflagged.
      - The watchdog's gap event crosses into the ref domain (STICKY.gap); a window that overlaps a gap
-       is discarded and repeated; c75/c25 outside 1.1-1.6 is rejected (the bands span 1.23-1.47 over
-       the corners, doc/notes/260); FAIL after a gap retries the search once.
+       is discarded and repeated whole; c75/c25 outside 1.1-1.6 is rejected (the bands span 1.23-1.47
+       over the corners, doc/notes/260); FAIL after a gap retries the search once. Each count window
+       starts from a divider release, so a repeated window reads as the first (doc/notes/263); a gap
+       wholly inside a hold sets no STICKY.gap (signoff/pending logic/gap_in_hold).
      - Logic cases with the model, ref_clk stopped 10 and 20 cycles inside every SEARCH and TRIM window
        at N = 8 and 16: r18_gap (every gapped window discarded and repeated, counts within one of the
        clean run's) and r18_same (the review's test as written: band and code as the clean run);
        r18_ratio_reject (1.05) and r18_ratio_reject_high (1.8); fail_retry_after_gap.
-     - CI 04:04, logic: r18_gap at N = 8 and 16 with 10 and 20 cycles (every gapped window discarded
-       and repeated, counts within one of the clean run's), r18_ratio_reject, r18_ratio_reject_high and
-       fail_retry_after_gap pass; r18_same at N = 16 passes. r18_same_n8_10 and r18_same_n8_20 fail:
-       code 10 against the clean run's 11 in band 9, the repeated windows' counts one edge off the
-       clean run's (doc/notes/100; signoff/pending kagero:spec:logic_tests).
+     - CI 04:04, logic: r18_same_n8_10 and r18_same_n8_20 failed (code 10 against the clean run's 11,
+       the repeated windows one edge off). CI 08:22, logic: r18_gap at N = 8 and 16 with 10 and 20
+       cycles (every window taken equals the clean run's and the fb edges from its release), r18_same at
+       N = 8 and 16 (band and code as the clean run), r18_settle_gap_n8 and _n16, r18_ratio_reject,
+       r18_ratio_reject_high and fail_retry_after_gap: pass.
    * - R19
      - The write rule keyed on the target count alone: a write of BAND = 2 while locked in band 1 kept
        codes_valid (code 14 % high, GAIN and COUNT of band 1); a read-modify-write of RATIO with its own

@@ -26,85 +26,84 @@ its bench are in doc/datasheet.md.
 ## Results
 
 Worst case over the corners (and mismatch samples) each row of the specification runs at, all from one
-run, **CI 04:04**: `.ci/run` on a clean clone, 2026-12-21, started 04:04 UTC (`make test`: the logic's
+run, **CI 08:22**: `.ci/run` on a clean clone, 2026-12-21, started 08:22 UTC (`make test`: the logic's
 tests, then `signoff run signoff/kagero.toml`: every bench at every corner, the mismatch samples and the
 planted faults). Sources: *schematic*, every block as transistors on the kit's models, the ring core with
 wire-load estimates (no layout is drawn, so no figure is extracted); *model*, the sampled and z-domain
 loop on tables measured on the schematic at the same corner; *RTL with the model*, the logic in
-Verilator closed around the sampled loop. Verdict of CI 04:04: **SIGNOFF OPEN** (not signed off; exit 0): 5 of 9
-planted faults caught, and the four that cannot show while their rows fail without them, the rows that
-miss and the power goal all stand in signoff/pending with their reasons.
+Verilator closed around the sampled loop. Verdict of CI 08:22: **SIGNOFF OPEN** (not signed off; exit 0):
+every measured row met, the nine planted faults caught; the logic's flow rows (not written yet) and the
+power goal stand in signoff/pending with their reasons.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.06 (ff_cold; 178.61-305.06) | schematic; extracted once drawn | CI 04:04 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1040.3 (ss_hot; 1040.3-1781.7) | schematic | CI 04:04 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.294 (ss_hot; 61.294-75.752) | schematic | CI 04:04 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.79 (ff_cold; 195.98-331.79) | schematic | CI 04:04 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 913.46 (ss_hot; 913.46-1435.9) | schematic | CI 04:04 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.402 (ss_hot; 25.402-56.693) | schematic | CI 04:04 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.1118) | schematic | CI 04:04 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 04:04 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15135 (ff_cold; 0.094574-0.15135) | schematic | CI 04:04 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 178.4 | schematic | CI 04:04 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | 131.9 (ss_hot; 80.3-131.9) | schematic | CI 04:04 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 27.078-59.73) | schematic | CI 04:04 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.585 (sample 1; 22.046-90.585) | schematic | CI 04:04 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 04:04 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.4232 (fs_cold; 0-2.4232) | schematic | CI 04:04 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.54 (ff_cold; 1.54-1.759): missed at ff_cold, sf_cold | model | CI 04:04 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.697 (ff_cold; 2.927-3.697): missed at ff_cold | model | CI 04:04 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.825 (ff_cold; 0.998-1.825) | model | CI 04:04 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 9.1 (fs_cold; 8.64-9.1) | RTL with the model | CI 04:04 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 04:04 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.045 (tt; 50.045-50.096) | schematic | CI 04:04 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.187 (sf_cold; 50.117-50.187) | schematic | CI 04:04 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.6 (sample 7; 49.6-50.633) | schematic | CI 04:04 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.685 (sample 3; 49.681-50.685) | schematic | CI 04:04 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 7.697 (fs_cold; 6.641-7.697) | estimate: ISF and .noise of the schematic into the model | CI 04:04 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.627 | schematic | CI 04:04 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.06 (ff_cold; 178.61-305.06) | schematic; extracted once drawn | CI 08:22 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.7 (ss_hot; 1039.7-1781.3) | schematic | CI 08:22 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.275 (ss_hot; 61.275-75.763) | schematic | CI 08:22 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.79 (ff_cold; 195.98-331.79) | schematic | CI 08:22 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.98 (ss_hot; 912.98-1435.9) | schematic | CI 08:22 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.389 (ss_hot; 25.389-56.664) | schematic | CI 08:22 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0647) | schematic | CI 08:22 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 08:22 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 08:22 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 08:22 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | 131.9 (ss_hot; 67.1-131.9) | schematic | CI 08:22 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 08:22 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.748-90.851) | schematic | CI 08:22 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 08:22 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 08:22 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 08:22 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 08:22 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 08:22 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 08:22 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 08:22 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.035 (tt; 50.035-50.084) | schematic | CI 08:22 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.112-50.181) | schematic | CI 08:22 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.584 (sample 7; 49.584-50.622) | schematic | CI 08:22 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.679 (sample 3; 49.674-50.679) | schematic | CI 08:22 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.284 (sf_cold; 6.362-8.284) | estimate: ISF and .noise of the schematic into the model | CI 08:22 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.63 | schematic | CI 08:22 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.45 (ss_hot; 5.26-8.45) | model against schematic | CI 04:04 |
-| logic_tests | logic.failures | 0 | one run | 2 of 45 cases (r18_same_n8_10, r18_same_n8_20): missed | RTL with the model (tt tables) | CI 04:04 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.45 (ss_hot; 6.12-8.45) | model against schematic | CI 08:22 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 47 cases | RTL with the model (tt tables) | CI 08:22 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.48 (sf_cold; 0.54-1.48) | RTL with the model | CI 04:04 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -84.45 (ff_cold; -86.76 to -84.45) | model | CI 04:04 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 08:22 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 08:22 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop at tt (CI 04:04): V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump code 10,
-pe0 = 1993 ps, settle 178.4 ns, f_out_mhz = 799.792; at the other corners pe_late_ps 80.3-131.9 (ss_hot the
-worst, code 15), and the model within 5.26-8.45 % of the transistor loop. The jitter is an estimate from
-the ring's sensitivities (ISF) and the devices' noise (.noise), shaped by the loop, not a noise transient:
-6.64 ps at tt (ring 5.61, c2d 2.41, bias 1.99, filter R 1.36, pump 0.97, reference 0.26) and 7.70 ps at
-worst (fs_cold). The datasheet gives every row by corner.
+The transistor loop at tt (CI 08:22): V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump code 11,
+pe0 = 1995 ps, settle 158.4 ns, f_out_mhz = 799.794; at the other corners pe_late_ps 67.1-131.9 (ss_hot the
+worst, code 15), and the model within 6.12-8.45 % of the transistor loop. The bandwidth after trim is
+1.760-3.259 MHz over every ratio, band, middle-half edge and R15 spread at the five corners, with the trim
+law from three counts (doc/notes/262). The jitter is an estimate from the ring's sensitivities (ISF) and
+the devices' noise (.noise), shaped by the loop, not a noise transient: 6.36 ps at tt (ring 5.40, c2d 2.29,
+bias 1.84, filter R 1.31, pump 0.93, reference 0.27) and 8.28 ps at worst (sf_cold). The datasheet gives
+every row by corner.
 
-Plots: doc/plots/lock_transient.png (loop bench, `signoff sim signoff/kagero.toml loop --corner tt`,
-2026-12-21), doc/plots/phase_noise.png (phase noise by source, `make phase-noise`: the jitter bench,
-`signoff sim signoff/kagero.toml jitter --corner tt`, 2026-12-21 04:05 UTC: 8.06 ps with the loop at the
-code the loop bench would choose, 17.8 uA, against the model bench's 6.64 ps at tt with its own trimmed
-loop) and doc/plots/tuning_curves.png (`make tuning`: vco bench, tt, 2026-12-21 04:05 UTC).
+Plots: doc/plots/lock_transient.png (loop bench, `make loop`: `signoff sim signoff/kagero.toml loop --corner
+tt`), doc/plots/phase_noise.png (phase noise by source, `make phase-noise`: the jitter bench,
+`signoff sim signoff/kagero.toml jitter --corner tt`) and doc/plots/tuning_curves.png (`make tuning`: vco
+bench, tt); each plot's caption names its run.
 
-CI 04:04 took 44.5 min of wall time (`.ci/run` from 04:04:05 to 04:48:33 UTC, 8 cores). Its simulations
-summed to 233.7 core-minutes over 119 runs (each run folder from the start of its simulation, its
-.spiceinit or command file, to its last file; eight cores busy, so contention is in the figure), over the
-200 core-minute budget (signoff/pending, ci/core_minutes): the rows 143.9 (pfdcp with its 30 mismatch
-samples 46.5, loop 29.2, model 26.0, duty with 20 samples 19.1, vco 10.0, divider 6.3, preset 6.3, logic
-0.5) and the nine planted faults 89.8 (icp_bit_open, the model bench again at five corners, 24.5). The
-loop bench took 5.1 (ss_hot) to 7.8 min (ff_cold) a corner, 5.3 at tt; the model bench 4.4-6.3 min a
-corner.
+CI 08:22 took 40.8 min of wall time (`.ci/run` from 08:22:56 to 09:03:45 UTC, 8 cores). Its simulations
+summed to 187.9 core-minutes over 119 runs (each run folder from the start of its simulation, its
+.spiceinit or command file, to its last file), within the 200 core-minute budget: the rows 121.7 (pfdcp
+with its 30 mismatch samples 35.0, loop 31.1, model 25.0, duty with 20 samples 12.2, vco 6.7, preset 6.5,
+divider 4.7, logic 0.5) and the nine planted faults 66.3 (icp_bit_open, the model bench again at five
+corners, 23.3). Eight cores were busy throughout and signoff runs the faults' corners side by side, so
+contention is in these figures: the CPU time of the whole `.ci/run`, builds included, was 170.6
+core-minutes (user 10181 s, system 52 s, /usr/bin/time). The loop bench took 5.1 (ss_hot) to 5.9 min a
+corner and 8.7 min at ff_cold, over its 8 (signoff/pending, ci/loop_ff_cold); the model bench 4.4-4.9 min a
+corner and 6.1 at ff_cold, over the plan's 5 (ci/model_ff_cold).
 
-Planted faults (CI 04:04), each a patch applied to a copy and rerun on its row at every corner:
-bank_bit_open (band_step 0.0012-0.0060 %, limit 1), divider_slow (div_errors 39-40), pump_polarity
-(gain_sign -1) and pfd_no_delay (dead_zone 20 ps) fail their rows at five corners: caught. outbuf_skew
-raises duty_max_pct to 58.32-61.95 % at five corners: caught (its ff_cold run converges since the duty
-deck has rshunt, doc/notes/261; in the run of 03:14 UTC it had no operating point there). search_direction
-(31 of 45 cases fail), trim_ignores_n (10) and lol_not_sticky (6) fail more logic cases than the 2 that
-fail without a fault, and icp_bit_open drops bw_min_mhz to 0.001-0.326 MHz; but
-logic_tests and bandwidth_low fail without the faults too, so signoff counts none of these four as
-caught.
+Planted faults (CI 08:22), each a patch applied to a copy and rerun on its row at every corner, all
+caught: bank_bit_open (band_step -0.041 to -0.0038 %, limit 1), divider_slow (div_errors 39-40),
+pump_polarity (gain_sign -1), pfd_no_delay (dead_zone 20 ps), outbuf_skew (duty_max_pct 58.31-61.95 %)
+and icp_bit_open (bw_min_mhz 0.001-0.515 MHz) at five corners; search_direction (33 of 47 logic cases
+fail), trim_ignores_n (10) and lol_not_sticky (4).
 
 Open items, each with its reason, are in `signoff/pending`, the one list of them.
 

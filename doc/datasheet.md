@@ -12,9 +12,12 @@ preset, the lock detector and the standby sequence.
 
 Runs named on this page:
 
-- **CI 04:04**: `.ci/run` on a clean clone, 2026-12-21, started 04:04 UTC: `make test`, that is the
+- **CI 08:22**: `.ci/run` on a clean clone, 2026-12-21, started 08:22 UTC: `make test`, that is the
   logic's tests and `signoff run signoff/kagero.toml` (every bench at every corner, the mismatch samples
-  and the planted faults).
+  and the planted faults). The results table and the figures under Figures come from it.
+- **CI 04:04**: the same on the blocks of that time, 2026-12-21, started 04:04 UTC; the block figures
+  that name it were not changed by the later work (the blocks are the same; the pfdcp, vco, duty and
+  divider decks were made faster since, with their figures within 0.1 % or as doc/notes/265 gives).
 - **sim BENCH**: `signoff sim signoff/kagero.toml BENCH --corner C`, at the corners and on the date given.
 - **scratch**: a bench's script or a copy of its deck run outside signoff, on the date given.
 
@@ -215,13 +218,13 @@ when vctrl steps (R14, doc/notes/140). The dummy branch is held at vctrl by a fo
 (2 × 20 µA, 4 pF on its node, small inputs): a code change 0 → 15 with the pump off moves vctrl by
 0.38-0.78 mV at five corners (scratch, 2026-12-21, doc/notes/141).
 
-Measured (pfdcp bench, CI 04:04): Icp(1) R / VDD = 0.01785 (tt), 0.01788 (ss_hot), 0.01784 (ff_cold),
+Measured (pfdcp bench, CI 08:22): Icp(1) R / VDD = 0.01785 (tt), 0.01788 (ss_hot), 0.01784 (ff_cold),
 0.01771 (sf_cold), 0.01773 (fs_cold), -0.8/+0.2 % about tt; Iunit = Icp(8) / 8 = 1.79 µA (tt), 1.44 µA
 (ss_hot), 2.24 µA (ff_cold), 1.73 µA (sf_cold and fs_cold); the largest up/down mismatch over 0.25-0.75
-VDD and codes 4, 8, 15 is 0.66 % (ss_hot) to 1.57 % (fs_cold), and 1.4-14.9 % (median 5.7 %) over 30
-mismatch samples at tt (doc/notes/144); leakage with the pump off at most 0.005 nA; a cycle's charge
-against code × Iunit × width in the repeated-pulse case misses by up to 26.9 % (tt), 48.4 % (ss_hot), 8.6
-% (ff_cold), 17.3 % (sf_cold), 17.9 % (fs_cold), against R14's 2 % (doc/notes/142). Supply current 120 µA
+VDD and codes 4, 8, 15 is 0.66 % (ss_hot) to 1.57 % (fs_cold), and up to 14.9 % over 30 mismatch samples
+at tt (doc/notes/144); leakage with the pump off at most 0.005 nA; a cycle's charge against code × Iunit ×
+width in the repeated-pulse case misses by up to 26.5 % (tt), 49.1 % (ss_hot), 8.6 % (ff_cold), 17.5 %
+(sf_cold), 18.3 % (fs_cold), against R14's 2 % (doc/notes/142). Supply current 120 µA
 at code 8 and 132 µA at code 15, 832 µA while preset = 1 (tt, 2026-12-21).
 
 Preset buffer: a folded-cascode unity follower, on only while preset = 1, biased from pbias through local
@@ -398,8 +401,9 @@ States and their timing in reference cycles (20 ns), rtl/kagero_seq.sv:
 | FAIL | - | no band: preset at v50, pump off, STATUS.no_band, STICKY.search_fail; after a reference gap in the sequence one search is retried first |
 | standby | - | pd = 1; pump, preset and div_hold off; on exit BIAS 10 cycles at the kept tap with div_hold high, then PRESET 16 and CLOSE (R11, R17); with no valid codes a cold BIAS and SEARCH |
 
-A cold start at tt takes 7.64-8.78 µs to lock over N = 8..16 (logic bench, RTL with the model on the tt
-tables, CI 04:04); the model bench's figure per corner is under Figures.
+A cold start at tt takes 9.68-10.48 µs to |phase error| within 250 ps over N = 8..16 (RTL with the model
+on the tt tables, `tests/logic/run_model_cases.py`, 2026-12-21 06:20 UTC); the model bench's figure per
+corner is under Figures.
 
 ## Clock-domain crossings
 
@@ -424,90 +428,81 @@ with their reasons.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.06 (ff_cold; 178.61-305.06) | schematic; extracted once drawn | CI 04:04 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1040.3 (ss_hot; 1040.3-1781.7) | schematic | CI 04:04 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.294 (ss_hot; 61.294-75.752) | schematic | CI 04:04 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.79 (ff_cold; 195.98-331.79) | schematic | CI 04:04 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 913.46 (ss_hot; 913.46-1435.9) | schematic | CI 04:04 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.402 (ss_hot; 25.402-56.693) | schematic | CI 04:04 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.1118) | schematic | CI 04:04 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 04:04 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15135 (ff_cold; 0.094574-0.15135) | schematic | CI 04:04 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 178.4 | schematic | CI 04:04 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | 131.9 (ss_hot; 80.3-131.9) | schematic | CI 04:04 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 27.078-59.73) | schematic | CI 04:04 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.585 (sample 1; 22.046-90.585) | schematic | CI 04:04 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 04:04 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.4232 (fs_cold; 0-2.4232) | schematic | CI 04:04 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.54 (ff_cold; 1.54-1.759): missed at ff_cold, sf_cold | model | CI 04:04 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.697 (ff_cold; 2.927-3.697): missed at ff_cold | model | CI 04:04 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.825 (ff_cold; 0.998-1.825) | model | CI 04:04 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 9.1 (fs_cold; 8.64-9.1) | RTL with the model | CI 04:04 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 04:04 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.045 (tt; 50.045-50.096) | schematic | CI 04:04 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.187 (sf_cold; 50.117-50.187) | schematic | CI 04:04 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.6 (sample 7; 49.6-50.633) | schematic | CI 04:04 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.685 (sample 3; 49.681-50.685) | schematic | CI 04:04 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 7.697 (fs_cold; 6.641-7.697) | estimate: ISF and .noise of the schematic into the model | CI 04:04 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.627 | schematic | CI 04:04 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.06 (ff_cold; 178.61-305.06) | schematic; extracted once drawn | CI 08:22 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.7 (ss_hot; 1039.7-1781.3) | schematic | CI 08:22 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.275 (ss_hot; 61.275-75.763) | schematic | CI 08:22 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.79 (ff_cold; 195.98-331.79) | schematic | CI 08:22 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.98 (ss_hot; 912.98-1435.9) | schematic | CI 08:22 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.389 (ss_hot; 25.389-56.664) | schematic | CI 08:22 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0647) | schematic | CI 08:22 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 08:22 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 08:22 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 08:22 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | 131.9 (ss_hot; 67.1-131.9) | schematic | CI 08:22 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 08:22 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.748-90.851) | schematic | CI 08:22 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 08:22 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 08:22 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 08:22 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 08:22 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 08:22 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 08:22 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 08:22 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.035 (tt; 50.035-50.084) | schematic | CI 08:22 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.112-50.181) | schematic | CI 08:22 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.584 (sample 7; 49.584-50.622) | schematic | CI 08:22 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.679 (sample 3; 49.674-50.679) | schematic | CI 08:22 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.284 (sf_cold; 6.362-8.284) | estimate: ISF and .noise of the schematic into the model | CI 08:22 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.63 | schematic | CI 08:22 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.45 (ss_hot; 5.26-8.45) | model against schematic | CI 04:04 |
-| logic_tests | logic.failures | 0 | one run | 2 of 45 cases (r18_same_n8_10, r18_same_n8_20): missed | RTL with the model (tt tables) | CI 04:04 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.45 (ss_hot; 6.12-8.45) | model against schematic | CI 08:22 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 47 cases | RTL with the model (tt tables) | CI 08:22 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.48 (sf_cold; 0.54-1.48) | RTL with the model | CI 04:04 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -84.45 (ff_cold; -86.76 to -84.45) | model | CI 04:04 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 08:22 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 08:22 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (loop bench, CI 04:04, N = 16): at tt V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump
-code 10, pe0 = 1993 ps, settle_ns 178.4, pe_late_ps 92.9, f_out_mhz 799.792, power 6.63 mW. Over the
-corners (band, code, pe_late_ps, settle_ns, agree_err_pct): ss_hot 0, 15, 131.9, 183.0, 8.45; ff_cold 4, 8,
-84.1, 175.5, 5.26; sf_cold 2, 9, 80.3, 180.3, 7.16; fs_cold 1, 11, 88.9, 162.3, 8.39. The ss_hot limit
+The transistor loop (loop bench, CI 08:22, N = 16): at tt V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump
+code 11, pe0 = 1995 ps, settle_ns 158.4, pe_late_ps 76.9, f_out_mhz 799.794, power 6.63 mW. Over the
+corners (band, code, pe_late_ps, settle_ns, agree_err_pct): ss_hot 0, 15, 131.9, 183.0, 8.45; ff_cold 4, 9,
+67.1, 155.5, 6.12; sf_cold 2, 9, 80.3, 180.3, 7.16; fs_cold 1, 11, 88.9, 162.3, 8.39. The ss_hot limit
 cycle of the earlier pump is gone (R14, doc/notes/140).
 
-The model (model bench, CI 04:04), by corner (tt / ss_hot / ff_cold / sf_cold / fs_cold): bw_min_mhz
-1.751 / 1.759 / 1.540 / 1.556 / 1.713; bw_max_mhz 3.172 / 2.927 / 3.697 / 3.297 / 3.131; peak_max_db
-1.264 / 0.998 / 1.825 / 1.421 / 1.317; cold_start_max_us 8.78 / 8.78 / 8.64 / 8.86 / 9.10; relock_max_us
-0.54 / 0.54 / 1.20 / 1.48 / 0.54 (standby exits after 1 ms to 1 s, also from vctrl at either rail,
-0.54-1.20 µs; sf_cold's 1.48 µs is the in-band ratio change N = 16 → 14, run only where the band's counts
-hold it); spur_dbc -86.57 / -85.46 / -84.45 / -86.76 / -85.21. The bandwidth rows
-miss at ff_cold and sf_cold with R15's count spreads at lock points near the middle-half edges, where the
-ring's local gain is 0.77-0.86 (v25) and 1.13-1.21 (v75) of the v25-v75 chord the trim law uses
-(signoff/pending). Its tables at tt: Icp(1) R / VDD 0.0180, R 17.97 kΩ, C1 29.94 pF, C2 0.542 pF with
+The model (model bench, CI 08:22), by corner (tt / ss_hot / ff_cold / sf_cold / fs_cold): bw_min_mhz
+1.900 / 1.935 / 1.837 / 1.789 / 1.760; bw_max_mhz 3.031 / 3.080 / 3.259 / 3.114 / 3.131; peak_max_db
+1.187 / 0.930 / 1.581 / 1.272 / 1.289; cold_start_max_us 10.48 / 10.56 / 10.58 / 10.76 / 10.48;
+relock_max_us 0.60 / 0.64 / 1.02 / 1.94 / 0.88 (standby exits after 1 ms to 1 s, also from vctrl at either
+rail, and the in-band ratio change where the band's counts hold it); spur_dbc -86.54 / -85.48 / -84.42 /
+-83.84 / -85.24. The trim law takes a third count at v50 and 5/8 of a quadratic's curvature (doc/notes/262),
+at FC_TARGET_HZ 1.8 MHz. Its tables at tt: Icp(1) R / VDD 0.0180, R 17.97 kΩ, C1 29.94 pF, C2 0.542 pF with
 gate loads, reset overlap 207 ps, preset buffer 247 µA.
 
 Jitter, an estimate from sensitivities (ISF) and device noise (.noise), not a noise transient, at
-800 MHz, 10 kHz-25 MHz (model bench, CI 04:04), in ps rms: 6.64 (tt), 7.47 (ss_hot), 7.02 (ff_cold), 7.59
-(sf_cold), 7.70 (fs_cold). By source at tt: ring 5.61, c2d 2.41, bias 1.99, filter R 1.36, pump 0.97,
-reference 0.26; the ring leads at every corner (5.61-6.53). Inside the 12 ps limit, over the 6 ps target;
-the ring's L(1 MHz) is -92.0 to -93.5 dBc/Hz against its -95 dBc/Hz target (jitter bench, scratch,
-2026-12-21). Left out: outbuf, div2, pcount, the detector and supply noise. doc/plots/phase_noise.png
-shows the spectrum by source at tt (jitter bench, `signoff sim signoff/kagero.toml jitter --corner tt`,
-2026-12-21 04:05 UTC: 8.06 ps, with the loop at the code the loop bench would choose, 17.8 uA; the model
-bench's 6.64 ps at tt comes from its own trimmed loop).
+800 MHz, 10 kHz-25 MHz (model bench, CI 08:22), in ps rms: 6.36 (tt), 7.22 (ss_hot), 6.41 (ff_cold), 8.28
+(sf_cold), 7.30 (fs_cold). By source at tt: ring 5.40, c2d 2.29, bias 1.84, filter R 1.31, pump 0.93,
+reference 0.27; the ring leads at every corner (5.31-6.91; at sf_cold c2d 3.66). Inside the 12 ps limit,
+over the 6 ps target; the ring's L(1 MHz) is -92.0 to -93.5 dBc/Hz against its -95 dBc/Hz target (jitter
+bench, scratch, 2026-12-21). Left out: outbuf, div2, pcount, the detector and supply noise.
+doc/plots/phase_noise.png shows the spectrum by source at tt (jitter bench, `make phase-noise`, 2026-12-21
+09:13 UTC: 7.71 ps with the loop at code 11, 19.6 uA, the code the loop bench chooses; the model bench's
+6.36 ps at tt comes from its own trimmed loop and band).
 
-The logic (logic bench, CI 04:04, RTL with the model on the tt tables): 45 cases, 43 pass. The two that
-fail are R18's test as written (band and code as the clean run) at N = 8: with the reference stopped 10
-or 20 cycles in every search and trim window the code is 10 against the clean run's 11; every gapped
-window was discarded and repeated and each repeated count is within one edge of the clean run's
-(r18_gap_n8_10 and r18_gap_n8_20 pass; doc/notes/100). Cold starts at N = 8..16: 7.64-8.78 µs.
+The logic (logic bench, CI 08:22, RTL with the model on the tt tables): 47 cases, 47 pass, among them R18's
+test as written (band and code as the clean run after reference gaps in every window, N = 8 and 16), since
+each count window starts from a divider release (doc/notes/263). Cold starts at N = 8..16: 9.68-10.48 µs.
 
-Planted faults (CI 04:04), each a patch applied to a copy and rerun on its row at every corner:
-bank_bit_open (band_step 0.0012-0.0060 %, limit 1), divider_slow (div_errors 39-40), pump_polarity
-(gain_sign -1) and pfd_no_delay (dead_zone 20 ps) fail their rows at five corners: caught. outbuf_skew
-raises duty_max_pct to 58.32-61.95 % at five corners: caught (its ff_cold run converges since the duty
-deck has rshunt, doc/notes/261; in the run of 03:14 UTC it had no operating point there). search_direction
-(31 of 45 cases fail), trim_ignores_n (10) and lol_not_sticky (6) fail more logic cases than the 2 that
-fail without a fault, and icp_bit_open drops bw_min_mhz to 0.001-0.326 MHz; but
-logic_tests and bandwidth_low fail without the faults too, so signoff counts none of these four as
-caught.
+Planted faults (CI 08:22), each a patch applied to a copy and rerun on its row at every corner, all
+caught: bank_bit_open (band_step -0.041 to -0.0038 %, limit 1), divider_slow (div_errors 39-40),
+pump_polarity (gain_sign -1), pfd_no_delay (dead_zone 20 ps), outbuf_skew (duty_max_pct 58.31-61.95 %)
+and icp_bit_open (bw_min_mhz 0.001-0.515 MHz) at five corners; search_direction (33 of 47 logic cases
+fail), trim_ignores_n (10) and lol_not_sticky (4).
 
-Plots: doc/plots/lock_transient.png (loop bench, `signoff sim signoff/kagero.toml loop --corner tt`,
-2026-12-21: the transistor loop and the sampled model on the run's own tables, 6.7 % apart);
-doc/plots/tuning_curves.png (`make tuning`: vco bench, tt, 2026-12-21 04:05 UTC);
-doc/plots/phase_noise.png (above).
+Plots: doc/plots/lock_transient.png (loop bench at tt, `make loop`: the transistor loop and the sampled
+model on the run's own tables); doc/plots/tuning_curves.png (`make tuning`: vco bench, tt);
+doc/plots/phase_noise.png (above); each caption names its run.
 
 ## How each figure is measured
 
@@ -516,38 +511,48 @@ Each bench measures what it uses itself; benches are run by `signoff sim signoff
 thread a run.
 
 - **vco** (benches/vco.sp; ring_core, c2d, bias): vctrl forced and stepped through (0.25 + j/16) VDD,
-  j = 0..8 (j = 2 v25, 4 v50, 6 v75), one transient a band for all 16 bands. Each step settles 2.5 ns +
-  1.5 nominal band periods, then the frequency is averaged over 4 periods of v(rp) - v(rn); the time step
-  is at most 1/105 of the band's nominal period (at least 51 steps a cycle at the fastest point). Prints
-  f_low_mhz, f_high_mhz, overlap_min_pct (as a share of the faster band's range), mid_low_mhz,
-  mid_high_mhz, mid_overlap_min_pct, band_step_min_pct (at v50), band_800, kvco_800_mhz_v, v800_vdd,
-  i_ring_ma, i_c2d_ma and the table f_b<b>_j<j>. A point not measured inside its step sets every row's
-  figure failing (bad_points). 5 fF a side on rp/rn stands for div2 and outbuf's inputs.
+  j = 0..8 (j = 2 v25, 4 v50, 6 v75), one transient a band for all 16 bands, slowest band first. Each
+  step settles 2.5 ns + 1.5 nominal band periods, then the frequency is averaged over 4 periods of
+  v(rp) - v(rn). Band 15 takes a step of 1/105 of its nominal period and fixed windows; each faster band
+  sizes its windows from the periods just measured on the slower band (x 1.05) and its time step from
+  that band's shortest period, at least 50 steps a cycle, and is run again with the fixed windows or a
+  shorter step when a point is missed or the steps fall short (band_reruns). Prints f_low_mhz,
+  f_high_mhz, overlap_min_pct (as a share of the faster band's range), mid_low_mhz, mid_high_mhz,
+  mid_overlap_min_pct, band_step_min_pct (at v50), band_800, kvco_800_mhz_v, v800_vdd, i_ring_ma, i_c2d_ma,
+  band_reruns and the table f_b<b>_j<j>. A point not measured inside its step sets every row's figure
+  failing (bad_points). 5 fF a side on rp/rn stands for div2 and outbuf's inputs.
 - **divider** (benches/divider.sp; ring_core, c2d, bias, div2, pcount): the ring in band 0 with vctrl at
-  0.75 VDD, its highest frequency; one transient per M = 4..8, 8 checked fb periods after 2 settling ones.
-  A period off by more than one ring period from 2M ring periods, or a missing edge, counts in div_errors.
+  0.75 VDD, its highest frequency; one transient per M = 4..8, 8 checked fb periods after 2 settling ones,
+  each run ending 2 ring periods after the latest allowed 9th fb edge. A period off by more than one ring
+  period from 2M ring periods, or a missing edge, counts in div_errors; hold_first_ns_m<M> in ns.
 - **preset** (benches/preset.sp; bias, cp, lpf, c2d, ring_core in band 15): from standby with C1 at 0 V,
   the sequencer's preset timing: BIAS 25 cycles and the search window at v50, then the trim windows at
-  v25 (approached from above) and v75 (from below), each 6 settle cycles and a count window of 32 or 64
-  cycles. The ring's mean frequency over whole periods in each window against its static frequency with
-  c2d driven at the tap's dc value: freq_err_pct, the largest of the three errors; code_err_pct, the error
-  those window errors put into the trim law's code; trim_err_max_pct; slew_v_us, vctrl's steepest rise
-  from v25 to v75. The model bench runs the same deck for its window errors.
+  v25 (approached from above), v75 (from below) and v50 (from above), each 6 settle cycles and a count
+  window of 32 or 64 cycles. The ring's mean frequency over whole periods in each window against its
+  static frequency (25 periods) with c2d driven at the tap's dc value: freq_err_pct, the largest of the
+  four errors; code_err_pct, the error those window errors put into the trim law's code (lock point at
+  v50); trim_err_max_pct, the largest of the three trim windows'; slew_v_us, vctrl's steepest rise from
+  v25 to v75. The model bench runs the same deck for its window errors.
 - **pfdcp** (benches/pfdcp.sp; pfd, cp, bias, vctrl forced): the pump's net charge in the first reference
-  cycle after each operating point, against phase, at vctrl = 0.25..0.75 VDD (5 points) × codes 4, 8, 15.
-  spe_max_ps is the largest phase of zero net charge (150, the sweep's edge, when no crossing is found);
-  gain_sign +1 when the charge rises with reference lead on every segment; dead_zone_ps from lines through
+  cycle after each operating point, against phase, at vctrl = 0.25..0.75 VDD (5 points) × codes 4, 8, 15,
+  the detector's flip-flops and pfd_wide's latch held by .ic in their states at lock (doc/notes/265).
+  spe_max_ps is the largest phase of zero net charge (150, the sweep's edge, when no crossing is found or
+  the charge falls with phase); gain_sign +1 when the charge rises with reference lead on every segment,
+  -1 at the first segment where it falls; dead_zone_ps from lines through
   ±5 and ±10 ps about the crossing (code 8, v50); mismatch_max_pct and leak_max_na from static states held
   by .ic; icpr_vdd = Icp(8) R / VDD and rho = Icp(1) R / VDD. Repeated pulses (R14): code 15 from v50 with
   the filter on vctrl, one pulse a cycle of 2, 2, 1, 0.5, 0.2, 0.1, -0.1, -0.2, -0.5, -1, -2, -2, 0.1 ns;
   step_charge_err_pct is the largest error of a cycle's charge against code × Iunit × width.
 - **duty** (benches/duty.sp; ring_core, c2d, bias, outbuf into 100 fF): for 400 and 800 MHz the deck finds
   its band (vctrl at both ends of the control range, stepping bands from a first guess) and its vctrl
-  (1/f interpolated between the ends, refined to 0.5 %); after 100 ns for the duty loop to settle, clk_out
-  is timed at VDD/2 over 6 or 10 whole periods. Prints duty_min_pct, duty_max_pct, duty_400_pct,
+  (1/f interpolated inside the bracket of measured points, refined to 0.5 %); after 100 ns for the duty
+  loop to settle, clk_out is timed at VDD/2 over 6 or 10 whole periods, 150 steps a cycle. With no usable
+  edges on clk_out it prints no_edges and duty 0 and 100 %, failing both rows. Prints duty_min_pct,
+  duty_max_pct, duty_400_pct,
   duty_800_pct, f400_mhz and f800_mhz (within 2 % of the target), band and vctrl of each, ibuf_400_ma and
   ibuf_800_ma (outbuf's supply, 100 fF switching included) and cin_ff (input capacitance of rp at the
-  balanced point at 1 GHz). 2 fF a side on rp/rn stands for div2's input.
+  balanced point at 1 GHz: the same buffer, its 1 Ohm links to the ring opened, driven from sources at the
+  ring's common mode). 2 fF a side on rp/rn stands for div2's input.
 - **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference, fed
   through a 100 ps ramp into two kit inverters with 20 fF on their own supply (79 ps rise, 88 ps delay at
   tt). Open-loop secant runs of kagero_osc find the 800 MHz control voltage (within 2 mV), stepping the
@@ -570,10 +575,12 @@ thread a run.
   errors. bw_min_mhz, bw_max_mhz, peak_max_db: for each ratio, every band whose middle half holds the
   target, with the lock point at the target and moved to either middle-half edge, and R15's count
   spreads (Delta 2 high with the code one step low, Delta 2 low with the code one step high), the code
-  from the RTL's trim law, the counts scaled by the preset windows' errors; the z-domain loop at that
+  from the RTL's trim law on the counts at v25, v50 and v75 scaled by the preset windows' errors; the
+  z-domain loop at that
   code, Kvco, R, C1, C2 and reset pulse gives the -3 dB bandwidth and the peaking. cold_start_max_us and
   outside_middle_count: the RTL (Verilator, cocotb) closed around the sampled loop on the corner's tables,
-  reset, RATIO and CTRL.enable for N = 8..16, timed to |phase error| held within 250 ps, with the locked
+  reset, RATIO and CTRL.enable for N = 8..16, timed to |phase error| held within 250 ps (fb's first rise
+  after a divider release half a ring cycle after it, as div2 and pcount give), with the locked
   vctrl against v25..v75. relock_max_us: locked at N = 16, standby of 1 ms, 100 ms and 1 s with the
   table's leakage and with vctrl at 0 V and at VDD, and a one-step ratio change inside the band when the
   counts hold it. spur_dbc: the sampled loop locked at each ratio, the reference-frequency part V1 of
@@ -581,8 +588,10 @@ thread a run.
   in the N = 16 lock's band and control voltage, shaped by that lock's z-domain loop.
 - **jitter** (benches/jitter_meas.py, model/noise.py; bias, ring_core, c2d, pfd, cp, lpf; a datasheet
   bench, the model bench calls the same code): an estimate from sensitivities and device noise, not a
-  noise transient. The ring's impulse sensitivity function from transients of 35 charge kicks on its 17
-  nodes (10 stage outputs, 7 inside the stages), 16 phases a cycle; .noise at 16 points of the cycle with
+  noise transient. The ring's impulse sensitivity function from two transients of 35 charge kicks each on
+  its 17 nodes (10 stage outputs, 7 inside the stages), 8 phases a cycle (Gamma_rms within 2 % of a 16-phase
+  grid's at tt; jitter_ps 7.707 against 7.687, jitter bench, 2026-12-21), one ngspice run at a time;
+  .noise at 8 points of the cycle with
   every ring node held at its value there; flicker through the ISF's mean, white through its rms
   (Hajimiri and Lee). c2d's and the bias's noise referred to vctrl; the pump's noise averaged over the
   reset overlap; the filter R as 4kTR; the reference at -150 dBc/Hz. Each source is shaped by the z-domain
@@ -592,10 +601,10 @@ thread a run.
   spectra for doc/plots/phase_noise.png (`make phase-noise`). Left out: outbuf, div2, pcount, the detector
   and supply noise.
 - **logic** (tests/logic/run_logic.py, command, no corners): reset_icarus (kagero_logic from reset in
-  Icarus, no unknown output) and 44 cocotb cases on Verilator (build/logic/tb_logic, `make logic-sim`),
+  Icarus, no unknown output) and 46 cocotb cases on Verilator (build/logic/tb_logic, `make logic-sim`),
   most closed around the sampled loop on tests/cases/tables_tt.json (the model bench's tables at tt,
   `make tables`), one reference period a step, seed 1: the feedback counters at 15, 25, 50 and 143 MHz
-  over 10^4 windows each; the trim law on 200 rows and at the middle-half edges; the manual path; cold
+  over 10^4 windows each; the trim law on 252 rows (E above, below and at 0, a denominator at or below 0, the ends of the count range) and at the middle-half edges; the manual path; cold
   starts at N = 8..16; lock and loss of lock; a stopped reference and a stopped fb; standby exits;
   reference gaps in the search and trim windows; implausible trim counts; the write rules; ratio changes;
   a temperature ramp; a storm of restarts. Prints one PASS or FAIL line a case, tests and failures.

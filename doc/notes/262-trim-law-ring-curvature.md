@@ -17,5 +17,7 @@ at the first-order lock position. The full quadratic (G = 1) overstates the curv
 where the curve is closer to a cubic; G = 5/8 fits every corner best. FC_TARGET 1.8 MHz. Over the five
 corner tables of that CI run (z-domain loop, counts rounded, R15's spreads: Delta 2 high with the code one
 step low and the reverse), the bandwidth after trim spans 1.760-3.259 MHz, against 1.540-3.697 with the
-chord law (a script over the run's tables.json files, 2026-12-21 06:00 UTC; G 0.5: 1.779-3.426, G 0.75:
-1.737-3.171 at 1.8 MHz). The model bench's own figures after the change are in the README's results.
+chord law (a scratch script over the run's tables.json files, not kept, 2026-12-21 06:00 UTC; G 0.5:
+1.779-3.426, G 0.75: 1.737-3.171 at 1.8 MHz). The model bench on the new law: bw_min_mhz 1.760-1.935,
+bw_max_mhz 3.031-3.259, peak_max_db 0.930-1.581, cold_start_max_us 10.48-10.76 over the five corners
+(.ci/run on a clean clone, 2026-12-21 08:22 UTC).
