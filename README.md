@@ -97,7 +97,9 @@ corners, 23.3). Eight cores were busy throughout and signoff runs the faults' co
 contention is in these figures: the CPU time of the whole `.ci/run`, builds included, was 170.6
 core-minutes (user 10181 s, system 52 s, /usr/bin/time). The loop bench took 5.1 (ss_hot) to 5.9 min a
 corner and 8.7 min at ff_cold, over its 8 (signoff/pending, ci/loop_ff_cold); the model bench 4.4-4.9 min a
-corner and 6.1 at ff_cold, over the plan's 5 (ci/model_ff_cold).
+corner and 6.1 at ff_cold, over the plan's 5 (ci/model_ff_cold). A second clean-clone run of the committed
+tree (started 09:18 UTC, 41.1 min) gave the same verdict and row figures, 183.2 core-minutes (CPU 164.4),
+and the loop 8.2 min at ff_cold.
 
 Planted faults (CI 08:22), each a patch applied to a copy and rerun on its row at every corner, all
 caught: bank_bit_open (band_step -0.041 to -0.0038 %, limit 1), divider_slow (div_errors 39-40),
