@@ -42,22 +42,18 @@ def _fail(msg):
 
 
 def _run(workdir, name, text):
+    """Write NAME.sp, run ngspice on it to the end, return its log; an error in the log fails."""
     workdir = os.path.abspath(workdir)
     path = os.path.join(workdir, name + ".sp")
     with open(path, "w") as f:
         f.write(text)
-    log = open(os.path.join(workdir, name + ".log"), "w")
-    p = subprocess.Popen(["ngspice", "-b", path], cwd=workdir, stdout=log, stderr=subprocess.STDOUT)
-    return _finish(workdir, name, p)
-
-
-def _finish(workdir, name, p):
-    p.wait()
+    with open(os.path.join(workdir, name + ".log"), "w") as log:
+        rc = subprocess.run(["ngspice", "-b", path], cwd=workdir, stdout=log, stderr=subprocess.STDOUT).returncode
     text = open(os.path.join(workdir, name + ".log"), errors="replace").read()
     bad = re.search(r"^\s*(Error|ERROR)\b.*|simulation interrupted|Timestep too small|no simulations run",
                     text, re.M)
-    if p.returncode != 0 or bad:
-        _fail(f"ngspice failed on {name}.sp ({bad.group(0).strip() if bad else 'exit ' + str(p.returncode)})")
+    if rc != 0 or bad:
+        _fail(f"ngspice failed on {name}.sp ({bad.group(0).strip() if bad else 'exit ' + str(rc)})")
     return text
 
 
