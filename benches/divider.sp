@@ -1,7 +1,7 @@
 divider: kagero-clk feedback dividers, M = 4..8, ring at its top, released from div_hold
 
-* sparse solver (no KLU): with KLU the operating point hung at tt (note 041)
-.option method=trap
+* KLU: the operating point held by div_hold converges (note 041)
+.option method=trap klu
 .csparam vddp = {vdd}
 
 * SUPPLIES
@@ -47,16 +47,18 @@ set num_threads=1
 save v(rp) v(rn) v(c2) v(fb) i(vd2) i(vpc)
 * ring period from a short run, to size each M run in ring periods
 * 10 ps: 55 steps a cycle at the fastest ring (ff_cold, 1.8 GHz)
+* rises 3 to 13: 1.8 ns to spare at ss_hot (KLU starts the ring a period later)
 tran 10p 14n
 let vdv = vddp
 let vh = vdv/2
 set vhalf = "$&vh"
-meas tran tra when v(rp)=v(rn) rise=5
-meas tran trb when v(rp)=v(rn) rise=15
+meas tran tra when v(rp)=v(rn) rise=3
+meas tran trb when v(rp)=v(rn) rise=13
 let tr0v = (trb - tra)/10
 set tr0 = "$&tr0v"
 set errs = 0
-set kper = 8
+* 3 checked periods: each starts from the same loaded count
+set kper = 3
 set fmin = 1
 set fmax = 0
 set m = 4
@@ -138,8 +140,15 @@ while $m <= 8
   let etot = $errs + nerr
   set errs = "$&etot"
   if $m = 8
-    meas tran i_d2 avg i(vd2) from=$&ra to=$&rb
-    meas tran i_pc avg i(vpc) from=$&ra to=$&rb
+    * supply currents over whole fb periods, else over the ring window
+    let tia = ra
+    let tib = rb
+    if np > 0
+      let tia = t1
+      let tib = tprev
+    end
+    meas tran i_d2 avg i(vd2) from=$&tia to=$&tib
+    meas tran i_pc avg i(vpc) from=$&tia to=$&tib
     let idd_div2_ua = -i_d2*1e6
     let idd_pcount_ua = -i_pc*1e6
     echo "idd_div2_ua = $&idd_div2_ua"

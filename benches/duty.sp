@@ -137,8 +137,8 @@ foreach kk 0 1
     alterparam bit1 = $&x1
     alterparam bit2 = $&x2
     alterparam bit3 = $&x3
-    * each end: 1 ns + 6 periods of a ring 1.8x slower
-    let tsgv = 1e-9 + 6*1.8/ftv
+    * each end: 1 ns + 4 periods of a ring 1.8x slower
+    let tsgv = 1e-9 + 4*1.8/ftv
     let tmx = 1/(1.8*ftv)/50
     let tstop = 2*tsgv
     alterparam va = $&v25
@@ -150,20 +150,20 @@ foreach kk 0 1
     let tb = 0
     let tc = 0
     let te = 0
-    * 2 periods at each end
+    * one period at each end, crossing 1 to 3
     let t1 = 1e-9 + 2*1.8/ftv
     let t2 = tsgv + 0.5e-9 + 2*1.8/ftv
-    meas tran ta when v(rp)=v(rn) rise=1 td=$&t1 > /dev/null
-    meas tran tb when v(rp)=v(rn) rise=3 td=$&t1 > /dev/null
-    meas tran tc when v(rp)=v(rn) rise=1 td=$&t2 > /dev/null
-    meas tran te when v(rp)=v(rn) rise=3 td=$&t2 > /dev/null
+    meas tran ta when v(rp)=v(rn) cross=1 td=$&t1 > /dev/null
+    meas tran tb when v(rp)=v(rn) cross=3 td=$&t1 > /dev/null
+    meas tran tc when v(rp)=v(rn) cross=1 td=$&t2 > /dev/null
+    meas tran te when v(rp)=v(rn) cross=3 td=$&t2 > /dev/null
     let w[1] = 0
     let w[2] = 0
     if (ta gt 0) & (tb gt ta) & (tb lt tsgv)
-      let w[1] = 2/(tb - ta)
+      let w[1] = 1/(tb - ta)
     end
     if (tc gt 0) & (te gt tc)
-      let w[2] = 2/(te - tc)
+      let w[2] = 1/(te - tc)
     end
     if (w[1] gt 0) & (ftv lt w[1]) & (w[0] lt 15)
       let w[0] = w[0] + 1
@@ -191,17 +191,18 @@ foreach kk 0 1
     let tsgv = 1
     alterparam tsg = $&tsgv
     let tmx = 1/(1.5*ftv)/50
-    let tstop = 1e-9 + 6/ftv
+    let tstop = 1e-9 + 4/ftv
     reset
     tran $&tmx $&tstop 0 $&tmx
     let ta = 0
     let tb = 0
+    * one period, crossing 1 to 3
     let t1 = 1e-9 + 2/ftv
-    meas tran ta when v(rp)=v(rn) rise=1 td=$&t1 > /dev/null
-    meas tran tb when v(rp)=v(rn) rise=3 td=$&t1 > /dev/null
+    meas tran ta when v(rp)=v(rn) cross=1 td=$&t1 > /dev/null
+    meas tran tb when v(rp)=v(rn) cross=3 td=$&t1 > /dev/null
     let w[4] = 0
     if (ta gt 0) & (tb gt ta)
-      let w[4] = 2/(tb - ta)
+      let w[4] = 1/(tb - ta)
     end
     if abs(w[4]/ftv - 1) lt 0.005
       break
@@ -218,12 +219,12 @@ foreach kk 0 1
     end
   end
   * DUTY RUN
-  * after 100 ns (loop tau ~ 30 ns), 6 or 10 periods at vdd/2
+  * after 100 ns (loop tau ~ 30 ns), 6 periods at vdd/2 (cycle to cycle +-0.005 %)
   * 150 steps a cycle: duty within 0.012 % of 200 steps' (tt 800 MHz, ss_hot 400 MHz)
   let vcv = w[3]
   alterparam va = $&vcv
   alterparam vb = $&vcv
-  let ncy = 6 + 4*$kk
+  let ncy = 6
   let tst = 100e-9
   let tmx = 1/ftv/150
   let tstop = tst + (ncy + 2)/ftv

@@ -29,7 +29,8 @@ W_KICK = 20e-12     # triangle base, 1.6 % of a cycle
 M_KICK = 3          # cycles from kick to kick
 G_KICK = 1.5        # cycles left out after a kick (the amplitude recovers within one)
 T_SETTLE = 20e-9    # start-up and settling of c2d and the ring
-STEPS = 200         # trap steps a cycle
+STEPS = 100         # trap steps a cycle, the unkicked run too (doc/notes/280)
+T_NOM = 1 / 800e6   # the cycle the step is set from
 N_TRAN = 2          # kick transients of 35 kicks, one after another (one ngspice at a time a run folder)
 
 # NOISE GRID
@@ -164,7 +165,7 @@ def _prerun(osc, t_stop):
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran {t_stop / 6400:.4e} {t_stop:.4e} 0 {t_stop / 6400:.4e}
+tran {T_NOM / STEPS:.4e} {t_stop:.4e} 0 {T_NOM / STEPS:.4e}
 wrdata pre.txt {save}
 quit 0
 .endc
@@ -489,7 +490,7 @@ def nbias_gain(workdir, osc):
         text = osc.replace(ring, ring.replace(" nbias ", " nbr ") + f"\nVnbr nbr nbias {dv}") + f"""
 .control
 set num_threads=1
-tran 5p 35n 0 5p
+tran 10p 35n 0 10p
 meas tran ta when v(rp)=v(rn) rise=16
 meas tran tb when v(rp)=v(rn) rise=26
 echo "per $&ta $&tb"
@@ -567,7 +568,7 @@ Vfb fb 0 PULSE(0 {vdd} 2n 20p 20p 2.48n 5n)
 Xpfd ref fb pu pub pdn pdnb pwide vdd 0 pfd
 .control
 set num_threads=1
-tran 2p 15n 0 2p
+tran 5p 15n 0 5p
 meas tran tur when v(pu)={vdd / 2} rise=1 td=11.5n
 meas tran tuf when v(pu)={vdd / 2} fall=1 td=11.5n
 meas tran tdr when v(pdn)={vdd / 2} rise=1 td=11.5n
@@ -579,8 +580,8 @@ quit 0
 """
 
 
-def loop_noise(workdir, header, netlist, vdd, vctrl, k_in):
-    """Pump current noise for codes 1..15 (A^2/Hz, both sources on), c2d and bias noise referred to vctrl
+def loop_noise(workdir, header, netlist, vdd, vctrl, k_in, codes=range(1, 16)):
+    """Pump current noise for the given codes (A^2/Hz, both sources on), c2d and bias noise referred to vctrl
     (V^2/Hz), the filter resistor's 4kTR (V^2/Hz) and R, the detector's reset overlap t_on.
 
     Referred to vctrl: out = K_ap v(ap) + K_an v(an) + K_nb v(nbias) is the ring's frequency (rad/s) as the
@@ -596,7 +597,8 @@ def loop_noise(workdir, header, netlist, vdd, vctrl, k_in):
             "ac lin 1 1e9 1e9", "let zi = imag(v(vz))", "echo \"zhi $&zi\"",
             "alter vcp acmag = 1", "ac lin 1 1e7 1e7", "let yc = imag(i(vvc))", "let yp = imag(i(vcp))",
             "echo \"cg $&yc $&yp\"", "alter vcp acmag = 0"]
-    for code in range(1, 16):
+    codes = list(codes)
+    for code in codes:
         body += [f"alter vi{k} dc = {((code >> k) & 1) * vdd}" for k in range(4)]
         body += ["alter vdn dc = 0", "alter vdnb dc = " + str(vdd), "op", f"echo \"icp {code} $&i(vcp)\"",
                  f"alter vdn dc = {vdd}", "alter vdnb dc = 0",
@@ -624,7 +626,7 @@ quit 0
     yc, yp = map(float, re.search(r"^cg (\S+) (\S+)$", log, re.M).groups())
     c_gate = abs(yc + yp) / (2 * math.pi * 1e7)
     icp = {int(a): float(b) for a, b in re.findall(r"^icp (\d+) (\S+)$", log, re.M)}
-    if len(icp) != 15 or not 50e-12 < t_on < 2e-9:
+    if sorted(icp) != codes or not 50e-12 < t_on < 2e-9:
         _fail(f"pump currents or reset overlap not measured (t_on = {t_on})")
     v = _raw_ascii(os.path.join(workdir, "vctrl.raw"))
     f = v["frequency"]
@@ -637,19 +639,20 @@ quit 0
     tot = v["onoise_spectrum"] ** 2
     share = {k: np.where(tot > 0, g / tot, 0) for k, g in groups.items()}
     r = _raw_ascii(os.path.join(workdir, "filt.raw"))
-    cp = np.array([_raw_ascii(os.path.join(workdir, f"cp{c}.raw"))["onoise_spectrum"] ** 2 for c in range(1, 16)])
+    cp = np.array([_raw_ascii(os.path.join(workdir, f"cp{c}.raw"))["onoise_spectrum"] ** 2 for c in codes])
     sel = f <= F_TOP * 1.001
     if not all(np.all(np.isfinite(x)) for x in [s_vc, cp] + list(share.values())):
         _fail("a pump, c2d or bias noise spectrum is not a number")
     return {"f": f[sel], "vctrl": s_vc[sel], "vctrl_c2d": (s_vc * share["c2d"])[sel],
             "vctrl_bias": (s_vc * share["bias"])[sel], "kvco_isf": abs(kvc) / (2 * math.pi),
             "r": float(r["onoise_spectrum"][0] ** 2), "R": R, "C1": C1, "C2": C2, "c_gate": c_gate, "t_on": t_on,
-            "icp_code": list(range(1, 16)), "icp_a": [icp[c] for c in range(1, 16)], "icp": cp[:, sel]}
+            "icp_code": codes, "icp_a": [icp[c] for c in codes], "icp": cp[:, sel]}
 
 
-def measure(workdir, header, netlist, vdd, band, vctrl):
-    """Noise sources of the loop at 800 MHz (band, vctrl given): the ring's free-running L(f) (dBc/Hz as a
-    ratio, 1/Hz), the pump's current noise (A^2/Hz, both sources on, codes 1..15), c2d and bias noise
+def measure(workdir, header, netlist, vdd, band, vctrl, code):
+    """Noise sources of the loop at 800 MHz (band, vctrl and pump code given): the ring's free-running L(f)
+    (dBc/Hz as a ratio, 1/Hz), the pump's current noise (A^2/Hz, both sources on, the code and its two
+    neighbours, among which the noise shaping takes the one nearest the loop's Icp), c2d and bias noise
     referred to vctrl (V^2/Hz), the filter resistor's 4kTR (V^2/Hz); with the ISF, the ring's frequency,
     the gain the ISF predicts, the reset overlap and the simulation time (s)."""
     t0 = time.time()
@@ -664,7 +667,7 @@ def measure(workdir, header, netlist, vdd, band, vctrl):
     k_in = dict(ring["k_in"])
     k_in["nbias"] = nbias_gain(workdir, osc)
     tp.append(time.time())
-    lp = loop_noise(workdir, header, netlist, vdd, vctrl, k_in)
+    lp = loop_noise(workdir, header, netlist, vdd, vctrl, k_in, range(max(1, code - 1), min(15, code + 1) + 1))
     tp.append(time.time())
     if not np.allclose(ring["f"], lp["f"]):
         _fail("the ring's and the loop's noise grids differ")
@@ -761,12 +764,12 @@ def main():
     hdr, net = os.path.abspath(env["HEADER"]), os.path.abspath(env["NETLIST"])
     v800, kvco = find_v800(wd, hdr, net, vdd, band)
     t_find = time.time() - t0
-    src = measure(wd, hdr, net, vdd, band, v800)
     # the loop at this corner: the trim law's code for the target crossover, the filter as measured,
     # C2 with the gate loads of c2d and pump on vctrl
     k = pkg_constants()
     code = int(min(15, max(1, round(2 * math.pi * N_OUT * k["FC_TARGET_HZ"] / (k["RHO"] * vdd * kvco)))))
-    Icp = src["icp_a"][code - 1]
+    src = measure(wd, hdr, net, vdd, band, v800, code)
+    Icp = src["icp_a"][src["icp_code"].index(code)]
     p = LoopParams(N=N_OUT, Icp=Icp, R=src["R"], C1=src["C1"], C2=src["C2"] + src["c_gate"], Kvco=kvco,
                    Tref=20e-9, t_rst=src["t_on"])
     rms, per, fj, S = jitter_ps(src, p, spectra=True)

@@ -3,6 +3,7 @@ import json
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -24,8 +25,15 @@ T_REF_EDGE = 100e-12      # the reference source's ramp, before its driver
 BAND800 = {"tt": 2, "ss_hot": 0, "ff_cold": 4, "sf_cold": 2, "fs_cold": 1}
 T_STOP = 800e-9           # 40 reference cycles
 PREAMBLE = 5e-9           # spacing of the preamble reference edges
-T_SEARCH = 40e-9          # length of a secant or gain pre-run (frequency over 25-40 ns)
-T_EDGE = 80e-9            # length of the open run at V800, which gives the feedback edges
+# Every deck's largest step, 25 a ring cycle at 800 MHz: the ring's own frequency falls with its square (-0.4 %
+# at 50 ps, -0.1 % at 25 ps, against 12.5 ps), alike in every run, so V800 moves with it (+6 mV at tt) and the
+# closed run starts at its own lock point; the closed run 20 % cheaper than at 25 ps (doc/notes/270)
+TMAX = 50e-12
+T_RING = 30e-9            # length of a ring run (kagero_osc from its operating point)
+T_RING_SETTLE = 12.5e-9   # ring runs: frequency from this long after the ring's swing is up to the end
+T_EDGE = 58e-9            # the open run at V800: through the first feedback edge that can close (34-54 ns)
+# V800 of the first pair, x VDD: 800 MHz in BAND800's band in the same vco bench table
+V800_GUESS = {"tt": 0.558, "ss_hot": 0.476, "ff_cold": 0.532, "sf_cold": 0.523, "fs_cold": 0.460}
 VEC = os.path.join(ROOT, "tests/cases/loop_preset.vec")
 COSIM_SO = os.path.join(ROOT, "build/cosim/kagero_cosim.so")
 
@@ -118,19 +126,10 @@ def bus_source(times, wr):
     return "\n".join(lines) + "\n"
 
 
-# The loop decks differ only in the instance: the closed run and the open run at V800 hold kagero_top; the
-# secant and gain runs hold kagero_osc, the oscillator and feedback path alone, three times faster to
-# simulate: with the pump off, the detector and pump bear on vctrl only through the code write's kick
-# (doc/notes/004, 200). Node names follow the instance.
+# The closed run and the open run at V800 hold kagero_top with the logic; node names follow the instance.
 CLOSED = {"inst": """Xtop ref_clk clk_out fb_clk pfd_wide vc_lo vc_hi band0 band1 band2 band3 icp0 icp1 icp2 icp3
 + msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd div_hold dll_vbn dll_ap dll_an vdd 0 kagero_top""",
           "vctrl": "xtop.vctrl", "vcz": "xtop.vcz", "osc": "xtop.xosc", "net": "xtop."}
-OPEN = {"inst": """Xosc pd band0 band1 band2 band3 msel0 msel1 msel2 vctrl vcz fb_clk clk_out div_hold dll_vbn dll_ap dll_an pbias
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 kagero_osc
-* the detector's outputs into the logic, held low: the pump is off and no detector is simulated
-Vwide pfd_wide 0 0
-Vlo vc_lo 0 0
-Vhi vc_hi 0 0""", "vctrl": "vctrl", "vcz": "vcz", "osc": "xosc", "net": ""}
 
 
 def ladder_nodeset(xbias, net):
@@ -147,8 +146,30 @@ def ladder_nodeset(xbias, net):
                      for i in range(0, len(nodes), 8))
 
 
+def tran_control(name, save, t_stop):
+    """The control section of a transient deck: the saved vectors written to NAME.txt."""
+    vecs = " ".join(save)
+    return f""".control
+set wr_singlescale
+set wr_vecnames
+save {vecs}
+tran 5p {t_stop:.4e} 0 {TMAX:.4e}
+wrdata {name}.txt {vecs}
+quit 0
+.endc
+.end
+"""
+
+
+def write_deck(name, text):
+    path = os.path.join(DIR, f"{name}.sp")
+    with open(path, "w") as f:
+        f.write(text)
+    return path
+
+
 def deck(name, loop, vc0, edges, times, wr, t_stop, save):
-    """Write a closed-loop (loop = CLOSED) or open-loop (loop = OPEN) deck."""
+    """Write a deck of kagero_top with the logic: the closed run, or with the 'open' writes alone the open run."""
     src = os.path.join(DIR, f"{name}.bus")
     with open(src, "w") as f:
         f.write(bus_source(times, wr))
@@ -181,20 +202,34 @@ Cout clk_out 0 100f
 * the operating point starts it in state 0 (any state is reached within 8 clocks)
 .ic v({pc}.qd0)=0 v({pc}.qd1)=0 v({pc}.qd2)=0
 {ladder_nodeset(loop["osc"] + ".xbias", loop["net"])}
-.control
-set wr_singlescale
-set wr_vecnames
-save {' '.join(save)}
-tran 5p {t_stop:.4e} 0 25p
-wrdata {name}.txt {' '.join(save)}
-quit 0
-.endc
-.end
-"""
-    path = os.path.join(DIR, f"{name}.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    return path
+{tran_control(name, save, t_stop)}"""
+    return write_deck(name, text)
+
+
+def ring_deck(name, vc0, band, t_stop):
+    """An open run of kagero_osc alone, its pins from sources: no logic, reference, detector or pump, which
+    bear on vctrl with the pump off only through the code write's kick (doc/notes/004, 200). The operating
+    point has every band bit low, as the logic's reset leaves them, and the band's bits step in at 0.5 ns."""
+    msel = (N - 8) // 2
+    pins = [f"Vb{k} band{k} 0 " + ("PWL(0 0 0.5n 0 0.55n {vdd})" if band >> k & 1 else "0") for k in range(4)]
+    pins += [f"Vm{k} msel{k} 0 " + ("{vdd}" if msel >> k & 1 else "0") for k in range(3)]
+    text = f"""kagero-clk loop: {name}
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/blocks/kagero_top.spice
+.options method=trap reltol=1e-3 rshunt=1e12 klu
+Vdd vdd 0 {{vdd}}
+{chr(10).join(pins)}
+Vpd pd 0 0
+Vhold div_hold 0 0
+Xosc pd band0 band1 band2 band3 msel0 msel1 msel2 vctrl vcz fb_clk clk_out div_hold dll_vbn dll_ap dll_an pbias
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 kagero_osc
+Cout clk_out 0 100f
+.ic v(vctrl)={vc0:.6f} v(vcz)={vc0:.6f}
+.ic v(xosc.xpcount.qd0)=0 v(xosc.xpcount.qd1)=0 v(xosc.xpcount.qd2)=0
+{ladder_nodeset("xosc.xbias", "")}
+{tran_control(name, ["v(xosc.rp)", "v(xosc.rn)", "v(vctrl)"], t_stop)}"""
+    return write_deck(name, text)
 
 
 def logic_block(bus_file):
@@ -215,14 +250,21 @@ alogic [d_hi d_lo d_wide d_fb re we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 addr3 addr2 
 .model logicm d_cosim(simulation="{COSIM_SO}" delay=100p)
 aout [q_band0 q_band1 q_band2 q_band3 q_icp0 q_icp1 q_icp2 q_icp3 q_msel0 q_msel1 q_msel2 q_cp_en q_preset
 +  q_vs0 q_vs1 q_vs2 q_vs3 q_vs4 q_pd q_div_hold]
-+ [band0 band1 band2 band3 icp0 icp1 icp2 icp3 msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd div_hold] dacm
-.model dacm dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)"""
++ [band0 band1 band2 band3 icp0 icp1 icp2 icp3 msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd_logic div_hold] dacm
+.model dacm dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
+* bias on from the operating point: the run starts from the preset state, not from a reset (the logic's
+* pd is high in reset and low from its first reference edge; no write here sets standby)
+Vpd pd 0 0"""
 
 
 def run(path):
     log = path[:-3] + ".log"
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     with open(log, "w") as f:
         r = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=f, stderr=subprocess.STDOUT)
+    # CPU seconds of each deck, in run order
+    with open(os.path.join(DIR, "loop_cpu.txt"), "a") as f:
+        f.write(f"{os.path.basename(path)} {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu:.1f}\n")
     text = open(log, errors="replace").read()
     if r.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|Timestep too small", text, re.M | re.I):
         fail(f"ngspice failed on {os.path.basename(path)} (see {log})")
@@ -242,10 +284,10 @@ def crossings(t, v, level, rising=True):
     return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
 
 
-def ring_freq(d, osc, t0, t1):
+def ring_freq(d, osc, t0, t1, n_min=8):
     e = crossings(d["time"], d[f"v({osc}.rp)"] - d[f"v({osc}.rn)"], 0.0)
     e = e[(e >= t0) & (e <= t1)]
-    if len(e) < 8:
+    if len(e) < n_min:
         fail(f"the ring gave {len(e)} edges in {t0 * 1e9:.0f}-{t1 * 1e9:.0f} ns")
     return (len(e) - 1) / (e[-1] - e[0])
 
@@ -255,19 +297,30 @@ def mean_over(t, v, t0, t1):
     return np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0])
 
 
-def prerun(loop, vc, band, icp, tag, t_stop):
-    """Open loop (pump off): the ring's frequency f and the mean vctrl over 25 ns to the end, vctrl's
-    largest move from its .ic, and the feedback and reference edges."""
+def prerun(vc, band, icp, tag, t_stop):
+    """The open run of kagero_top (pump off): vctrl's largest move from its .ic, and the feedback and
+    reference edges."""
     wr = writes({"open"}, band, icp)
     edges = ref_edges(len(wr), None)
-    osc, vn = loop["osc"], f"v({loop['vctrl']})"
-    p = deck(f"pre_{tag}", loop, vc, edges, write_times(len(wr), None), wr, t_stop,
-             [f"v({osc}.rp)", f"v({osc}.rn)", "v(fb_clk)", "v(ref_clk)", vn])
+    vn = f"v({CLOSED['vctrl']})"
+    p = deck(f"pre_{tag}", CLOSED, vc, edges, write_times(len(wr), None), wr, t_stop,
+             [f"v({CLOSED['osc']}.rp)", f"v({CLOSED['osc']}.rn)", "v(fb_clk)", "v(ref_clk)", vn])
     d = run_tran(p)
     t = d["time"]
-    return {"f": ring_freq(d, osc, 25e-9, t_stop), "v": mean_over(t, d[vn], 25e-9, t_stop),
-            "v_dev": float(np.max(np.abs(d[vn] - vc))),
-            "fb": crossings(t, d["v(fb_clk)"], 0.5 * VDD), "ref": d["v(ref_clk)"], "t": t, "edges": edges}
+    return {"v_dev": float(np.max(np.abs(d[vn] - vc))), "fb": crossings(t, d["v(fb_clk)"], 0.5 * VDD),
+            "ref": d["v(ref_clk)"], "t": t, "edges": edges}
+
+
+def ring_run(vc, band, tag):
+    """The ring alone (ring_deck): its frequency f and the mean vctrl v from T_RING_SETTLE after its swing
+    first reaches 0.9 of its largest to the end (the ring starts from its operating point in 5-10 ns, and
+    its frequency then eases by 0.015 % over the next 10 ns, tt)."""
+    d = run_tran(ring_deck(f"ring_{tag}", vc, band, T_RING))
+    t, dv = d["time"], np.abs(d["v(xosc.rp)"] - d["v(xosc.rn)"])
+    t0 = t[np.argmax(dv >= 0.9 * dv.max())] + T_RING_SETTLE
+    if t0 > T_RING - 6e-9:
+        fail(f"the ring ({tag}) started at {(t0 - T_RING_SETTLE) * 1e9:.1f} ns, too late for a 6 ns window")
+    return {"f": ring_freq(d, "xosc", t0, T_RING, 5), "v": mean_over(t, d["v(vctrl)"], t0, T_RING)}
 
 
 def trim_constants():
@@ -476,32 +529,30 @@ def model_pe(path, band, icp, v0, pe0, n):
         fail(f"the model failed on {path} ({type(e).__name__}: {e}): agree_err_pct can't be measured")
 
 
-def secant(band):
-    """V800 in band by the secant rule (kagero_osc, pump off) from v50 and a first step sized by the first
-    hand estimate of the gain (356 MHz/V), until within 5 mV of 800 MHz by the latest slope k:
-        v(i+1) = v(i) + (800 MHz - f(i)) / k,   k = (f(i) - f(i-1)) / (v(i) - v(i-1)),  v in 0.25-0.75 VDD
-    side = -1 when 800 MHz lies beyond the range's fast end (a faster band, one lower), +1 beyond its slow end."""
-    pts = []
-
-    def at(v, i):
-        p = prerun(OPEN, v, band, 8, f"s{band}_{i}", T_SEARCH)
-        pts.append((p["v"], p["f"]))
-        return p["f"]
-    v0 = 0.5 * VDD
-    f0 = at(v0, 0)
-    v1 = min(max(v0 + (F_TARGET - f0) / 356e6, 0.25 * VDD), 0.75 * VDD)
-    f1 = at(v1, 1)
-    for it in range(8):
-        if f1 == f0:
-            fail("the ring's frequency does not move with vctrl")
-        k = (f1 - f0) / (v1 - v0)
-        if abs(F_TARGET - f1) <= abs(k) * 5e-3:
-            return {"v": v1, "k": k, "pts": pts, "side": 0}
-        v2 = min(max(v1 + (F_TARGET - f1) / k, 0.25 * VDD), 0.75 * VDD)
-        if v2 == v1:
-            return {"v": v1, "k": k, "pts": pts, "side": -1 if f1 < F_TARGET else 1}
-        v0, f0, v1, f1 = v1, f1, v2, at(v2, it + 2)
-    fail(f"the secant search did not reach 800 MHz in band {band} (last {v1:.4f} V, {f1 / 1e6:.2f} MHz)")
+def search(band, vg):
+    """V800 in band from pairs of ring runs (kagero_osc, pump off), the first at vg -+ 10 mV, by the pair's line
+        V800 = v_a + (800 MHz - f_a) / k,   k = (f_b - f_a) / (v_b - v_a),
+    until V800 lies within 5 mV of the pair's centre; else one run more, mirroring about V800 the point of the
+    pair nearest it of those 10 mV or more away (a new pair 20-40 mV wide), at most six runs. Kvco is the last
+    pair's k. side = -1 when V800 lies beyond 0.75 VDD (a faster band, one lower), +1 below 0.25 VDD."""
+    lo, hi = 0.25 * VDD + 0.01, 0.75 * VDD - 0.01
+    vg = min(max(vg, lo), hi)
+    pair = [ring_run(vg + dv, band, f"{band}_{x}") for dv, x in ((-0.01, "0"), (0.01, "1"))]
+    pts = list(pair)
+    for i in range(2, 7):
+        pa, pb = sorted(pair, key=lambda p: p["v"])
+        k = (pb["f"] - pa["f"]) / (pb["v"] - pa["v"])
+        if k <= 0:
+            fail(f"Kvco in band {band} is {k / 1e6:.1f} MHz/V near {pa['v']:.4f} V: vctrl up must make the ring faster")
+        v800 = pa["v"] + (F_TARGET - pa["f"]) / k
+        side = -1 if v800 > 0.75 * VDD else 1 if v800 < 0.25 * VDD else 0
+        if side or abs(v800 - 0.5 * (pa["v"] + pb["v"])) <= 5e-3:
+            return {"v": v800, "k": k, "pts": [(p["v"], p["f"]) for p in pts], "side": side}
+        if i < 6:
+            p = min((p for p in pair if abs(p["v"] - v800) >= 0.0099), key=lambda p: abs(p["v"] - v800))
+            pair = [p, ring_run(min(max(2 * v800 - p["v"], lo), hi), band, f"{band}_{i}")]
+            pts.append(pair[1])
+    fail(f"the pairs did not close on 800 MHz in band {band} (last V800 {v800:.4f} V)")
 
 
 def main():
@@ -518,55 +569,50 @@ def main():
 
     # BAND AND V800
     # from the vco bench's band at the corner, a band a step towards one whose middle half (v25-v75, taps
-    # 0.375-0.625 VDD) holds V800, at most three steps; of the bands tried, the one with V800 nearest v50
+    # 0.375-0.625 VDD) holds V800, at most three steps; of the bands tried, the one with V800 nearest v50.
+    # kagero_osc alone: with the pump in, its code write drives a settling current into vctrl through R
+    # while C1 stays, which biased V800 by 9 mV at tt (doc/notes/004, 200).
     tried = {}
-    band = BAND800[corner]
+    band, vg = BAND800[corner], V800_GUESS[corner] * VDD
     for _ in range(4):
-        sc = secant(band)
+        sc = search(band, vg)
         tried[band] = sc
         step = sc["side"] or (-1 if sc["v"] > 0.625 * VDD else 1 if sc["v"] < 0.375 * VDD else 0)
         if step == 0 or not 0 <= band + step <= 15 or band + step in tried:
             break
+        # a band step is 4.4-5.1 % of the frequency (vco bench)
+        vg = sc["v"] + step * 0.045 * F_TARGET / sc["k"]
         band += step
     ok = {b: sc for b, sc in tried.items() if sc["side"] == 0}
     if not ok:
         fail(f"no control voltage in 0.25-0.75 VDD gives 800 MHz in bands {sorted(tried)}")
     BAND = min(ok, key=lambda b: abs(ok[b]["v"] - 0.5 * VDD))
-    v1, ring = ok[BAND]["v"], list(ok[BAND]["pts"])
-
-    # GAIN RUNS
-    # Kvco from V -+ 10 mV about the secant's answer, V800 where their line gives 800 MHz (1/f is linear in
-    # vctrl within a band). kagero_osc, as the secant: with the pump in, its code write drives a settling
-    # current into vctrl through R while C1 stays, which biased V800 by 9 mV at tt (doc/notes/004, 200).
-    pa = prerun(OPEN, v1 - 0.01, BAND, 8, "ka", T_SEARCH)
-    pb = prerun(OPEN, v1 + 0.01, BAND, 8, "kb", T_SEARCH)
-    fa, fb = pa["f"], pb["f"]
-    kvco = (fb - fa) / (pb["v"] - pa["v"])
-    if kvco <= 0:
-        fail(f"Kvco near 800 MHz is {kvco / 1e6:.1f} MHz/V: vctrl up must make the ring faster")
-    ring += [(pa["v"], fa), (pb["v"], fb)]
-    v800 = pa["v"] + (F_TARGET - fa) / kvco
-    if abs(v800 - v1) > 0.02:
-        fail(f"the gain runs put V800 at {v800:.4f} V, more than 20 mV from the secant's {v1:.4f} V")
+    v800, kvco, ring = ok[BAND]["v"], ok[BAND]["k"], list(ok[BAND]["pts"])
     icp = pump_code(kvco)
 
     # LOOP-CLOSING EDGE
     # the feedback edges of an open run at V800 of the whole kagero_top with the closed run's code, which the
     # closed run repeats up to its closing edges (doc/notes/008); its reference edges give the driver's delay,
     # by which the closing source edges come early
-    pk = prerun(CLOSED, v800, BAND, icp, "k800", T_EDGE)
-    d_ref, ref_rise = ref_driver(pk)
-    fbe = pk["fb"]
     n_open = len(writes({"open"}, BAND, icp))
     t_open_end = ref_edges(n_open, None)[-1]
-    cand = [t for t in fbe if t - PE0 - 5e-9 > t_open_end + 2e-9]
-    if len(cand) < 2:
+    for t_edge in (T_EDGE, T_EDGE + TREF):
+        pk = prerun(v800, BAND, icp, "k800", t_edge)
+        fbe = pk["fb"]
+        cand = [t for t in fbe if t - PE0 - 5e-9 > t_open_end + 2e-9]
+        if not cand:
+            continue
+        t_close = cand[0] - PE0
+        prev = fbe[fbe < cand[0]]
+        if len(prev) and prev[-1] > t_close - 5e-9 - 0.5e-9:
+            # keep the two closing reference edges free of feedback edges: take the next one
+            if len(cand) < 2:
+                continue
+            t_close = cand[1] - PE0
+        break
+    else:
         fail("too few feedback edges after the open writes in the run at V800")
-    t_close = cand[0] - PE0
-    prev = fbe[fbe < cand[0]]
-    if len(prev) and prev[-1] > t_close - 5e-9 - 0.5e-9:
-        # keep the two closing reference edges free of feedback edges: take the next one
-        t_close = cand[1] - PE0
+    d_ref, ref_rise = ref_driver(pk)
 
     # CLOSED LOOP
     wr = writes({"open", "close"}, BAND, icp)
@@ -625,7 +671,7 @@ def main():
     v_lo = max(vrun.min() - 0.02, 0.2 * VDD)
     v_hi = min(vrun.max() + 0.02, 0.8 * VDD)
     for tag, v in (("lo", v_lo), ("hi", v_hi)):
-        p = prerun(OPEN, v, BAND, icp, f"r{tag}", T_SEARCH)
+        p = ring_run(v, BAND, f"{BAND}_{tag}")
         ring.append((p["v"], p["f"]))
     v_lock = float(vct[-1])
     pump = pump_filter(icp, v_lo, v_hi, v_lock)

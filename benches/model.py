@@ -638,8 +638,8 @@ def relocks():
 
 
 def jitter(tab, band, code, vctrl):
-    """JITTER's sources at 800 MHz in the band and at the control voltage of the N = 16 lock, shaped by
-    the z-domain loop of that lock."""
+    """JITTER's sources at 800 MHz in the band, at the control voltage and the pump code of the N = 16
+    lock, shaped by the z-domain loop of that lock."""
     import importlib.util
     from model import zdomain
     src = os.path.join(ROOT, "benches/jitter_meas.py")
@@ -650,7 +650,7 @@ def jitter(tab, band, code, vctrl):
     spec.loader.exec_module(jm)
     from model import noise
     try:
-        sources = jm.measure(os.path.join(DIR, "jitter"), HEADER, NETLIST, VDD, band, vctrl)
+        sources = jm.measure(os.path.join(DIR, "jitter"), HEADER, NETLIST, VDD, band, vctrl, code)
     except RuntimeError as e:
         fail(f"the jitter sources could not be measured: {e}")
     iu, idn = tab.icp(code, vctrl)

@@ -35,19 +35,19 @@ Vb3 b3 0 {bit3*vdd}
 
 * STEP TIMING
 * pb: nominal band period at v50, tt (990 -> 290 MHz, linear in 1/f)
-* step j: 2.5 ns + 1.5 pb settle (note 014), then a window for 5 edges
+* step j: settle (note 014), then a window for one period
 * w_j: step length, static here, set by the deck for each band
 .param pb=1.0101n
 .param tst={2n+3*pb}
-.param w0={2.6n+10.45*pb}
-.param w1={2.6n+10.15*pb}
-.param w2={2.6n+9.70*pb}
-.param w3={2.6n+9.20*pb}
-.param w4={2.6n+8.70*pb}
-.param w5={2.6n+8.25*pb}
-.param w6={2.6n+7.75*pb}
-.param w7={2.6n+7.30*pb}
-.param w8={2.6n+6.85*pb}
+.param w0={1.1n+4.19*pb}
+.param w1={4.1n+4.10*pb}
+.param w2={2.6n+3.96*pb}
+.param w3={2.6n+3.81*pb}
+.param w4={2.6n+3.66*pb}
+.param w5={2.6n+3.53*pb}
+.param w6={4.1n+3.38*pb}
+.param w7={4.1n+3.24*pb}
+.param w8={4.1n+3.11*pb}
 .param c1={tst+w0}
 .param c2={c1+w1}
 .param c3={c2+w2}
@@ -95,18 +95,28 @@ foreach bb 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   let x3 = bt3[$bb]
   let pbv = 1e-9*(1/0.99 + $bb*(1/0.29 - 1/0.99)/15)
   let tstv = 2e-9 + 3*pbv
-  let setv = 2.5e-9 + 1.5*pbv
+  * SETTLE
+  * j >= 1: 2.5 ns + 1.5 pb after the step (note 014); 1.5 ns more at j = 1
+  * (c2d's fast tail, ~0.8 ns) and j = 6..8 (its slow tail, ~6 ns: note 285);
+  * j = 0 from the operating point: 1 ns + 1.5 pb
+  let setv = 0*vector(9) + 2.5e-9 + 1.5*pbv
+  let setv[0] = 1e-9 + 1.5*pbv
+  let setv[1] = 4e-9 + 1.5*pbv
+  let setv[6] = 4e-9 + 1.5*pbv
+  let setv[7] = 4e-9 + 1.5*pbv
+  let setv[8] = 4e-9 + 1.5*pbv
   * WINDOWS
-  * static: 5 edges at up to g_j pb
-  * from band 14, j < 8: 5 edges at 1.05 x the band after's period (a band is
+  * one period, crossing 1 to crossing 3 of v(rp) - v(rn): 1.5 periods
+  * static: at up to g_j pb
+  * from band 14, j < 8: at 1.05 x the band after's period (a band is
   * never slower than the one after), at most static
-  * j = 8 static: its 5th edge inside the run, no measure fails
-  let wst = 5*gj*pbv
+  * j = 8 static: its 3rd crossing inside the run, no measure fails
+  let wst = 1.5*gj*pbv
   let win = wst
   if vecmin(tp) > 0
     let m = 0
     while m < 8
-      let win[m] = min(wst[m], 5*1.05*tp[m])
+      let win[m] = min(wst[m], 1.5*1.05*tp[m])
       let m = m + 1
     end
   end
@@ -134,7 +144,7 @@ foreach bb 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     let cj[0] = tstv
     let m = 0
     while m < 9
-      let wv = 2.6e-9 + 1.5*pbv + win[m]
+      let wv = 0.1e-9 + setv[m] + win[m]
       let cj[m+1] = cj[m] + wv
       alterparam w$&m = $&wv
       let m = m + 1
@@ -144,15 +154,15 @@ foreach bb 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     tran $&tmaxv $&tstopv 0 $&tmaxv
     let nmiss = 0
     foreach jj 0 1 2 3 4 5 6 7 8
-      let tdv = cj[$jj] + setv
+      let tdv = cj[$jj] + setv[$jj]
       let tev = cj[$jj+1]
       let ta = 0
       let tb = 0
-      meas tran ta when v(rp)=v(rn) rise=1 td=$&tdv
-      meas tran tb when v(rp)=v(rn) rise=5 td=$&tdv
-      * a 5th edge past the step's end: slow ring
+      meas tran ta when v(rp)=v(rn) cross=1 td=$&tdv
+      meas tran tb when v(rp)=v(rn) cross=3 td=$&tdv
+      * a 3rd crossing past the step's end: slow ring
       if (ta > 0) & (tb > ta) & (tb < tev)
-        let tc[$jj] = (tb - ta)/4
+        let tc[$jj] = tb - ta
       else
         let tc[$jj] = 0
         let nmiss = nmiss + 1

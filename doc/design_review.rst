@@ -1,7 +1,7 @@
 kagero-clk review table
 =======================
 
-One row for each finding of the design review (R1-R19) and each case (C1, C2): the failing case, its
+One row for each finding of the design review (R1-R19, R25-R27) and each case (C1, C2): the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it, and its result as far as a
 run shows it today. Runs named in the table:
 
@@ -17,6 +17,9 @@ run shows it today. Runs named in the table:
 - **sim BENCH**: ``signoff sim signoff/kagero.toml BENCH --corner C``, at the corners and on the date
   given.
 - **scratch**: a bench's script or a copy of its deck run outside signoff, on the date given.
+- **logic 14:56**: the logic bench (``make logic``, tests/logic/run_logic.py) on the RTL with the
+  repairs of R25-R27, 2026-12-21, ended 14:56 UTC: tests = 53, failures = 0. Each of its six new
+  cases failed on the RTL before those repairs (the six alone, 14:40 UTC: 6 failures).
 
 Severity: *high*, a binding row of the specification fails or the IP stops working; *medium*, a margin
 or a stretch row is lost, or a fault hides from the benches without breaking a binding row; *low*, a
@@ -277,6 +280,55 @@ nuisance with no row at stake.
        r19_band_step (BAND + 1: TRIM reruns, new GAIN and COUNT).
      - CI 04:04, logic: r19_ratio_rewrite (LOCKED throughout, lock held 150 of 150 cycles) and
        r19_band_step (band 1 -> 2: TRIM-CALC-PRESET-CLOSE-LOCKED, GAIN 70 -> 66): pass.
+   * - R25
+     - STICKY.gap set after a plain reset release: the reference running, rst_n released in the reset
+       configuration (band 0, N = 16, fb 50-73 MHz), about a quarter of releases set STICKY.gap about
+       8 cycles later, more often the faster fb runs. The watchdog counted quiet fb cycles from its own
+       release while the reference count was still frozen by the reset synchroniser (doc/notes/290).
+     - low: a false flag, and with no band reachable a retried search.
+     - The watchdog arms at the first change of the reference count after its reset.
+     - Logic case r25_reset_release: 16 releases at each of fb 50, 57, 65, 73, 100 and 143 MHz, fixed
+       release phases and seeded fb phases; STICKY.gap never set, and a 10-cycle reference stop after
+       the last release at each rate still sets it.
+     - Before the fix (14:40 UTC): STICKY.gap after 0, 2, 7, 10, 16 and 16 of 16 releases at those
+       rates. logic 14:56: none of 96, the six stops flagged: pass.
+   * - R26
+     - STICKY.gap set by a BAND write from lock: locked at N = 16 (fb 50 MHz), a BAND write that starts
+       a trim at N = 8 above twice the reference sets STICKY.gap and repeats a trim window: the
+       history, all ones from the lock, allows only two quiet fb cycles across the change
+       (doc/notes/291).
+     - low: a false flag and 74 cycles lost.
+     - The history restarts while the dividers are held and when the ratio changes with the dividers
+       running: div_hold or that change clears it asynchronously (fb stands still in the hold),
+       released through two fb flops.
+     - Logic case r26_band_write_gap: locked at N = 16 in band 1, BAND = 0 (fb 111 MHz at v25, 142 MHz
+       at v75): no STICKY.gap, no window repeated, locked.
+     - Before the fix (14:40 UTC): the first window repeated, STICKY.gap 1. logic 14:56: 5 trim windows
+       (band 0 at v25 and v75, the step, band 1 at v25, v75 and v50), none repeated, STICKY.gap 0,
+       locked: pass.
+   * - R27
+     - A BAND write three bands from the right one ended in FAIL: locked in band 1 at N = 16, BAND = 4;
+       the trim stepped to band 3 once, then set search_fail (doc/notes/292). The same review found
+       the search and trim windows holding the dividers 7 cycles against the datasheet's 6 (TRIM from
+       cycle 193 of a cold start, not 189), pd low in reset against the datasheet's high (the bias
+       started during the supply ramp, doc/notes/293), and cp_en and preset reaching the pins in
+       manual mode with enable = 0 against the register description (doc/notes/294).
+     - medium: a band written by hand kills the IP until a cold start; the rest, RTL and datasheet
+       disagreeing.
+     - A trim that can't bring the target into the middle half after its one step searches again,
+       once after each BAND write; a trim that follows a search and misses goes to FAIL as before.
+       The datasheet gives the 7-cycle hold (no figure moves: the model bench and the logic bench run
+       the RTL's timing, and the preset bench's 6 settle cycles are the stricter case); pd resets to 1
+       and falls at the first edge after the release; cp_en and preset need enable.
+     - Logic cases r27_band_write_far (locks in the cold start's band, no search_fail) and
+       r27_band_write_bounded (ring at half speed: one search, then FAIL); pd_in_reset;
+       manual_disabled; tests/test_regmap.py and tests/cosim_smoke.sp (``make test-logic``). The
+       cold starts print the cycles of each state (SEARCH 168, TRIM 222).
+     - Before the fix (14:40 UTC): r27_band_write_far TRIM-FAIL with search_fail, r27_band_write_bounded
+       TRIM-FAIL with no search, pd_in_reset (pd 0 in reset) and manual_disabled (cp_en 1 with enable =
+       0) failed. logic 14:56: TRIM-SEARCH-TRIM-CALC-PRESET-CLOSE-LOCKED in band 1 code 14; TRIM-SEARCH-
+       TRIM-FAIL; pd 1 in reset, 0 from the third edge after rst_n rises; cp_en and preset 0 without
+       enable: pass.
    * - C1
      - A ratio written in standby, PRESET or CLOSE kept the old band: locked at N = 16, standby, RATIO
        for N = 8, exit: codes_valid still set, CLOSE on the 800 MHz band, which can't reach 400 MHz, and

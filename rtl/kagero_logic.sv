@@ -53,8 +53,12 @@ module kagero_logic (
     kagero_fbcount #(.W(W)) u_fbcount (
         .fb_clk, .fb_rst_n, .ref_clk, .rst_sync_n, .rise_cnt, .fall_cnt, .no_fb);
 
+    // the watchdog's history restarts while the dividers are held and when the ratio changes (R26)
+    logic ratio_chg, hist_clr;
+    assign hist_clr = div_hold | ratio_chg;
+
     kagero_watchdog u_watchdog (
-        .ref_clk, .rst_sync_n, .fb_clk, .fb_rst_n, .ref_lost, .gap_evt);
+        .ref_clk, .rst_sync_n, .fb_clk, .fb_rst_n, .hist_clr, .ref_lost, .gap_evt);
 
     // REGISTERS
     logic       auto_d, standby_d, man_cp_en_d, man_preset_d;
@@ -76,8 +80,9 @@ module kagero_logic (
         .auto_d, .standby_d, .man_cp_en_d, .man_preset_d, .man_band_d, .man_icp_d,
         .man_msel_d, .man_vsel_d, .start_evt, .ratio_evt, .band_evt, .band_wval);
 
+    // PD: high in reset, so the bias starts from the release (doc/notes/240)
     always_ff @(posedge ref_clk or negedge rst_sync_n) begin
-        if (!rst_sync_n) pd <= 1'b0;
+        if (!rst_sync_n) pd <= 1'b1;
         else             pd <= standby_d;
     end
 
@@ -104,7 +109,7 @@ module kagero_logic (
         .man_icp_d, .man_msel_d, .man_vsel_d, .start_evt, .ratio_evt, .band_evt, .band_wval,
         .rise_cnt, .fall_cnt, .gap_evt, .vc_near, .lock_ok, .lol,
         .trim_start, .trim_n, .trim_ct, .c25, .c50, .c75, .trim_busy, .trim_done, .trim_code,
-        .trim_tap, .band, .icp, .msel, .vsel, .cp_en, .preset, .div_hold, .lock_q,
+        .trim_tap, .band, .icp, .msel, .vsel, .cp_en, .preset, .div_hold, .ratio_chg, .lock_q,
         .ld_run, .ld_watch, .st_busy, .st_no_band, .st_near_end, .st_state, .sticky_set,
         .count_q, .gain_q);
 

@@ -95,8 +95,9 @@ module kagero_regs (
         if (wr_tap) man_vsel_d = (reg_wdata[4:0] > VSEL_MAX) ? VSEL_MAX : reg_wdata[4:0];
         auto_d       = ctrl_d[CTRL_ENABLE] & ~ctrl_d[CTRL_MANUAL];
         standby_d    = ctrl_d[CTRL_STANDBY];
-        man_cp_en_d  = ctrl_d[CTRL_MANUAL] & ctrl_d[CTRL_CP_EN]  & ~ctrl_d[CTRL_STANDBY];
-        man_preset_d = ctrl_d[CTRL_MANUAL] & ctrl_d[CTRL_PRESET] & ~ctrl_d[CTRL_STANDBY];
+        // the pump and the preset buffer stay off with enable = 0
+        man_cp_en_d  = ctrl_d[CTRL_ENABLE] & ctrl_d[CTRL_MANUAL] & ctrl_d[CTRL_CP_EN]  & ~ctrl_d[CTRL_STANDBY];
+        man_preset_d = ctrl_d[CTRL_ENABLE] & ctrl_d[CTRL_MANUAL] & ctrl_d[CTRL_PRESET] & ~ctrl_d[CTRL_STANDBY];
         // WRITE RULES: a write that changes nothing does nothing
         start_evt = auto_d && (!auto_q || (wr_ctrl && reg_wdata[CTRL_RESTART]));
         ratio_evt = wr_ratio && (man_msel_d != msel_q);

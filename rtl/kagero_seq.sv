@@ -42,6 +42,7 @@ module kagero_seq #(
     output logic         cp_en,
     output logic         preset,
     output logic         div_hold,
+    output logic         ratio_chg,    // msel changed with the dividers running
     output logic         lock_q,
     // status
     output logic         ld_run,
@@ -57,7 +58,7 @@ module kagero_seq #(
     // TIMING (reference cycles)
     localparam int BIAS_COLD  = 25;   // bias start-up 0.2 us, C1 precharged to v50
     localparam int BIAS_EXIT  = 10;   // bias core kept alive in standby (R11)
-    localparam int SETTLE     = 6;    // preset settles in 6 cycles (R6)
+    localparam int SETTLE     = 6;    // released at cyc 6: 7 cycles of preset settle (R6)
     localparam int SYNC       = 3;    // two-flop synchroniser and Gray decode
     localparam int W_SEARCH   = 32;
     localparam int W_TRIM     = 64;
@@ -88,6 +89,7 @@ module kagero_seq #(
     logic [1:0]   tphase;        // trim window: PH_V25, PH_V75, PH_V50
     logic         codes_valid;   // band, code, tap and counts from a completed trim
     logic         stepped;       // the trim stepped the band once
+    logic         searched;      // a search ran since the last BAND write (R27)
     logic         rejected;      // the trim rejected its counts once
     logic         pend_trim;     // a BAND write: trim in that band next
     logic         gap_seen;      // a gap in this sequence
@@ -153,6 +155,7 @@ module kagero_seq #(
             tphase      <= PH_V25;
             codes_valid <= 1'b0;
             stepped     <= 1'b0;
+            searched    <= 1'b0;
             rejected    <= 1'b0;
             pend_trim   <= 1'b0;
             gap_seen    <= 1'b0;
@@ -171,6 +174,7 @@ module kagero_seq #(
             cp_en       <= 1'b0;
             preset      <= 1'b0;
             div_hold    <= 1'b0;
+            ratio_chg   <= 1'b0;
             lock_q      <= 1'b0;
             trim_start  <= 1'b0;
             sticky_set  <= '0;
@@ -178,6 +182,7 @@ module kagero_seq #(
             gain_q      <= '0;
         end else begin
             trim_start <= 1'b0;
+            ratio_chg  <= 1'b0;
             sticky_set <= {gap_evt, 3'b000};
             tgt        <= man_msel_d;
             cyc        <= cyc + 1'b1;
@@ -192,6 +197,7 @@ module kagero_seq #(
                 band        <= man_band_d;
                 icp         <= man_icp_d;
                 msel        <= man_msel_d;
+                ratio_chg   <= (man_msel_d != msel);
                 vsel        <= man_vsel_d;
                 cp_en       <= man_cp_en_d;
                 preset      <= man_preset_d;
@@ -216,6 +222,7 @@ module kagero_seq #(
                 band        <= band_wval;
                 codes_valid <= 1'b0;
                 stepped     <= 1'b0;
+                searched    <= 1'b0;
                 rejected    <= 1'b0;
                 if (state == S_STANDBY) pend_trim <= 1'b1;
                 else if (state == S_BIAS) pend_trim <= 1'b1;
@@ -387,9 +394,10 @@ module kagero_seq #(
                 msel     <= tgt;
                 div_hold <= 1'b1;
             end else begin
-                vsel     <= TAP_V50;
-                msel     <= MSEL_N16;
-                div_hold <= 1'b0;
+                vsel      <= TAP_V50;
+                msel      <= MSEL_N16;
+                ratio_chg <= (msel != MSEL_N16);
+                div_hold  <= 1'b0;
             end
         end
     endtask
@@ -406,6 +414,7 @@ module kagero_seq #(
         div_hold <= 1'b1;
         lock_q   <= 1'b0;
         stepped  <= 1'b0;
+        searched <= 1'b1;
         rejected <= 1'b0;
         pend_trim <= 1'b0;
     endtask
@@ -430,7 +439,7 @@ module kagero_seq #(
         rejected <= 1'b0;
     endtask
 
-    // TRIM CHECK: counts plausible (R18), target inside the band (one step allowed)
+    // TRIM CHECK: counts plausible (R18), target inside the band (one step allowed, then the search)
     task automatic trim_check(input logic [9:0] c75_now);
         if (!ratio_ok) begin
             if (!rejected) begin
@@ -445,7 +454,7 @@ module kagero_seq #(
                 band    <= band + 1'b1;
                 go_trim();
             end else begin
-                fail_or_retry();
+                trim_miss();
             end
         end else if (trim_ct > c75_now) begin
             if (!stepped && band != 4'd0) begin
@@ -453,12 +462,18 @@ module kagero_seq #(
                 band    <= band - 1'b1;
                 go_trim();
             end else begin
-                fail_or_retry();
+                trim_miss();
             end
         end else begin
             tphase <= PH_V50;
             vsel   <= TAP_V50;
         end
+    endtask
+
+    // TRIM MISS: target outside the band and its step: the search once after a BAND write (R27), else FAIL
+    task automatic trim_miss();
+        if (!searched) go_search();
+        else           fail_or_retry();
     endtask
 
     task automatic fail_or_retry();

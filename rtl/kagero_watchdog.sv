@@ -4,6 +4,7 @@ module kagero_watchdog (
     input  logic rst_sync_n,
     input  logic fb_clk,
     input  logic fb_rst_n,
+    input  logic hist_clr,   // ref domain: dividers held or ratio changed, restarts the history
     output logic ref_lost,   // fb domain: reference stopped, held 15 fb cycles after it returns
     output logic gap_evt     // ref domain: one-cycle pulse per gap, 3 cycles after the reference returns
 );
@@ -34,6 +35,7 @@ module kagero_watchdog (
     // CDC: ref_gray (ref domain) -> fb domain, two-flop synchroniser on a Gray code
     logic [3:0] meta_g, sync_g, last_b, now_b;
     logic       adv;       // the reference advanced during this fb cycle
+    logic       armed;     // the reference count has moved since the reset (R25)
     logic [7:0] adv_hist;  // last 8 advances each came with no quiet fb cycle before it
     logic [4:0] quiet;     // fb cycles since the last advance, saturating
     logic [4:0] quiet_max;
@@ -46,12 +48,23 @@ module kagero_watchdog (
     // 2 quiet fb cycles when every fb cycle holds a reference edge, else 4 (143 MHz: 2.9 a cycle)
     assign quiet_max = (&adv_hist) ? 5'd2 : 5'd4;
 
+    // CDC: hist_clr (ref domain) -> fb domain, asynchronous clear of the history, released through
+    // two fb flops: the dividers stop fb while held, and the history restarts at 4 quiet cycles (R26)
+    logic hist_run_n;
+
+    kagero_rst_sync u_hist (.clk(fb_clk), .rst_n(fb_rst_n & ~hist_clr), .rst_sync_n(hist_run_n));
+
+    always_ff @(posedge fb_clk or negedge hist_run_n) begin
+        if (!hist_run_n) adv_hist <= '0;
+        else if (adv)    adv_hist <= {adv_hist[6:0], quiet == 5'd0};
+    end
+
     always_ff @(posedge fb_clk or negedge fb_rst_n) begin
         if (!fb_rst_n) begin
             meta_g   <= '0;
             sync_g   <= '0;
             last_b   <= '0;
-            adv_hist <= '0;
+            armed    <= 1'b0;
             quiet    <= '0;
             in_gap   <= 1'b0;
             hold     <= '0;
@@ -62,14 +75,14 @@ module kagero_watchdog (
             sync_g <= meta_g;
             last_b <= now_b;
             if (adv) begin
-                quiet    <= '0;
-                in_gap   <= 1'b0;
-                adv_hist <= {adv_hist[6:0], quiet == 5'd0};
+                armed  <= 1'b1;
+                quiet  <= '0;
+                in_gap <= 1'b0;
             end else if (quiet != 5'd31) begin
                 quiet <= quiet + 1'b1;
             end
             // GAP: one toggle a stop; the lock pin low through it and 15 fb cycles after
-            if (!adv && !in_gap && quiet + 1'b1 >= quiet_max) begin
+            if (armed && !adv && !in_gap && quiet + 1'b1 >= quiet_max) begin
                 gap_tog  <= ~gap_tog;
                 in_gap   <= 1'b1;
                 ref_lost <= 1'b1;

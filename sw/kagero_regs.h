@@ -4,14 +4,16 @@
 
 /* ---- CTRL (0x0, read/write) ------------------------------------------------------------
  * enable  : with manual = 0, the automatic sequence runs; written 0 -> 1, a cold start.
+ *           With manual = 1, lets cp_en and preset reach their outputs.
  * standby : drives pd (1 = standby: every block off but the bias core; codes and the
- *           lock-point tap kept; exit bias, preset, close).
+ *           lock-point tap kept; exit bias, preset, close). pd is also high while rst_n is
+ *           low, until the first ref_clk edge after the release.
  * manual  : 1 = band, icp, msel, vsel follow BAND, TRIM, RATIO, TAP, and cp_en, preset follow
  *           CTRL (manual path). With enable = 0 the same holds, cp_en and preset stay 0.
  * restart : write 1 in automatic mode for a cold start; never stored, reads 0.
- * cp_en   : pump live; reaches the cp_en output when manual = 1 and standby = 0.
+ * cp_en   : pump live; reaches the cp_en output when enable = 1, manual = 1 and standby = 0.
  * preset  : drive vctrl and C1's plate to tap TAP.vsel; reaches the preset output when
- *           manual = 1 and standby = 0.
+ *           enable = 1, manual = 1 and standby = 0.
  */
 #define KAGERO_CTRL_ADDR            0x0u
 #define KAGERO_CTRL_RESET           0x00u
@@ -52,7 +54,8 @@
 
 /* ---- BAND (0x2, read/write) ------------------------------------------------------------
  * band: ring capacitor bank code, 0 = no bank caps = fastest, 15 = slowest. Reads the band
- * driven. In automatic mode a write of another band trims again in that band.
+ * driven. In automatic mode a write of another band trims again in that band; when the target
+ * lies outside that band and the one step the trim allows, the band is searched again, once.
  */
 #define KAGERO_BAND_ADDR            0x2u
 #define KAGERO_BAND_RESET           0x00u
@@ -84,7 +87,7 @@
 /* ---- STATUS (0x5, read-only; writes ignored) ---------------------------------------------
  * locked  : the lock output.
  * busy    : sequence running (bias, search, trim, preset, close).
- * standby : pd as driven to the analog.
+ * standby : pd as driven to the analog (still 1 at the first edge after the reset's release).
  * no_band : no band reaches the target (state FAIL).
  * near_end: locked with vctrl below 0.3 or above 0.7 vdd (vc_lo, vc_hi); no loss of lock.
  * state   : KAGERO_STATE_* below.

@@ -47,9 +47,10 @@ let rd   = (v(rd7) gt vth)*128 + (v(rd6) gt vth)*64 + (v(rd5) gt vth)*32 + (v(rd
 +        + (v(rd3) gt vth)*8 + (v(rd2) gt vth)*4 + (v(rd1) gt vth)*2 + (v(rd0) gt vth)
 
 * expected values 15 ns after the edges at 30, 90, 110, ... 510 ns (the .vec file's comments say
-* what each edge samples): reset values in reset; the write at 90 ns is ignored (the reset
-* synchroniser releases the registers at that edge); each write shows at its own edge; reads
-* return what was written, saturated msel/vsel, STATUS.standby, restart not stored, 0 at 0x9.
+* what each edge samples): reset values in reset, pd high until the edge at 110 ns; the write at
+* 90 ns is ignored (the reset synchroniser releases the registers at that edge); each write shows
+* at its own edge; reads return what was written, saturated msel/vsel, STATUS.standby, restart not
+* stored, 0 at 0x9.
 compose tchk  values 45n 105n 125n 145n 165n 185n 205n 225n 245n 265n 285n 305n 325n 345n 365n 385n 405n 425n 445n 465n 485n 505n 525n
 compose eband values 0 0 10 10 10 10 10 10 10 10 10 10 10 10 10 10 5 5 5 5 5 5 5
 compose eicp  values 8 8 8 5 5 5 5 5 5 5 5 5 5 5 5 5 5 10 10 10 10 10 10
@@ -57,8 +58,8 @@ compose emsel values 4 4 4 4 2 2 2 2 2 2 2 2 4 4 4 4 4 4 4 4 4 4 4
 compose evsel values 8 8 8 8 8 12 12 12 12 12 12 12 12 16 16 16 16 16 16 16 16 16 16
 compose ecpen values 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose epre  values 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
-compose epdn  values 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0
-compose erd   values 0 0 0 0 0 0 0 0 10 52 52 4 4 4 16 16 16 16 10 4 4 0 4
+compose epdn  values 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0
+compose erd   values 0 0 0 0 0 0 0 0 10 53 53 4 4 4 16 16 16 16 10 4 4 0 4
 
 let nfail = 0
 let nchk = 0

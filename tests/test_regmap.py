@@ -121,22 +121,24 @@ def build_ops(regs):
     st = regs["STATUS"]
     s_sb = st["fields"]["STANDBY"][0]
 
-    def outputs_for(state):
-        """Expected analog controls of kagero_logic for register contents {REG: value}."""
+    def outputs_for(state, in_reset=False):
+        """Expected analog controls of kagero_logic for register contents {REG: value}; pd is high in
+        reset."""
         c = state["CTRL"]
         bit = lambda f: (c >> cb[f]) & 1
+        pd = 1 if in_reset else bit("STANDBY")
         if bit("ENABLE") and not bit("MANUAL"):
-            return {"pd": bit("STANDBY"), "lock": 0}  # automatic: the sequencer drives the rest
-        exp = {"cp_en": bit("MANUAL") & bit("CP_EN") & (1 - bit("STANDBY")),
-               "preset": bit("MANUAL") & bit("PRESET") & (1 - bit("STANDBY")),
-               "pd": bit("STANDBY"), "lock": 0, "div_hold": 0}
+            return {"pd": pd, "lock": 0}  # automatic: the sequencer drives the rest
+        exp = {"cp_en": bit("ENABLE") & bit("MANUAL") & bit("CP_EN") & (1 - bit("STANDBY")),
+               "preset": bit("ENABLE") & bit("MANUAL") & bit("PRESET") & (1 - bit("STANDBY")),
+               "pd": pd, "lock": 0, "div_hold": 0}
         for (r, f), port in FIELD_OUTPUT.items():
             s, m, _ = regs[r]["fields"][f]
             exp[port] = (state[r] & m) >> s
         return exp
 
-    def check_outputs(state, what):
-        for port, v in sorted(outputs_for(state).items()):
+    def check_outputs(state, what, in_reset=False):
+        for port, v in sorted(outputs_for(state, in_reset).items()):
             t.chk(port, v, "%s: %s" % (what, port))
 
     by_addr = sorted(regs, key=lambda r: regs[r]["addr"])
@@ -144,7 +146,7 @@ def build_ops(regs):
 
     # -- reset: the analog controls take their reset values while rst_n is low
     t.wait(3)
-    check_outputs(state, "in reset")
+    check_outputs(state, "in reset", in_reset=True)
     # -- release: the synchroniser lets the registers go at the 2nd rising edge after rst_n
     #    rises, so writes sampled at the 1st and 2nd edges are ignored and the 3rd is taken
     band = regs["BAND"]
@@ -153,9 +155,11 @@ def build_ops(regs):
     for k in (1, 2):
         t.wr(band["addr"], 0x01 + k)
         t.chk("band", (band["reset"] & bm) >> bs, "write at edge %d after reset release ignored" % k)
+        t.chk("pd", 1, "pd high at edge %d after reset release" % k)
     t.wr(band["addr"], 0x03)
     state["BAND"] = stored(band, 0x03)
     t.chk("band", (state["BAND"] & bm) >> bs, "write at edge 3 after reset release taken")
+    t.chk("pd", 0, "pd low from edge 3 after reset release (CTRL.standby = 0)")
     t.wr(band["addr"], band["reset"])
     state["BAND"] = band["reset"]
     for name in by_addr:
@@ -234,7 +238,7 @@ def build_ops(regs):
     t.rst_n(0)
     t.wait(1)
     state = {r: v["reset"] for r, v in regs.items()}
-    check_outputs(state, "second reset")
+    check_outputs(state, "second reset", in_reset=True)
     t.rst_n(1)
     t.wait(2)
     for name in by_addr:

@@ -176,6 +176,109 @@ async def manual_path(dut):
 
 
 # ---------------------------------------------------------------------------------------------
+# THE MANUAL PATH WITH ENABLE = 0, PD IN RESET, THE WATCHDOG AT A RESET RELEASE (R25)
+# ---------------------------------------------------------------------------------------------
+@cocotb.test()
+async def manual_disabled(dut):
+    """CTRL.manual with enable = 0: band, icp, msel, vsel follow the registers, cp_en and preset stay 0;
+    with enable = 1 they follow CTRL; enable dropped again: 0."""
+    rig = Rig(dut)
+    await rig.start()
+    await rig.write("BAND", 5)
+    await rig.write("TRIM", 9)
+    await rig.write("RATIO", 1)
+    await rig.write("TAP", 3)
+    got = []
+    for ctrl in (R["CTRL_MANUAL"] | R["CTRL_CP_EN"] | R["CTRL_PRESET"],
+                 R["CTRL_ENABLE"] | R["CTRL_MANUAL"] | R["CTRL_CP_EN"] | R["CTRL_PRESET"],
+                 R["CTRL_MANUAL"] | R["CTRL_CP_EN"] | R["CTRL_PRESET"]):
+        await rig.write("CTRL", ctrl)
+        await rig.step(4)
+        c = rig.ctl
+        got.append((c["band"], c["icp"], c["msel"], c["vsel"], c["cp_en"], c["preset"], c["pd"], c["div_hold"]))
+    exp = [(5, 9, 1, 3, 0, 0, 0, 0), (5, 9, 1, 3, 1, 1, 0, 0), (5, 9, 1, 3, 0, 0, 0, 0)]
+    report("manual_disabled", got == exp and rig.state() == 0,
+           "band icp msel vsel cp_en preset pd div_hold with MANUAL|CP_EN|PRESET: %s; with ENABLE too: %s; "
+           "enable dropped: %s (expected %s, %s, %s)" % (got[0], got[1], got[2], exp[0], exp[1], exp[2]))
+
+
+@cocotb.test()
+async def pd_in_reset(dut):
+    """pd high while rst_n is low, from its fall; low from the first reference edge after the synchroniser's
+    release with CTRL = 0; CTRL.standby drives it after that."""
+    rig = Rig(dut)
+    await rig.start()
+    await rig.write("CTRL", R["CTRL_STANDBY"])
+    await rig.write("CTRL", 0)
+    dut.rst_n.value = 0
+    await Timer(1, "ps")
+    at_fall = decode(int(dut.ctl.value))["pd"]
+    held = []
+    for _ in range(4):
+        await rig.step()
+        held.append(rig.ctl["pd"])
+    dut.rst_n.value = 1
+    after = []
+    for _ in range(6):
+        await rig.step()
+        after.append(rig.ctl["pd"])
+    await rig.write("CTRL", R["CTRL_STANDBY"])
+    sb = rig.ctl["pd"]
+    await rig.write("CTRL", 0)
+    ok = at_fall == 1 and held == [1] * 4 and after == [1, 1, 0, 0, 0, 0] and sb == 1 and rig.ctl["pd"] == 0
+    report("pd_in_reset", ok, "pd at rst_n's fall %d, over 4 cycles in reset %s, over the 6 edges after rst_n "
+           "rises %s (expected 1, 1, then 0), with CTRL.standby %d, after it %d"
+           % (at_fall, held, after, sb, rig.ctl["pd"]))
+
+
+@cocotb.test()
+async def r25_reset_release(dut):
+    """R25: rst_n released in the reset configuration with the reference running and a free-running fb at
+    50-73 MHz (and 100, 143), 16 release phases a rate, each with its own fb phase: STICKY.gap never set;
+    after the last release at each rate a 10-cycle reference stop still sets it."""
+    rig = Rig(dut)
+    await rig.start()
+    rnd = random.Random(25)
+    rates = (50e6, 57e6, 65e6, 73e6, 100e6, 143e6)
+    false_gaps, missed = {}, []
+    for f in rates:
+        for i in range(16):
+            dut.rst_n.value = 0
+            dut.fb_free.value = 0
+            await rig.step(3)
+            dut.fb_half_ps.value = round(0.5e12 / f)
+            dut.fb_start_ps.value = rnd.randint(1, 20000)
+            dut.fb_free.value = 1
+            dut.fb_free_go.value = 1 - int(dut.fb_free_go.value)
+            await rig.step(2)
+            # release i/16 of a period after the step's instant, then back on the steps' grid
+            await Timer(1 + 1250 * i, "ps")
+            dut.rst_n.value = 1
+            await Timer(20000 - 1 - 1250 * i, "ps")
+            await rig.step(40)
+            if (await sticky(rig))["GAP"]:
+                false_gaps[round(f / 1e6)] = false_gaps.get(round(f / 1e6), 0) + 1
+        rig.stop_ref(10)
+        await rig.step(30)
+        if not (await sticky(rig))["GAP"]:
+            missed.append(round(f / 1e6))
+    dut.fb_free.value = 0
+    report("r25_reset_release", not false_gaps and not missed,
+           "%d releases at fb %s MHz: STICKY.gap set after %s; a 10-cycle reference stop after the last release "
+           "flagged at %d of %d rates%s" % (16 * len(rates), ", ".join("%d" % round(f / 1e6) for f in rates),
+                                            ", ".join("%d at %d MHz" % (n, k) for k, n in sorted(false_gaps.items()))
+                                            or "none", len(rates) - len(missed), len(rates),
+                                            " (missed at %s MHz)" % ", ".join(map(str, missed)) if missed else ""))
+
+
+async def sticky(rig):
+    """STICKY, two cycles on (a set reaches the register one cycle after the state)."""
+    await rig.step(2)
+    v = await rig.read("STICKY")
+    return {f: bool(v & R["STICKY_" + f]) for f in ("LOL", "SEARCH_FAIL", "LOCK_SEEN", "GAP")}
+
+
+# ---------------------------------------------------------------------------------------------
 # CLOSED AROUND THE SAMPLED LOOP (model.sampled) on the tt table
 # ---------------------------------------------------------------------------------------------
 from rig import STATES, PE_OK, cold_start, new_loop, run_to_lock, tables_path  # noqa: E402
@@ -219,13 +322,6 @@ async def r9_lock_not_early(dut):
     bad = {n: len(r["early"]) for n, r in COLD.items() if r["early"]}
     report("r9_lock_not_early", len(COLD) == 5 and not bad,
            "%d cold starts; periods with lock high and |pe| > 250 ps: %s" % (len(COLD), bad or "none"))
-
-
-async def sticky(rig):
-    """STICKY, two cycles on (a set reaches the register one cycle after the state)."""
-    await rig.step(2)
-    v = await rig.read("STICKY")
-    return {f: bool(v & R["STICKY_" + f]) for f in ("LOL", "SEARCH_FAIL", "LOCK_SEEN", "GAP")}
 
 
 @cocotb.test()
@@ -584,7 +680,7 @@ async def r18_ratio_reject_high(dut):
 
 
 # ---------------------------------------------------------------------------------------------
-# REGISTER WRITES WHILE RUNNING (R19, C1) AND THE IN-BAND RATIO CHANGE
+# REGISTER WRITES WHILE RUNNING (R19, C1, R26, R27) AND THE IN-BAND RATIO CHANGE
 # ---------------------------------------------------------------------------------------------
 @cocotb.test()
 async def r19_ratio_rewrite(dut):
@@ -619,6 +715,67 @@ async def r19_band_step(dut):
     report("r19_band_step", ok, "band %d -> BAND %d: path %s, trimmed in bands %s, GAIN %d -> %d, COUNT %d -> %d "
            "(final counts c25 %d c50 %d c75 %d), locked %d" % (r["band"], b, "-".join(path), sorted(trim_bands), g0,
                                                               g1, n0, n1, c25, c50, c75, rig.ctl["lock"]))
+
+
+async def band_write_path(rig, b, cycles=4000):
+    """A BAND write, then the states until the lock pin rises or the sequencer fails."""
+    await rig.write("STICKY", 0xF)
+    await rig.write("BAND", b)
+    seen = await watch(rig, cycles, stop=lambda s: s[1]["lock"] or s[0] == "FAIL")
+    await rig.step(8)
+    return states_of(rig, [s[0] for s in seen]), seen, await sticky(rig)
+
+
+@cocotb.test()
+async def r26_band_write_gap(dut):
+    """R26: locked at N = 16 (fb 50 MHz), BAND written one band faster: the trim starts at N = 8 with fb at
+    111 MHz, steps back and locks; no STICKY.gap, no trim window discarded and repeated."""
+    rig = Rig(dut)
+    r = await locked_at(rig, 16)
+    w, u = [], []
+    rig.hook = window_hook(dut, w, u)
+    b = r["band"] - 1
+    path, seen, sk = await band_write_path(rig, b)
+    rig.hook = None
+    bad = [k for k, c, g, t in w if g]
+    ok = rig.ctl["lock"] and not sk["GAP"] and not bad and len(w) == 5 and "SEARCH" not in path
+    report("r26_band_write_gap", ok,
+           "band %d -> BAND %d: path %s, fb in the trim windows up to %.0f MHz; %d trim windows (%s), %d discarded "
+           "and repeated; locked %d; STICKY.gap %d"
+           % (r["band"], b, "-".join(path), max((c for k, c, g, t in w), default=0) * 50 / 128, len(w),
+              ", ".join("band %d %s %d" % (k[2], ("v25", "v75", "v50")[k[1]], c) for k, c, g, t in w), len(bad),
+              rig.ctl["lock"], sk["GAP"]))
+
+
+@cocotb.test()
+async def r27_band_write_far(dut):
+    """R27: locked at N = 16, BAND written three bands slower: the trim steps once, falls back to the search
+    and the IP locks in the cold start's band, no STICKY.search_fail."""
+    rig = Rig(dut)
+    r = await locked_at(rig, 16)
+    b = r["band"] + 3
+    path, seen, sk = await band_write_path(rig, b)
+    trims = sorted({s[1]["band"] for s in seen if s[0] == "TRIM"})
+    ok = (rig.ctl["lock"] and path.count("SEARCH") == 1 and rig.ctl["band"] == r["band"] and not sk["SEARCH_FAIL"]
+          and rig.ctl["icp"] == r["icp"])
+    report("r27_band_write_far", ok, "band %d -> BAND %d: path %s, trimmed in bands %s; locked %d in band %d code %d "
+           "(cold start: band %d code %d); STICKY.search_fail %d" % (r["band"], b, "-".join(path), trims,
+                                                                   rig.ctl["lock"], rig.ctl["band"], rig.ctl["icp"],
+                                                                   r["band"], r["icp"], sk["SEARCH_FAIL"]))
+
+
+@cocotb.test()
+async def r27_band_write_bounded(dut):
+    """R27: locked at N = 16, the ring then at half speed and BAND written: the trim fails, the one fallback
+    search finds no band, its trim fails, and the IP stops in FAIL with STICKY.search_fail."""
+    rig = Rig(dut)
+    r = await locked_at(rig, 16)
+    rig.loop.f_scale = 0.5
+    path, seen, sk = await band_write_path(rig, r["band"] + 3)
+    await rig.step(100)
+    ok = path.count("SEARCH") == 1 and path[-1] == "FAIL" and STATES[rig.state()] == "FAIL" and sk["SEARCH_FAIL"]
+    report("r27_band_write_bounded", ok, "path %s, %s 100 cycles later; STICKY.search_fail %d"
+           % ("-".join(path), STATES[rig.state()], sk["SEARCH_FAIL"]))
 
 
 async def relock_at_n8(rig, seen_before):

@@ -44,7 +44,7 @@ tables of tt in the logic bench).
 
 Between the logic (rtl/kagero_logic.sv) and the analog part (blocks/kagero_top.spice). In SPICE a bus is
 single nets, LSB 0: band0..band3, icp0..icp3, msel0..msel2, vs0..vs4. Reset values are those of the idle
-state (CTRL = 0), in which the controls follow the registers.
+state (CTRL = 0), in which the controls follow the registers, but for pd, which is high in reset.
 
 | net | from → to | reset | meaning |
 |---|---|---|---|
@@ -54,7 +54,7 @@ state (CTRL = 0), in which the controls follow the registers.
 | cp_en | logic → pump | 0 | pump live; 0 steers both currents to the dummy branch (output high impedance) |
 | preset | logic → pump | 0 | the preset buffer drives vctrl and C1's plate to tap vsel, filter R shorted |
 | vsel[4:0] (vs0..vs4) | logic → pump | 8 | preset tap k = 0..16, t_k = (24 + k)/64 VDD (8 = v50; vs4 = 1 selects t16) |
-| pd | logic → every block | 0 | standby: every block off but the bias core, codes kept |
+| pd | logic → every block | 1 | standby: every block off but the bias core, codes kept; high while rst_n is low and until the first reference edge after the release, so the bias and its nbias filter start from the release (doc/notes/240) |
 | div_hold | logic → div2, pcount | 0 | holds the dividers (c2 and fb low) from the trim law's start, or a standby exit's BIAS, through PRESET; released at CLOSE's first reference edge, the pump enabled one edge later (R17, doc/notes/103) |
 | fb_clk | pcount → logic, detector | - | feedback clock, ring / N, at most 143 MHz; both edges counted by the feedback counters, rising edges by the watchdog |
 | pfd_wide | detector → logic | - | 1 when in the last reference cycle an up or dn pulse led the other by about 0.5 ns; updated at ref_clk's falling edge, read at the rising edge by the lock detector |
@@ -174,8 +174,8 @@ Unit current 10.0 µA at tt, ss_hot and ff_cold, 7.8-7.9 µA at sf_cold and fs_c
 doc/notes/026). Current 0.21 mA at tt (ladder 131 µA, nbias 40 µA, pbias 20 µA, core 20 µA; bias bench,
 2026-12-20); 21 µA in standby (bias bench, 2026-12-21, doc/notes/160). One ladder switch, at the top: the
 block converges by gmin stepping at ff_cold (doc/notes/160). With pd held low through a 2 µs supply ramp,
-nbias starts 9.7 mV low and settles over about 10 µs (scratch, tt, 2026-12-21; doc/notes/240): pd should
-be high while the logic is in reset.
+nbias starts 9.7 mV low and settles over about 10 µs (scratch, tt, 2026-12-21; doc/notes/240): so pd is
+high while the logic is in reset and falls at the first reference edge after the release (doc/notes/293).
 
 ### pfd
 
@@ -298,11 +298,11 @@ synchronised reset.
 
 | module | domain | what it does |
 |---|---|---|
-| kagero_logic | both | the top: the modules below, the detector flags' synchronisers, pd, and the lock pin (lock = the sequencer's lock flag and not the watchdog's ref_lost) |
+| kagero_logic | both | the top: the modules below, the detector flags' synchronisers, pd (high in reset), the watchdog's history restart (div_hold or a ratio change), and the lock pin (lock = the sequencer's lock flag and not the watchdog's ref_lost) |
 | kagero_rst_sync | each | asynchronous assertion, release on the second rising edge (one for ref_clk, one for fb_clk) |
 | kagero_regs | ref | the register map, its write rules and the manual values |
 | kagero_fbcount | fb → ref | free-running 10-bit Gray counters of fb's rising and of its falling edges, read in the ref domain; no_fb when the rising count stands still for 16 reference cycles |
-| kagero_watchdog | ref → fb → ref | a 4-bit Gray count of reference cycles, watched in the fb domain: a stop drops the lock pin at once (ref_lost, held 15 fb cycles after the reference returns) and sends one gap event to the ref domain |
+| kagero_watchdog | ref → fb → ref | a 4-bit Gray count of reference cycles, watched in the fb domain: 2 fb cycles without a reference edge make a stop when each of the last 8 reference edges came with no quiet fb cycle before it (fb no faster than the reference), else 4; a stop drops the lock pin at once (ref_lost, held 15 fb cycles after the reference returns) and sends one gap event to the ref domain; armed once the reference count has moved after reset (R25); the 8-edge history restarts while the dividers are held and when the ratio changes (R26) |
 | kagero_lockdet | ref | lock after 32 consecutive cycles without pfd_wide with 31..33 fb edges in them; loss of lock on pfd_wide in 4 of 16 cycles, an fb count outside 255..257 over 256 cycles, no fb, or a gap |
 | kagero_trim | ref | the trim law from the three trim counts and the preset tap from two, one 24 × 11 multiplier stepped over 24-bit limbs and a restoring division (49 cycles at tt in the logic bench; doc/notes/102, 262) |
 | kagero_seq | ref | the sequencer: bias, band search, trim, preset, close, lock, standby, fail |
@@ -320,7 +320,7 @@ synchronised reset.
 | fb_clk | in | - | feedback clock: the feedback counters (both edges) and the watchdog |
 | pfd_wide | in | - | the detector's wide-pulse flag: the lock detector |
 | vc_lo, vc_hi | in | - | the pump's window comparators: STATUS.near_end |
-| band[3:0], icp[3:0], msel[2:0], cp_en, preset, vsel[4:0], pd, div_hold | out | 0, 8, 4, 0, 0, 8, 0, 0 | to the analog part (nets above) |
+| band[3:0], icp[3:0], msel[2:0], cp_en, preset, vsel[4:0], pd, div_hold | out | 0, 8, 4, 0, 0, 8, 1, 0 | to the analog part (nets above) |
 | lock | out | 0 | lock indicator |
 
 ### kagero_cosim (rtl/kagero_cosim.sv)
@@ -356,19 +356,19 @@ a set wins over a clear written in the same cycle.
 
 | addr | register | field | bits | reset | access | meaning |
 |---|---|---|---|---|---|---|
-| 0x0 | CTRL | enable | 0 | 0 | RW | with manual = 0, the automatic sequence runs; written 0 → 1, a cold start |
+| 0x0 | CTRL | enable | 0 | 0 | RW | with manual = 0, the automatic sequence runs; written 0 → 1, a cold start; with manual = 1, lets cp_en and preset reach their outputs |
 | 0x0 | CTRL | standby | 1 | 0 | RW | drives pd (every block off but the bias core; codes and the lock-point tap kept); on exit: bias, preset, close |
 | 0x0 | CTRL | manual | 2 | 0 | RW | 1 = band, icp, msel, vsel follow BAND, TRIM, RATIO, TAP and cp_en, preset follow CTRL (with enable = 0 likewise, cp_en and preset then 0) |
 | 0x0 | CTRL | restart | 3 | 0 | W, reads 0 | write 1 in automatic mode: a cold start; never stored |
-| 0x0 | CTRL | cp_en | 4 | 0 | RW | pump live; reaches cp_en when manual = 1 and standby = 0 |
-| 0x0 | CTRL | preset | 5 | 0 | RW | preset to TAP.vsel; reaches preset when manual = 1 and standby = 0 |
+| 0x0 | CTRL | cp_en | 4 | 0 | RW | pump live; reaches cp_en when enable = 1, manual = 1 and standby = 0 |
+| 0x0 | CTRL | preset | 5 | 0 | RW | preset to TAP.vsel; reaches preset when enable = 1, manual = 1 and standby = 0 |
 | 0x1 | RATIO | msel | 2:0 | 4 | RW | N = 8 + 2 msel (M = 4 + msel); a write above 4 is stored as 4; in automatic mode the target (write rules below) |
 | 0x2 | BAND | band | 3:0 | 0 | RW | bank code, 0 fastest, 15 slowest; reads the band driven; in automatic mode a write of another band trims again in that band |
 | 0x3 | TRIM | icp | 3:0 | 8 | RW | pump code, Icp = icp × Iunit; reads the code driven (the trim's in automatic mode); a write sets the manual value |
 | 0x4 | TAP | vsel | 4:0 | 8 | RW | preset tap 0..16; a write above 16 is stored as 16; reads the tap driven; a write sets the manual value |
 | 0x5 | STATUS | locked | 0 | 0 | RO | the lock output |
 | 0x5 | STATUS | busy | 1 | 0 | RO | sequence running (bias, search, trim, preset, close) |
-| 0x5 | STATUS | standby | 2 | 0 | RO | pd as driven to the analog |
+| 0x5 | STATUS | standby | 2 | 0 | RO | pd as driven to the analog (a read at the first edge after the reset's release still sees the reset's 1) |
 | 0x5 | STATUS | no_band | 3 | 0 | RO | no band reaches the target (state FAIL) |
 | 0x5 | STATUS | near_end | 4 | 0 | RO | locked with vctrl below 0.3 or above 0.7 VDD (vc_lo, vc_hi); no loss of lock (C2) |
 | 0x5 | STATUS | state | 7:5 | 0 | RO | 0 idle (manual, disabled or standby), 1 BIAS, 2 SEARCH, 3 TRIM (and the trim law), 4 PRESET, 5 CLOSE, 6 LOCKED, 7 FAIL |
@@ -382,8 +382,9 @@ a set wins over a clear written in the same cycle.
 Write rules in automatic mode (R19, C1): a write that changes nothing does nothing. A RATIO change keeps
 the band and the trim counts when the new target count 16 N lies between c25 and c75 (new code and tap by
 the trim law, then PRESET and CLOSE), else searches again; in standby it is taken at the exit. A BAND
-write of another band always trims again in that band. In FAIL, BAND and RATIO writes take effect only
-at the next cold start (enable 0 → 1, or restart).
+write of another band always trims again in that band; when the target lies outside that band and the
+one step the trim allows, the IP searches again, once (R27). In FAIL, BAND and RATIO writes take effect
+only at the next cold start (enable 0 → 1, or restart).
 
 ## Sequencer
 
@@ -391,9 +392,9 @@ States and their timing in reference cycles (20 ns), rtl/kagero_seq.sv:
 
 | state | cycles | what happens |
 |---|---|---|
-| BIAS (cold) | 25 | bias starts (0.2 µs); preset on at v50 (C1 precharged), N = 16 |
-| SEARCH | 4 × (6 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, dividers held through 6 cycles of settling and released on the edge that starts the count, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
-| TRIM | 3 × (6 + 3 + 64) | N = 8, preset at v25 then v75, each window counted from a divider release: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; then v50 gives c50; a window that overlaps a reference gap is discarded and repeated whole (doc/notes/263) |
+| BIAS (cold) | 25 | bias starts (0.2 µs); preset on at v50 (C1 precharged), N = 16. pd falls at the first edge after the reset's release, the earliest edge a write of enable can land on, so the 25 cycles start no earlier than pd's fall (doc/notes/293): the nbias filter's bypass opens 0.27-0.46 µs after that fall and nbias is within 0.1 mV at 0.5 µs (doc/notes/240, 243); the preset bench runs this case, from pd's fall with C1 at 0 V |
+| SEARCH | 4 × (7 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, dividers held through 7 cycles of settling and released on the edge that starts the count, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
+| TRIM | 3 × (7 + 3 + 64) | from cycle 193 of a cold start (25 + 168); N = 8, preset at v25 then v75, each window counted from a divider release after 7 cycles of settling: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; outside again, a trim after a BAND write searches again, once (R27), another goes to FAIL; then v50 gives c50; a window that overlaps a reference gap is discarded and repeated whole (doc/notes/263) |
 | trim law | 49 | code = round(K N c25 c75 c50² Delta / (ct² c50² Delta² + 4 G ct c25 c75 E (c50 - ct))), E = c50 (c25 + c75) - 2 c25 c75, ct = 16 N, G = 5/8, clipped to 1..15 (a denominator at or below 0 gives 15): the chord law corrected by 5/8 of a quadratic in 1/f through the three counts (doc/notes/262); tap = round(16 c75 (ct - c25) / (ct Delta)), 0..16; N set to the target and div_hold raised |
 | PRESET | 16 | the lock-point tap, dividers held; sized for a slew from a rail (R17) |
 | CLOSE | up to 256 | dividers released at the first edge, the pump one edge later (doc/notes/103); lock after 32 clean cycles; no lock within 256 cycles sets STICKY.lol and searches again |
@@ -412,6 +413,7 @@ corner is under Figures.
 | rst_n | asynchronous → ref, fb | asynchronous assertion, release through two flops in each domain (kagero_rst_sync) |
 | fb rising and falling counts | fb → ref | free-running 10-bit Gray counters, two-flop synchronisers, Gray to binary in the ref domain; a sample taken mid-change is off by one, never torn; windows are differences of counts |
 | reference cycle count | ref → fb | 4-bit Gray count, two-flop synchroniser (watchdog) |
+| div_hold or a ratio change | ref → fb | clears the watchdog's history asynchronously (fb stands still while the dividers are held), released through two fb flops |
 | gap event | fb → ref | a toggle, two-flop synchroniser and edge detect: one pulse a gap, 3 cycles after the reference returns |
 | vc_lo or vc_hi | asynchronous → ref | ORed, two-flop synchroniser |
 | pfd_wide | ref falling → ref rising | one flop: the detector latches it at ref_clk's falling edge |
@@ -512,8 +514,9 @@ thread a run.
 
 - **vco** (benches/vco.sp; ring_core, c2d, bias): vctrl forced and stepped through (0.25 + j/16) VDD,
   j = 0..8 (j = 2 v25, 4 v50, 6 v75), one transient a band for all 16 bands, slowest band first. Each
-  step settles 2.5 ns + 1.5 nominal band periods, then the frequency is averaged over 4 periods of
-  v(rp) - v(rn). Band 15 takes a step of 1/105 of its nominal period and fixed windows; each faster band
+  step settles 2.5 ns + 1.5 nominal band periods (1.5 ns more at j = 1 and j = 6..8; j = 0, from the
+  operating point, 1 ns + 1.5 periods), then one period of v(rp) - v(rn) is timed, crossings 1 to 3, in a
+  window of 1.5 periods (doc/notes/285). Band 15 takes a step of 1/105 of its nominal period and fixed windows; each faster band
   sizes its windows from the periods just measured on the slower band (x 1.05) and its time step from
   that band's shortest period, at least 50 steps a cycle, and is run again with the fixed windows or a
   shorter step when a point is missed or the steps fall short (band_reruns). Prints f_low_mhz,
@@ -522,12 +525,14 @@ thread a run.
   band_reruns and the table f_b<b>_j<j>. A point not measured inside its step sets every row's figure
   failing (bad_points). 5 fF a side on rp/rn stands for div2 and outbuf's inputs.
 - **divider** (benches/divider.sp; ring_core, c2d, bias, div2, pcount): the ring in band 0 with vctrl at
-  0.75 VDD, its highest frequency; one transient per M = 4..8, 8 checked fb periods after 2 settling ones,
-  each run ending 2 ring periods after the latest allowed 9th fb edge. A period off by more than one ring
+  0.75 VDD, its highest frequency; one transient per M = 4..8, 3 checked fb periods after the first fb
+  edge, each run ending 2 ring periods after the latest allowed last edge; supply currents over whole fb
+  periods; KLU. A period off by more than one ring
   period from 2M ring periods, or a missing edge, counts in div_errors; hold_first_ns_m<M> in ns.
 - **preset** (benches/preset.sp; bias, cp, lpf, c2d, ring_core in band 15): from standby with C1 at 0 V,
   the sequencer's preset timing: BIAS 25 cycles and the search window at v50, then the trim windows at
-  v25 (approached from above), v75 (from below) and v50 (from above), each 6 settle cycles and a count
+  v25 (approached from above), v75 (from below) and v50 (from above), each 6 settle cycles (one fewer
+  than the sequencer's 7, so the window errors are an upper bound) and a count
   window of 32 or 64 cycles. The ring's mean frequency over whole periods in each window against its
   static frequency (25 periods) with c2d driven at the tap's dc value: freq_err_pct, the largest of the
   four errors; code_err_pct, the error those window errors put into the trim law's code (lock point at
@@ -546,7 +551,8 @@ thread a run.
 - **duty** (benches/duty.sp; ring_core, c2d, bias, outbuf into 100 fF): for 400 and 800 MHz the deck finds
   its band (vctrl at both ends of the control range, stepping bands from a first guess) and its vctrl
   (1/f interpolated inside the bracket of measured points, refined to 0.5 %); after 100 ns for the duty
-  loop to settle, clk_out is timed at VDD/2 over 6 or 10 whole periods, 150 steps a cycle. With no usable
+  loop to settle, clk_out is timed at VDD/2 over 6 whole periods, 150 steps a cycle (the band and vctrl
+  searches time one period, crossings 1 to 3; doc/notes/286). With no usable
   edges on clk_out it prints no_edges and duty 0 and 100 %, failing both rows. Prints duty_min_pct,
   duty_max_pct, duty_400_pct,
   duty_800_pct, f400_mhz and f800_mhz (within 2 % of the target), band and vctrl of each, ibuf_400_ma and
@@ -555,11 +561,14 @@ thread a run.
   ring's common mode). 2 fF a side on rp/rn stands for div2's input.
 - **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference, fed
   through a 100 ps ramp into two kit inverters with 20 fF on their own supply (79 ps rise, 88 ps delay at
-  tt). Open-loop secant runs of kagero_osc find the 800 MHz control voltage (within 2 mV), stepping the
-  band from the one whose middle half held 800 MHz in the vco bench until it lies in 0.375-0.625 VDD; two
-  gain runs of kagero_osc at ±10 mV give Kvco and V800; the code is
+  tt). Ring runs of kagero_osc alone (band, msel, pd and div_hold from sources, 30 ns, the frequency read
+  from 12.5 ns on) in pairs at ±10 mV, the first pair about the vco bench's 800 MHz point, one run more for
+  each miss, give Kvco and V800, stepping the band from the one whose middle half held 800 MHz in the vco
+  bench until V800 lies in 0.375-0.625 VDD (2 runs at tt, ff_cold and ss_hot); the code is
   round(2π N FC_TARGET_HZ / (RHO VDD Kvco)) with the constants of rtl/kagero_pkg.sv, as the trim aims;
-  one open run of kagero_top at V800 with that code gives the closing feedback edge. The closed run
+  one open run of kagero_top at V800 with that code (58 ns) gives the closing feedback edge. Every deck
+  has a 50 ps max step (doc/notes/270: the ring reads 0.4 % slow against 25 ps in every run alike, so
+  V800 sits about 6 mV higher and the loop starts from its own lock point). The closed run
   (800 ns, 40 reference cycles) starts from vctrl and C1 at V800 (.ic) with the reference leading by 2 ns.
   Prints settle_ns (time after which |phase error| stays within 250 ps), pe_late_ps (largest |phase
   error| from 0.7 to 0.8 µs), pe0_ps, f_out_mhz (clk_out over the last 100 ns), power_mw (supply current
