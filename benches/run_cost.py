@@ -1,7 +1,7 @@
 """Simulation cost of a signoff run, from its run folders: runs, core-minutes and longest run of each bench and fault.
 
-A run folder holds run.log.cmd (a deck) or command.log.cmd (a command bench); a run lasts from that file to
-the last file written under the folder. One run is one ngspice (or one command's simulations, one at a time),
+A run folder holds run.log.cmd (a deck) or command.log.cmd (a command bench) and no other run folder; a run
+lasts from that file to the last file written under the folder. One run is one ngspice (or one command's simulations, one at a time),
 so its wall time is its core time. Usage: python3 benches/run_cost.py build/signoff/kagero
 """
 import os
@@ -9,11 +9,13 @@ import sys
 
 
 def runs(out):
-    """(group, corner, seconds) for every run folder under out; group is the folder's path less its corner."""
+    """(group, corner, seconds) for every run folder under out; group is the folder's path less its corner.
+    A folder holding other run folders (a fault's own signoff run around its benches) is not a run."""
     found = []
-    for d, _, files in os.walk(out):
-        start = [f for f in files if f in ("run.log.cmd", "command.log.cmd")]
-        if not start:
+    cand = {d: [f for f in files if f in ("run.log.cmd", "command.log.cmd")] for d, _, files in os.walk(out)}
+    cand = {d: f for d, f in cand.items() if f}
+    for d, start in sorted(cand.items()):
+        if any(o.startswith(d + os.sep) for o in cand):
             continue
         t0 = os.path.getmtime(os.path.join(d, start[0]))
         t1 = t0
