@@ -30,12 +30,13 @@ Ikick 0 rp PULSE(0 50u 0.1n 0.1n 0.1n 0.3n)
 * held from t = 0 (the operating point then has a defined divider state, note 041) and released at
 * trel, once the ring runs; each M run moves trel by a fifth of a ring period (release phase swept)
 .param trel=3n
+* the release time is altered into the source for each M run (a reset would expand the netlist again)
 Vhold hold 0 PWL(0 {vdd} {trel} {vdd} {trel+20p} 0)
 Xd2 rp rn nbias hold c2 vd2 vss div2
-.param mv0=0 mv1=0 mv2=0
-Vm0 m0 0 {mv0*vdd}
-Vm1 m1 0 {mv1*vdd}
-Vm2 m2 0 {mv2*vdd}
+* M - 4 in binary, each bit 0 or vdd, set by the control section
+Vm0 m0 0 0
+Vm1 m1 0 0
+Vm2 m2 0 0
 Xpc c2 m0 m1 m2 hold fb vpc vss pcount
 * LOAD ESTIMATE
 * PFD and logic inputs plus wire, ~20 fF; goes when the top level is drawn
@@ -67,13 +68,17 @@ while $m <= 8
   let b0 = mm - 2*floor(mm/2)
   let b1 = floor(mm/2) - 2*floor(mm/4)
   let b2 = floor(mm/4)
-  alterparam mv0 = $&b0
-  alterparam mv1 = $&b1
-  alterparam mv2 = $&b2
+  let vbit = b0*vddp
+  alter @Vm0[dc] = $&vbit
+  let vbit = b1*vddp
+  alter @Vm1[dc] = $&vbit
+  let vbit = b2*vddp
+  alter @Vm2[dc] = $&vbit
   let trv = 3e-9 + mm/5*$tr0
   set trel = "$&trv"
-  alterparam trel = $&trv
-  reset
+  let trf = trv + 20e-12
+  let vhv = vddp
+  alter @Vhold[pwl] = [ 0 $&vhv $&trv $&vhv $&trf 0 ]
   * kper + 1 fb edges: the first within a ring period and 1 ns of the release,
   * then kper periods of 2 M ring periods, and 2 ring periods to spare
   let tstop = $trel + 1e-9 + ($kper*2*$m + 3)*$tr0

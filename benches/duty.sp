@@ -36,8 +36,23 @@ Cdn rn 0 2f
 * OUTBUF INTO 100 fF
 XDUT rpb rnb nbias clk_out vddb 0 outbuf
 Cl clk_out 0 100f
-* duty loop's averaging node from vdd/2
+* LOOP START
+* duty runs only (pin = 1, rhv = 20k, tdg = 0); off in the ac and the searches
+.param pin=0 rhv=1e12 tdg=1
+* sa from vdd/2, held there 4 ns while the ring starts (else clk_out sits low ~1 ns and
+* sa falls ~4 mV, note 286), then let go over ~9 ns: the hold's conductance, V(gsa) in S,
+* falls e-fold in 0.3 ns to 20 mS, then in 1 ns (the ripple comes back over many periods)
 .ic v(xdut.sa)={vdd/2}
+Vsh sah 0 {vdd/2}
+Vgsa gsa 0 PWL(0 1 4n 1 4.3n 0.37 4.6n 0.14 4.9n 0.05 5.2n 0.02 6.2n 7.4m 7.2n 2.7m 8.2n 1m
++ 9.2n 0.37m 10.2n 0.14m 11.2n 50u 12.2n 18u 13.2n 0) td={tdg}
+Bsh 0 xdut.sa I = pin*v(gsa)*(v(sah) - v(xdut.sa))
+* vref through 20 kOhm from 100 pF charged to its operating point: vref's mean is its
+* operating point (to 1 uV), so no current at balance; ripple loaded 0.2 %; vref's 25 ns
+* recovery from the loop's own start, which the duty then follows 9 times over
+* (Rf*Cf/25 ns), becomes 5 ns
+Chv hv 0 100p
+Rhv hv xdut.vref {rhv}
 
 * INPUT LINKS
 * transients: on the ring through 1 Ohm (~2 fs with the 2 fF of input)
@@ -102,11 +117,19 @@ let fk = 0
 let rk = 0
 let ib = 0
 let eok = 0
+let tchk = 0
+let npt = 0
+let tnow = 0
+let nok = 0
+let done = 0
+let fcl = 0
+let am = 0
+let sm = 0
 * targets without usable clk_out edges
 let nodu = 0
 
 * only what the measures read
-save v(rp) v(rn) v(clk_out) i(vdb) i(vcp)
+save v(rp) v(rn) v(clk_out) v(xdut.sa) i(vdb) i(vcp)
 * INPUT CAPACITANCE
 ac lin 1 1e9 1e9
 let w[7] = -imag(i(vcp)) / (2*pi*1e9) * 1e15
@@ -125,6 +148,9 @@ foreach kk 0 1
     let w[0] = 15
   end
   let w[5] = 0
+  alterparam pin = 0
+  alterparam rhv = 1e12
+  alterparam tdg = 1
   * BAND SEARCH
   * at most 6 bands; vctrl at 0.25 then 0.75 vdd
   repeat 6
@@ -219,17 +245,68 @@ foreach kk 0 1
     end
   end
   * DUTY RUN
-  * after 100 ns (loop tau ~ 30 ns), 6 periods at vdd/2 (cycle to cycle +-0.005 %)
-  * 150 steps a cycle: duty within 0.012 % of 200 steps' (tt 800 MHz, ss_hot 400 MHz)
+  * sa and vref held at the start (LOOP START); the loop then runs until the current into
+  * its averaging node, avg(clk_out) - avg(sa) over the last 6 periods, is within 0.003 %
+  * of vdd in two checks 2.5 ns apart (duty within ~0.003 % of its balance; checked from
+  * 30 ns, the loop's tau ~12 ns, note 320), else to 100 ns; the window is those 6 periods
+  * 150 steps a cycle: duty within 0.012 % of 200 steps' (tt 800 MHz, ss_hot 400 MHz); it
+  * moves up to 0.02 % with a 0.03 % change of frequency, settled or not (note 321)
   let vcv = w[3]
   alterparam va = $&vcv
   alterparam vb = $&vcv
+  alterparam pin = 1
+  alterparam rhv = 20k
+  alterparam tdg = 0
   let ncy = 6
   let tst = 100e-9
   let tmx = 1/ftv/150
   let tstop = tst + (ncy + 2)/ftv
+  let tchk = 30e-9
+  let nok = 0
+  let done = 0
   reset
+  let npt = floor(tchk/tmx)
+  stop after $&npt
   tran $&tmx $&tstop 0 $&tmx
+  while done eq 0
+    let tnow = time[length(time)-1]
+    if tnow gt tstop - 2*tmx
+      let done = 1
+    else
+      let tc = 0
+      let te = 0
+      meas tran tc when v(clk_out)=vh rise=last > /dev/null
+      let t1 = tc - (ncy + 0.5)/ftv
+      if t1 gt 0
+        meas tran te when v(clk_out)=vh rise=1 td=$&t1 > /dev/null
+      end
+      let fcl = 1
+      if (te gt 0) & (tc gt te)
+        * integrals interpolated at the rises (meas avg drops the part steps at its ends)
+        let ic = integ(v(clk_out) - v(xdut.sa))
+        meas tran am find ic at=$&te > /dev/null
+        meas tran sm find ic at=$&tc > /dev/null
+        let fcl = abs(sm - am)/(tc - te)/vddp
+      end
+      if fcl lt 3e-5
+        let nok = nok + 1
+      else
+        let nok = 0
+      end
+      if nok ge 2
+        let tst = te - 0.25/ftv
+        let done = 1
+      else
+        * next check 2.5 ns on (each pause costs ~15 ms of CPU); a stop at a count of
+        * points sets no breakpoint, a stop at a time does (note 322)
+        delete all
+        let npt = length(time) + floor(2.5e-9/tmx)
+        stop after $&npt
+        resume
+      end
+    end
+  end
+  delete all
   let sh = 0
   let r0 = 0
   meas tran r0 when v(clk_out)=vh rise=1 td=$&tst > /dev/null
@@ -251,8 +328,10 @@ foreach kk 0 1
     let rr = rk
   end
   if eok
-    let ib = 0
-    meas tran ib avg i(vdb) from=$&r0 to=$&rr > /dev/null
+    let iq = integ(i(vdb))
+    meas tran am find iq at=$&r0 > /dev/null
+    meas tran sm find iq at=$&rr > /dev/null
+    let ib = (sm - am)/(rr - r0)
     let rf[$kk] = ncy/(rr - r0)/1e6
     let rduty[$kk] = 100*sh/(rr - r0)
     let ribuf[$kk] = -1e3*ib

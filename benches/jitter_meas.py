@@ -161,6 +161,7 @@ def _prerun(osc, t_stop):
     """The unkicked ring: period T, a rising edge of rp - rn (phase 0) and the node voltages."""
     save = " ".join(f"v({n})" for n in NODES + ["nbias", "ap", "an"])
     text = osc + f"""
+.save {save}
 .control
 set num_threads=1
 set wr_singlescale
@@ -198,6 +199,7 @@ def _kick_deck(osc, T, plan, t_stop, out):
         src.append(f"Iq{j} 0 {node} PWL({' '.join(pts)})")
     step = T / STEPS
     return osc + "* CHARGE KICKS\n" + "\n".join(src) + f"""
+.save v(rp) v(rn)
 .control
 set num_threads=1
 set wr_singlescale
@@ -481,16 +483,20 @@ def ring_noise(workdir, header, netlist, vdd, band, res):
 def nbias_gain(workdir, osc):
     """d omega / d nbias of the ring alone (rad/s per V), from two transients with the ring's tail gates
     1 mV above and below the bias's nbias (c2d stays on nbias). A transient, not the ISF: nbias reaches
-    the ring through the tail nodes, whose cycle mean the ISF's 16 points give only to about 12 %."""
+    the ring through the tail nodes, whose cycle mean the ISF's 16 points give only to about 12 %. Steps of
+    20 ps, 62 a cycle: both runs share the step's error (0.08 % of f), which the difference takes out (the
+    gain within 0.4 % of 10 ps steps, inside the 0.45 % that the six-digit edge times resolve:
+    doc/notes/312)."""
     ring = "Xring ap an b0 b1 b2 b3 nbias rp rn vdd 0 ring_core"
     if ring not in osc:
         _fail("the ring instance is not in the oscillator deck")
     runs = []
     for tag, dv in (("nbp", 1e-3), ("nbm", -1e-3)):
         text = osc.replace(ring, ring.replace(" nbias ", " nbr ") + f"\nVnbr nbr nbias {dv}") + f"""
+.save v(rp) v(rn)
 .control
 set num_threads=1
-tran 10p 35n 0 10p
+tran 20p 35n 0 20p
 meas tran ta when v(rp)=v(rn) rise=16
 meas tran tb when v(rp)=v(rn) rise=26
 echo "per $&ta $&tb"
@@ -566,6 +572,7 @@ Vdd vdd 0 {vdd}
 Vref ref 0 PULSE(0 {vdd} 2n 20p 20p 2.48n 5n)
 Vfb fb 0 PULSE(0 {vdd} 2n 20p 20p 2.48n 5n)
 Xpfd ref fb pu pub pdn pdnb pwide vdd 0 pfd
+.save v(pu) v(pdn)
 .control
 set num_threads=1
 tran 5p 15n 0 5p
@@ -589,12 +596,12 @@ def loop_noise(workdir, header, netlist, vdd, vctrl, k_in, codes=range(1, 16)):
     pfd = _run(workdir, "pfdon", _pfd_deck(header, netlist, vdd))
     body = ["set filetype=ascii",
             f"noise v(fout) vvc {F_NOISE} 1", "setplot previous", "write vctrl.raw",
-            "ac lin 1 1e3 1e3", "let kr = real(v(fout))", "echo \"kvc $&kr\"",
+            # the ring's gain at 1 kHz; filter: Z(1 kHz) ~ R (C1/Ct)^2 - j/(w Ct), Z(1 GHz) ~ -j/(w C2)
+            # (one ac run, one operating point); gate loads on vctrl at 10 MHz
+            "ac dec 1 1e3 1e9", "let fo = v(fout)", "let zv = v(vz)", "let kr = real(fo[0])",
+            "echo \"kvc $&kr\"", "let zr = real(zv[0])", "let zi = imag(zv[0])", "echo \"zlo $&zr $&zi\"",
+            "let zi = imag(zv[6])", "echo \"zhi $&zi\"",
             f"noise v(vr) ir {F_NOISE}", "setplot previous", "write filt.raw",
-            # filter: Z(1 kHz) ~ R (C1/Ct)^2 - j/(w Ct), Z(1 GHz) ~ -j/(w C2); gate loads on vctrl at 10 MHz
-            "ac lin 1 1e3 1e3",
-            "let zr = real(v(vz))", "let zi = imag(v(vz))", "echo \"zlo $&zr $&zi\"",
-            "ac lin 1 1e9 1e9", "let zi = imag(v(vz))", "echo \"zhi $&zi\"",
             "alter vcp acmag = 1", "ac lin 1 1e7 1e7", "let yc = imag(i(vvc))", "let yp = imag(i(vcp))",
             "echo \"cg $&yc $&yp\"", "alter vcp acmag = 0"]
     codes = list(codes)
@@ -697,6 +704,7 @@ F_OUT = 800e6
 def _freq(workdir, header, netlist, vdd, band, vc, tag):
     t_stop = T_SETTLE
     text = _osc(header, netlist, vdd, band, vc) + f"""
+.save v(rp) v(rn)
 .control
 set num_threads=1
 tran 6p {t_stop:.3e} 0 6p

@@ -136,6 +136,8 @@ Vctrl vctrl 0 PWL({" ".join(pwl)})
 {ladder_nodeset("xbias")}
 * rshunt: 1 pA at 1 V from every node, for the operating point (as the loop bench, doc/notes/006)
 .option method=trap klu rshunt=1e12
+* the crossings are all the deck reads
+.save v(rp) v(rn)
 .control
 set num_threads=1
 set us = _j
@@ -213,16 +215,9 @@ def measure_ring():
 # ---------------------------------------------------------------------------------------------
 # PUMP, FILTER, PRESET BUFFER
 # ---------------------------------------------------------------------------------------------
-def pump_deck():
+def pump_circuit():
     """bias + c2d + lpf + cp, up and dn from ideal sources, vctrl forced by Va and C1's plate tied to it
-    through the 0 V source Vz. R from a second lpf with 1 V across; C1 (i(Vz)) and C2 with every load on
-    vctrl (i(Va) - i(Vz)) by ac at v50 and 2 MHz, pump on and idle. Static currents into vctrl (i(Va)) as
-    dc sweeps over CP_FRAC: idle, then up (up = 1) and down (dn = 1), each one sweep nested over the codes of
-    CP_CODES (Vcd steps the code's index; each point starts from the last one's solution). Preset
-    buffer (pump off): tap 16 against vctrl at v25 and tap 0 against v75 (slew currents), +-5 mV about
-    tap 16 (conductance). Leakage in standby: pd = 1, pump and preset off, v50."""
-    v0, v1 = CP_FRAC[0] * VDD, CP_FRAC[-1] * VDD
-    dv = (CP_FRAC[1] - CP_FRAC[0]) * VDD
+    through the 0 V source Vz; R from a second lpf with 1 V across."""
     return head("model: pump currents, leakage, preset buffer, filter") + f"""Vpd pd 0 0
 Xbias pd nbias pbias {TAPS} vlo vhi vdd 0 bias
 * the loads on vctrl as in kagero_top: c2d, the pump, the filter (the ring on ap/an moves c2d's input
@@ -253,9 +248,79 @@ Vs1 vs1 0 0
 Vs2 vs2 0 0
 Vs3 vs3 0 0
 Vs4 vs4 0 0
-{ladder_nodeset("xbias")}
+"""
+
+
+def pump_op_deck():
+    """The pump deck's circuit at v50, pump on and idle: its operating point by gmin stepping, every node
+    voltage printed for the second deck's .nodeset."""
+    return pump_circuit() + f"""{ladder_nodeset("xbias")}
 * gmin stepping at once, in 30x steps: Newton from zero does not converge on the pump (as in pfdcp)
 .options reltol=1e-4 abstol=1e-13 klu noopiter gminfactor=30
+.control
+set num_threads=1
+op
+print all > pump_op.txt
+.endc
+.end
+"""
+
+
+def op_nodeset(path, deck):
+    """.nodeset lines of every node in a 'print all' file of an operating point, but nodes a voltage
+    source of the deck sets and the models' internal nodes."""
+    held = set()
+    for line in deck.splitlines():
+        w = line.split()
+        if len(w) > 2 and w[0][0] in "VvBb":
+            held.update(x.lower() for x in w[1:3])
+    nodes = []
+    for m in re.finditer(r"^(\S+) = (\S+)$", open(path).read(), re.M):
+        name = m.group(1).lower()
+        if not re.search(r"[#@()\[]", name) and name not in held:
+            nodes.append(f"v({name})={float(m.group(2)):.9g}")
+    if len(nodes) < 100:
+        fail(f"{path}: only {len(nodes)} node voltages")
+    return "\n".join(".nodeset " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
+
+
+def pump_deck(nodeset):
+    """The pump circuit with .nodeset of every node at its v50 operating point (pump_op_deck): each static
+    point is an operating point of its own that starts from there (tens of Newton iterations where gmin
+    stepping took about 500 a point, and a dc sweep steps gmin at every point: doc/notes/311).
+    C1 (i(Vz)) and C2 with every load on vctrl (i(Va) - i(Vz)) by ac at v50 and 2 MHz, pump on and idle.
+    Static currents into vctrl (i(Va)) over CP_FRAC: idle, then up (up = 1) and down (dn = 1) for each
+    code of CP_CODES (Vcd steps the code's index). Preset buffer (pump off): tap 16 against vctrl at v25
+    and tap 0 against v75 (slew currents), +-5 mV about tap 16 (conductance). Leakage in standby: pd = 1,
+    pump and preset off, v50."""
+    vs = " ".join(f"{x * VDD:.6g}" for x in CP_FRAC)
+    updn = ""
+    for st, (u, ub, d, db) in (("up", ("$&vd", 0, 0, "$&vd")), ("dn", (0, "$&vd", "$&vd", 0))):
+        updn += f"""alter Vup dc = {u}
+alter Vupb dc = {ub}
+alter Vdn dc = {d}
+alter Vdnb dc = {db}
+set ic = 0
+foreach cd {" ".join(str(c) for c in CP_CODES)}
+  alter Vcd dc = $ic
+  set k = 0
+  foreach va {vs}
+    alter Va dc = $va
+    op
+    let x = i(Va)
+    echo "tab_{st}$cd$us$k = $&x"
+    let kn = $k + 1
+    set k = "$&kn"
+  end
+  let icn = $ic + 1
+  set ic = "$&icn"
+end
+"""
+    return pump_circuit() + f"""{nodeset}
+* Newton first: every point starts from the v50 operating point; gmin stepping in 30x steps if it fails
+.options reltol=1e-4 abstol=1e-13 klu gminfactor=30
+* what the deck reads, no other vector in the 61 operating points' plots
+.save i(Va) i(Vz) i(Vrt) v(t0) v(t16) v(vlo) v(vhi)
 .control
 set num_threads=1
 set us = _j
@@ -282,38 +347,17 @@ let c2 = ct - c1
 echo "tab_C1 = $&c1"
 echo "tab_C2 = $&c2"
 * ---- leakage, pump on and idle ----
-dc Va {v0} {v1} {dv}
-let ion = i(Va)
-foreach k 0 1 2 3 4
-  let x = ion[$k]
+set k = 0
+foreach va {vs}
+  alter Va dc = $va
+  op
+  let x = i(Va)
   echo "tab_idle_$k = $&x"
+  let kn = $k + 1
+  set k = "$&kn"
 end
 * ---- up and down currents of every code ----
-foreach st up dn
-  if $st = up
-    alter Vup dc = $&vd
-    alter Vupb dc = 0
-    alter Vdn dc = 0
-    alter Vdnb dc = $&vd
-  else
-    alter Vup dc = 0
-    alter Vupb dc = $&vd
-    alter Vdn dc = $&vd
-    alter Vdnb dc = 0
-  end
-  dc Va {v0} {v1} {dv} Vcd 0 {len(CP_CODES) - 1} 1
-  let ii = i(Va)
-  set ic = 0
-  foreach cd {" ".join(str(c) for c in CP_CODES)}
-    foreach k 0 1 2 3 4
-      let x = ii[{len(CP_FRAC)}*$ic + $k]
-      echo "tab_$st$cd$us$k = $&x"
-    end
-    let icn = $ic + 1
-    set ic = "$&icn"
-  end
-end
-alter Vcd dc = -1
+{updn}alter Vcd dc = -1
 * ---- preset buffer: pump off; tap 16 against vctrl at v25, tap 0 against v75; conductance at the tap ----
 alter Vup dc = 0
 alter Vupb dc = $&vd
@@ -355,7 +399,11 @@ echo "tab_leak = $&x"
 
 
 def measure_pump():
-    log = ngspice("pump", pump_deck())
+    deck = pump_op_deck()
+    ngspice("pump_op", deck)
+    if not os.path.exists(os.path.join(DIR, "pump_op.txt")):
+        fail("the pump's operating point deck wrote no pump_op.txt")
+    log = ngspice("pump", pump_deck(op_nodeset(os.path.join(DIR, "pump_op.txt"), deck)))
     t = values(log, "tab_")
     need = ["R", "C1", "C2", "v25", "v75", "vlo", "vhi", "pre_src", "pre_snk", "g_preset", "leak"]
     for k in need:
@@ -407,6 +455,8 @@ Fq 0 qn Vvc 1
 Cq qn 0 1p
 Rq qn 0 1e7
 {ladder_nodeset("xbias")}
+* the pulses and the charge are all the deck reads
+.save v(up) v(dn) v(qn)
 .control
 set num_threads=1
 tran 5p 41n 0 20p

@@ -24,6 +24,8 @@ preset: kagero-clk preset from C1 = 0 V, the ring's frequency over each count wi
 .param stat=0 vstat=0.9
 
 .option method=trap klu
+* the nodes the measures read, no others (storing all 1961 unknowns: 8-20 % more CPU a run)
+.save v(rp) v(rn) v(vctrl) v(t0) v(t8) v(t16)
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -106,17 +108,21 @@ foreach w 0 1 2
   if $w = 0
     set tap = v25
     alterparam vstat = $vs0
+    set span = 1.6
   end
   if $w = 1
     set tap = v50
     alterparam vstat = $vs8
+    set span = 1.4
   end
   if $w = 2
     set tap = v75
     alterparam vstat = $vs16
+    set span = 1.2
   end
   reset
-  let tstop = 30e-9 + 28*($tmax*16)*1.6
+  * 28 periods of v75 times span: v25's and v50's at most 1.49 and 1.26 of v75's (ss, 1.71 V, -40 C)
+  let tstop = 30e-9 + 28*($tmax*16)*$span
   tran $tmax $&tstop 0 $tmax
   meas tran sa when v(rp)=v(rn) rise=1 td=30n
   meas tran sb when v(rp)=v(rn) rise=26 td=30n
@@ -126,10 +132,10 @@ foreach w 0 1 2
   echo "fstat_{$tap}_mhz = $&fmhz"
 end
 * PRESET RUN
-* 3 cycles past the last window, for its last period
+* one cycle past the last window, for the search's probe of the period past its end
 alterparam stat = 0
 reset
-let tstop = tend + 3*tref
+let tstop = tend + tref
 tran $tmax $&tstop 0 $tmax
 * WINDOWS
 * mean frequency over K whole periods from the first rise inside the window, K the largest that ends

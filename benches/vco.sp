@@ -27,41 +27,18 @@ Crn rn 0 5f
 Ikick 0 rp PULSE(0 50u 0.1n 0.1n 0.1n 0.3n)
 
 * BAND BITS
-.param bit0=0 bit1=0 bit2=0 bit3=0
-Vb0 b0 0 {bit0*vdd}
-Vb1 b1 0 {bit1*vdd}
-Vb2 b2 0 {bit2*vdd}
-Vb3 b3 0 {bit3*vdd}
+* each bit 0 or vdd, set by the control section (alter: a source's value needs no new netlist)
+Vb0 b0 0 0
+Vb1 b1 0 0
+Vb2 b2 0 0
+Vb3 b3 0 0
 
-* STEP TIMING
-* pb: nominal band period at v50, tt (990 -> 290 MHz, linear in 1/f)
-* step j: settle (note 014), then a window for one period
-* w_j: step length, static here, set by the deck for each band
-.param pb=1.0101n
-.param tst={2n+3*pb}
-.param w0={1.1n+4.19*pb}
-.param w1={4.1n+4.10*pb}
-.param w2={2.6n+3.96*pb}
-.param w3={2.6n+3.81*pb}
-.param w4={2.6n+3.66*pb}
-.param w5={2.6n+3.53*pb}
-.param w6={4.1n+3.38*pb}
-.param w7={4.1n+3.24*pb}
-.param w8={4.1n+3.11*pb}
-.param c1={tst+w0}
-.param c2={c1+w1}
-.param c3={c2+w2}
-.param c4={c3+w3}
-.param c5={c4+w4}
-.param c6={c5+w5}
-.param c7={c6+w6}
-.param c8={c7+w7}
-* VCTRL
-* (0.25 + j/16) vdd, j = 0..8
-Vctrl vctrl 0 PWL(0 {0.25*vdd} {c1-0.1n} {0.2500*vdd} {c1} {0.3125*vdd} {c2-0.1n} {0.3125*vdd} {c2}
-+ {0.3750*vdd} {c3-0.1n} {0.3750*vdd} {c3} {0.4375*vdd} {c4-0.1n} {0.4375*vdd} {c4} {0.5000*vdd} {c5-0.1n}
-+ {0.5000*vdd} {c5} {0.5625*vdd} {c6-0.1n} {0.5625*vdd} {c6} {0.6250*vdd} {c7-0.1n} {0.6250*vdd} {c7}
-+ {0.6875*vdd} {c8-0.1n} {0.6875*vdd} {c8} {0.7500*vdd})
+* STEP TIMING AND VCTRL
+* (0.25 + j/16) vdd, j = 0..8, each step j from c_j: a settle (note 014), then a window for one period;
+* the step times are set by the control section for each band (pb: nominal band period at v50, tt,
+* 990 -> 290 MHz, linear in 1/f); a 0.1 ns ramp between steps. The points are altered into the source,
+* not set by .param and reset: a reset expands the netlist again (0.38 s a band at tt, 2026-12-21)
+Vctrl vctrl 0 PWL(0 0 1n 0)
 
 .control
 set num_threads=1
@@ -129,11 +106,14 @@ foreach bb 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
   if vecmin(tp) > 0
     let tmaxv = max(tmaxv, vecmin(tp)/(55*1.03*pbn/pbv))
   end
-  alterparam bit0 = $&x0
-  alterparam bit1 = $&x1
-  alterparam bit2 = $&x2
-  alterparam bit3 = $&x3
-  alterparam pb = $&pbv
+  let vbit = x0*vddp
+  alter @Vb0[dc] = $&vbit
+  let vbit = x1*vddp
+  alter @Vb1[dc] = $&vbit
+  let vbit = x2*vddp
+  alter @Vb2[dc] = $&vbit
+  let vbit = x3*vddp
+  alter @Vb3[dc] = $&vbit
   * RUN
   * again with static windows after a missed point, or a shorter step
   * where a period came under 50 steps
@@ -146,11 +126,22 @@ foreach bb 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0
     while m < 9
       let wv = 0.1e-9 + setv[m] + win[m]
       let cj[m+1] = cj[m] + wv
-      alterparam w$&m = $&wv
       let m = m + 1
     end
     let tstopv = cj[9]
-    reset
+    * vctrl: (0.25 + j/16) vdd from c_j (j >= 1: a 0.1 ns ramp ending at c_j)
+    let pw = vector(34)
+    let pw[0] = 0
+    let pw[1] = 0.25*vddp
+    let m = 1
+    while m < 9
+      let pw[4*m-2] = cj[m] - 0.1e-9
+      let pw[4*m-1] = (0.25 + (m - 1)/16)*vddp
+      let pw[4*m] = cj[m]
+      let pw[4*m+1] = (0.25 + m/16)*vddp
+      let m = m + 1
+    end
+    alter @Vctrl[pwl] = pw
     tran $&tmaxv $&tstopv 0 $&tmaxv
     let nmiss = 0
     foreach jj 0 1 2 3 4 5 6 7 8
