@@ -31,7 +31,7 @@ PREAMBLE = 5e-9           # spacing of the preamble reference edges
 TMAX = 50e-12
 T_RING = 30e-9            # length of a ring run (kagero_osc from its operating point)
 T_RING_SETTLE = 12.5e-9   # ring runs: frequency from this long after the ring's swing is up to the end
-T_EDGE = 58e-9            # the open run at V800: through the first feedback edge that can close (34-54 ns)
+T_EDGE = 78e-9            # the open run at V800: at most; it ends at the feedback edge that closes (34-54 ns)
 # V800 of the first pair, x VDD: 800 MHz in BAND800's band in the same vco bench table
 V800_GUESS = {"tt": 0.558, "ss_hot": 0.476, "ff_cold": 0.532, "sf_cold": 0.523, "fs_cold": 0.460}
 VEC = os.path.join(ROOT, "tests/cases/loop_preset.vec")
@@ -146,9 +146,15 @@ def ladder_nodeset(xbias, net):
                      for i in range(0, len(nodes), 8))
 
 
-def tran_control(name, save, t_stop):
-    """The control section of a transient deck: the saved vectors written to NAME.txt."""
+def tran_control(name, save, t_stop, raw=False):
+    """The control section of a transient deck: the saved vectors written to NAME.txt; raw: a .tran card in
+    place of it, the vectors going to the raw file that ngspice -r writes as it runs."""
     vecs = " ".join(save)
+    if raw:
+        return f""".save {vecs}
+.tran 5p {t_stop:.4e} 0 {TMAX:.4e}
+.end
+"""
     return f""".control
 set wr_singlescale
 set wr_vecnames
@@ -168,7 +174,7 @@ def write_deck(name, text):
     return path
 
 
-def deck(name, loop, vc0, edges, times, wr, t_stop, save):
+def deck(name, loop, vc0, edges, times, wr, t_stop, save, raw=False):
     """Write a deck of kagero_top with the logic: the closed run, or with the 'open' writes alone the open run."""
     src = os.path.join(DIR, f"{name}.bus")
     with open(src, "w") as f:
@@ -202,7 +208,7 @@ Cout clk_out 0 100f
 * the operating point starts it in state 0 (any state is reached within 8 clocks)
 .ic v({pc}.qd0)=0 v({pc}.qd1)=0 v({pc}.qd2)=0
 {ladder_nodeset(loop["osc"] + ".xbias", loop["net"])}
-{tran_control(name, save, t_stop)}"""
+{tran_control(name, save, t_stop, raw)}"""
     return write_deck(name, text)
 
 
@@ -257,18 +263,65 @@ aout [q_band0 q_band1 q_band2 q_band3 q_icp0 q_icp1 q_icp2 q_icp3 q_msel0 q_msel
 Vpd pd 0 0"""
 
 
-def run(path):
+def run(path, enough=None):
+    """ngspice on a deck. enough: the deck writes its raw file as it runs (tran_control's raw), read every
+    half second; ngspice is ended once enough(rows so far) is true, and the rows are returned. They are the
+    full run's rows up to there, to the digits wrdata gives."""
     log = path[:-3] + ".log"
+    raw = path[:-3] + ".raw"
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    cut, data = False, None
     with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=f, stderr=subprocess.STDOUT)
+        if enough is None:
+            code = subprocess.run(["ngspice", "-b", path], cwd=DIR, stdout=f, stderr=subprocess.STDOUT).returncode
+        else:
+            if os.path.exists(raw):
+                os.remove(raw)
+            proc = subprocess.Popen(["ngspice", "-b", "-r", raw, path], cwd=DIR, stdout=f, stderr=subprocess.STDOUT)
+            while proc.poll() is None:
+                time.sleep(0.5)
+                data = read_raw(raw)
+                if data is not None and enough(data):
+                    proc.terminate()
+                    cut = True
+                    break
+            code = proc.wait()
+            if not cut:
+                data = read_raw(raw)
     # CPU seconds of each deck, in run order
     with open(os.path.join(DIR, "loop_cpu.txt"), "a") as f:
         f.write(f"{os.path.basename(path)} {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu:.1f}\n")
     text = open(log, errors="replace").read()
-    if r.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|Timestep too small", text, re.M | re.I):
+    bad = re.search(r"^\s*(Error|ERROR)\b|simulation interrupted|Timestep too small", text, re.M | re.I)
+    if (code != 0 and not cut) or bad:
         fail(f"ngspice failed on {os.path.basename(path)} (see {log})")
+    if enough is not None:
+        if data is None:
+            fail(f"ngspice wrote no rows of {os.path.basename(path)} (see {log})")
+        return data
     return text
+
+
+def read_raw(path):
+    """The whole rows of a binary raw file ngspice may still be writing, rounded to wrdata's 9 digits, by
+    vector name; None before the first row."""
+    try:
+        blob = open(path, "rb").read()
+    except OSError:
+        return None
+    k = blob.find(b"Binary:\n")
+    if k < 0:
+        return None
+    head = blob[:k].decode(errors="replace").splitlines()
+    n = int(next(x for x in head if x.startswith("No. Variables:")).split(":")[1])
+    i = head.index("Variables:")
+    names = [head[i + 1 + j].split()[1] for j in range(n)]
+    body = blob[k + len(b"Binary:\n"):]
+    rows = len(body) // (8 * n)
+    if rows < 2:
+        return None
+    a = np.char.mod("%.8e", np.frombuffer(body[:rows * 8 * n], dtype="<f8").reshape(rows, n)).astype(float)
+    return {name: a[:, j] for j, name in enumerate(names)}
 
 
 def run_tran(path):
@@ -297,15 +350,20 @@ def mean_over(t, v, t0, t1):
     return np.trapezoid(v[sel], t[sel]) / (t[sel][-1] - t[sel][0])
 
 
-def prerun(vc, band, icp, tag, t_stop):
+def prerun(vc, band, icp, tag, t_stop, close_at):
     """The open run of kagero_top (pump off): vctrl's largest move from its .ic, and the feedback and
-    reference edges."""
+    reference edges, up to the closing edge close_at(feedback edges) gives (the run is ended there)."""
     wr = writes({"open"}, band, icp)
     edges = ref_edges(len(wr), None)
     vn = f"v({CLOSED['vctrl']})"
     p = deck(f"pre_{tag}", CLOSED, vc, edges, write_times(len(wr), None), wr, t_stop,
-             [f"v({CLOSED['osc']}.rp)", f"v({CLOSED['osc']}.rn)", "v(fb_clk)", "v(ref_clk)", vn])
-    d = run_tran(p)
+             [f"v({CLOSED['osc']}.rp)", f"v({CLOSED['osc']}.rn)", "v(fb_clk)", "v(ref_clk)", vn], raw=True)
+    d = run(p, lambda d: close_at(crossings(d["time"], d["v(fb_clk)"], 0.5 * VDD)) is not None)
+    t_close = close_at(crossings(d["time"], d["v(fb_clk)"], 0.5 * VDD))
+    if t_close is not None:
+        # up to the first point past the closing feedback edge, wherever ngspice was ended
+        n = int(np.argmax(d["time"] >= t_close + PE0 - 1e-15)) + 1
+        d = {k: v[:n] for k, v in d.items()}
     t = d["time"]
     return {"v_dev": float(np.max(np.abs(d[vn] - vc))), "fb": crossings(t, d["v(fb_clk)"], 0.5 * VDD),
             "ref": d["v(ref_clk)"], "t": t, "edges": edges}
@@ -596,21 +654,23 @@ def main():
     # by which the closing source edges come early
     n_open = len(writes({"open"}, BAND, icp))
     t_open_end = ref_edges(n_open, None)[-1]
-    for t_edge in (T_EDGE, T_EDGE + TREF):
-        pk = prerun(v800, BAND, icp, "k800", t_edge)
-        fbe = pk["fb"]
+
+    def close_at(fbe):
+        """The closing edge t_close from the feedback edges so far, None while they hold none: the first
+        feedback edge whose pair of reference edges, PE0 and PE0 + 5 ns before it, follows the open writes by
+        2 ns, or the next when a feedback edge falls between that pair."""
         cand = [t for t in fbe if t - PE0 - 5e-9 > t_open_end + 2e-9]
         if not cand:
-            continue
-        t_close = cand[0] - PE0
+            return None
         prev = fbe[fbe < cand[0]]
-        if len(prev) and prev[-1] > t_close - 5e-9 - 0.5e-9:
-            # keep the two closing reference edges free of feedback edges: take the next one
-            if len(cand) < 2:
-                continue
-            t_close = cand[1] - PE0
-        break
-    else:
+        if len(prev) and prev[-1] > cand[0] - PE0 - 5e-9 - 0.5e-9:
+            return cand[1] - PE0 if len(cand) > 1 else None
+        return cand[0] - PE0
+
+    # the open run ends at the closing edge, where the closed run takes over (doc/notes/305)
+    pk = prerun(v800, BAND, icp, "k800", T_EDGE, close_at)
+    t_close = close_at(pk["fb"])
+    if t_close is None:
         fail("too few feedback edges after the open writes in the run at V800")
     d_ref, ref_rise = ref_driver(pk)
 
