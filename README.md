@@ -26,60 +26,60 @@ its bench are in doc/datasheet.md.
 ## Results
 
 Worst case over the corners (and mismatch samples) each row of the specification runs at, all from one
-run, **CI 16:06**: `.ci/run` on a clean clone of f8cae81, 2026-12-21, started 16:06 UTC on an 8-core
-2.0 GHz Xeon (`make test`: the logic's tests, then `signoff run signoff/kagero.toml`: every bench at every
+run, **CI 22:29**: `.ci/run` on a clean clone of 9147906, 2026-12-21, started 22:29 UTC on an 8-core
+2.6 GHz Xeon (`make test`: the logic's tests, then `signoff run signoff/kagero.toml`: every bench at every
 corner, the mismatch samples and the planted faults). Sources: *schematic*, every block as transistors on
 the kit's models, the ring core with wire-load estimates (no layout is drawn, so no figure is extracted);
 *model*, the sampled and z-domain loop on tables measured on the schematic at the same corner; *RTL with
-the model*, the logic in Verilator closed around the sampled loop. Verdict of CI 16:06: **SIGNOFF OPEN**
+the model*, the logic in Verilator closed around the sampled loop. Verdict of CI 22:29: **SIGNOFF OPEN**
 (not signed off; exit 0): every row measured at the five sign-off corners met, the nine planted faults
 caught; the six rows at the crossings and under mismatch at ss_hot are missed, and they, the logic's flow
 rows (not written yet) and the power goal stand in signoff/pending with their figures and reasons.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 16:06 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.4 (ss_hot; 1039.4-1781.9) | schematic | CI 16:06 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.237 (ss_hot; 61.237-75.619) | schematic | CI 16:06 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 16:06 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 16:06 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 16:06 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0647) | schematic | CI 16:06 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 16:06 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 16:06 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 16:06 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | 136.7 (ss_hot; 70.8-136.7) | schematic | CI 16:06 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 16:06 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.862 (sample 1; 21.748-90.862) | schematic | CI 16:06 |
-| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.206-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 16:06 |
-| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 16:06 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 16:06 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 16:06 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 16:06 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 16:06 |
-| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 16:06 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 16:06 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 16:06 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 16:06 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.034 (tt; 50.034-50.084) | schematic | CI 16:06 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.18 (sf_cold; 50.109-50.18) | schematic | CI 16:06 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.584 (sample 7; 49.584-50.622) | schematic | CI 16:06 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.676 (sample 3; 49.679-50.676) | schematic | CI 16:06 |
-| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 16:06 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.266 (sf_cold; 6.348-8.266) | estimate: ISF and .noise of the schematic into the model | CI 16:06 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.634 | schematic | CI 16:06 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 22:29 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 22:29 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 22:29 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 22:29 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 22:29 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 22:29 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 22:29 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | 136.7 (ss_hot; 70.8-136.7) | schematic | CI 22:29 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
+| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
+| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 22:29 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 22:29 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 22:29 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 22:29 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 22:29 |
+| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 22:29 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 22:29 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 22:29 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 22:29 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 22:29 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 22:29 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 22:29 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
+| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.634 | schematic | CI 22:29 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.85 (ss_hot; 5.86-8.85) | model against schematic | CI 16:06 |
-| logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 16:06 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.85 (ss_hot; 5.86-8.85) | model against schematic | CI 22:29 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 16:06 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 16:06 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 22:29 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop at tt (CI 16:06): V800 = 1.0026 V in band 2, Kvco = 521 MHz/V, pump code 11,
+The transistor loop at tt (CI 22:29): V800 = 1.0026 V in band 2, Kvco = 521 MHz/V, pump code 11,
 pe0 = 2005 ps, settle 158.4 ns, f_out_mhz = 799.863; at the other corners pe_late_ps 70.8-136.7 (ss_hot the
 worst, code 15), and the model within 5.86-8.85 % of the transistor loop. The bandwidth after trim is
 1.760-3.259 MHz over every ratio, band, middle-half edge and R15 spread at the five corners, with the trim
@@ -93,46 +93,48 @@ tt`), doc/plots/phase_noise.png (phase noise by source, `make phase-noise`: the 
 `signoff sim signoff/kagero.toml jitter --corner tt`) and doc/plots/tuning_curves.png (`make tuning`: vco
 bench, tt); each plot's caption names its run.
 
-CI 16:06 took 89.2 min of wall time (`.ci/run` from 16:06:27 to 17:35:39 UTC, 8 cores, 2.0 GHz). Its
-simulations summed to 628.5 core-minutes over 142 runs (`python3 benches/run_cost.py
+CI 22:29 took 31.3 min of wall time (`.ci/run` from 22:29:52 to 23:01:08 UTC, exit 0, 8 cores, 2.6 GHz).
+Its simulations summed to 211.0 core-minutes over 142 runs (`python3 benches/run_cost.py
 build/signoff/kagero`: each run folder from its run.log.cmd or command.log.cmd to its last file), against
-the 100 core-minutes asked of one whole run: not met (signoff/pending, ci/core_minutes). By bench, runs and
-core-minutes (longest run):
+the 100 core-minutes asked of one whole run: not met (signoff/pending, ci/core_minutes, attempt 2). By
+bench, runs and core-minutes (longest run):
 
 | bench | rows | runs | core-min | longest run |
 |---|---|---|---|---|
-| pfdcp | static phase error, gain sign, dead zone; 30 samples at tt, 20 at ss_hot, ff at 1.71 V, 105 °C | 56 | 178.6 | 8.2 min (tt sample 13) |
-| loop | lock_typ, lock, power_analog, model_agreement | 5 | 110.7 | 35.9 min (ff_cold) |
-| model | bandwidth (and at ss, 1.71 V, -40 °C), peaking, cold start, search centre, jitter | 6 | 77.9 | 16.8 min (ff_cold) |
-| preset | preset_settle | 5 | 34.0 | 8.9 min (ff_cold) |
-| duty | duty at five corners, 20 samples, ss, 1.71 V, -40 °C | 26 | 31.1 | 1.4 min |
-| vco | the range, overlap and band-step rows | 5 | 17.0 | 3.8 min (ff_cold) |
-| divider | divider | 5 | 9.8 | 2.4 min (ff_cold) |
-| logic | logic_tests | 1 | 1.8 | 1.8 min |
-| rows | | 109 | 460.9 | |
+| loop | lock_typ, lock, power_analog, model_agreement | 5 | 61.0 | 18.4 min (ff_cold) |
+| pfdcp | static phase error, gain sign, dead zone; 30 samples at tt, 20 at ss_hot, ff at 1.71 V, 105 °C | 56 | 41.8 | 1.7 min (sf_cold) |
+| model | bandwidth (and at ss, 1.71 V, -40 °C), peaking, cold start, search centre, jitter | 6 | 33.3 | 6.8 min (ff_cold) |
+| duty | duty at five corners, 20 samples, ss, 1.71 V, -40 °C | 26 | 12.3 | 0.8 min (tt sample 3) |
+| preset | preset_settle | 5 | 9.7 | 2.4 min (ff_cold) |
+| vco | the range, overlap and band-step rows | 5 | 5.0 | 1.2 min (ff_cold) |
+| divider | divider | 5 | 3.3 | 0.7 min (ss_hot) |
+| logic | logic_tests | 1 | 0.7 | 0.7 min |
+| rows | | 109 | 167.2 | |
 
 | fault | its row's bench | runs | core-min | longest run |
 |---|---|---|---|---|
-| icp_bit_open | pfdcp (static_phase_error) | 5 | 36.5 | 11.7 min (sf_cold) |
-| pfd_no_delay | pfdcp (dead_zone) | 5 | 36.1 | 11.1 min (sf_cold) |
-| pump_polarity | pfdcp (pump_gain_sign) | 5 | 35.7 | 10.7 min (sf_cold) |
-| bank_bit_open | vco (band_step) | 5 | 25.7 | 6.6 min (sf_cold) |
-| outbuf_skew | duty (duty_high) | 5 | 14.0 | 3.6 min (ff_cold) |
-| divider_slow | divider | 5 | 12.4 | 3.2 min (tt) |
-| search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 7.3 | 2.5 min |
-| faults | | 33 | 167.6 | |
+| bank_bit_open | vco (band_step) | 5 | 9.3 | 2.2 min (ff_cold) |
+| pump_polarity | pfdcp (pump_gain_sign) | 5 | 7.2 | 1.7 min (sf_cold) |
+| pfd_no_delay | pfdcp (dead_zone) | 5 | 7.0 | 1.8 min (sf_cold) |
+| icp_bit_open | pfdcp (static_phase_error) | 5 | 6.2 | 1.8 min (sf_cold) |
+| outbuf_skew | duty (duty_high) | 5 | 6.0 | 1.5 min (ff_cold) |
+| divider_slow | divider | 5 | 5.5 | 1.4 min (ss_hot) |
+| search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 2.6 | 0.9 min |
+| faults | | 33 | 43.9 | |
 
-Eight runs at once (and a fault's runs beside the rows' last ones) put contention into these figures: the
-CPU time of the whole `.ci/run`, builds included, was 529.0 core-minutes (user 31542 s, system 195 s,
-/usr/bin/time). On this machine the vco deck at tt alone took 220 s, against about 80 s a run with eight at once on
-the faster machine of CI 08:22 (40.8 min of wall time and 187.9 core-minutes for the tree of that day).
-Every bench's time-out in signoff/kagero.toml is at least four times its longest run in CI 16:06 or in
-the benches' own runs on this machine. What each bench's change saved, with the figures before and
-after, is in doc/notes/295 and the notes it names.
+The CPU time of the whole `.ci/run`, builds included, was 187.2 core-minutes (user 11157 s, system 77 s,
+/usr/bin/time). A run's CPU time here depends on what runs beside it: the loop's closed run at ff_cold took
+931.6 s of CPU in CI 22:29 against 545.4 s in a bench run beside one other (22:11 UTC), with equal figures,
+while eight copies of the vco deck side by side took 43.5-44.9 s each against 43.2 s alone (23:05 UTC).
+The vco deck at tt alone took 51 s on this machine at the session's start (tree 97a682d), against 220 s on
+the 2.0 GHz machine of CI 16:06 (89.2 min of wall time and 628.5 core-minutes for the tree of that day).
+Every bench's time-out in signoff/kagero.toml is four times its longest run in CI 22:29, named beside it.
+What each bench's change saved, with the figures before and after, is in doc/notes/295 and 297 and the
+notes they name.
 
-Planted faults (CI 16:06), each a patch applied to a copy and rerun on its row at every corner, all
-caught: bank_bit_open (band_step -0.044 to 0.011 %, limit 1), divider_slow (div_errors 14-15),
-pump_polarity (gain_sign -1), pfd_no_delay (dead_zone 20 ps), outbuf_skew (duty_max_pct 58.29-61.96 %)
+Planted faults (CI 22:29), each a patch applied to a copy and rerun on its row at every corner, all
+caught: bank_bit_open (band_step -0.044 to 0.010 %, limit 1), divider_slow (div_errors 14-15),
+pump_polarity (gain_sign -1), pfd_no_delay (dead_zone 20 ps), outbuf_skew (duty_max_pct 58.53-63.07 %)
 and icp_bit_open (spe_max_ps 150: code 8 has no current, no crossing) at five corners; search_direction
 (36 of 53 logic cases fail), trim_ignores_n (10) and lol_not_sticky (4).
 

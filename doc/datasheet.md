@@ -422,54 +422,54 @@ corner is under Figures.
 ## Figures
 
 Every row of the specification, worst case over the corners (and mismatch samples) it runs at, all from CI
-16:06 (`.ci/run` on a clean clone of f8cae81, 2026-12-21, 8-core 2.0 GHz machine). Sources as defined at the
-top: schematic, model, RTL with the model; no figure is from an extracted netlist. Verdict of CI 16:06:
+22:29 (`.ci/run` on a clean clone of 9147906, 2026-12-21, 8-core 2.6 GHz machine). Sources as defined at the
+top: schematic, model, RTL with the model; no figure is from an extracted netlist. Verdict of CI 22:29:
 SIGNOFF OPEN (not signed off): every row at the five sign-off corners met, the nine planted faults caught;
 the six rows at the crossings and under mismatch at ss_hot miss, and they, the logic's flow rows and the
 power goal stand in signoff/pending with their figures and reasons. Figures in the block sections above
-name the run that made them (most CI 08:22, the tree before the benches were made cheaper: doc/notes/295).
+name the run that made them (most CI 08:22, the tree before the benches were made cheaper: doc/notes/295, 297).
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 16:06 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.4 (ss_hot; 1039.4-1781.9) | schematic | CI 16:06 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.237 (ss_hot; 61.237-75.619) | schematic | CI 16:06 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 16:06 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 16:06 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 16:06 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0647) | schematic | CI 16:06 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 16:06 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 16:06 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 16:06 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | 136.7 (ss_hot; 70.8-136.7) | schematic | CI 16:06 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 16:06 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.862 (sample 1; 21.748-90.862) | schematic | CI 16:06 |
-| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.206-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 16:06 |
-| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 16:06 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 16:06 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 16:06 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 16:06 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 16:06 |
-| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 16:06 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 16:06 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 16:06 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 16:06 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.034 (tt; 50.034-50.084) | schematic | CI 16:06 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.18 (sf_cold; 50.109-50.18) | schematic | CI 16:06 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.584 (sample 7; 49.584-50.622) | schematic | CI 16:06 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.676 (sample 3; 49.679-50.676) | schematic | CI 16:06 |
-| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 16:06 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.266 (sf_cold; 6.348-8.266) | estimate: ISF and .noise of the schematic into the model | CI 16:06 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.634 | schematic | CI 16:06 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 22:29 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 22:29 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 22:29 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 22:29 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 22:29 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 22:29 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 22:29 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | 136.7 (ss_hot; 70.8-136.7) | schematic | CI 22:29 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
+| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
+| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 22:29 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 22:29 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 22:29 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 22:29 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 22:29 |
+| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 22:29 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 22:29 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 22:29 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 22:29 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 22:29 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 22:29 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 22:29 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
+| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.634 | schematic | CI 22:29 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.85 (ss_hot; 5.86-8.85) | model against schematic | CI 16:06 |
-| logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 16:06 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.85 (ss_hot; 5.86-8.85) | model against schematic | CI 22:29 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 16:06 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 16:06 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 22:29 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
 The transistor loop (loop bench, CI 08:22, N = 16): at tt V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump

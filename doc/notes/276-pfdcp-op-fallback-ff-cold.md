@@ -9,3 +9,6 @@ altered dc sources, starts every point from the detector's flip-flops low with n
 it, and no longer resets between sections; which of these leaves gmin stepping without a path at those
 two points is not known.
 Fix: none yet (signoff/pending, bench/pfdcp_op_fallback); the row's figure is 24.65 ps against 100.
+Later: note 302 found the cause (the transient fallback does not hold the detector's .ic, so code 8 ran with
+pfd_wide's seen latch set), and the deck of note 300, Newton from a nodeset, reaches those points with no
+fallback; the pending row went with it.
