@@ -122,6 +122,10 @@ bench, runs and core-minutes (longest run):
 | search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 2.6 | 0.9 min |
 | faults | | 33 | 43.9 | |
 
+The final tree (108760a: these tables, signoff/pending and the time-outs below changed after CI 22:29) ran
+as CI 23:07 (`.ci/run` on a clean clone, 23:07:10-23:32:54 UTC, exit 0, SIGNOFF OPEN): every figure equal to
+CI 22:29's, 25.7 min of wall time and 173.6 core-minutes (rows 139.3: loop 48.3, pfdcp 30.9, model 29.3;
+faults 34.4; whole .ci/run 159.6 core-minutes of CPU): two runs of one tree differ by 18 % here.
 The CPU time of the whole `.ci/run`, builds included, was 187.2 core-minutes (user 11157 s, system 77 s,
 /usr/bin/time). A run's CPU time here depends on what runs beside it: the loop's closed run at ff_cold took
 931.6 s of CPU in CI 22:29 against 545.4 s in a bench run beside one other (22:11 UTC), with equal figures,

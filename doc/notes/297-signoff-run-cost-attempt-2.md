@@ -29,3 +29,5 @@ their settle, so an earlier read moves codes, note 313), the 50 pfdcp samples (a
 spe_max_ps), running fewer benches at once where the large decks slow each other.
 Run: CI 22:29 (`.ci/run` on a clean clone of 9147906, 2026-12-21, 22:29-23:01 UTC, 8 cores): exit 0, SIGNOFF
 OPEN, nine faults caught, 187.2 core-minutes of CPU for the whole .ci/run (user 11157 s, system 77 s).
+CI 23:07 (`.ci/run` on a clean clone of 108760a, the same benches, 23:07-23:33 UTC): exit 0, SIGNOFF OPEN, every
+figure equal to CI 22:29's, 25.7 min of wall time, 173.6 core-minutes (rows 139.3, faults 34.4), 159.6 of CPU.
