@@ -294,6 +294,13 @@ def pump_deck(nodeset):
     and tap 0 against v75 (slew currents), +-5 mV about tap 16 (conductance). Leakage in standby: pd = 1,
     pump and preset off, v50."""
     vs = " ".join(f"{x * VDD:.6g}" for x in CP_FRAC)
+
+    def sweep(key, ind=""):
+        """One operating point a vctrl point of CP_FRAC, each printing tab_KEY<k> = i(Va)."""
+        body = ["set k = 0", f"foreach va {vs}", "  alter Va dc = $va", "  op", "  let x = i(Va)",
+                f'  echo "tab_{key}$k = $&x"', "  let kn = $k + 1", '  set k = "$&kn"', "end"]
+        return "".join(ind + x + "\n" for x in body)
+
     updn = ""
     for st, (u, ub, d, db) in (("up", ("$&vd", 0, 0, "$&vd")), ("dn", (0, "$&vd", "$&vd", 0))):
         updn += f"""alter Vup dc = {u}
@@ -303,16 +310,7 @@ alter Vdnb dc = {db}
 set ic = 0
 foreach cd {" ".join(str(c) for c in CP_CODES)}
   alter Vcd dc = $ic
-  set k = 0
-  foreach va {vs}
-    alter Va dc = $va
-    op
-    let x = i(Va)
-    echo "tab_{st}$cd$us$k = $&x"
-    let kn = $k + 1
-    set k = "$&kn"
-  end
-  let icn = $ic + 1
+{sweep(st + "$cd$us", "  ")}  let icn = $ic + 1
   set ic = "$&icn"
 end
 """
@@ -347,16 +345,7 @@ let c2 = ct - c1
 echo "tab_C1 = $&c1"
 echo "tab_C2 = $&c2"
 * ---- leakage, pump on and idle ----
-set k = 0
-foreach va {vs}
-  alter Va dc = $va
-  op
-  let x = i(Va)
-  echo "tab_idle_$k = $&x"
-  let kn = $k + 1
-  set k = "$&kn"
-end
-* ---- up and down currents of every code ----
+{sweep("idle_")}* ---- up and down currents of every code ----
 {updn}alter Vcd dc = -1
 * ---- preset buffer: pump off; tap 16 against vctrl at v25, tap 0 against v75; conductance at the tap ----
 alter Vup dc = 0
