@@ -431,22 +431,12 @@ def reset_pulse(t, up, dn, tr):
     return float(np.median(w))
 
 
-def pump_filter(icp, v_lo, v_hi, v_ac):
-    """The pump at code icp and the filter at the corner: bias, cp, c2d and lpf with vctrl forced by Vvc.
-    Per vctrl point, the source's current I (+ = into vctrl) at rest, up held and dn held:
-        leak_on = I_rest,  Iup = I_up - I_rest,  Idn = I_rest - I_dn
-    leak = I at vctrl = v_ac with the pump off (cp_en = 0);
-    R = 1 V / I through a second lpf's R;  C1 = Im Y(vcz) / w at 100 kHz with its vctrl grounded;
-    C2 = Im Y(vctrl) / w - Im(1 / (R + 1 / (j w C1))) / w at 50 MHz and vctrl = v_ac, every gate on vctrl
-    in (the pump's op-amps no longer follow vctrl there, so their input gates count whole);
-    i_preset = min |I| while the preset buffer drives tap 8 with vctrl at v50 -+ 0.3 V."""
+def pump_circuit(icp, v_ac):
+    """bias, cp, c2d and lpf with vctrl forced by Vvc; R from a second lpf with 1 V across."""
     bits = [VDD * ((icp >> k) & 1) for k in range(4)]
-    step = (v_hi - v_lo) / 8
-    text = f"""kagero-clk loop: pump and filter
+    return f"""kagero-clk loop: pump and filter
 .include {HEADER}
 .include {NETLIST}
-* gmin stepping at once, in 30x steps: Newton from zero does not converge on the pump (as in pfdcp)
-.options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu noopiter gminfactor=30
 Vdd vdd 0 {{vdd}}
 Vpd pd 0 0
 Xbias pd nb pb t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd 0 bias
@@ -470,10 +460,77 @@ Vvc vc 0 dc {v_ac:.6f} ac 1
 Xlm ra rb 0 lpf
 Vra ra 0 dc 1
 Vrb rb 0 dc 0 ac 1
-{ladder_nodeset("xbias", "")}
+"""
+
+
+def op_nodeset(path, deck):
+    """.nodeset lines of every node in a 'print all' file of an operating point, but nodes a voltage source of
+    the deck sets and the models' internal nodes (as the model bench's pump deck, doc/notes/311)."""
+    held = set()
+    for line in deck.splitlines():
+        w = line.split()
+        if len(w) > 2 and w[0][0] in "Vv":
+            held.update(x.lower() for x in w[1:3])
+    nodes = []
+    for m in re.finditer(r"^(\S+) = (\S+)$", open(path).read(), re.M):
+        name = m.group(1).lower()
+        if not re.search(r"[#@()\[]", name) and name not in held:
+            nodes.append(f"v({name})={float(m.group(2)):.9g}")
+    if len(nodes) < 100:
+        fail(f"{path}: only {len(nodes)} node voltages")
+    return "\n".join(".nodeset " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
+
+
+def pump_filter(icp, v_lo, v_hi, v_ac):
+    """The pump at code icp and the filter at the corner: bias, cp, c2d and lpf with vctrl forced by Vvc.
+    Per vctrl point, the source's current I (+ = into vctrl) at rest, up held and dn held:
+        leak_on = I_rest,  Iup = I_up - I_rest,  Idn = I_rest - I_dn
+    leak = I at vctrl = v_ac with the pump off (cp_en = 0);
+    R = 1 V / I through a second lpf's R;  C1 = Im Y(vcz) / w at 100 kHz with its vctrl grounded;
+    C2 = Im Y(vctrl) / w - Im(1 / (R + 1 / (j w C1))) / w at 50 MHz and vctrl = v_ac, every gate on vctrl
+    in (the pump's op-amps no longer follow vctrl there, so their input gates count whole);
+    i_preset = min |I| while the preset buffer drives tap 8 with vctrl at v50 -+ 0.3 V.
+    Two decks: the first operating point by gmin stepping, every node printed; then every point an operating
+    point of its own from a .nodeset of that one, Newton first (a dc sweep stepped gmin afresh at each of its
+    27 points, 16 of them down to true gmin stepping at ff_cold: doc/notes/311, 332)."""
+    # nine vctrl points from v_lo, start and step rounded to 1 uV
+    v0, step = float(f"{v_lo:.6f}"), float(f"{(v_hi - v_lo) / 8:.6f}")
+    vs = [float(f"{v0 + k * step:.6f}") for k in range(9)]
+    op_deck = pump_circuit(icp, v_ac) + f"""{ladder_nodeset("xbias", "")}
+* gmin stepping at once, in 30x steps: Newton from zero does not converge on the pump (as in pfdcp)
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu noopiter gminfactor=30
+.control
+op
+print all > pump_op.txt
+quit 0
+.endc
+.end
+"""
+    path = os.path.join(DIR, "pump_op.sp")
+    with open(path, "w") as f:
+        f.write(op_deck)
+    run(path)
+    if not os.path.exists(os.path.join(DIR, "pump_op.txt")):
+        fail("the pump's operating point deck wrote no pump_op.txt")
+
+    def sweep(key):
+        """One operating point a vctrl point, each appending i(vvc) to pump_KEY.txt."""
+        name = os.path.join(DIR, f"pump_{key}.txt")
+        if os.path.exists(name):
+            os.remove(name)
+        return f"""foreach v {" ".join(f"{v:.6f}" for v in vs)}
+  alter vvc dc = $v
+  op
+  wrdata pump_{key}.txt i(vvc)
+end
+"""
+    text = pump_circuit(icp, v_ac) + f"""{op_nodeset(os.path.join(DIR, "pump_op.txt"), op_deck)}
+* Newton first from the first operating point; gmin stepping in 30x steps where it fails
+.options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu gminfactor=30
+.save i(vvc) i(vra) i(vrb) v(t0) v(t16) v(vlo) v(vhi)
 .control
 set wr_singlescale
-set wr_vecnames
+set appendwrite
 op
 let r = 1/abs(i(vra))
 let v25 = v(t0)
@@ -485,20 +542,15 @@ echo "tab v25 = $&v25"
 echo "tab v75 = $&v75"
 echo "tab vlo = $&vl"
 echo "tab vhi = $&vh"
-dc vvc {v_lo:.6f} {v_hi + step / 2:.6f} {step:.6f}
-wrdata pump_rest.txt i(vvc)
-alter vup dc = {VDD:g}
+{sweep("rest")}alter vup dc = {VDD:g}
 alter vupb dc = 0
-dc vvc {v_lo:.6f} {v_hi + step / 2:.6f} {step:.6f}
-wrdata pump_up.txt i(vvc)
-alter vup dc = 0
+{sweep("up")}alter vup dc = 0
 alter vupb dc = {VDD:g}
 alter vdn dc = {VDD:g}
 alter vdnb dc = 0
-dc vvc {v_lo:.6f} {v_hi + step / 2:.6f} {step:.6f}
-wrdata pump_dn.txt i(vvc)
-alter vdn dc = 0
+{sweep("dn")}alter vdn dc = 0
 alter vdnb dc = {VDD:g}
+alter vvc dc = {v_ac:.6f}
 alter ven dc = 0
 op
 let il = i(vvc)
@@ -534,10 +586,12 @@ quit 0
             fail(f"the pump deck gave no {k} (see {path[:-3]}.log)")
     cur = {}
     for state in ("rest", "up", "dn"):
-        d = np.loadtxt(os.path.join(DIR, f"pump_{state}.txt"), skiprows=1)
-        cur[state] = d
-    v = cur["rest"][:, 0]
-    i_rest, i_up, i_dn = cur["rest"][:, 1], cur["up"][:, 1], cur["dn"][:, 1]
+        d = np.loadtxt(os.path.join(DIR, f"pump_{state}.txt"), ndmin=2)
+        if len(d) != len(vs):
+            fail(f"the pump deck gave {len(d)} of {len(vs)} {state} points (see {path[:-3]}.log)")
+        cur[state] = d[:, -1]
+    v = np.array(vs)
+    i_rest, i_up, i_dn = cur["rest"], cur["up"], cur["dn"]
     R, C1 = val["r"], val["c1"]
     w = 2 * math.pi * 50e6
     c2 = val["cvc"] - (1 / (R + 1 / (1j * w * C1))).imag / w
