@@ -486,28 +486,35 @@ def nbias_gain(workdir, osc):
     the ring through the tail nodes, whose cycle mean the ISF's 16 points give only to about 12 %. Steps of
     20 ps, 62 a cycle: both runs share the step's error (0.08 % of f), which the difference takes out (the
     gain within 0.4 % of 10 ps steps, inside the 0.45 % that the six-digit edge times resolve:
-    doc/notes/312)."""
+    doc/notes/312). One ngspice: the second run after a reset, as from a deck of its own."""
     ring = "Xring ap an b0 b1 b2 b3 nbias rp rn vdd 0 ring_core"
     if ring not in osc:
         _fail("the ring instance is not in the oscillator deck")
-    runs = []
-    for tag, dv in (("nbp", 1e-3), ("nbm", -1e-3)):
-        text = osc.replace(ring, ring.replace(" nbias ", " nbr ") + f"\nVnbr nbr nbias {dv}") + f"""
+    text = osc.replace(ring, ring.replace(" nbias ", " nbr ") + "\nVnbr nbr nbias 1e-3") + """
 .save v(rp) v(rn)
 .control
 set num_threads=1
 tran 20p 35n 0 20p
-meas tran ta when v(rp)=v(rn) rise=16
-meas tran tb when v(rp)=v(rn) rise=26
-echo "per $&ta $&tb"
+meas tran tap when v(rp)=v(rn) rise=16
+meas tran tbp when v(rp)=v(rn) rise=26
+echo "per p $&tap $&tbp"
+reset
+alter vnbr dc = -1e-3
+tran 20p 35n 0 20p
+meas tran tam when v(rp)=v(rn) rise=16
+meas tran tbm when v(rp)=v(rn) rise=26
+echo "per m $&tam $&tbm"
 quit 0
 .endc
 .end
 """
-        runs.append(_run(workdir, tag, text))
+    log = _run(workdir, "nbias", text)
     f = []
-    for log in runs:
-        ta, tb = map(float, re.search(r"^per (\S+) (\S+)$", log, re.M).groups())
+    for tag in "pm":
+        m = re.search(rf"^per {tag} (\S+) (\S+)$", log, re.M)
+        if not m:
+            _fail(f"the nbias gain's run {tag} timed no periods")
+        ta, tb = map(float, m.groups())
         f.append(10 / (tb - ta))
     return 2 * math.pi * (f[0] - f[1]) / 2e-3
 
@@ -587,23 +594,26 @@ quit 0
 """
 
 
-def loop_noise(workdir, header, netlist, vdd, vctrl, k_in, codes=range(1, 16)):
+def loop_noise(workdir, header, netlist, vdd, vctrl, k_in, codes=range(1, 16), loop_values=True):
     """Pump current noise for the given codes (A^2/Hz, both sources on), c2d and bias noise referred to vctrl
-    (V^2/Hz), the filter resistor's 4kTR (V^2/Hz) and R, the detector's reset overlap t_on.
+    (V^2/Hz), the filter resistor's 4kTR (V^2/Hz); the loop as these decks see it: R, C1, C2, the gate loads
+    on vctrl, the ring's gain and the detector's reset overlap t_on (loop_values=False: None, not measured).
 
     Referred to vctrl: out = K_ap v(ap) + K_an v(an) + K_nb v(nbias) is the ring's frequency (rad/s) as the
     ISF gives it; S_vctrl = S_out / |d out / d vctrl|^2, ngspice's input noise with vctrl as the input."""
-    pfd = _run(workdir, "pfdon", _pfd_deck(header, netlist, vdd))
-    body = ["set filetype=ascii",
-            f"noise v(fout) vvc {F_NOISE} 1", "setplot previous", "write vctrl.raw",
-            # the ring's gain at 1 kHz; filter: Z(1 kHz) ~ R (C1/Ct)^2 - j/(w Ct), Z(1 GHz) ~ -j/(w C2)
-            # (one ac run, one operating point); gate loads on vctrl at 10 MHz
-            "ac dec 1 1e3 1e9", "let fo = v(fout)", "let zv = v(vz)", "let kr = real(fo[0])",
+    pfd = _run(workdir, "pfdon", _pfd_deck(header, netlist, vdd)) if loop_values else None
+    # the ring's gain at 1 kHz; filter: Z(1 kHz) ~ R (C1/Ct)^2 - j/(w Ct), Z(1 GHz) ~ -j/(w C2)
+    # (one ac run, one operating point)
+    ac_z = ["ac dec 1 1e3 1e9", "let fo = v(fout)", "let zv = v(vz)", "let kr = real(fo[0])",
             "echo \"kvc $&kr\"", "let zr = real(zv[0])", "let zi = imag(zv[0])", "echo \"zlo $&zr $&zi\"",
-            "let zi = imag(zv[6])", "echo \"zhi $&zi\"",
-            f"noise v(vr) ir {F_NOISE}", "setplot previous", "write filt.raw",
-            "alter vcp acmag = 1", "ac lin 1 1e7 1e7", "let yc = imag(i(vvc))", "let yp = imag(i(vcp))",
+            "let zi = imag(zv[6])", "echo \"zhi $&zi\""]
+    # gate loads on vctrl at 10 MHz
+    ac_g = ["alter vcp acmag = 1", "ac lin 1 1e7 1e7", "let yc = imag(i(vvc))", "let yp = imag(i(vcp))",
             "echo \"cg $&yc $&yp\"", "alter vcp acmag = 0"]
+    if not loop_values:
+        ac_z, ac_g = [], []
+    body = (["set filetype=ascii", f"noise v(fout) vvc {F_NOISE} 1", "setplot previous", "write vctrl.raw"]
+            + ac_z + [f"noise v(vr) ir {F_NOISE}", "setplot previous", "write filt.raw"] + ac_g)
     codes = list(codes)
     for code in codes:
         body += [f"alter vi{k} dc = {((code >> k) & 1) * vdd}" for k in range(4)]
@@ -619,21 +629,23 @@ quit 0
 .end
 """
     log = _run(workdir, "loopnz", text)
-    m = re.search(r"^ton (\S+) (\S+) (\S+) (\S+)$", pfd, re.M)
-    if not m:
-        _fail("the detector's reset overlap was not measured")
-    tuf, tur, tdf, tdr = map(float, m.groups())
-    t_on = 0.5 * ((tuf - tur) + (tdf - tdr))
-    kvc = float(re.search(r"^kvc (\S+)", log, re.M).group(1))
-    zr, zi = map(float, re.search(r"^zlo (\S+) (\S+)$", log, re.M).groups())
-    Ct = -1 / (2 * math.pi * 1e3 * zi)
-    C2 = -1 / (2 * math.pi * 1e9 * float(re.search(r"^zhi (\S+)$", log, re.M).group(1)))
-    C1 = Ct - C2
-    R = zr * (Ct / C1) ** 2
-    yc, yp = map(float, re.search(r"^cg (\S+) (\S+)$", log, re.M).groups())
-    c_gate = abs(yc + yp) / (2 * math.pi * 1e7)
+    t_on = kvc = R = C1 = C2 = c_gate = None
+    if loop_values:
+        m = re.search(r"^ton (\S+) (\S+) (\S+) (\S+)$", pfd, re.M)
+        if not m:
+            _fail("the detector's reset overlap was not measured")
+        tuf, tur, tdf, tdr = map(float, m.groups())
+        t_on = 0.5 * ((tuf - tur) + (tdf - tdr))
+        kvc = abs(float(re.search(r"^kvc (\S+)", log, re.M).group(1))) / (2 * math.pi)
+        zr, zi = map(float, re.search(r"^zlo (\S+) (\S+)$", log, re.M).groups())
+        Ct = -1 / (2 * math.pi * 1e3 * zi)
+        C2 = -1 / (2 * math.pi * 1e9 * float(re.search(r"^zhi (\S+)$", log, re.M).group(1)))
+        C1 = Ct - C2
+        R = zr * (Ct / C1) ** 2
+        yc, yp = map(float, re.search(r"^cg (\S+) (\S+)$", log, re.M).groups())
+        c_gate = abs(yc + yp) / (2 * math.pi * 1e7)
     icp = {int(a): float(b) for a, b in re.findall(r"^icp (\d+) (\S+)$", log, re.M)}
-    if sorted(icp) != codes or not 50e-12 < t_on < 2e-9:
+    if sorted(icp) != codes or (loop_values and not 50e-12 < t_on < 2e-9):
         _fail(f"pump currents or reset overlap not measured (t_on = {t_on})")
     v = _raw_ascii(os.path.join(workdir, "vctrl.raw"))
     f = v["frequency"]
@@ -651,17 +663,18 @@ quit 0
     if not all(np.all(np.isfinite(x)) for x in [s_vc, cp] + list(share.values())):
         _fail("a pump, c2d or bias noise spectrum is not a number")
     return {"f": f[sel], "vctrl": s_vc[sel], "vctrl_c2d": (s_vc * share["c2d"])[sel],
-            "vctrl_bias": (s_vc * share["bias"])[sel], "kvco_isf": abs(kvc) / (2 * math.pi),
+            "vctrl_bias": (s_vc * share["bias"])[sel], "kvco_isf": kvc,
             "r": float(r["onoise_spectrum"][0] ** 2), "R": R, "C1": C1, "C2": C2, "c_gate": c_gate, "t_on": t_on,
             "icp_code": codes, "icp_a": [icp[c] for c in codes], "icp": cp[:, sel]}
 
 
-def measure(workdir, header, netlist, vdd, band, vctrl, code):
+def measure(workdir, header, netlist, vdd, band, vctrl, code, loop_values=True):
     """Noise sources of the loop at 800 MHz (band, vctrl and pump code given): the ring's free-running L(f)
     (dBc/Hz as a ratio, 1/Hz), the pump's current noise (A^2/Hz, both sources on, the code and its two
     neighbours, among which the noise shaping takes the one nearest the loop's Icp), c2d and bias noise
     referred to vctrl (V^2/Hz), the filter resistor's 4kTR (V^2/Hz); with the ISF, the ring's frequency,
-    the gain the ISF predicts, the reset overlap and the simulation time (s)."""
+    the gain the ISF predicts, the reset overlap, R, C1, C2 and the gate loads on vctrl (loop_values=False:
+    None; the model bench takes its loop from its own tables) and the simulation time (s)."""
     t0 = time.time()
     _workdir(workdir)
     header, netlist = os.path.abspath(header), os.path.abspath(netlist)
@@ -674,7 +687,8 @@ def measure(workdir, header, netlist, vdd, band, vctrl, code):
     k_in = dict(ring["k_in"])
     k_in["nbias"] = nbias_gain(workdir, osc)
     tp.append(time.time())
-    lp = loop_noise(workdir, header, netlist, vdd, vctrl, k_in, range(max(1, code - 1), min(15, code + 1) + 1))
+    lp = loop_noise(workdir, header, netlist, vdd, vctrl, k_in, range(max(1, code - 1), min(15, code + 1) + 1),
+                    loop_values)
     tp.append(time.time())
     if not np.allclose(ring["f"], lp["f"]):
         _fail("the ring's and the loop's noise grids differ")

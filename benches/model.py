@@ -689,7 +689,9 @@ def jitter(tab, band, code, vctrl):
     spec.loader.exec_module(jm)
     from model import noise
     try:
-        sources = jm.measure(os.path.join(DIR, "jitter"), HEADER, NETLIST, VDD, band, vctrl, code)
+        # the loop (R, C1, C2, the pump's duty t_rst in noise.pump_psd) is the tables': no decks of its own
+        sources = jm.measure(os.path.join(DIR, "jitter"), HEADER, NETLIST, VDD, band, vctrl, code,
+                             loop_values=False)
     except RuntimeError as e:
         fail(f"the jitter sources could not be measured: {e}")
     iu, idn = tab.icp(code, vctrl)
