@@ -33,4 +33,6 @@ other, and each moves pe0, pe_late_ps, agree_err_pct or settle_ns at ff_cold bey
 change of numerics does (doc/notes/306).
 Open: with the figures' spread taken as their accuracy, xtrtol 5 at -40 C and chgtol 1e-13 above would cut the
 closed run's iterations by 13 % at ff_cold and 21 % at tt; the failing steps themselves (a third at -40 C)
-need the cause above traced.
+need the cause above traced. (Traced in note 335: the step that fails Newton is the 28-50 ps one, an nfet
+cycling at the foot of a falling edge from a limit three points old; the 3-6 ps step is its retry. No option
+removes it within the accuracy.)
