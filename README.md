@@ -34,7 +34,9 @@ the kit's models, the ring core with wire-load estimates (no layout is drawn, so
 the model*, the logic in Verilator closed around the sampled loop. Verdict of CI 22:29: **SIGNOFF OPEN**
 (not signed off; exit 0): every row measured at the five sign-off corners met, the nine planted faults
 caught; the six rows at the crossings and under mismatch at ss_hot are missed, and they, the logic's flow
-rows (not written yet) and the power goal stand in signoff/pending with their figures and reasons.
+rows (not written yet) and the power goal stand in signoff/pending with their figures and reasons. CI 01:53
+(`.ci/run` on a clean clone of 8bcba1b, 2026-12-22) gave every one of the 218 values of spec/values.csv equal
+to CI 22:29's.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
@@ -54,7 +56,7 @@ rows (not written yet) and the power goal stand in signoff/pending with their fi
 | static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
 | static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 22:29 |
 | pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 22:29 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 22:29 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 22:29 |
 | bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 22:29 |
 | bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 22:29 |
 | bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 22:29 |
@@ -93,48 +95,51 @@ tt`), doc/plots/phase_noise.png (phase noise by source, `make phase-noise`: the 
 `signoff sim signoff/kagero.toml jitter --corner tt`) and doc/plots/tuning_curves.png (`make tuning`: vco
 bench, tt); each plot's caption names its run.
 
-CI 22:29 took 31.3 min of wall time (`.ci/run` from 22:29:52 to 23:01:08 UTC, exit 0, 8 cores, 2.6 GHz).
-Its simulations summed to 211.0 core-minutes over 142 runs (`python3 benches/run_cost.py
-build/signoff/kagero`: each run folder from its run.log.cmd or command.log.cmd to its last file), against
-the 100 core-minutes asked of one whole run: not met (signoff/pending, ci/core_minutes, attempt 2). By
-bench, runs and core-minutes (longest run):
+The benches as they stand (8bcba1b: the loop's pump deck and the model's jitter sources a few per cent
+cheaper than in CI 22:29) ran as **CI 01:53**: `.ci/run` on a clean clone, 2026-12-22, 01:53:48-02:12:49
+UTC, exit 0, SIGNOFF OPEN, nine faults caught, all 218 values of spec/values.csv equal to CI 22:29's (and CI
+23:07's). It took 19.0 min of wall time on 8 cores, and its simulations summed to 126.3 core-minutes over 142
+runs (`python3 benches/run_cost.py build/signoff/kagero`: each run folder from its run.log.cmd or
+command.log.cmd to its last file), against the 100 core-minutes asked of one whole run: not met after three
+attempts (signoff/pending, ci/core_minutes; doc/notes/295, 297, 345). The CPU time of the whole `.ci/run`,
+builds included, was 113.8 core-minutes (user 6785 s, system 45 s, /usr/bin/time). By bench, runs and
+core-minutes (longest run):
 
 | bench | rows | runs | core-min | longest run |
 |---|---|---|---|---|
-| loop | lock_typ, lock, power_analog, model_agreement | 5 | 61.0 | 18.4 min (ff_cold) |
-| pfdcp | static phase error, gain sign, dead zone; 30 samples at tt, 20 at ss_hot, ff at 1.71 V, 105 °C | 56 | 41.8 | 1.7 min (sf_cold) |
-| model | bandwidth (and at ss, 1.71 V, -40 °C), peaking, cold start, search centre, jitter | 6 | 33.3 | 6.8 min (ff_cold) |
-| duty | duty at five corners, 20 samples, ss, 1.71 V, -40 °C | 26 | 12.3 | 0.8 min (tt sample 3) |
-| preset | preset_settle | 5 | 9.7 | 2.4 min (ff_cold) |
-| vco | the range, overlap and band-step rows | 5 | 5.0 | 1.2 min (ff_cold) |
-| divider | divider | 5 | 3.3 | 0.7 min (ss_hot) |
-| logic | logic_tests | 1 | 0.7 | 0.7 min |
-| rows | | 109 | 167.2 | |
+| loop | lock_typ, lock, power_analog, model_agreement | 5 | 27.7 | 8.8 min (ff_cold) |
+| model | bandwidth (and at ss, 1.71 V, -40 °C), peaking, cold start, search centre, jitter | 6 | 23.2 | 4.9 min (ff_cold) |
+| pfdcp | static phase error, gain sign, dead zone; 30 samples at tt, 20 at ss_hot, ff at 1.71 V, 105 °C | 56 | 20.6 | 0.7 min (ff_cold) |
+| duty | duty at five corners, 20 samples, ss, 1.71 V, -40 °C | 26 | 9.2 | 0.4 min (ss, -40 °C) |
+| preset | preset_settle | 5 | 6.9 | 1.8 min (ff_cold) |
+| vco | the range, overlap and band-step rows | 5 | 3.6 | 0.9 min (ff_cold) |
+| divider | divider | 5 | 2.1 | 0.4 min (ff_cold) |
+| logic | logic_tests | 1 | 0.6 | 0.6 min |
+| rows | | 109 | 93.9 | |
 
 | fault | its row's bench | runs | core-min | longest run |
 |---|---|---|---|---|
-| bank_bit_open | vco (band_step) | 5 | 9.3 | 2.2 min (ff_cold) |
-| pump_polarity | pfdcp (pump_gain_sign) | 5 | 7.2 | 1.7 min (sf_cold) |
-| pfd_no_delay | pfdcp (dead_zone) | 5 | 7.0 | 1.8 min (sf_cold) |
-| icp_bit_open | pfdcp (static_phase_error) | 5 | 6.2 | 1.8 min (sf_cold) |
-| outbuf_skew | duty (duty_high) | 5 | 6.0 | 1.5 min (ff_cold) |
-| divider_slow | divider | 5 | 5.5 | 1.4 min (ss_hot) |
-| search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 2.6 | 0.9 min |
-| faults | | 33 | 43.9 | |
+| bank_bit_open | vco (band_step) | 5 | 7.6 | 2.1 min (sf_cold) |
+| icp_bit_open | pfdcp (static_phase_error) | 5 | 5.0 | 1.5 min (sf_cold) |
+| pump_polarity | pfdcp (pump_gain_sign) | 5 | 5.0 | 1.4 min (sf_cold) |
+| pfd_no_delay | pfdcp (dead_zone) | 5 | 4.9 | 1.4 min (sf_cold) |
+| outbuf_skew | duty (duty_high) | 5 | 4.4 | 1.1 min (sf_cold) |
+| divider_slow | divider | 5 | 3.8 | 0.9 min (sf_cold) |
+| search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 1.7 | 0.6 min |
+| faults | | 33 | 32.4 | |
 
-The final tree (108760a: these tables, signoff/pending and the time-outs below changed after CI 22:29) ran
-as CI 23:07 (`.ci/run` on a clean clone, 23:07:10-23:32:54 UTC, exit 0, SIGNOFF OPEN): every figure equal to
-CI 22:29's, 25.7 min of wall time and 173.6 core-minutes (rows 139.3: loop 48.3, pfdcp 30.9, model 29.3;
-faults 34.4; whole .ci/run 159.6 core-minutes of CPU): two runs of one tree differ by 18 % here.
-The CPU time of the whole `.ci/run`, builds included, was 187.2 core-minutes (user 11157 s, system 77 s,
-/usr/bin/time). A run's CPU time here depends on what runs beside it: the loop's closed run at ff_cold took
-931.6 s of CPU in CI 22:29 against 545.4 s in a bench run beside one other (22:11 UTC), with equal figures,
-while eight copies of the vco deck side by side took 43.5-44.9 s each against 43.2 s alone (23:05 UTC).
-The vco deck at tt alone took 51 s on this machine at the session's start (tree 97a682d), against 220 s on
-the 2.0 GHz machine of CI 16:06 (89.2 min of wall time and 628.5 core-minutes for the tree of that day).
-Every bench's time-out in signoff/kagero.toml is four times its longest run in CI 22:29, named beside it.
-What each bench's change saved, with the figures before and after, is in doc/notes/295 and 297 and the
-notes they name.
+A run's cost on this machine depends mostly on its load. CI 22:29 (`.ci/run` on a clean clone of 9147906,
+2026-12-21, 22:29:52-23:01:08 UTC) took 31.3 min and 211.0 core-minutes (loop 61.0, 18.4 min at ff_cold;
+whole .ci/run 187.2 core-minutes of CPU), and CI 23:07 (a clean clone of 108760a, 23:07:10-23:32:54 UTC)
+25.7 min and 173.6 core-minutes, for nearly the benches of CI 01:53 and every figure equal. The vco deck at
+tt took 0.71 min in CI 01:53 and 1.23 min in CI 23:07, and 43 s alone at both times (23:05 and 02:20 UTC):
+CI 01:53's runs ran at about the speed of one run alone. In the fault phase each fault's own signoff run,
+given one core, holds two simulations, so 12 ran on the 8 cores for two minutes, and the wall-time
+core-minutes count that in full (doc/notes/345). The vco deck alone took 220 s on the 2.0 GHz machine of
+CI 16:06 (89.2 min and 628.5 core-minutes for the tree of that day). Every bench's time-out in
+signoff/kagero.toml is four times its longest run in CI 22:29, named beside it, the longest of the three
+runs for every bench. What each bench's change saved, with the figures before and after, is in
+doc/notes/295, 297 and 345 and the notes they name.
 
 Planted faults (CI 22:29), each a patch applied to a copy and rerun on its row at every corner, all
 caught: bank_bit_open (band_step -0.044 to 0.010 %, limit 1), divider_slow (div_errors 14-15),

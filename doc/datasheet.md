@@ -427,7 +427,8 @@ top: schematic, model, RTL with the model; no figure is from an extracted netlis
 SIGNOFF OPEN (not signed off): every row at the five sign-off corners met, the nine planted faults caught;
 the six rows at the crossings and under mismatch at ss_hot miss, and they, the logic's flow rows and the
 power goal stand in signoff/pending with their figures and reasons. Figures in the block sections above
-name the run that made them (most CI 08:22, the tree before the benches were made cheaper: doc/notes/295, 297).
+name the run that made them (most CI 08:22, the tree before the benches were made cheaper: doc/notes/295, 297). CI 01:53 (`.ci/run` on a clean clone of 8bcba1b, 2026-12-22) gave all 218 values of
+spec/values.csv equal to CI 22:29's.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
@@ -447,7 +448,7 @@ name the run that made them (most CI 08:22, the tree before the benches were mad
 | static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
 | static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 22:29 |
 | pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 22:29 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149) | schematic | CI 22:29 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 22:29 |
 | bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 22:29 |
 | bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 22:29 |
 | bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 22:29 |
