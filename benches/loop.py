@@ -10,6 +10,8 @@ import time
 
 import numpy as np
 
+from nodesets import op_nodeset  # benches/, this script's folder, is first on the path
+
 ROOT = os.getcwd()
 DIR, HEADER, NETLIST = (os.path.abspath(v) if v else "" for v in
                         (os.environ.get(f"SIGNOFF_{k}", "") for k in ("DIR", "HEADER", "NETLIST")))
@@ -463,24 +465,6 @@ Vrb rb 0 dc 0 ac 1
 """
 
 
-def op_nodeset(path, deck):
-    """.nodeset lines of every node in a 'print all' file of an operating point, but nodes a voltage source of
-    the deck sets and the models' internal nodes (as the model bench's pump deck, doc/notes/311)."""
-    held = set()
-    for line in deck.splitlines():
-        w = line.split()
-        if len(w) > 2 and w[0][0] in "Vv":
-            held.update(x.lower() for x in w[1:3])
-    nodes = []
-    for m in re.finditer(r"^(\S+) = (\S+)$", open(path).read(), re.M):
-        name = m.group(1).lower()
-        if not re.search(r"[#@()\[]", name) and name not in held:
-            nodes.append(f"v({name})={float(m.group(2)):.9g}")
-    if len(nodes) < 100:
-        fail(f"{path}: only {len(nodes)} node voltages")
-    return "\n".join(".nodeset " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
-
-
 def pump_filter(icp, v_lo, v_hi, v_ac):
     """The pump at code icp and the filter at the corner: bias, cp, c2d and lpf with vctrl forced by Vvc.
     Per vctrl point, the source's current I (+ = into vctrl) at rest, up held and dn held:
@@ -506,10 +490,7 @@ quit 0
 .endc
 .end
 """
-    path = os.path.join(DIR, "pump_op.sp")
-    with open(path, "w") as f:
-        f.write(op_deck)
-    run(path)
+    run(write_deck("pump_op", op_deck))
     if not os.path.exists(os.path.join(DIR, "pump_op.txt")):
         fail("the pump's operating point deck wrote no pump_op.txt")
 
@@ -524,7 +505,7 @@ quit 0
   wrdata pump_{key}.txt i(vvc)
 end
 """
-    text = pump_circuit(icp, v_ac) + f"""{op_nodeset(os.path.join(DIR, "pump_op.txt"), op_deck)}
+    text = pump_circuit(icp, v_ac) + f"""{op_nodeset(os.path.join(DIR, "pump_op.txt"), op_deck, fail)}
 * Newton first from the first operating point; gmin stepping in 30x steps where it fails
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu gminfactor=30
 .save i(vvc) i(vra) i(vrb) v(t0) v(t16) v(vlo) v(vhi)
@@ -576,9 +557,7 @@ quit 0
 .endc
 .end
 """
-    path = os.path.join(DIR, "pump.sp")
-    with open(path, "w") as f:
-        f.write(text)
+    path = write_deck("pump", text)
     log = run(path)
     val = {m.group(1): float(m.group(2)) for m in re.finditer(r"^tab (\w+) = (\S+)", log, re.M)}
     for k in ("r", "v25", "v75", "vlo", "vhi", "leak", "cvc", "c1", "ipre_hi", "ipre_lo"):

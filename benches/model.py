@@ -16,6 +16,7 @@ sys.path[0] = ROOT
 
 from model import sampled  # noqa: E402
 from model import tables as mtables  # noqa: E402
+from benches.nodesets import op_nodeset  # noqa: E402
 
 DIR, HEADER, NETLIST = (os.path.abspath(os.environ[k]) if os.environ.get(k) else ""
                         for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"))
@@ -266,24 +267,6 @@ print all > pump_op.txt
 """
 
 
-def op_nodeset(path, deck):
-    """.nodeset lines of every node in a 'print all' file of an operating point, but nodes a voltage
-    source of the deck sets and the models' internal nodes."""
-    held = set()
-    for line in deck.splitlines():
-        w = line.split()
-        if len(w) > 2 and w[0][0] in "VvBb":
-            held.update(x.lower() for x in w[1:3])
-    nodes = []
-    for m in re.finditer(r"^(\S+) = (\S+)$", open(path).read(), re.M):
-        name = m.group(1).lower()
-        if not re.search(r"[#@()\[]", name) and name not in held:
-            nodes.append(f"v({name})={float(m.group(2)):.9g}")
-    if len(nodes) < 100:
-        fail(f"{path}: only {len(nodes)} node voltages")
-    return "\n".join(".nodeset " + " ".join(nodes[i:i + 6]) for i in range(0, len(nodes), 6))
-
-
 def pump_deck(nodeset):
     """The pump circuit with .nodeset of every node at its v50 operating point (pump_op_deck): each static
     point is an operating point of its own that starts from there (tens of Newton iterations where gmin
@@ -392,7 +375,7 @@ def measure_pump():
     ngspice("pump_op", deck)
     if not os.path.exists(os.path.join(DIR, "pump_op.txt")):
         fail("the pump's operating point deck wrote no pump_op.txt")
-    log = ngspice("pump", pump_deck(op_nodeset(os.path.join(DIR, "pump_op.txt"), deck)))
+    log = ngspice("pump", pump_deck(op_nodeset(os.path.join(DIR, "pump_op.txt"), deck, fail)))
     t = values(log, "tab_")
     need = ["R", "C1", "C2", "v25", "v75", "vlo", "vhi", "pre_src", "pre_snk", "g_preset", "leak"]
     for k in need:

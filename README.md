@@ -173,7 +173,7 @@ Other targets: `make tuning` (doc/plots/tuning_curves.png), `make phase-noise` (
 | path | what |
 |---|---|
 | blocks/ | one block a file: ring_core (with scfl_delay, scfl_mux, band_bank), c2d, bias, pfd, cp, lpf, div2, pcount, outbuf; kagero_top.spice wraps them |
-| benches/ | ngspice decks (vco, divider, preset, pfdcp, duty; bias, pfd and pump for the datasheet, which signoff run leaves out), the command benches (loop.py, model.py, jitter_meas.py), the crossing-corner runs (crossings.py), the behavioural reference loop (loop_behav.sp), the plot scripts and run_cost.py (runs, core-minutes and longest run of each bench and fault of a signoff run, from its run folders) |
+| benches/ | ngspice decks (vco, divider, preset, pfdcp, duty; bias, pfd and pump for the datasheet, which signoff run leaves out), the command benches (loop.py, model.py, jitter_meas.py), the crossing-corner runs (crossings.py), the behavioural reference loop (loop_behav.sp), the .nodeset lines the loop and model benches share (nodesets.py), the plot scripts and run_cost.py (runs, core-minutes and longest run of each bench and fault of a signoff run, from its run folders) |
 | rtl/ | the logic, one module a file; kagero_cosim.sv is its d_cosim wrapper |
 | model/ | the loop model in Python: tables, the sampled loop a reference period at a time, the z-domain loop, the noise shaping |
 | sw/kagero_regs.h | the register map, its one source |
