@@ -102,8 +102,11 @@ UTC, exit 0, SIGNOFF OPEN, nine faults caught, all 218 values of spec/values.csv
 runs (`python3 benches/run_cost.py build/signoff/kagero`: each run folder from its run.log.cmd or
 command.log.cmd to its last file), against the 100 core-minutes asked of one whole run: not met after three
 attempts (signoff/pending, ci/core_minutes; doc/notes/295, 297, 345). The CPU time of the whole `.ci/run`,
-builds included, was 113.8 core-minutes (user 6785 s, system 45 s, /usr/bin/time). By bench, runs and
-core-minutes (longest run):
+builds included, was 113.8 core-minutes (user 6785 s, system 45 s, /usr/bin/time). The tree after it
+(3a13304: the loop and model benches share one .nodeset helper, their decks' bodies unchanged) ran as CI
+02:27 (`.ci/run` on a clean clone, 2026-12-22, 02:27:56-02:47:06 UTC): exit 0, SIGNOFF OPEN, nine faults
+caught, all 218 values equal, 19.2 min, 127.8 core-minutes (rows 95.4, faults 32.4), 115.4 core-minutes
+of CPU. By bench, runs and core-minutes (longest run) of CI 01:53:
 
 | bench | rows | runs | core-min | longest run |
 |---|---|---|---|---|
