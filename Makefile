@@ -90,6 +90,8 @@ $(LOGIC_SIM): $(RTL) $(LOGIC_TB)
 	    > $(LOGIC_DIR)/verilator.log 2>&1 || { tail -30 $(LOGIC_DIR)/verilator.log; exit 1; }
 	@$(MAKE) --no-print-directory -j2 -C $(LOGIC_DIR) -f Vtop.mk >> $(LOGIC_DIR)/verilator.log 2>&1 \
 	  || { tail -30 $(LOGIC_DIR)/verilator.log; echo "logic-sim: build failed"; exit 1; }
+	@# Verilator's own make relinks only what changed: the binary may keep an older time than a source
+	@touch $(LOGIC_SIM)
 	@echo "logic-sim: built $(LOGIC_SIM)"
 
 # The logic bench as signoff runs it (tests, failures, a line a case).

@@ -11,6 +11,7 @@ import time
 import numpy as np
 
 from nodesets import op_nodeset  # benches/, this script's folder, is first on the path
+import ring_table
 
 ROOT = os.getcwd()
 DIR, HEADER, NETLIST = (os.path.abspath(v) if v else "" for v in
@@ -20,12 +21,14 @@ VDD = float(os.environ.get("SIGNOFF_VDD", "nan"))
 N = 16
 F_TARGET = 800e6          # N x 50 MHz
 TREF = 20e-9              # 50 MHz
-PE0 = 2e-9                # initial phase error, reference leading
+PE0 = 2e-9                # initial phase error, of either sign
+# the two closed runs: +1 the reference leads by PE0 at the first comparison with the pump on, -1 the feedback
+SIGNS = {"lead": 1, "lag": -1}
 T_REF_EDGE = 100e-12      # the reference source's ramp, before its driver
-# The first band tried: the band whose middle half held 800 MHz nearest v50 in the vco bench's table at that
-# corner (vco bench, 2026-12-20, 16:12-16:37 UTC: 800 MHz at 0.558, 0.476, 0.532, 0.523, 0.460 vdd).
-BAND800 = {"tt": 2, "ss_hot": 0, "ff_cold": 4, "sf_cold": 2, "fs_cold": 1}
 T_STOP = 800e-9           # 40 reference cycles
+# the ring table for the logic's preset run: vctrl at v25, v50, v75 (taps 0, 8, 16), where the search and the
+# trim count
+RING_J = (2, 4, 6)
 PREAMBLE = 5e-9           # spacing of the preamble reference edges
 # Every deck's largest step, 25 a ring cycle at 800 MHz: the ring's own frequency falls with its square (-0.4 %
 # at 50 ps, -0.1 % at 25 ps, against 12.5 ps), alike in every run, so V800 moves with it (+6 mV at tt) and the
@@ -33,9 +36,7 @@ PREAMBLE = 5e-9           # spacing of the preamble reference edges
 TMAX = 50e-12
 T_RING = 30e-9            # length of a ring run (kagero_osc from its operating point)
 T_RING_SETTLE = 12.5e-9   # ring runs: frequency from this long after the ring's swing is up to the end
-T_EDGE = 78e-9            # the open run at V800: at most; it ends at the feedback edge that closes (34-54 ns)
-# V800 of the first pair, x VDD: 800 MHz in BAND800's band in the same vco bench table
-V800_GUESS = {"tt": 0.558, "ss_hot": 0.476, "ff_cold": 0.532, "sf_cold": 0.523, "fs_cold": 0.460}
+T_EDGE = 100e-9           # the open run at the tap: at most; it ends at the feedback edge that closes
 VEC = os.path.join(ROOT, "tests/cases/loop_preset.vec")
 COSIM_SO = os.path.join(ROOT, "build/cosim/kagero_cosim.so")
 
@@ -84,13 +85,17 @@ def writes(phase_ok, band, icp):
     return out
 
 
-def ref_edges(n_open, t_close, d_ref=0.0):
+def ref_edges(n_open, t_fb=None, sign=1, d_ref=0.0):
     """Rising edges of the reference source: two for the reset synchroniser and one per open write at 5 ns
-    spacing; in the closed run, then the pair t_close - 5 ns and t_close, and every 20 ns after, each
-    d_ref early so that the edge reaches ref_clk at its time through the reference driver."""
+    spacing; in a closed run, then a pair about the closing feedback edge t_fb, and every 20 ns after the
+    pair's second, each d_ref early so that the edge reaches ref_clk at its time through the reference driver.
+    sign +1: t_fb - PE0 - 5 ns, whose edge ends the detector's dn pulse from the feedback edge before, and
+    t_close = t_fb - PE0, where the closing write lands and the up pulse begins. sign -1: t_fb - 5 ns, where
+    the closing write lands and the dn pulse from the feedback edge before ends, and t_close = t_fb + PE0."""
     edges = [PREAMBLE * (i + 1) for i in range(2 + n_open)]
-    if t_close is not None:
-        edges.append(t_close - 5e-9 - d_ref)
+    if t_fb is not None:
+        t_close = t_fb - sign * PE0
+        edges.append((t_fb - PE0 - 5e-9 if sign > 0 else t_fb - 5e-9) - d_ref)
         t = t_close
         while t < T_STOP + TREF:
             edges.append(t - d_ref)
@@ -98,10 +103,13 @@ def ref_edges(n_open, t_close, d_ref=0.0):
     return edges
 
 
-def write_times(n_open, t_close):
-    """The edge each write lands on: the open writes on the preamble edges, the closing write on t_close."""
+def write_times(n_open, t_fb=None, sign=1, d_ref=0.0):
+    """The edge each write lands on: the open writes on the preamble edges, the closing write on the pair's
+    second edge (sign +1) or its first (sign -1), so that the pump is on before the first comparison's pulse."""
     ts = [PREAMBLE * (i + 3) for i in range(n_open)]
-    return ts + ([t_close] if t_close is not None else [])
+    if t_fb is not None:
+        ts.append((t_fb - PE0 if sign > 0 else t_fb - 5e-9) - d_ref)
+    return ts
 
 
 def pwl_clock(edges, t_end, tr=T_REF_EDGE):
@@ -354,7 +362,7 @@ def mean_over(t, v, t0, t1):
 
 def prerun(vc, band, icp, tag, t_stop, close_at):
     """The open run of kagero_top (pump off): vctrl's largest move from its .ic, and the feedback and
-    reference edges, up to the closing edge close_at(feedback edges) gives (the run is ended there)."""
+    reference edges, up to the closing feedback edge close_at(feedback edges) gives (the run is ended there)."""
     wr = writes({"open"}, band, icp)
     edges = ref_edges(len(wr), None)
     vn = f"v({CLOSED['vctrl']})"
@@ -364,7 +372,7 @@ def prerun(vc, band, icp, tag, t_stop, close_at):
     t_close = close_at(crossings(d["time"], d["v(fb_clk)"], 0.5 * VDD))
     if t_close is not None:
         # up to the first point past the closing feedback edge, wherever ngspice was ended
-        n = int(np.argmax(d["time"] >= t_close + PE0 - 1e-15)) + 1
+        n = int(np.argmax(d["time"] >= t_close - 1e-15)) + 1
         d = {k: v[:n] for k, v in d.items()}
     t = d["time"]
     return {"v_dev": float(np.max(np.abs(d[vn] - vc))), "fb": crossings(t, d["v(fb_clk)"], 0.5 * VDD),
@@ -381,26 +389,6 @@ def ring_run(vc, band, tag):
     if t0 > T_RING - 6e-9:
         fail(f"the ring ({tag}) started at {(t0 - T_RING_SETTLE) * 1e9:.1f} ns, too late for a 6 ns window")
     return {"f": ring_freq(d, "xosc", t0, T_RING, 5), "v": mean_over(t, d["v(vctrl)"], t0, T_RING)}
-
-
-def trim_constants():
-    """FC_TARGET_HZ and RHO = Icp(1) R / VDD from rtl/kagero_pkg.sv, the one place they are set."""
-    text = open(os.path.join(ROOT, "rtl/kagero_pkg.sv")).read()
-    out = []
-    for name in ("FC_TARGET_HZ", "RHO"):
-        m = re.search(rf"localparam\s+real\s+{name}\s*=\s*([0-9.eE+-]+)\s*;", text)
-        if not m:
-            fail(f"rtl/kagero_pkg.sv has no 'localparam real {name} = ...;'")
-        out.append(float(m.group(1)))
-    return out
-
-
-def pump_code(kvco):
-    """The code for the target crossover at gain kvco:
-        f_c = Icp R Kvco / (2 pi N),  Icp R = code RHO VDD
-        code = round(2 pi N FC_TARGET / (RHO VDD Kvco)), clipped to 1..15"""
-    fc, rho = trim_constants()
-    return int(min(15, max(1, round(2 * math.pi * N * fc / (rho * VDD * kvco)))))
 
 
 def ref_driver(pre):
@@ -465,7 +453,7 @@ Vrb rb 0 dc 0 ac 1
 """
 
 
-def pump_filter(icp, v_lo, v_hi, v_ac):
+def pump_filter(icp, v_lo, v_hi, v_ac, name="pump"):
     """The pump at code icp and the filter at the corner: bias, cp, c2d and lpf with vctrl forced by Vvc.
     Per vctrl point, the source's current I (+ = into vctrl) at rest, up held and dn held:
         leak_on = I_rest,  Iup = I_up - I_rest,  Idn = I_rest - I_dn
@@ -476,7 +464,7 @@ def pump_filter(icp, v_lo, v_hi, v_ac):
     i_preset = min |I| while the preset buffer drives tap 8 with vctrl at v50 -+ 0.3 V.
     Two decks: the first operating point by gmin stepping, every node printed; then every point an operating
     point of its own from a .nodeset of that one, Newton first (a dc sweep stepped gmin afresh at each of its
-    27 points, 16 of them down to true gmin stepping at ff_cold: doc/notes/311, 332)."""
+    27 points, 16 of them down to true gmin stepping at ff_cold: doc/notes/311, 332), NAME_op.sp and NAME.sp."""
     # nine vctrl points from v_lo, start and step rounded to 1 uV
     v0, step = float(f"{v_lo:.6f}"), float(f"{(v_hi - v_lo) / 8:.6f}")
     vs = [float(f"{v0 + k * step:.6f}") for k in range(9)]
@@ -485,27 +473,27 @@ def pump_filter(icp, v_lo, v_hi, v_ac):
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu noopiter gminfactor=30
 .control
 op
-print all > pump_op.txt
+print all > {name}_op.txt
 quit 0
 .endc
 .end
 """
-    run(write_deck("pump_op", op_deck))
-    if not os.path.exists(os.path.join(DIR, "pump_op.txt")):
-        fail("the pump's operating point deck wrote no pump_op.txt")
+    run(write_deck(f"{name}_op", op_deck))
+    if not os.path.exists(os.path.join(DIR, f"{name}_op.txt")):
+        fail(f"the pump's operating point deck wrote no {name}_op.txt")
 
     def sweep(key):
-        """One operating point a vctrl point, each appending i(vvc) to pump_KEY.txt."""
-        name = os.path.join(DIR, f"pump_{key}.txt")
-        if os.path.exists(name):
-            os.remove(name)
+        """One operating point a vctrl point, each appending i(vvc) to NAME_KEY.txt."""
+        out = os.path.join(DIR, f"{name}_{key}.txt")
+        if os.path.exists(out):
+            os.remove(out)
         return f"""foreach v {" ".join(f"{v:.6f}" for v in vs)}
   alter vvc dc = $v
   op
-  wrdata pump_{key}.txt i(vvc)
+  wrdata {name}_{key}.txt i(vvc)
 end
 """
-    text = pump_circuit(icp, v_ac) + f"""{op_nodeset(os.path.join(DIR, "pump_op.txt"), op_deck, fail)}
+    text = pump_circuit(icp, v_ac) + f"""{op_nodeset(os.path.join(DIR, f"{name}_op.txt"), op_deck, fail)}
 * Newton first from the first operating point; gmin stepping in 30x steps where it fails
 .options reltol=1e-4 abstol=1e-13 vntol=1e-7 klu gminfactor=30
 .save i(vvc) i(vra) i(vrb) v(t0) v(t16) v(vlo) v(vhi)
@@ -557,7 +545,7 @@ quit 0
 .endc
 .end
 """
-    path = write_deck("pump", text)
+    path = write_deck(name, text)
     log = run(path)
     val = {m.group(1): float(m.group(2)) for m in re.finditer(r"^tab (\w+) = (\S+)", log, re.M)}
     for k in ("r", "v25", "v75", "vlo", "vhi", "leak", "cvc", "c1", "ipre_hi", "ipre_lo"):
@@ -565,7 +553,7 @@ quit 0
             fail(f"the pump deck gave no {k} (see {path[:-3]}.log)")
     cur = {}
     for state in ("rest", "up", "dn"):
-        d = np.loadtxt(os.path.join(DIR, f"pump_{state}.txt"), ndmin=2)
+        d = np.loadtxt(os.path.join(DIR, f"{name}_{state}.txt"), ndmin=2)
         if len(d) != len(vs):
             fail(f"the pump deck gave {len(d)} of {len(vs)} {state} points (see {path[:-3]}.log)")
         cur[state] = d[:, -1]
@@ -579,21 +567,15 @@ quit 0
             "vhi": val["vhi"], "i_preset": min(val["ipre_hi"], val["ipre_lo"])}
 
 
-def write_tables(path, band, icp, ring, pump, t_rst, v_lock):
-    """The corner's tables in the model's format: the ring's f_out(vctrl) in the preset band and the pump's
-    currents at the loop's code only (other rows null); both leakages at the locked vctrl."""
-    pts = sorted(ring)
-    band_v, f = [], []
-    for v, fv in pts:
-        if band_v and v - band_v[-1] < 1e-3:
-            continue
-        band_v.append(v)
-        f.append(fv)
+def write_tables(path, band_v, f_rows, icp, pump, t_rst, v_lock, what):
+    """Tables in the model's format: the ring's f_out(vctrl) at band_v in the bands f_rows holds (others null),
+    the pump's currents at code icp only (other rows null), both leakages at v_lock."""
     def rows(n, k, row):
         return [list(map(float, row)) if j == k else [None] * n for j in range(16)]
     tab = {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": VDD,
            "temp": float(os.environ.get("SIGNOFF_TEMP", "nan")),
-           "band_v": band_v, "f_out": rows(len(band_v), band, f),
+           "band_v": list(map(float, band_v)),
+           "f_out": [list(map(float, f_rows[b])) if b in f_rows else [None] * len(band_v) for b in range(16)],
            "cp_v": list(map(float, pump["cp_v"])), "icp_up": rows(len(pump["cp_v"]), icp, pump["icp_up"]),
            "icp_dn": rows(len(pump["cp_v"]), icp, pump["icp_dn"]), "leak": pump["leak"],
            "leak_on": float(np.interp(v_lock, pump["cp_v"], pump["leak_on"])),
@@ -601,116 +583,90 @@ def write_tables(path, band, icp, ring, pump, t_rst, v_lock):
            "v25": pump["v25"], "v75": pump["v75"], "vlo": pump["vlo"], "vhi": pump["vhi"],
            "i_preset": pump["i_preset"], "preset_err": {},
            "generated": f"benches/loop.py at {os.environ.get('SIGNOFF_CORNER', '')}, "
-                        f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}: band {band}, code {icp} only"}
+                        f"{time.strftime('%Y-%m-%d %H:%M UTC', time.gmtime())}: {what}"}
     with open(path, "w") as fo:
         json.dump(tab, fo, indent=1)
 
 
-def model_pe(path, band, icp, v0, pe0, n):
-    """The sampled model's per-cycle phase error from the same preset state and step (model.sampled)."""
+def model():
+    """The model's modules (the project root first: benches/model.py would hide the package model/)."""
     sys.path.insert(0, ROOT)
     try:
         from model import sampled, tables
     except ImportError as e:
         fail(f"the model can't be imported ({e}): agree_err_pct can't be measured")
+    return sampled, tables
+
+
+def model_pe(tab, band, icp, v0, pe0, n):
+    """The sampled model's per-cycle phase error from the same preset state, the ring at its own frequency
+    there, and the same first phase error (model.sampled)."""
+    sampled, _ = model()
     try:
-        tab = tables.load(path)
-        return np.asarray(sampled.step_response(tab, N, band, icp, v0, pe0, n), dtype=float)
+        return np.asarray(sampled.step_response(tab, N, band, icp, v0, pe0, n, in_lock=False), dtype=float)
     except Exception as e:
-        fail(f"the model failed on {path} ({type(e).__name__}: {e}): agree_err_pct can't be measured")
+        fail(f"the model failed ({type(e).__name__}: {e}): agree_err_pct can't be measured")
 
 
-def search(band, vg):
-    """V800 in band from pairs of ring runs (kagero_osc, pump off), the first at vg -+ 10 mV, by the pair's line
-        V800 = v_a + (800 MHz - f_a) / k,   k = (f_b - f_a) / (v_b - v_a),
-    until V800 lies within 5 mV of the pair's centre; else one run more, mirroring about V800 the point of the
-    pair nearest it of those 10 mV or more away (a new pair 20-40 mV wide), at most six runs. Kvco is the last
-    pair's k. side = -1 when V800 lies beyond 0.75 VDD (a faster band, one lower), +1 below 0.25 VDD."""
-    lo, hi = 0.25 * VDD + 0.01, 0.75 * VDD - 0.01
-    vg = min(max(vg, lo), hi)
-    pair = [ring_run(vg + dv, band, f"{band}_{x}") for dv, x in ((-0.01, "0"), (0.01, "1"))]
-    pts = list(pair)
-    for i in range(2, 7):
-        pa, pb = sorted(pair, key=lambda p: p["v"])
-        k = (pb["f"] - pa["f"]) / (pb["v"] - pa["v"])
-        if k <= 0:
-            fail(f"Kvco in band {band} is {k / 1e6:.1f} MHz/V near {pa['v']:.4f} V: vctrl up must make the ring faster")
-        v800 = pa["v"] + (F_TARGET - pa["f"]) / k
-        side = -1 if v800 > 0.75 * VDD else 1 if v800 < 0.25 * VDD else 0
-        if side or abs(v800 - 0.5 * (pa["v"] + pb["v"])) <= 5e-3:
-            return {"v": v800, "k": k, "pts": [(p["v"], p["f"]) for p in pts], "side": side}
-        if i < 6:
-            p = min((p for p in pair if abs(p["v"] - v800) >= 0.0099), key=lambda p: abs(p["v"] - v800))
-            pair = [p, ring_run(min(max(2 * v800 - p["v"], lo), hi), band, f"{band}_{i}")]
-            pts.append(pair[1])
-    fail(f"the pairs did not close on 800 MHz in band {band} (last V800 {v800:.4f} V)")
+def logic_preset():
+    """The preset the logic sets itself: the ring at v25, v50 and v75 in every band (benches/ring_table.py,
+    the model bench's deck, at the closed runs' largest step TMAX: the logic counts the ring that they hold,
+    0.4 % slower than at a fine step, within 0.04 % of the ring runs at tt), the pump and filter at the reset
+    code 8, and kagero_logic closed around the
+    sampled loop on those tables from a reset to its PRESET state (tests/logic/run_model_cases.py --preset):
+    the band of its search, the code of its trim law and the tap, from its own count windows. The detector's
+    reset pulse is not measured before the closed runs; it is NaN in these tables, where the pump stays off."""
+    head = f"""kagero-clk loop: ring f(band, vctrl) at v25, v50, v75
+.include {HEADER}
+.include {NETLIST}
+.include {ROOT}/blocks/kagero_top.spice
+Vdd vdd 0 {{vdd}}
+"""
+    log = run(write_deck("ring_table", ring_table.deck(head, ladder_nodeset("xbias", ""), RING_J, tmax=TMAX)))
+    try:
+        band_v, f = ring_table.measure(log, RING_J, VDD)
+    except ValueError as e:
+        fail(str(e))
+    pump = pump_filter(8, 0.3 * VDD, 0.7 * VDD, 0.5 * VDD, name="pump8")
+    path = os.path.join(DIR, "preset_tables.json")
+    write_tables(path, band_v, {b: f[b] for b in range(16)}, 8, pump, float("nan"), 0.5 * VDD,
+                 "the ring at v25, v50, v75 in every band, the pump at code 8, for the logic's preset run")
+    out_dir = os.path.join(DIR, "preset")
+    cmd = ["python3", "tests/logic/run_model_cases.py", "--tables", path, "--preset", "--out", out_dir]
+    r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(os.path.join(DIR, "preset.log"), "w") as fo:
+        fo.write(r.stdout)
+    m = re.search(r"^preset band=(\d+) code=(\d+) tap=(\d+) c25=(\d+) c50=(\d+) c75=(\d+)", r.stdout, re.M)
+    if r.returncode != 0 or not m:
+        fail(f"the logic's preset run failed (exit {r.returncode}; see {os.path.join(DIR, 'preset.log')})")
+    band, code, tap, c25, c50, c75 = (int(x) for x in m.groups())
+    return dict(band=band, icp=code, tap=tap, c25=c25, c50=c50, c75=c75, v25=pump["v25"], v75=pump["v75"])
 
 
-def main():
-    for var, val in (("SIGNOFF_DIR", DIR), ("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", NETLIST)):
-        if not val:
-            fail(f"{var} is not set: run me through signoff (signoff sim signoff/kagero.toml loop)")
-    if not os.path.exists(COSIM_SO):
-        fail(f"{COSIM_SO} is missing: run 'make cosim' first")
-    with open(os.path.join(DIR, ".spiceinit"), "w") as f:
-        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
-    if corner not in BAND800:
-        fail(f"no preset band is listed for corner '{corner}'")
+def close_at(t_open_end):
+    """The closing feedback edge t_fb, from the feedback edges so far (None while they hold none): the first
+    whose earlier reference edge of either sign's pair (PE0 + 5 ns before it) follows the open writes by
+    2 ns, with two feedback edges after the open writes and before that pair. The detector then holds the
+    second one's dn pulse when the pair begins: the first clears an up pulse left by the last open write's
+    reference edge, and the second starts the dn pulse that the pair's first edge ends."""
+    def at(fbe):
+        for k, t in enumerate(fbe):
+            if (t - PE0 - 5e-9 > t_open_end + 2e-9 and k > 1 and fbe[k - 2] > t_open_end
+                    and fbe[k - 1] < t - PE0 - 5.5e-9):
+                return float(t)
+        return None
+    return at
 
-    # BAND AND V800
-    # from the vco bench's band at the corner, a band a step towards one whose middle half (v25-v75, taps
-    # 0.375-0.625 VDD) holds V800, at most three steps; of the bands tried, the one with V800 nearest v50.
-    # kagero_osc alone: with the pump in, its code write drives a settling current into vctrl through R
-    # while C1 stays, which biased V800 by 9 mV at tt (doc/notes/004, 200).
-    tried = {}
-    band, vg = BAND800[corner], V800_GUESS[corner] * VDD
-    for _ in range(4):
-        sc = search(band, vg)
-        tried[band] = sc
-        step = sc["side"] or (-1 if sc["v"] > 0.625 * VDD else 1 if sc["v"] < 0.375 * VDD else 0)
-        if step == 0 or not 0 <= band + step <= 15 or band + step in tried:
-            break
-        # a band step is 4.4-5.1 % of the frequency (vco bench)
-        vg = sc["v"] + step * 0.045 * F_TARGET / sc["k"]
-        band += step
-    ok = {b: sc for b, sc in tried.items() if sc["side"] == 0}
-    if not ok:
-        fail(f"no control voltage in 0.25-0.75 VDD gives 800 MHz in bands {sorted(tried)}")
-    BAND = min(ok, key=lambda b: abs(ok[b]["v"] - 0.5 * VDD))
-    v800, kvco, ring = ok[BAND]["v"], ok[BAND]["k"], list(ok[BAND]["pts"])
-    icp = pump_code(kvco)
 
-    # LOOP-CLOSING EDGE
-    # the feedback edges of an open run at V800 of the whole kagero_top with the closed run's code, which the
-    # closed run repeats up to its closing edges (doc/notes/008); its reference edges give the driver's delay,
-    # by which the closing source edges come early
-    n_open = len(writes({"open"}, BAND, icp))
-    t_open_end = ref_edges(n_open, None)[-1]
-
-    def close_at(fbe):
-        """The closing edge t_close from the feedback edges so far, None while they hold none: the first
-        feedback edge whose pair of reference edges, PE0 and PE0 + 5 ns before it, follows the open writes by
-        2 ns, or the next when a feedback edge falls between that pair."""
-        cand = [t for t in fbe if t - PE0 - 5e-9 > t_open_end + 2e-9]
-        if not cand:
-            return None
-        prev = fbe[fbe < cand[0]]
-        if len(prev) and prev[-1] > cand[0] - PE0 - 5e-9 - 0.5e-9:
-            return cand[1] - PE0 if len(cand) > 1 else None
-        return cand[0] - PE0
-
-    # the open run ends at the closing edge, where the closed run takes over (doc/notes/305)
-    pk = prerun(v800, BAND, icp, "k800", T_EDGE, close_at)
-    t_close = close_at(pk["fb"])
-    if t_close is None:
-        fail("too few feedback edges after the open writes in the run at V800")
-    d_ref, ref_rise = ref_driver(pk)
-
-    # CLOSED LOOP
-    wr = writes({"open", "close"}, BAND, icp)
-    edges = ref_edges(n_open, t_close, d_ref)
-    p = deck("loop", CLOSED, v800, edges, write_times(n_open, t_close - d_ref), wr, T_STOP,
+def closed_run(key, pre, v_tap, n_open, t_fb, d_ref):
+    """The closed run of one sign from the preset state: vctrl and C1's plate at the tap's voltage, the
+    logic's band and code, the pump on from the closing write. Its phase error per reference edge, vctrl,
+    settle time, late phase error, output frequency and supply power."""
+    sign = SIGNS[key]
+    wr = writes({"open", "close"}, pre["band"], pre["icp"])
+    t_close = t_fb - sign * PE0
+    p = deck(f"loop_{key}", CLOSED, v_tap, ref_edges(n_open, t_fb, sign, d_ref),
+             write_times(n_open, t_fb, sign, d_ref), wr, T_STOP,
              ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"])
     d = run_tran(p)
     t = d["time"]
@@ -718,7 +674,7 @@ def main():
     tr = tr[tr >= t_close - 2e-10]
     tf = crossings(t, d["v(fb_clk)"], 0.5 * VDD)
     if len(tr) < 30 or len(tf) < 30:
-        fail(f"too few edges: {len(tr)} reference, {len(tf)} feedback")
+        fail(f"too few edges in the {key} run: {len(tr)} reference, {len(tf)} feedback")
     pe = np.array([tf[np.argmin(abs(tf - x))] - x for x in tr])
     vct = np.interp(tr, t, d["v(xtop.vctrl)"])
     bad = np.where(np.abs(pe) > 250e-12)[0]
@@ -730,47 +686,99 @@ def main():
         settle = T_STOP * 10     # never settled within the run: a failing figure, not a missing one
     late = np.abs(pe[(tr >= 0.7e-6) & (tr <= T_STOP)])
     if len(late) < 4:
-        fail("fewer than 4 reference edges in 0.7-0.8 us")
+        fail(f"fewer than 4 reference edges in 0.7-0.8 us in the {key} run")
     eo = crossings(t, d["v(clk_out)"], 0.5 * VDD)
     eo = eo[eo >= T_STOP - 100e-9]
     if len(eo) < 20:
-        fail(f"clk_out gave {len(eo)} edges in the last 100 ns")
-    f_out = (len(eo) - 1) / (eo[-1] - eo[0])
+        fail(f"clk_out gave {len(eo)} edges in the last 100 ns of the {key} run")
     sel = t >= T_STOP - 100e-9
-    i_mean = -np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    t_rst = reset_pulse(t, d["v(xtop.up)"], d["v(xtop.dn)"], tr)
-    csv = os.path.join(DIR, "loop_pe.csv")
-    np.savetxt(csv, np.column_stack([tr, pe, vct]), delimiter=",", header="t_ref_s,pe_s,vctrl_v", comments="")
+    return dict(tr=tr, pe=pe, vct=vct, settle=settle, late=late.max(), f_out=(len(eo) - 1) / (eo[-1] - eo[0]),
+                i_mean=-np.trapezoid(d["i(vdd)"][sel], t[sel]) / (t[sel][-1] - t[sel][0]),
+                t_rst=reset_pulse(t, d["v(xtop.up)"], d["v(xtop.dn)"], tr),
+                v_run=d["v(xtop.vctrl)"][t >= t_close - 1e-9])
 
-    print(f"v800_v = {v800:.5f}")
-    print(f"kvco_mhz_per_v = {kvco / 1e6:.2f}")
+
+def main():
+    for var, val in (("SIGNOFF_DIR", DIR), ("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", NETLIST)):
+        if not val:
+            fail(f"{var} is not set: run me through signoff (signoff sim signoff/kagero.toml loop)")
+    if not os.path.exists(COSIM_SO):
+        fail(f"{COSIM_SO} is missing: run 'make cosim' first")
+    with open(os.path.join(DIR, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
+
+    # PRESET
+    # the logic's band, code and tap; the tap's voltage on the corner's ladder, t_k = v25 + k (v75 - v25)/16,
+    # and the ring there (kagero_osc alone: with the pump in, its code write drives a settling current into
+    # vctrl through R while C1 stays: doc/notes/004, 200)
+    pre = logic_preset()
+    band, icp = pre["band"], pre["icp"]
+    v_tap = pre["v25"] + pre["tap"] * (pre["v75"] - pre["v25"]) / 16
+    p_tap = ring_run(v_tap, band, f"{band}_tap")
+    ring = [(p_tap["v"], p_tap["f"])]
+
+    # LOOP-CLOSING EDGE
+    # the feedback edges of an open run from the tap of the whole kagero_top with the closed runs' band and
+    # code, which the closed runs repeat up to their closing edges (doc/notes/008); its reference edges give
+    # the driver's delay, by which the closing source edges come early. It ends at the closing feedback edge,
+    # where the closed runs take over (doc/notes/305).
+    n_open = len(writes({"open"}, band, icp))
+    fb_close = close_at(ref_edges(n_open)[-1])
+    pk = prerun(v_tap, band, icp, "tap", T_EDGE, fb_close)
+    t_fb = fb_close(pk["fb"])
+    if t_fb is None:
+        fail("too few feedback edges after the open writes in the run at the tap")
+    d_ref, ref_rise = ref_driver(pk)
+
+    # CLOSED LOOP, EACH SIGN
+    runs = {key: closed_run(key, pre, v_tap, n_open, t_fb, d_ref) for key in SIGNS}
+    lead = runs["lead"]
+
+    print(f"band = {band}")
     print(f"icp_code = {icp}")
-    print(f"band = {BAND}")
-    # vctrl's largest move in the open run at V800, pump off: the code write's kick (doc/notes/004)
+    print(f"tap = {pre['tap']}")
+    print(f"c25 = {pre['c25']}")
+    print(f"c50 = {pre['c50']}")
+    print(f"c75 = {pre['c75']}")
+    print(f"v_tap_v = {v_tap:.5f}")
+    print(f"f_tap_mhz = {p_tap['f'] / 1e6:.3f}")
+    print(f"f_tap_err_pct = {100 * (p_tap['f'] / F_TARGET - 1):.3f}")
+    # vctrl's largest move in the open run at the tap, pump off: the code write's kick (doc/notes/004)
     print(f"open_vctrl_dev_mv = {pk['v_dev'] * 1e3:.1f}")
     print(f"ref_delay_ps = {d_ref * 1e12:.1f}")
     print(f"ref_rise_ps = {ref_rise * 1e12:.1f}")
-    print(f"pe0_ps = {pe[0] * 1e12:.1f}")
-    print(f"settle_ns = {settle * 1e9:.1f}")
-    print(f"pe_late_ps = {late.max() * 1e12:.1f}")
-    print(f"f_out_mhz = {f_out / 1e6:.3f}")
-    print(f"power_mw = {i_mean * VDD * 1e3:.3f}")
+    for key, r in runs.items():
+        print(f"pe0_{key}_ps = {r['pe'][0] * 1e12:.1f}")
+        print(f"settle_{key}_ns = {r['settle'] * 1e9:.1f}")
+        print(f"pe_late_{key}_ps = {r['late'] * 1e12:.1f}")
+    print(f"settle_ns = {max(r['settle'] for r in runs.values()) * 1e9:.1f}")
+    print(f"pe_late_ps = {max(r['late'] for r in runs.values()) * 1e12:.1f}")
+    print(f"f_out_mhz = {lead['f_out'] / 1e6:.3f}")
+    print(f"power_mw = {lead['i_mean'] * VDD * 1e3:.3f}")
     sys.stdout.flush()
 
     # MODEL TABLES
-    # over the vctrl range the closed run visits, 20 mV beyond it: the ring at both ends (kagero_osc), the
-    # pump and filter by their own deck
-    vrun = d["v(xtop.vctrl)"][t >= t_close - 1e-9]
-    v_lo = max(vrun.min() - 0.02, 0.2 * VDD)
-    v_hi = min(vrun.max() + 0.02, 0.8 * VDD)
-    for tag, v in (("lo", v_lo), ("hi", v_hi)):
-        p = ring_run(v, BAND, f"{BAND}_{tag}")
+    # the ring in the band at the tap, at the lead run's locked vctrl and 20 mV beyond the range both closed
+    # runs visit (kagero_osc), the pump and filter at the code by their own deck
+    v_all = np.concatenate([r["v_run"] for r in runs.values()])
+    v_lo = max(v_all.min() - 0.02, 0.2 * VDD)
+    v_hi = min(v_all.max() + 0.02, 0.8 * VDD)
+    v_lock = float(lead["vct"][-1])
+    for tag, v in (("lo", v_lo), ("lock", v_lock), ("hi", v_hi)):
+        p = ring_run(v, band, f"{band}_{tag}")
         ring.append((p["v"], p["f"]))
-    v_lock = float(vct[-1])
     pump = pump_filter(icp, v_lo, v_hi, v_lock)
+    band_v, f = [], []
+    for v, fv in sorted(ring):
+        if band_v and v - band_v[-1] < 1e-3:
+            continue
+        band_v.append(v)
+        f.append(fv)
     tab_path = os.path.join(DIR, "tables.json")
-    write_tables(tab_path, BAND, icp, ring, pump, t_rst, v_lock)
+    write_tables(tab_path, band_v, {band: f}, icp, pump, lead["t_rst"], v_lock, f"band {band}, code {icp} only")
+    tab = model()[1].load(tab_path)
     ic = int(np.argmin(abs(pump["cp_v"] - v_lock)))
+    print(f"kvco_mhz_per_v = {float(tab.kvco(band, v_tap)) / 1e6:.2f}")
     print(f"icp_up_ua = {pump['icp_up'][ic] * 1e6:.3f}")
     print(f"icp_dn_ua = {pump['icp_dn'][ic] * 1e6:.3f}")
     print(f"leak_na = {pump['leak'] * 1e9:.4f}")
@@ -778,21 +786,25 @@ def main():
     print(f"r_kohm = {pump['R'] / 1e3:.3f}")
     print(f"c1_pf = {pump['C1'] * 1e12:.3f}")
     print(f"c2_pf = {pump['C2'] * 1e12:.3f}")
-    print(f"t_rst_ps = {t_rst * 1e12:.1f}")
+    print(f"t_rst_ps = {lead['t_rst'] * 1e12:.1f}")
 
     # MODEL AGAINST TRANSISTORS
-    #   agree_err_pct = 100 max_k |pe_model(k) - pe(k)| / 2 ns, from the preset state vctrl = vcz = V800
-    #   and the transistor run's own phase error at the closing edge
-    pem = model_pe(tab_path, BAND, icp, v800, float(pe[0]), len(pe))
-    n = min(len(pem), len(pe))
-    if n < 30 or not np.all(np.isfinite(pem[:n])):
-        fail(f"the model gave {np.sum(np.isfinite(pem[:n]))} phase errors of {len(pe)} cycles")
-    col = np.full(len(pe), np.nan)
-    col[:n] = pem[:n]
-    np.savetxt(csv, np.column_stack([tr, pe, vct, col]), delimiter=",",
-               header="t_ref_s,pe_s,vctrl_v,pe_model_s", comments="")
-    print(f"agree_err_pct = {100 * np.max(np.abs(pem[:n] - pe[:n])) / PE0:.2f}")
-
+    #   agree_err_pct = 100 max_k |pe_model(k) - pe(k)| / 2 ns, the worse sign, from the preset state
+    #   vctrl = vcz = v_tap and the transistor run's own phase error at its first comparison
+    agree = {}
+    for key, r in runs.items():
+        pe = r["pe"]
+        pem = model_pe(tab, band, icp, v_tap, float(pe[0]), len(pe))
+        n = min(len(pem), len(pe))
+        if n < 30 or not np.all(np.isfinite(pem[:n])):
+            fail(f"the model gave {np.sum(np.isfinite(pem[:n]))} phase errors of {len(pe)} cycles ({key})")
+        col = np.full(len(pe), np.nan)
+        col[:n] = pem[:n]
+        np.savetxt(os.path.join(DIR, f"loop_pe_{key}.csv"), np.column_stack([r["tr"], pe, r["vct"], col]),
+                   delimiter=",", header="t_ref_s,pe_s,vctrl_v,pe_model_s", comments="")
+        agree[key] = 100 * np.max(np.abs(pem[:n] - pe[:n])) / PE0
+        print(f"agree_{key}_pct = {agree[key]:.2f}")
+    print(f"agree_err_pct = {max(agree.values()):.2f}")
 
 if __name__ == "__main__":
     main()

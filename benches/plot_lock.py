@@ -4,7 +4,7 @@ import textwrap
 
 import numpy as np
 
-USAGE = """usage: plot_lock.py RUN_DIR CAPTION [OUT.png]   (RUN_DIR holds benches/loop.py's loop_pe.csv)
+USAGE = """usage: plot_lock.py RUN_DIR CAPTION [OUT.png]   (RUN_DIR holds benches/loop.py's loop_pe_lead.csv, loop_pe_lag.csv)
        plot_lock.py --behav TXT                   (wrdata file of benches/loop_behav.sp)"""
 PE0 = 2e-9
 
@@ -39,30 +39,34 @@ def plot(run_dir, caption, out):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    path = f"{run_dir}/loop_pe.csv"
-    names = open(path).readline().strip().split(",")
-    d = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
-    col = {n: d[:, i] for i, n in enumerate(names)}
-    t = col["t_ref_s"] * 1e9
-    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    a1.plot(t, col["pe_s"] * 1e12, "o-", ms=3, label="transistor loop")
-    if "pe_model_s" in col:
-        # agreement: max_k |pe_model(k) - pe(k)| / 2 ns
-        pm = col["pe_model_s"]
-        ok = np.isfinite(pm)
-        err = 100 * np.max(np.abs(pm[ok] - col["pe_s"][ok])) / PE0
-        a1.plot(t[ok], pm[ok] * 1e12, "s--", ms=2.5, color="C2",
-                label=f"sampled model, same tables and step (max difference {err:.1f} % of 2 ns)")
+    fig, (a1, a2) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
+    for key, sign, c in (("lead", "reference leading", "C0"), ("lag", "feedback leading", "C3")):
+        path = f"{run_dir}/loop_pe_{key}.csv"
+        names = open(path).readline().strip().split(",")
+        d = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+        col = {n: d[:, i] for i, n in enumerate(names)}
+        t = col["t_ref_s"] * 1e9
+        a1.plot(t, col["pe_s"] * 1e12, "o-", ms=3, color=c, label=f"transistor loop, {sign} by 2 ns")
+        if "pe_model_s" in col:
+            # agreement: max_k |pe_model(k) - pe(k)| / 2 ns
+            pm = col["pe_model_s"]
+            ok = np.isfinite(pm)
+            err = 100 * np.max(np.abs(pm[ok] - col["pe_s"][ok])) / PE0
+            a1.plot(t[ok], pm[ok] * 1e12, "s--", ms=2.5, color=c, alpha=0.5,
+                    label=f"sampled model, same tables and start (max difference {err:.1f} % of 2 ns)")
+        a2.plot(t, col["vctrl_v"] * 1e3, "o-", ms=3, color=c, label=sign)
     a1.axhline(250, color="r", lw=0.8, ls="--")
     a1.axhline(-250, color="r", lw=0.8, ls="--")
+    a1.axvspan(700, 800, color="0.9", zorder=0)
     a1.set_ylabel("phase error (ps)")
-    a1.legend(fontsize=7)
+    a1.legend(fontsize=6)
     a1.grid(alpha=0.3)
-    a2.plot(t, col["vctrl_v"] * 1e3, "o-", ms=3, color="C1")
     a2.set_ylabel("vctrl (mV), transistor loop")
     a2.set_xlabel("time (ns), per reference edge")
+    a2.legend(fontsize=6)
     a2.grid(alpha=0.3)
-    fig.suptitle("kagero-clk lock transient, N = 16, 800 MHz, 2 ns initial phase error", fontsize=10)
+    fig.suptitle("kagero-clk lock transient, N = 16, 800 MHz, from the logic's preset, 2 ns phase error",
+                 fontsize=9)
     fig.text(0.01, 0.005, "\n".join(textwrap.wrap(caption, 110)), fontsize=7)
     fig.tight_layout(rect=(0, 0.05, 1, 1))
     fig.savefig(out, dpi=90)

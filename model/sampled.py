@@ -251,13 +251,15 @@ class SampledLoop:
         self.t += duration
 
 
-def step_response(tab, N, band, icp, v0, pe0, n_cycles):
-    """Phase error per reference cycle after a phase step pe0 (reference leading) from the preset state
-    vctrl = vcz = v0, pump code icp. The ring is scaled so that f(band, v0) = N / Tref: the loop starts in
-    frequency lock, as the transistor loop does at its own V800. pe0 is the first cycle's measured phase
-    error, pump on (the pump's pulse speeds the ring before the first feedback edge): the divider's start
-    is set by the secant rule until the first period gives pe0 within 0.01 ps."""
-    f_scale = N / (TREF * float(tab.f(band, v0)))
+def step_response(tab, N, band, icp, v0, pe0, n_cycles, in_lock=True):
+    """Phase error per reference cycle after a phase step pe0 (+ = reference leading) from the preset state
+    vctrl = vcz = v0, pump code icp. in_lock: the ring is scaled so that f(band, v0) = N / Tref, the loop
+    starting in frequency lock; else the ring runs at the table's own f(band, v0) (a preset tap). pe0 is the
+    first cycle's measured phase error, pump on. pe0 > 0: the pump's pulse speeds the ring before the first
+    feedback edge. pe0 < 0: the feedback edge comes first, in a period with no reference edge and the pump
+    on, and its dn pulse runs to the first reference edge. The divider's start is set by the secant rule
+    until the first period gives pe0 within 0.01 ps."""
+    f_scale = N / (TREF * float(tab.f(band, v0))) if in_lock else 1.0
     ctl = dict(band=band, icp=icp, msel=(N - 8) // 2, cp_en=1, preset=0, vsel=8, pd=0, div_hold=0)
 
     def start(lead):
@@ -265,7 +267,11 @@ def step_response(tab, N, band, icp, v0, pe0, n_cycles):
         loop.vctrl = loop.vcz = v0
         loop.t_bias = T_BIAS
         loop.N_cur = N
-        loop.count = N - N / TREF * lead              # free-running, the next rise at t = lead
+        if lead >= 0:
+            loop.count = N - N / TREF * lead          # free-running, the next rise at t = lead
+        else:
+            loop.count = N - N / TREF * (TREF + lead)
+            loop.period(ctl, ref_stopped=True)        # the rise at Tref + lead, no reference edge
         return loop, loop.period(ctl)
 
     x0, x1 = pe0, pe0 * 1.02

@@ -1,5 +1,5 @@
-"""The model bench's logic runs: cold start over the five ratios on a given table, and the trim law
-on given rows (tests/logic/run_model_cases.py)."""
+"""The model and loop benches' logic runs: cold start over the five ratios on a given table, the preset
+that a cold start at N = 16 reaches, and the trim law on given rows (tests/logic/run_model_cases.py)."""
 import csv
 import json
 import os
@@ -20,6 +20,30 @@ async def cold_starts(dut):
                         c25=r["c25"], c50=r["c50"], c75=r["c75"], vctrl=float(r["vctrl"]),
                         cold_us=float(r["cold_us"]), middle=bool(r["middle"])))
     with open(os.path.join(os.environ["MODEL_OUT"], "cold_starts.json"), "w") as fh:
+        json.dump(out, fh, indent=1)
+
+
+@cocotb.test()
+async def preset(dut):
+    """A cold start at N = 16 on the table, run to the sequencer's PRESET: the band, pump code and tap that
+    it sets there, from the counts of its own search and trim windows (the pump stays off throughout)."""
+    from model.tables import load
+    from rig import R, STATES, new_loop
+    tab = load(os.environ["MODEL_TABLES"])
+    rig = Rig(dut)
+    await rig.start(new_loop(tab))
+    await rig.write("RATIO", (16 - 8) // 2)
+    k_en = rig.k + 1
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    while rig.state() != STATES.index("PRESET"):
+        if rig.ctl["cp_en"] or rig.state() == STATES.index("FAIL") or rig.k - k_en > 1500:
+            raise RuntimeError("no PRESET within 1500 cycles with the pump off (state %s, cp_en %d)"
+                               % (STATES[rig.state()], rig.ctl["cp_en"]))
+        await rig.step()
+    seq = rig.dut.dut.u_seq
+    out = dict(band=rig.ctl["band"], icp=rig.ctl["icp"], tap=rig.ctl["vsel"], c25=int(seq.c25.value),
+               c50=int(seq.c50.value), c75=int(seq.c75.value), preset_us=(rig.k - k_en) * 0.02)
+    with open(os.path.join(os.environ["MODEL_OUT"], "preset.json"), "w") as fh:
         json.dump(out, fh, indent=1)
 
 

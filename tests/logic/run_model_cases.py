@@ -1,7 +1,8 @@
-"""The RTL closed around the sampled loop for the model bench: cold start at N = 8..16 on a table,
-relock after standby and an in-band ratio change (--relock), or the RTL's trim law on given rows
-(--trim-law CASES.csv: N, c25, c50, c75, ct a row)."""
+"""The RTL closed around the sampled loop for the model and loop benches: cold start at N = 8..16 on a
+table, relock after standby and an in-band ratio change (--relock), the preset of a cold start at N = 16
+(--preset), or the RTL's trim law on given rows (--trim-law CASES.csv: N, c25, c50, c75, ct a row)."""
 import argparse
+import glob
 import json
 import os
 import sys
@@ -23,9 +24,15 @@ def main():
     ap.add_argument("--out", required=True, help="folder for the run")
     ap.add_argument("--trim-law", dest="trim_law", help="CSV of N, c25, c50, c75, ct rows")
     ap.add_argument("--relock", action="store_true", help="relock runs at N = 16 instead of the cold starts")
+    ap.add_argument("--preset", action="store_true", help="a cold start at N = 16 to its PRESET state")
     a = ap.parse_args()
     if not os.path.exists(SIM):
         fail("%s is missing: run 'make logic-sim' first" % SIM)
+    # a build older than its sources would run an old trim law or constant
+    srcs = glob.glob(os.path.join(ROOT, "rtl", "*.sv")) + glob.glob(os.path.join(HERE, "*.sv"))
+    stale = sorted(os.path.relpath(x, ROOT) for x in srcs if os.path.getmtime(x) > os.path.getmtime(SIM))
+    if stale:
+        fail("%s is older than %s: run 'make logic-sim'" % (os.path.relpath(SIM, ROOT), ", ".join(stale)))
     if not a.trim_law and not a.tables:
         fail("give --tables T.json or --trim-law CASES.csv")
     os.makedirs(a.out, exist_ok=True)
@@ -36,7 +43,7 @@ def main():
         case = "trim_law"
     else:
         env["MODEL_TABLES"] = os.path.abspath(a.tables)
-        case = "relocks" if a.relock else "cold_starts"
+        case = "relocks" if a.relock else "preset" if a.preset else "cold_starts"
     for p in (ROOT, HERE) + tuple(filter(None, [os.environ.get("LOGIC_MODEL_DIR")])):
         if p not in sys.path:
             sys.path.insert(0, p)
@@ -65,6 +72,10 @@ def main():
     if a.trim_law:
         for r in rows:
             print("N=%d c25=%d c50=%d c75=%d ct=%d code=%d" % (r["n"], r["c25"], r["c50"], r["c75"], r["ct"], r["code"]))
+        return
+    if a.preset:
+        print("preset band=%d code=%d tap=%d c25=%d c50=%d c75=%d preset_us=%.2f"
+              % (rows["band"], rows["icp"], rows["tap"], rows["c25"], rows["c50"], rows["c75"], rows["preset_us"]))
         return
     if a.relock:
         for r in rows:

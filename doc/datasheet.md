@@ -441,8 +441,8 @@ spec/values.csv equal to CI 22:29's.
 | band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
 | divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
 | preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 158.4 | schematic | CI 22:29 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | 136.7 (ss_hot; 70.8-136.7) | schematic | CI 22:29 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | **never within the run, missed** (feedback leading: \|pe\| 285-337 ps over 0.7-0.8 µs; reference leading 300.7 ns): pending | schematic | sim loop 23:24 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | **564.2, missed** (ff_cold; 228.0-564.2: fs_cold met, tt, ss_hot, ff_cold, sf_cold missed): pending | schematic | sim loop 23:24 |
 | static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
 | static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
 | static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
@@ -461,10 +461,10 @@ spec/values.csv equal to CI 22:29's.
 | duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
 | duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
 | jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.634 | schematic | CI 22:29 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.602 | schematic | sim loop 23:24 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 8.85 (ss_hot; 5.86-8.85) | model against schematic | CI 22:29 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 5.50 (ss_hot; 2.46-5.50) | model against schematic | sim loop 23:24 |
 | logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
@@ -473,11 +473,15 @@ spec/values.csv equal to CI 22:29's.
 | ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (loop bench, CI 08:22, N = 16): at tt V800 = 0.996 V in band 2, Kvco = 517 MHz/V, pump
-code 11, pe0 = 1995 ps, settle_ns 158.4, pe_late_ps 76.9, f_out_mhz 799.794, power 6.63 mW. Over the
-corners (band, code, pe_late_ps, settle_ns, agree_err_pct): ss_hot 0, 15, 131.9, 183.0, 8.45; ff_cold 4, 9,
-67.1, 155.5, 6.12; sf_cold 2, 9, 80.3, 180.3, 7.16; fs_cold 1, 11, 88.9, 162.3, 8.39. The ss_hot limit
-cycle of the earlier pump is gone (R14, doc/notes/140).
+The transistor loop (loop bench, N = 16, sim loop 23:24: `signoff sim signoff/kagero.toml loop --corner C`,
+one run folder a corner, 2026-12-22 23:24-23:58 UTC) starts from the logic's own preset with a 2 ns phase
+error of either sign. By corner (band, code, tap, frequency at the tap against 800 MHz, pe_late_ps with
+the reference leading / the feedback leading, settle_ns, agree_err_pct): tt 1, 14, 3, -0.49 %, 41.4 /
+336.6, never (300.7 leading), 2.71; ss_hot 0, 15, 7, +0.80 %, 559.3 / 228.6, never, 5.50; ff_cold 3, 12, 4,
+-1.46 %, 214.7 / 564.2, never, 2.46; sf_cold 2, 10, 9, -0.92 %, 181.9 / 440.4, never, 2.89; fs_cold 1, 11,
+5, -0.17 %, 72.3 / 228.0, 706.7, 5.21. lock fails at tt, ss_hot, ff_cold and sf_cold and lock_typ at tt:
+from 2 ns alone the loop is 125-135 ps off at 0.7-0.8 µs, and each 0.1 % of frequency at the tap adds
+26-39 ps there (the sampled model on each run's tables, doc/notes/350). Power at tt 6.60 mW.
 
 The model (model bench, CI 08:22), by corner (tt / ss_hot / ff_cold / sf_cold / fs_cold): bw_min_mhz
 1.900 / 1.935 / 1.837 / 1.789 / 1.760; bw_max_mhz 3.031 / 3.080 / 3.259 / 3.114 / 3.131; peak_max_db
@@ -574,21 +578,25 @@ thread a run.
   ring's common mode). 2 fF a side on rp/rn stands for div2's input.
 - **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference, fed
   through a 100 ps ramp into two kit inverters with 20 fF on their own supply (79 ps rise, 88 ps delay at
-  tt). Ring runs of kagero_osc alone (band, msel, pd and div_hold from sources, 30 ns, the frequency read
-  from 12.5 ns on) in pairs at ±10 mV, the first pair about the vco bench's 800 MHz point, one run more for
-  each miss, give Kvco and V800, stepping the band from the one whose middle half held 800 MHz in the vco
-  bench until V800 lies in 0.375-0.625 VDD (2 runs at tt, ff_cold and ss_hot); the code is
-  round(2π N FC_TARGET_HZ / (RHO VDD Kvco)) with the constants of rtl/kagero_pkg.sv, as the trim aims;
-  one open run of kagero_top at V800 with that code (58 ns) gives the closing feedback edge. Every deck
-  has a 50 ps max step (doc/notes/270: the ring reads 0.4 % slow against 25 ps in every run alike, so
-  V800 sits about 6 mV higher and the loop starts from its own lock point). The closed run
-  (800 ns, 40 reference cycles) starts from vctrl and C1 at V800 (.ic) with the reference leading by 2 ns.
-  Prints settle_ns (time after which |phase error| stays within 250 ps), pe_late_ps (largest |phase
-  error| from 0.7 to 0.8 µs), pe0_ps, f_out_mhz (clk_out over the last 100 ns), power_mw (supply current
-  over the last 100 ns × VDD: every analog block, preset buffer off). Then the model's tables at the
-  corner over the control range the run visited (ring, pump, filter, reset pulse) and agree_err_pct =
-  100 max |pe_model - pe| / 2 ns, the sampled model started from the transistor run's own closing phase
-  error.
+  tt). The preset is the logic's own: the ring at v25, v50 and v75 in every band (the model bench's ring
+  deck, at the closed runs' 50 ps step), the pump and filter at code 8, and kagero_logic closed around the
+  sampled loop on those tables from a reset to its PRESET state give the band of its search, the code of
+  its trim law and the tap of its tap law, from its own count windows. vctrl and C1's plate start at that
+  tap's voltage on the corner's ladder (.ic, as the preset buffer leaves them; its own error is
+  preset_settle's); a ring run of kagero_osc alone there (30 ns, read from 12.5 ns on) gives f_tap_mhz.
+  One open run of kagero_top from the tap with the band and code (pump off) gives the closing feedback
+  edge: the third after the open writes. Every deck has a 50 ps max step (doc/notes/270: the ring reads
+  0.4 % slow against 25 ps in every run alike, the counts included). Two closed runs (800 ns, 40
+  reference cycles): the reference leading by 2 ns at the first comparison with the pump on (the closing
+  write on that reference edge, an edge 5 ns before it ending the detector's pulse from the feedback edge
+  before), and the feedback leading by 2 ns (the closing write on an edge 5 ns before the feedback edge).
+  Prints settle_ns (time after which |phase error| stays within 250 ps) and pe_late_ps (largest |phase
+  error| from 0.7 to 0.8 µs), each the worse of the two runs, and each run's own; f_out_mhz (clk_out over
+  the last 100 ns), power_mw (supply current over the last 100 ns × VDD: every analog block, preset buffer
+  off) of the reference-leading run. Then the model's tables at the corner (ring runs at the tap, the
+  locked vctrl and the range both runs visited; pump, filter, reset pulse) and agree_err_pct = 100 max
+  |pe_model - pe| / 2 ns, the worse sign, the sampled model started from the same tap with the ring at
+  its own frequency there and the transistor run's own first phase error.
 - **model** (benches/model.py, command; every block and the RTL): tables measured at the corner: the
   ring's f(band, vctrl) for 16 bands × 9 control points with div2 and outbuf into 100 fF on rp/rn; the
   pump's up and down currents at codes 1, 2, 4, 8, 15 and five control voltages (the other codes from
