@@ -260,7 +260,7 @@ def step_response(tab, N, band, icp, v0, pe0, n_cycles, in_lock=True):
     on, and its dn pulse runs to the first reference edge. The divider's start is set by the secant rule
     until the first period gives pe0 within 0.01 ps."""
     f_scale = N / (TREF * float(tab.f(band, v0))) if in_lock else 1.0
-    ctl = dict(band=band, icp=icp, msel=(N - 8) // 2, cp_en=1, preset=0, vsel=8, pd=0, div_hold=0)
+    ctl = dict(band=band, icp=icp, msel=(N - 8) // 2, cp_en=1, preset=0, vsel=16, pd=0, div_hold=0)
 
     def start(lead):
         loop = SampledLoop(tab, f_scale=f_scale)
@@ -295,7 +295,7 @@ def spur_dbc(tab, N, band, icp, v0, n_settle=800, n_t=512):
     loop.t_bias = T_BIAS
     loop.N_cur = N
     loop.count = 0.0
-    ctl = dict(band=band, icp=icp, msel=(N - 8) // 2, cp_en=1, preset=0, vsel=8, pd=0, div_hold=0)
+    ctl = dict(band=band, icp=icp, msel=(N - 8) // 2, cp_en=1, preset=0, vsel=16, pd=0, div_hold=0)
     for _ in range(n_settle):
         p = loop.period(ctl)
     loop.trace = []

@@ -65,8 +65,8 @@ class Tables:
         return -self.f(band, v) ** 2 * self._inv_f(band).derivative()(v)
 
     def tap(self, k):
-        """Preset tap k = v25 + k (v75 - v25)/16, k = 0..16."""
-        return self.v25 + k * (self.v75 - self.v25) / 16
+        """Preset tap k = v25 + k (v75 - v25)/32, k = 0..32 (odd k the half-taps between the ladder's taps)."""
+        return self.v25 + k * (self.v75 - self.v25) / 32
 
     # PUMP
     def icp(self, code, vctrl):

@@ -4,10 +4,10 @@ module kagero_cosim (
     // a d_cosim list names the highest bit first (tests/cosim_smoke.sp)
     // din  = {vc_hi, vc_lo, pfd_wide, fb_clk, reg_re, reg_we, reg_wdata[7:0], reg_addr[3:0],
     //         rst_n, ref_clk}
-    // dout = {div_hold, reg_rdata[7:0], lock, pd, vsel[4:0], preset, cp_en, msel[2:0], icp[3:0],
+    // dout = {div_hold, reg_rdata[7:0], lock, pd, vsel[5:0], preset, cp_en, msel[2:0], icp[3:0],
     //         band[3:0]}
     input  logic [19:0] din,
-    output logic [28:0] dout
+    output logic [29:0] dout
 );
     kagero_logic u_logic (
         .ref_clk  (din[0]),
@@ -25,10 +25,10 @@ module kagero_cosim (
         .msel     (dout[10:8]),
         .cp_en    (dout[11]),
         .preset   (dout[12]),
-        .vsel     (dout[17:13]),
-        .pd       (dout[18]),
-        .lock     (dout[19]),
-        .reg_rdata(dout[27:20]),
-        .div_hold (dout[28])
+        .vsel     (dout[18:13]),
+        .pd       (dout[19]),
+        .lock     (dout[20]),
+        .reg_rdata(dout[28:21]),
+        .div_hold (dout[29])
     );
 endmodule

@@ -16,7 +16,7 @@ module kagero_logic (
     output logic [2:0] msel,
     output logic       cp_en,
     output logic       preset,
-    output logic [4:0] vsel,
+    output logic [5:0] vsel,
     output logic       pd,
     output logic       div_hold,
     output logic       lock
@@ -64,7 +64,7 @@ module kagero_logic (
     logic       auto_d, standby_d, man_cp_en_d, man_preset_d;
     logic [3:0] man_band_d, man_icp_d, band_wval;
     logic [2:0] man_msel_d;
-    logic [4:0] man_vsel_d;
+    logic [5:0] man_vsel_d;
     logic       start_evt, ratio_evt, band_evt;
     logic       st_busy, st_no_band, st_near_end;
     logic [2:0] st_state;
@@ -88,7 +88,8 @@ module kagero_logic (
 
     // TRIM LAW
     logic       trim_start, trim_busy, trim_done;
-    logic [4:0] trim_n, trim_tap;
+    logic [4:0] trim_n;
+    logic [5:0] trim_tap;
     logic [9:0] trim_ct, c25, c50, c75;
     logic [3:0] trim_code;
 

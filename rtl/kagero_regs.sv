@@ -19,7 +19,7 @@ module kagero_regs (
     // live controls, read back by BAND, TRIM, TAP
     input  logic [3:0] band_live,
     input  logic [3:0] icp_live,
-    input  logic [4:0] vsel_live,
+    input  logic [5:0] vsel_live,
     input  logic       pd_live,
     // next values: the controls take them at this edge
     output logic       auto_d,      // CTRL.enable and not CTRL.manual
@@ -29,7 +29,7 @@ module kagero_regs (
     output logic [3:0] man_band_d,
     output logic [3:0] man_icp_d,
     output logic [2:0] man_msel_d,
-    output logic [4:0] man_vsel_d,
+    output logic [5:0] man_vsel_d,
     // write events of this edge
     output logic       start_evt,   // enable written from 0 to 1, or restart, in automatic mode
     output logic       ratio_evt,   // RATIO changed
@@ -63,15 +63,15 @@ module kagero_regs (
     localparam logic [2:0] MSEL_MAX   = 3'd4;   // pcount counts M = 4..8
     localparam logic [3:0] BAND_RESET = 4'd0;
     localparam logic [3:0] ICP_RESET  = 4'd8;
-    localparam logic [4:0] VSEL_RESET = 5'd8;   // v50
-    localparam logic [4:0] VSEL_MAX   = 5'd16;  // 17 ladder taps
+    localparam logic [5:0] VSEL_RESET = 6'd16;  // v50
+    localparam logic [5:0] VSEL_MAX   = 6'd32;  // 33 taps and half-taps
 
     // STORAGE
     logic [7:0] ctrl_q, ctrl_d;
     logic [3:0] sticky_q;
     logic [2:0] msel_q;
     logic [3:0] band_q, icp_q;
-    logic [4:0] vsel_q;
+    logic [5:0] vsel_q;
 
     logic wr_ctrl, wr_ratio, wr_band, wr_trim, wr_tap, wr_sticky;
     assign wr_ctrl   = reg_we && (reg_addr == ADDR_CTRL);
@@ -92,7 +92,7 @@ module kagero_regs (
         man_band_d   = wr_band ? reg_wdata[3:0] : band_q;
         man_icp_d    = wr_trim ? reg_wdata[3:0] : icp_q;
         man_vsel_d   = vsel_q;
-        if (wr_tap) man_vsel_d = (reg_wdata[4:0] > VSEL_MAX) ? VSEL_MAX : reg_wdata[4:0];
+        if (wr_tap) man_vsel_d = (reg_wdata[5:0] > VSEL_MAX) ? VSEL_MAX : reg_wdata[5:0];
         auto_d       = ctrl_d[CTRL_ENABLE] & ~ctrl_d[CTRL_MANUAL];
         standby_d    = ctrl_d[CTRL_STANDBY];
         // the pump and the preset buffer stay off with enable = 0
@@ -133,7 +133,7 @@ module kagero_regs (
             ADDR_RATIO:  rd_mux = {5'b0, msel_q};
             ADDR_BAND:   rd_mux = {4'b0, band_live};
             ADDR_TRIM:   rd_mux = {4'b0, icp_live};
-            ADDR_TAP:    rd_mux = {3'b0, vsel_live};
+            ADDR_TAP:    rd_mux = {2'b0, vsel_live};
             ADDR_STATUS: rd_mux = {st_state, st_near_end, st_no_band, pd_live, st_busy, st_locked};
             ADDR_STICKY: rd_mux = {4'b0, sticky_q};
             ADDR_COUNT:  rd_mux = count_in;

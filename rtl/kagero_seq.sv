@@ -12,7 +12,7 @@ module kagero_seq #(
     input  logic [3:0]   man_band_d,
     input  logic [3:0]   man_icp_d,
     input  logic [2:0]   man_msel_d,   // also the target ratio in automatic mode
-    input  logic [4:0]   man_vsel_d,
+    input  logic [5:0]   man_vsel_d,
     input  logic         start_evt,
     input  logic         ratio_evt,
     input  logic         band_evt,
@@ -33,12 +33,12 @@ module kagero_seq #(
     input  logic         trim_busy,
     input  logic         trim_done,
     input  logic [3:0]   trim_code,
-    input  logic [4:0]   trim_tap,
+    input  logic [5:0]   trim_tap,
     // analog controls
     output logic [3:0]   band,
     output logic [3:0]   icp,
     output logic [2:0]   msel,
-    output logic [4:0]   vsel,
+    output logic [5:0]   vsel,
     output logic         cp_en,
     output logic         preset,
     output logic         div_hold,
@@ -70,9 +70,9 @@ module kagero_seq #(
     localparam int T_SEARCH   = T_SNAP + W_SEARCH;
     localparam int T_TRIM     = T_SNAP + W_TRIM;
 
-    localparam logic [4:0] TAP_V25 = 5'd0;
-    localparam logic [4:0] TAP_V50 = 5'd8;
-    localparam logic [4:0] TAP_V75 = 5'd16;
+    localparam logic [5:0] TAP_V25 = 6'd0;
+    localparam logic [5:0] TAP_V50 = 6'd16;
+    localparam logic [5:0] TAP_V75 = 6'd32;
     localparam logic [1:0] PH_V25 = 2'd0;
     localparam logic [1:0] PH_V75 = 2'd1;
     localparam logic [1:0] PH_V50 = 2'd2;
@@ -170,7 +170,7 @@ module kagero_seq #(
             band        <= 4'd0;
             icp         <= 4'd8;
             msel        <= 3'd4;
-            vsel        <= 5'd8;
+            vsel        <= TAP_V50;
             cp_en       <= 1'b0;
             preset      <= 1'b0;
             div_hold    <= 1'b0;

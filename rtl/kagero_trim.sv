@@ -13,7 +13,7 @@ module kagero_trim
     output logic       busy,
     output logic       done,   // one-cycle pulse, code and tap valid from here
     output logic [3:0] code,   // the three-point law, 1..15
-    output logic [4:0] tap     // round(16 c75 (ct - c25) / (ct Delta)), 0..16
+    output logic [5:0] tap     // lock-point tap 0..32, (48 + tap)/128 vdd
 );
     // The law: the chord law K N c25 c75 / (Delta ct^2) divided by 1 + G s, s the slope correction of a
     // quadratic in 1/f through the three counts at the first-order lock position:
@@ -21,12 +21,16 @@ module kagero_trim
     //   E = c50 (c25 + c75) - 2 c25 c75 (E = 0: the chord law); denominator <= 0 or Delta <= 0: 15.
     // In integers, X = K_FIX N c25 c75 c50^2 Delta, D = 2^(G_SHIFT-2) (ct c50 Delta)^2 + G_NUM ct c25 c75 E
     // (c50 - ct), code = floor((X + 2^(SH-1) D) / 2^SH D) = (floor(X / 2^(SH-1) D) + 1) >> 1.
-    // The tap interpolates 1/ct between 1/c25 and 1/c75: (floor(32 c75 (ct - c25) / ct Delta) + 1) >> 1.
+    // The tap interpolates 1/ct in the half that holds it when c25 < c50 < c75, (ca, cb, h) = (c25, c50, 0)
+    // for ct <= c50, else (c50, c75, 16): tap = h + min(16, (floor(32 cb (ct - ca) / ct (cb - ca)) + 1) >> 1);
+    // otherwise along the chord: tap = min(32, (floor(64 c75 (ct - c25) / ct Delta) + 1) >> 1); ct < ca
+    // gives h, Delta <= 0 gives 32.
 
     // WIDTHS, every count up to 1023
     // X < 2^15 2^5 2^50 = 2^70; (ct c50 Delta)^2 < 2^60; |E| < 2^21, so |G_NUM ct c25 c75 E (c50 - ct)|
     // < 2^3 2^10 2^20 2^21 2^10 = 2^64 and |D| < 2^61 + 2^64 < 2^65; the divisor 2^(SH-1) D from
-    // quotient bit 5, 2^11 D < 2^76 (d, 77 bits signed); X < 2^70 (p, 72 bits)
+    // quotient bit 5, 2^11 D < 2^76 (d, 77 bits signed); X < 2^70 (p, 72 bits); the tap's dividend
+    // 64 c75 (ct - c25) < 2^26 and divisor 2^6 ct Delta < 2^26
     localparam int SH = K_FRAC - G_SHIFT + 2;   // 7
     localparam int PW = 72;                     // three 24-bit limbs
     localparam int DW = 77;
@@ -36,20 +40,33 @@ module kagero_trim
     tstate_t st;
 
     // OPERANDS
-    logic [9:0]  dl, ct_above, dc_abs;
+    logic [9:0]  dl, dc_abs;
     logic        dl_bad;
     logic [20:0] ep;            // c50 (c25 + c75)
     logic [19:0] cc;            // c25 c75
     logic [22:0] e_s;           // E, signed
     logic [20:0] e_abs;
     logic        t2_neg;        // E (c50 - ct) < 0
+    logic        mid;           // c25 < c50 < c75: interpolate in a half
+    logic        upper;         // the upper half, ct > c50
+    logic [9:0]  ca, cb;        // the interval's end counts
+    logic [9:0]  dab, ct_off;
+    logic [2:0]  tsh;           // the tap quotient's top bit
     assign dl       = c75 - c25;
     assign dl_bad   = (c75 <= c25);
-    assign ct_above = (ct > c25) ? ct - c25 : 10'd0;   // 0 below v25
     assign dc_abs   = (c50 >= ct) ? c50 - ct : ct - c50;
     assign e_s      = 23'(ep) - 23'({cc, 1'b0});
     assign e_abs    = e_s[22] ? 21'(-e_s) : e_s[20:0];
     assign t2_neg   = (e_s[22] != (c50 < ct));
+
+    // TAP INTERVAL
+    assign mid    = (c25 < c50) && (c50 < c75);
+    assign upper  = mid && (ct > c50);
+    assign ca     = upper ? c50 : c25;
+    assign cb     = (mid && !upper) ? c50 : c75;
+    assign dab    = cb - ca;
+    assign ct_off = (ct > ca) ? ct - ca : 10'd0;   // 0 below ca
+    assign tsh    = mid ? 3'd5 : 3'd6;
 
     // PROGRAM: a load is one product; a step multiplies p by a count, one 24-bit limb a cycle from the
     // low end, over the nl limbs p can fill at that step
@@ -91,9 +108,9 @@ module kagero_trim
             5'd16: begin fac = 11'(c50);    nl = 2'd3; end                                 // < 2^60
             5'd17: begin fac = 11'(dl);     nl = 2'd3; end                                 // < 2^70
             5'd18: op = OP_CODE;
-            // TAP: ct Delta, then c75 (ct - c25)
-            5'd19: begin op = OP_LOAD; ld_a = 24'(ct);  ld_b = 11'(dl);              end
-            default: begin op = OP_LOAD; ld_a = 24'(c75); ld_b = 11'(ct_above);     end
+            // TAP: ct (cb - ca), then cb (ct - ca)
+            5'd19: begin op = OP_LOAD; ld_a = 24'(ct);  ld_b = 11'(dab);             end
+            default: begin op = OP_LOAD; ld_a = 24'(cb);  ld_b = 11'(ct_off);       end
         endcase
     end
 
@@ -113,17 +130,22 @@ module kagero_trim
     assign mul_b = (op == OP_MUL) ? fac : ld_b;
     assign prod  = 35'(mul_a) * 35'(mul_b) + ((op == OP_MUL) ? 35'(carry) : 35'd0);
 
-    // RESTORING DIVISION, one quotient bit a cycle from bit 5, the divisor halved each cycle;
-    // bit 5 set saturates (code 15, tap 16)
+    // RESTORING DIVISION, one quotient bit a cycle from the top bit (5, or 6 for the chord's tap),
+    // the divisor halved each cycle; the top bit set saturates (code 15, tap h + 16 or 32)
     logic signed [DW-1:0] d;
     logic [DW:0]          diff;
     logic                 ge;
-    logic [5:0]           q, qn;
-    logic [2:0]           bitn;
+    logic [6:0]           q, qn;
+    logic [2:0]           bitn, top;
     logic                 second;      // dividing for the tap
-    assign diff = {(DW + 1 - PW)'(0), p} - {1'b0, d};
-    assign ge   = !diff[DW];
-    assign qn   = q | (ge ? 6'(1) << bitn : 6'd0);
+    logic                 t_up;        // the tap's upper half
+    logic [5:0]           t_max;       // 16 in a half, 32 on the chord
+    logic [5:0]           t_q;         // the rounded quotient, saturated
+    assign diff  = {(DW + 1 - PW)'(0), p} - {1'b0, d};
+    assign ge    = !diff[DW];
+    assign qn    = q | (ge ? 7'(1) << bitn : 7'd0);
+    assign t_max = (top == 3'd5) ? 6'd16 : 6'd32;
+    assign t_q   = (bitn == top && ge) ? t_max : 6'((qn + 1'b1) >> 1);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -137,10 +159,12 @@ module kagero_trim
             cc     <= '0;
             q      <= '0;
             bitn   <= '0;
+            top    <= '0;
             second <= 1'b0;
+            t_up   <= 1'b0;
             done   <= 1'b0;
             code   <= 4'd8;
-            tap    <= 5'd8;
+            tap    <= 6'd16;
         end else begin
             done <= 1'b0;
             // a start, even mid-way, begins again with the present inputs
@@ -178,7 +202,7 @@ module kagero_trim
                                     ep <= prod[20:0];
                                     if (dl_bad) begin      // no gain measured
                                         code <= 4'd15;
-                                        tap  <= 5'd16;
+                                        tap  <= 6'd32;
                                         done <= 1'b1;
                                         st   <= T_IDLE;
                                     end
@@ -195,12 +219,14 @@ module kagero_trim
                                     d <= d + (DW'(p) ^ {DW{t2_neg}}) + DW'(t2_neg);
                                     p <= PW'(prod);
                                 end
-                                5'd19: d <= DW'(prod) << 5;          // ct Delta, from bit 5
-                                // floor(32 c75 (ct - c25) / ct Delta)
+                                5'd19: d <= DW'(prod) << tsh;        // ct (cb - ca), from the top bit
+                                // floor(2^tsh cb (ct - ca) / ct (cb - ca))
                                 default: begin
-                                    p      <= PW'(prod) << 5;
+                                    p      <= PW'(prod) << tsh;
                                     q      <= '0;
-                                    bitn   <= 3'd5;
+                                    bitn   <= tsh;
+                                    top    <= tsh;
+                                    t_up   <= upper;
                                     second <= 1'b1;
                                     st     <= T_DIV;
                                 end
@@ -215,6 +241,7 @@ module kagero_trim
                                 d      <= d <<< (SH - 1 + 5);
                                 q      <= '0;
                                 bitn   <= 3'd5;
+                                top    <= 3'd5;
                                 second <= 1'b0;
                                 st     <= T_DIV;
                             end
@@ -225,13 +252,13 @@ module kagero_trim
                 T_DIV: begin
                     if (ge) p <= diff[PW-1:0];
                     d <= d >>> 1;
-                    if ((bitn == 3'd5 && ge) || bitn == 3'd0) begin
+                    if ((bitn == top && ge) || bitn == 3'd0) begin
                         if (!second) begin
-                            code <= (qn < 6'd2) ? 4'd1 : (qn > 6'd30) ? 4'd15 : 4'((qn + 1'b1) >> 1);
+                            code <= (qn < 7'd2) ? 4'd1 : (qn > 7'd30) ? 4'd15 : 4'((qn + 1'b1) >> 1);
                             st   <= T_RUN;
                             ps   <= 5'd19;
                         end else begin
-                            tap  <= (qn > 6'd31) ? 5'd16 : 5'((qn + 1'b1) >> 1);
+                            tap  <= (t_up ? 6'd16 : 6'd0) + t_q;
                             done <= 1'b1;
                             st   <= T_IDLE;
                         end

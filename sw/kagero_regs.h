@@ -74,15 +74,16 @@
 #define KAGERO_TRIM_ICP_MASK        0x0Fu
 
 /* ---- TAP (0x4, read/write) -------------------------------------------------------------
- * vsel: preset tap k = 0..16, t_k = (24 + k)/64 * vdd; 8 = v50. A write above 16 is stored
- * as 16 (the ladder has 17 taps). Reads the tap driven; a write sets the manual value.
+ * vsel: preset tap j = 0..32 at (48 + j)/128 * vdd: even j the ladder's tap t_(j/2), odd j
+ * midway between two; 0 = v25, 16 = v50, 32 = v75. A write above 32 is stored as 32 (33 taps).
+ * Reads the tap driven; a write sets the manual value.
  */
 #define KAGERO_TAP_ADDR             0x4u
-#define KAGERO_TAP_RESET            0x08u
-#define KAGERO_TAP_RW_MASK          0x1Fu
+#define KAGERO_TAP_RESET            0x10u
+#define KAGERO_TAP_RW_MASK          0x3Fu
 #define KAGERO_TAP_VSEL_SHIFT       0u
-#define KAGERO_TAP_VSEL_MASK        0x1Fu
-#define KAGERO_TAP_VSEL_MAX         16u
+#define KAGERO_TAP_VSEL_MASK        0x3Fu
+#define KAGERO_TAP_VSEL_MAX         32u
 
 /* ---- STATUS (0x5, read-only; writes ignored) ---------------------------------------------
  * locked  : the lock output.

@@ -15,18 +15,18 @@ a_ref [ref] [ref_clk] adc_clk
 a_bus [rst_n reg_re reg_we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 fb_clk pfd_wide vc_lo vc_hi] bus_src
 
 * the logic: din[19:0] = {vc_hi, vc_lo, pfd_wide, fb_clk, reg_re, reg_we, reg_wdata[7:0],
-* reg_addr[3:0], rst_n, ref_clk}; dout[28:0] = {div_hold, reg_rdata[7:0], lock, pd, vsel[4:0], preset,
+* reg_addr[3:0], rst_n, ref_clk}; dout[29:0] = {div_hold, reg_rdata[7:0], lock, pd, vsel[5:0], preset,
 * cp_en, msel[2:0], icp[3:0], band[3:0]}; d_cosim lists each vector MSB first (rtl/kagero_cosim.sv)
 .model kagero_logic_model d_cosim(simulation="build/cosim/kagero_cosim.so" delay=100p)
 a_logic [vc_hi vc_lo pfd_wide fb_clk reg_re reg_we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 a3 a2 a1 a0 rst_n ref_clk]
-+ [d_div_hold d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_lock d_pd d_vs4 d_vs3 d_vs2 d_vs1 d_vs0
++ [d_div_hold d_rd7 d_rd6 d_rd5 d_rd4 d_rd3 d_rd2 d_rd1 d_rd0 d_lock d_pd d_vs5 d_vs4 d_vs3 d_vs2 d_vs1 d_vs0
 +  d_preset d_cp_en d_m2 d_m1 d_m0 d_icp3 d_icp2 d_icp1 d_icp0 d_b3 d_b2 d_b1 d_b0] kagero_logic_model
 
 * digital to CMOS levels for the analog blocks
 .model dac_cmos dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p)
 a_ctl [d_b0 d_b1 d_b2 d_b3 d_icp0 d_icp1 d_icp2 d_icp3 d_m0 d_m1 d_m2 d_vs0 d_vs1 d_vs2 d_vs3 d_vs4
-+      d_cp_en d_preset d_pd d_lock]
-+     [b0 b1 b2 b3 icp0 icp1 icp2 icp3 m0 m1 m2 vs0 vs1 vs2 vs3 vs4 cp_en preset pd lock] dac_cmos
++      d_vs5 d_cp_en d_preset d_pd d_lock]
++     [b0 b1 b2 b3 icp0 icp1 icp2 icp3 m0 m1 m2 vs0 vs1 vs2 vs3 vs4 vs5 cp_en preset pd lock] dac_cmos
 a_rd  [d_rd0 d_rd1 d_rd2 d_rd3 d_rd4 d_rd5 d_rd6 d_rd7] [rd0 rd1 rd2 rd3 rd4 rd5 rd6 rd7] dac_cmos
 
 .control
@@ -38,7 +38,8 @@ let vth  = 0.5 * v(vdd)[0]
 let band = (v(b3) gt vth)*8 + (v(b2) gt vth)*4 + (v(b1) gt vth)*2 + (v(b0) gt vth)
 let icp  = (v(icp3) gt vth)*8 + (v(icp2) gt vth)*4 + (v(icp1) gt vth)*2 + (v(icp0) gt vth)
 let msel = (v(m2) gt vth)*4 + (v(m1) gt vth)*2 + (v(m0) gt vth)
-let vsel = (v(vs4) gt vth)*16 + (v(vs3) gt vth)*8 + (v(vs2) gt vth)*4 + (v(vs1) gt vth)*2 + (v(vs0) gt vth)
+let vsel = (v(vs5) gt vth)*32 + (v(vs4) gt vth)*16 + (v(vs3) gt vth)*8 + (v(vs2) gt vth)*4
++        + (v(vs1) gt vth)*2 + (v(vs0) gt vth)
 let cpen = v(cp_en) gt vth
 let pre  = v(preset) gt vth
 let pdn  = v(pd) gt vth
@@ -55,11 +56,11 @@ compose tchk  values 45n 105n 125n 145n 165n 185n 205n 225n 245n 265n 285n 305n 
 compose eband values 0 0 10 10 10 10 10 10 10 10 10 10 10 10 10 10 5 5 5 5 5 5 5
 compose eicp  values 8 8 8 5 5 5 5 5 5 5 5 5 5 5 5 5 5 10 10 10 10 10 10
 compose emsel values 4 4 4 4 2 2 2 2 2 2 2 2 4 4 4 4 4 4 4 4 4 4 4
-compose evsel values 8 8 8 8 8 12 12 12 12 12 12 12 12 16 16 16 16 16 16 16 16 16 16
+compose evsel values 16 16 16 16 16 31 31 31 31 31 31 31 31 32 32 32 32 32 32 32 32 32 32
 compose ecpen values 0 0 0 0 0 0 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose epre  values 0 0 0 0 0 0 0 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0
 compose epdn  values 1 1 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 0 0 0 0 0 0
-compose erd   values 0 0 0 0 0 0 0 0 10 53 53 4 4 4 16 16 16 16 10 4 4 0 4
+compose erd   values 0 0 0 0 0 0 0 0 10 53 53 4 4 4 32 32 32 32 10 4 4 0 4
 
 let nfail = 0
 let nchk = 0

@@ -10,7 +10,7 @@ module tb_regmap;
     logic [7:0] rdata_l, rdata_r;
     logic [3:0] band, icp;
     logic [2:0] msel;
-    logic [4:0] vsel;
+    logic [5:0] vsel;
     logic cp_en, preset, pd, lock, div_hold;
     logic st_locked = 1'b0, st_busy = 1'b0, st_no_band = 1'b0, st_near_end = 1'b0;
     logic [2:0] st_state = '0;
@@ -27,7 +27,7 @@ module tb_regmap;
     kagero_regs regs (.ref_clk(clk), .rst_sync_n(dut.rst_sync_n), .reg_addr, .reg_wdata,
         .reg_we, .reg_re, .reg_rdata(rdata_r), .st_locked, .st_busy, .st_no_band, .st_near_end,
         .st_state, .sticky_set, .count_in, .gain_in, .band_live(4'd0), .icp_live(4'd0),
-        .vsel_live(5'd0), .pd_live(pd), .auto_d(), .standby_d(), .man_cp_en_d(),
+        .vsel_live(6'd0), .pd_live(pd), .auto_d(), .standby_d(), .man_cp_en_d(),
         .man_preset_d(), .man_band_d(), .man_icp_d(), .man_msel_d(), .man_vsel_d(),
         .start_evt(), .ratio_evt(), .band_evt(), .band_wval());
     /* verilator lint_on PINCONNECTEMPTY */

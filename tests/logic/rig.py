@@ -65,21 +65,31 @@ def law_real(n, c25, c50, c75, ct, k=K):
     return k * n * c25 * c75 * c50 ** 2 * d / den
 
 
-def law_tap(c25, c75, ct):
-    """tap = round(16 c75 (ct - c25) / (ct Delta)), clipped to 0..16."""
-    d = c75 - c25
-    if d <= 0 or ct <= 0:
-        return 16
-    x = 16 * c75 * max(0, ct - c25)
-    y = ct * d
-    return min(16, (2 * x + y) // (2 * y))
+def law_tap(c25, c50, c75, ct):
+    """The lock-point tap j = 0..32 at (48 + j)/128 VDD. With c25 < c50 < c75, 1/ct interpolated in the
+    half that holds it, (ca, cb, h) = (c25, c50, 0) for ct <= c50, else (c50, c75, 16):
+        tap = h + min(16, round(16 cb (ct - ca) / (ct (cb - ca)))),
+    else along the chord: tap = min(32, round(32 c75 (ct - c25) / (ct Delta))); ct < ca gives h, Delta <= 0
+    gives 32. In the RTL's integers: h + min(top, (floor(2 top cb (ct - ca) / ct (cb - ca)) + 1) >> 1),
+    top = 16 or 32; a zero divisor saturates."""
+    if c75 <= c25:
+        return 32
+    if c25 < c50 < c75:
+        ca, cb, h, top = (c25, c50, 0, 16) if ct <= c50 else (c50, c75, 16, 16)
+    else:
+        ca, cb, h, top = c25, c75, 0, 32
+    x = 2 * top * cb * max(0, ct - ca)
+    y = ct * (cb - ca)
+    if x >= 2 * top * y:
+        return h + top
+    return h + min(top, (x // y + 1) >> 1)
 
 
 def decode(v):
-    """tb_logic's ctl = {div_hold, lock, pd, vsel[4:0], preset, cp_en, msel[2:0], icp[3:0], band[3:0]}."""
+    """tb_logic's ctl = {div_hold, lock, pd, vsel[5:0], preset, cp_en, msel[2:0], icp[3:0], band[3:0]}."""
     return {"band": v & 15, "icp": (v >> 4) & 15, "msel": (v >> 8) & 7, "cp_en": (v >> 11) & 1,
-            "preset": (v >> 12) & 1, "vsel": (v >> 13) & 31, "pd": (v >> 18) & 1,
-            "lock": (v >> 19) & 1, "div_hold": (v >> 20) & 1}
+            "preset": (v >> 12) & 1, "vsel": (v >> 13) & 63, "pd": (v >> 19) & 1,
+            "lock": (v >> 20) & 1, "div_hold": (v >> 21) & 1}
 
 
 class Rig:

@@ -71,7 +71,8 @@ def main():
         rows = json.load(fh)
     if a.trim_law:
         for r in rows:
-            print("N=%d c25=%d c50=%d c75=%d ct=%d code=%d" % (r["n"], r["c25"], r["c50"], r["c75"], r["ct"], r["code"]))
+            print("N=%d c25=%d c50=%d c75=%d ct=%d code=%d tap=%d"
+                  % (r["n"], r["c25"], r["c50"], r["c75"], r["ct"], r["code"], r["tap"]))
         return
     if a.preset:
         print("preset band=%d code=%d tap=%d c25=%d c50=%d c75=%d preset_us=%.2f"

@@ -29,9 +29,9 @@ module tb_logic (
     input  logic [9:0]   tl_ct,
     output logic         tl_busy,
     output logic [3:0]   tl_code,
-    output logic [4:0]   tl_tap,
-    // CONTROLS = {div_hold, lock, pd, vsel[4:0], preset, cp_en, msel[2:0], icp[3:0], band[3:0]}
-    output logic [20:0]  ctl,
+    output logic [5:0]   tl_tap,
+    // CONTROLS = {div_hold, lock, pd, vsel[5:0], preset, cp_en, msel[2:0], icp[3:0], band[3:0]}
+    output logic [21:0]  ctl,
     output logic         ref_clk,
     output logic         fb_clk
 );
@@ -86,7 +86,7 @@ module tb_logic (
     // DUT
     logic [3:0] band, icp;
     logic [2:0] msel;
-    logic [4:0] vsel;
+    logic [5:0] vsel;
     logic cp_en, preset, pd, div_hold, lock;
 
     kagero_logic dut (

@@ -8,7 +8,7 @@ module tb_reset;
     logic [7:0] reg_rdata;
     logic [3:0] band, icp;
     logic [2:0] msel;
-    logic [4:0] vsel;
+    logic [5:0] vsel;
     logic cp_en, preset, pd, div_hold, lock;
 
     always #10 ref_clk = ~ref_clk;        // 50 MHz
@@ -19,7 +19,7 @@ module tb_reset;
         .pfd_wide, .vc_lo, .vc_hi, .band, .icp, .msel, .cp_en, .preset, .vsel, .pd, .div_hold,
         .lock);
 
-    wire [28:0] outs = {reg_rdata, band, icp, msel, vsel, cp_en, preset, pd, div_hold, lock};
+    wire [29:0] outs = {reg_rdata, band, icp, msel, vsel, cp_en, preset, pd, div_hold, lock};
     int checks = 0, failures = 0;
 
     // CHECK every 1 ns from 1 ns after reset asserts

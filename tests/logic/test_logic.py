@@ -77,12 +77,18 @@ async def trim_law(dut):
             c50 = round(2 * c25 * c75 / (c25 + c75) * (1 + rnd.uniform(-0.04, 0.04)))
             rows.append((n, c25, c50, c75, ct))
     plausible = len(rows)
-    # E = 0 (the chord law), a denominator <= 0, Delta <= 0, and the count range's ends
-    rows += [(8, 120, 144, 180, 128), (16, 500, 100, 510, 50), (16, 500, 1000, 510, 1023), (8, 200, 190, 180, 128)]
+    # E = 0 (the chord law), a denominator <= 0, Delta <= 0; taps at v50 and at the ends, c50 outside
+    # c25..c75 (the tap's chord), target outside the counts; and the count range's ends
+    special = [(8, 120, 144, 180, 128), (16, 500, 100, 510, 50), (16, 500, 1000, 510, 1023), (8, 200, 190, 180, 128),
+               (8, 120, 144, 180, 144), (8, 120, 144, 180, 120), (8, 120, 144, 180, 180), (8, 120, 110, 180, 150),
+               (8, 120, 190, 180, 150), (8, 120, 120, 180, 150), (8, 120, 144, 180, 100), (8, 120, 144, 180, 200)]
+    rows += special
     rows += [(n, a, b, c, t) for n in (8, 31) for a in (1, 1023) for b in (1, 512, 1023) for c in (1, 1023)
              for t in (1, 1023)]
     got = await trim_rows(dut, rig, rows)
-    bad = [(r, g) for r, g in zip(rows, got) if g != (law_code(*r), law_tap(r[1], r[3], r[4]))]
+    bad = [(r, g) for r, g in zip(rows, got) if g != (law_code(*r), law_tap(*r[1:]))]
+    low = sum(1 for r in rows if r[1] < r[2] < r[3] and r[4] <= r[2])
+    high = sum(1 for r in rows if r[1] < r[2] < r[3] and r[4] > r[2])
     e = [r[2] * (r[1] + r[3]) - 2 * r[1] * r[3] for r in rows]
     nonpos = [r for r in rows if r[3] > r[1] and law_real(*r) == float("inf")]
     # the chord law, round(K N c25 c75 / (Delta ct^2)) with the RTL's K
@@ -92,12 +98,12 @@ async def trim_law(dut):
     worst = max(abs(g[0] - min(15, max(1, law_real(*r, k=K_FIX / 2 ** K_FRAC))))
                 for r, g in zip(rows[:plausible], got))
     report("trim_law", not bad and worst <= 0.5 + 1e-9 and len(nonpos) >= 2 and chord,
-           "%d rows (%d plausible, N 8..16: E < 0 in %d, E > 0 in %d; %d at the count range's ends), %d differ "
-           "from the law%s; denominator <= 0 in %d rows (code 15); E = 0 gives the chord law: %s; largest "
-           "|code - law| %.3f" % (len(rows), plausible, sum(1 for v in e[:plausible] if v < 0),
-                                  sum(1 for v in e[:plausible] if v > 0), len(rows) - plausible - 4, len(bad),
-                                  (": first %s -> %s" % bad[0]) if bad else "", len(nonpos),
-                                  "yes" if chord else "no", worst))
+           "%d rows (%d plausible, N 8..16: E < 0 in %d, E > 0 in %d; %d at the count range's ends; tap in the "
+           "lower half in %d, the upper in %d, on the chord in %d), %d differ from the law%s; denominator <= 0 in "
+           "%d rows (code 15); E = 0 gives the chord law: %s; largest |code - law| %.3f"
+           % (len(rows), plausible, sum(1 for v in e[:plausible] if v < 0), sum(1 for v in e[:plausible] if v > 0),
+              len(rows) - plausible - len(special), low, high, len(rows) - low - high, len(bad),
+              (": first %s -> %s" % bad[0]) if bad else "", len(nonpos), "yes" if chord else "no", worst))
 
 
 @cocotb.test()
@@ -840,7 +846,7 @@ async def ratio_in_band(dut):
     await rig.step(16)
     path = states_of(rig, [s[0] for s in seen])
     taps = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
-    code, tap = law_code(n2, r["c25"], r["c50"], r["c75"], 16 * n2), law_tap(r["c25"], r["c75"], 16 * n2)
+    code, tap = law_code(n2, r["c25"], r["c50"], r["c75"], 16 * n2), law_tap(r["c25"], r["c50"], r["c75"], 16 * n2)
     ok = (path[:4] == ["CALC", "PRESET", "CLOSE", "LOCKED"] and rig.ctl["icp"] == code and taps == {tap}
           and rig.ctl["band"] == r["band"] and rig.ctl["lock"] and rig.ctl["msel"] == (n2 - 8) // 2)
     report("ratio_in_band", ok, "N %d -> %d in band %d (c25 %d c75 %d): path %s, code %d (law %d), preset tap %s "
@@ -863,7 +869,7 @@ async def ratio_in_band_twice(dut):
         seen = await watch(rig, 600, stop=lambda s: s[1]["lock"])
         await rig.step(16)
         path = states_of(rig, [s[0] for s in seen])
-        code, tap = law_code(12, r["c25"], r["c50"], r["c75"], 192), law_tap(r["c25"], r["c75"], 192)
+        code, tap = law_code(12, r["c25"], r["c50"], r["c75"], 192), law_tap(r["c25"], r["c50"], r["c75"], 192)
         taps = {s[1]["vsel"] for s in seen if s[0] == "PRESET"}
         ok = (rig.ctl["lock"] and rig.ctl["msel"] == 2 and rig.ctl["icp"] == code and taps == {tap}
               and "SEARCH" not in path and "TRIM" not in path)
