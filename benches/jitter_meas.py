@@ -556,8 +556,9 @@ Vs1 vs1 0 0
 Vs2 vs2 0 0
 Vs3 vs3 0 0
 Vs4 vs4 0 0
-Xcp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4 t0 t1 t2 t3 t4 t5 t6 t7 t8
-+ t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi nbias pbias vcp vcz vc_lo vc_hi vdd 0 cp
+Vs5 vs5 0 0
+Xcp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5 t0 t1 t2 t3 t4 t5 t6 t7
++ t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi nbias pbias vcp vcz vc_lo vc_hi vdd 0 cp
 * FILTER: R's noise with C1's plate held; the impedance with it free (1 TOhm for the operating point)
 Ir 0 vr dc 0 ac 1
 Vrz vrz 0 0

@@ -114,7 +114,8 @@ Xbias pd nbias pbias {TAPS} vlo vhi vdd 0 bias
 * capacitance by well under 1 fF: left out)
 Xc2d vctrl t8 nbias ap an vdd 0 c2d
 Xlpf vctrl vcz 0 lpf
-Xcp up upb dn dnb i0 i1 i2 i3 en pre vs0 vs1 vs2 vs3 vs4 {TAPS} vlo vhi nbias pbias vctrl vcz vclo vchi vdd 0 cp
+Xcp up upb dn dnb i0 i1 i2 i3 en pre vs0 vs1 vs2 vs3 vs4 vs5 {TAPS} vlo vhi
++ nbias pbias vctrl vcz vclo vchi vdd 0 cp
 Va vctrl 0 DC {0.5 * VDD} AC 1
 Vz vctrl vcz 0
 * the filter resistor alone: 1 V across a second lpf
@@ -138,6 +139,7 @@ Vs1 vs1 0 0
 Vs2 vs2 0 0
 Vs3 vs3 0 0
 Vs4 vs4 0 0
+Vs5 vs5 0 0
 """
 
 
@@ -162,8 +164,8 @@ def pump_deck(nodeset):
     stepping took about 500 a point, and a dc sweep steps gmin at every point: doc/notes/311).
     C1 (i(Vz)) and C2 with every load on vctrl (i(Va) - i(Vz)) by ac at v50 and 2 MHz, pump on and idle.
     Static currents into vctrl (i(Va)) over CP_FRAC: idle, then up (up = 1) and down (dn = 1) for each
-    code of CP_CODES (Vcd steps the code's index). Preset buffer (pump off): tap 16 against vctrl at v25
-    and tap 0 against v75 (slew currents), +-5 mV about tap 16 (conductance). Leakage in standby: pd = 1,
+    code of CP_CODES (Vcd steps the code's index). Preset buffer (pump off): tap 32 against vctrl at v25
+    and tap 0 against v75 (slew currents), +-5 mV about tap 32 (conductance). Leakage in standby: pd = 1,
     pump and preset off, v50."""
     vs = " ".join(f"{x * VDD:.6g}" for x in CP_FRAC)
 
@@ -219,14 +221,14 @@ echo "tab_C2 = $&c2"
 * ---- leakage, pump on and idle ----
 {sweep("idle_")}* ---- up and down currents of every code ----
 {updn}alter Vcd dc = -1
-* ---- preset buffer: pump off; tap 16 against vctrl at v25, tap 0 against v75; conductance at the tap ----
+* ---- preset buffer: pump off; tap 32 against vctrl at v25, tap 0 against v75; conductance at the tap ----
 alter Vup dc = 0
 alter Vupb dc = $&vd
 alter Vdn dc = 0
 alter Vdnb dc = $&vd
 alter Ven dc = 0
 alter Vpre dc = $&vd
-alter Vs4 dc = $&vd
+alter Vs5 dc = $&vd
 alter Va dc = $t0s
 op
 let x = i(Va)
@@ -241,7 +243,7 @@ alter Va dc = $&va1
 op
 let gp = abs(i(Va) - $ias)/0.01
 echo "tab_g_preset = $&gp"
-alter Vs4 dc = 0
+alter Vs5 dc = 0
 alter Va dc = $t16s
 op
 let x = i(Va)
@@ -307,7 +309,7 @@ Xbias pd nbias pbias {TAPS} vlo vhi vdd 0 bias
 Vref ref 0 PULSE(0 {{vdd}} 2n 50p 50p 9.95n 20n)
 Vfb fb 0 PULSE(0 {{vdd}} 2n 50p 50p 9.95n 20n)
 Xp ref fb up upb dn dnb wide vdd 0 pfd
-Xcp up upb dn dnb 0 0 0 i3 vdd 0 0 0 0 0 0 {TAPS} vlo vhi nbias pbias vc vc vclo vchi vdd 0 cp
+Xcp up upb dn dnb 0 0 0 i3 vdd 0 0 0 0 0 0 0 {TAPS} vlo vhi nbias pbias vc vc vclo vchi vdd 0 cp
 Vi3 i3 0 {{vdd}}
 Vvc vc 0 {0.5 * VDD}
 * charge into vctrl: Cq integrates a copy of the pump's current; Rq gives qn a dc path (10 us), its

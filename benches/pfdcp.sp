@@ -33,8 +33,8 @@ XDf fbs fb vdd 0 clkdrv
 
 * DETECTOR AND PUMP
 XP ref fb up upb dn dnb wide vdd 0 pfd
-XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ vlo vhi nb pb vp vzp vclo vchi vdd 0 cp
+XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 vlo vhi nb pb vp vzp vclo vchi vdd 0 cp
 
 * VCTRL
 * Vm and Vmz carry the pump's currents into vctrl and C1's plate; Evc forces both (a fraction of vdd)
@@ -98,7 +98,16 @@ Vmm mm 0 {MC_MM_SWITCH}
 .nodeset v(xp.xsmp.s)={vdd} v(xp.wq)=0 v(xp.xsmp.sf)={vdd} v(xp.wqb)={vdd} v(wide)=0 v(xp.k1)={vdd} v(xp.k2)=0
 .nodeset v(xp.k3)={vdd} v(xp.k4)=0 v(xp.k5)={vdd} v(xp.k6)=0 v(xp.k7)={vdd} v(xp.k8)=0 v(xp.k9)={vdd}
 .nodeset v(xp.xc11.m)={vdd}
-* pump: Ru string from t0 down, tap tree at its select-0 taps, enables at vctrl (0.5 vdd)
+* pump: Ru string from t0 down, midpoints m_k at (49 + 2k)/128 vdd, tap tree at its select-0 taps,
+* enables at vctrl (0.5 vdd)
+.nodeset v(xcp.m0)={49*vdd/128} v(xcp.m1)={51*vdd/128} v(xcp.m2)={53*vdd/128} v(xcp.m3)={55*vdd/128}
+.nodeset v(xcp.m4)={57*vdd/128} v(xcp.m5)={59*vdd/128} v(xcp.m6)={61*vdd/128} v(xcp.m7)={63*vdd/128}
+.nodeset v(xcp.m8)={65*vdd/128} v(xcp.m9)={67*vdd/128} v(xcp.m10)={69*vdd/128} v(xcp.m11)={71*vdd/128}
+.nodeset v(xcp.m12)={73*vdd/128} v(xcp.m13)={75*vdd/128} v(xcp.m14)={77*vdd/128} v(xcp.m15)={79*vdd/128}
+.nodeset v(xcp.e0)={24*vdd/64} v(xcp.e1)={25*vdd/64} v(xcp.e2)={26*vdd/64} v(xcp.e3)={27*vdd/64}
+.nodeset v(xcp.e4)={28*vdd/64} v(xcp.e5)={29*vdd/64} v(xcp.e6)={30*vdd/64} v(xcp.e7)={31*vdd/64}
+.nodeset v(xcp.e8)={32*vdd/64} v(xcp.e9)={33*vdd/64} v(xcp.e10)={34*vdd/64} v(xcp.e11)={35*vdd/64}
+.nodeset v(xcp.e12)={36*vdd/64} v(xcp.e13)={37*vdd/64} v(xcp.e14)={38*vdd/64} v(xcp.e15)={39*vdd/64}
 .nodeset v(xcp.x)={24*vdd/64} v(xcp.ru1)={480*vdd/1344} v(xcp.ru2)={456*vdd/1344} v(xcp.ru3)={432*vdd/1344}
 .nodeset v(xcp.ru4)={408*vdd/1344} v(xcp.ru5)={384*vdd/1344} v(xcp.ru6)={360*vdd/1344}
 .nodeset v(xcp.ru7)={336*vdd/1344} v(xcp.ru8)={312*vdd/1344} v(xcp.ru9)={288*vdd/1344}
@@ -119,7 +128,7 @@ Vmm mm 0 {MC_MM_SWITCH}
 .nodeset v(xcp.d)=0.90017 v(xcp.sn0)=0.27032 v(xcp.cn)=0.27033 v(xcp.sn1)=0.27032 v(xcp.sn2)=0.27032
 .nodeset v(xcp.sn3)=0.0034953 v(xcp.ns)=0.8176 v(xcp.nd2)=0.8534 v(xcp.xadn.o1)=1.0313 v(xcp.xadn.tn)=0.26067
 .nodeset v(xcp.xadp.o1)=0.82459 v(xcp.xadp.tp)=1.595 v(xcp.vsb0)={vdd} v(xcp.vsb1)={vdd} v(xcp.vsb2)={vdd}
-.nodeset v(xcp.vsb3)={vdd} v(xcp.vsb4)={vdd} v(xcp.presetb)={vdd} v(xcp.nbl)=0 v(xcp.slp)=1.1793
+.nodeset v(xcp.vsb3)={vdd} v(xcp.vsb4)={vdd} v(xcp.vsb5)={vdd} v(xcp.presetb)={vdd} v(xcp.nbl)=0 v(xcp.slp)=1.1793
 .nodeset v(xcp.f1)=1.6122 v(xcp.tnp)=0.77171 v(xcp.f2)=1.2325 v(xcp.po)=0.89683 v(xcp.g1)=0 v(xcp.tpp)=0.78409
 .nodeset v(xcp.g2)=0.34936 v(xcp.tpps)=1.1659 v(xcp.vfp)={vdd} v(xcp.x1)=0 v(xcp.vcp)=1.7885
 .nodeset v(xcp.vcn)=0.22656 v(xcp.sbn)=1.1964 v(xcp.h1)=0.69893 v(xcp.thn)=0.1657 v(xcp.h2)=0.17599

@@ -3,13 +3,13 @@ preset: kagero-clk preset from C1 = 0 V, the ring's frequency over each count wi
 * TIMING
 * the sequencer's states, Tref 20 ns; pd falls and preset rises at tb0, C1 at 0 V
 .param tref=20n tb0=1n
-* BIAS: v50 (tap 8) 25 cycles; SEARCH from ts0: v50, 6 settle + 32 count (w50) + 3 sync
+* BIAS: v50 (tap 16) 25 cycles; SEARCH from ts0: v50, 6 settle + 32 count (w50) + 3 sync
 .param ts0={tb0+25*tref}
 * TRIM from tt0: v25 (tap 0), 6 settle + 64 count (w25) + 3 sync, approached from above (R16)
 .param tt0={ts0+41*tref}
-* from tt1: v75 (tap 16), 6 settle + 64 count (w75) + 3 sync, approached from below
+* from tt1: v75 (tap 32), 6 settle + 64 count (w75) + 3 sync, approached from below
 .param tt1={tt0+73*tref}
-* from tt2: v50 (tap 8), 6 settle + 64 count (w50t), approached from above
+* from tt2: v50 (tap 16), 6 settle + 64 count (w50t), approached from above
 .param tt2={tt1+73*tref}
 .param tend={tt2+70*tref}
 .csparam tref={tref}
@@ -24,7 +24,7 @@ preset: kagero-clk preset from C1 = 0 V, the ring's frequency over each count wi
 .param stat=0 vstat=0.9
 
 .option method=trap klu
-* the nodes the measures read, no others (storing all 1961 unknowns: 8-20 % more CPU a run)
+* the nodes the measures read, no others (storing all 2358 unknowns: 8-20 % more CPU a run)
 .save v(rp) v(rn) v(vctrl) v(t0) v(t8) v(t16)
 
 * SUPPLIES
@@ -47,14 +47,15 @@ Vi2 i2 0 0
 Vi3 i3 0 {vdd}
 Ven en 0 0
 Vpr preset 0 PWL(0 0 {tb0} 0 {tb0+20p} {vdd*(1-stat)})
-* tap select: 8 (01000) from tb0, 0 at tt0, 16 (10000) at tt1, 8 at tt2
+* tap select: 16 (010000) from tb0, 0 at tt0, 32 (100000) at tt1, 16 at tt2
 Vs0 vs0 0 0
 Vs1 vs1 0 0
 Vs2 vs2 0 0
-Vs3 vs3 0 PWL(0 0 {tb0} 0 {tb0+20p} {vdd} {tt0} {vdd} {tt0+20p} 0 {tt2} 0 {tt2+20p} {vdd})
-Vs4 vs4 0 PWL(0 0 {tt1} 0 {tt1+20p} {vdd} {tt2} {vdd} {tt2+20p} 0)
-Xcp up upb dn dnb i0 i1 i2 i3 en preset vs0 vs1 vs2 vs3 vs4 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13
-+ t14 t15 t16 vlo vhi nbias pbias vctrl vcz vclo vchi vdd 0 cp
+Vs3 vs3 0 0
+Vs4 vs4 0 PWL(0 0 {tb0} 0 {tb0+20p} {vdd} {tt0} {vdd} {tt0+20p} 0 {tt2} 0 {tt2+20p} {vdd})
+Vs5 vs5 0 PWL(0 0 {tt1} 0 {tt1+20p} {vdd} {tt2} {vdd} {tt2+20p} 0)
+Xcp up upb dn dnb i0 i1 i2 i3 en preset vs0 vs1 vs2 vs3 vs4 vs5 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12
++ t13 t14 t15 t16 vlo vhi nbias pbias vctrl vcz vclo vchi vdd 0 cp
 
 * FILTER
 Xlpf vctrl vcz 0 lpf

@@ -48,8 +48,8 @@ XDf fbm fb vdd 0 clkdrv
 
 * DETECTOR AND PUMP
 XP ref fb up upb dn dnb wide vdd 0 pfd
-XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
-+ vlo vhi nb pb vp vzp vclo vchi vdd 0 cp
+XCP up upb dn dnb i0 i1 i2 i3 en 0 0 0 0 0 0 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 vlo vhi nb pb vp vzp vclo vchi vdd 0 cp
 
 * VCTRL
 * Vm and Vmz carry the pump's currents into vctrl and C1's plate; Vvc forces both through Rf and Rfz

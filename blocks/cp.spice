@@ -32,8 +32,8 @@ XM4 out o1 vss vss sky130_fd_pr__nfet_01v8 W={wl} L={ll}
 XM5 tp pbias vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 m={mt}
 .ends
 
-.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4 t0 t1 t2 t3 t4 t5 t6 t7 t8
-+ t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi nbias pbias vctrl vcz vc_lo vc_hi vdd vss
+.subckt cp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5 t0 t1 t2 t3 t4 t5 t6 t7
++ t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi nbias pbias vctrl vcz vc_lo vc_hi vdd vss
 
 * REFERENCE
 * Iref = t0 / Ru, Ru = 21 segments (the filter R is 4): Iunit = Iref / 4,
@@ -153,29 +153,88 @@ Xadn vctrl d d nbias vdd vss cp_otan wi=4 li=1 wl=8 ll=2 mt=2
 Xadp vctrl d d pbias vdd vss cp_otap wi=8 li=1 wl=2 ll=2 mt=2
 XCd d vss sky130_fd_pr__cap_mim_m3_1 W=44.7 L=44.7
 
-* -- preset: tap tree (vs0 first), buffer, switches --
+* -- preset: midpoints, tap tree (vs0 first), buffer, switches --
+* MIDPOINTS
+* m_k halfway between t_k and t_k+1: two 200 kOhm halves (high_po, 0.35 x 200 um) across each 214 Ohm
+* segment. The 16 dividers take 1.8 Ohm off the ladder's 13.7 kOhm: t0 and t16 move 0.09 mV toward t8
+* (0.087-0.093 mV, 5 corners; 0.1 mV needs >= 180 kOhm); high_po as the ladder, so the ratio holds over
+* the corners, and linear: xhigh_po's voltage-dependent body made the preset deck 1.8x slower, this 1.2x.
+* m_k drives the tree and the buffer's input (0.5 pF of gate, far less while the buffer follows) from
+* 100 kOhm: the kick of the buffer's slew decays in 15-40 ns; 320 ns after a preset from a rail an odd tap
+* is within 2.0 mV of its dc value at ss_hot (0.3 mV tt; an even tap 0.2 mV)
+XRm0a t0 m0 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm0b m0 t1 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm1a t1 m1 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm1b m1 t2 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm2a t2 m2 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm2b m2 t3 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm3a t3 m3 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm3b m3 t4 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm4a t4 m4 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm4b m4 t5 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm5a t5 m5 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm5b m5 t6 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm6a t6 m6 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm6b m6 t7 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm7a t7 m7 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm7b m7 t8 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm8a t8 m8 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm8b m8 t9 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm9a t9 m9 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm9b m9 t10 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm10a t10 m10 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm10b m10 t11 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm11a t11 m11 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm11b m11 t12 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm12a t12 m12 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm12b m12 t13 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm13a t13 m13 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm13b m13 t14 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm14a t14 m14 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm14b m14 t15 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm15a t15 m15 vss sky130_fd_pr__res_high_po_0p35 L=200
+XRm15b m15 t16 vss sky130_fd_pr__res_high_po_0p35 L=200
+* TAP TREE
+* tap j = 0..32 at (48 + j)/128 vdd: vs0 picks t_k or m_k, vs1..vs4 k = 0..15, vs5 = 1 t16
 Xiv0 vs0 vsb0 vdd vss cp_inv
 Xiv1 vs1 vsb1 vdd vss cp_inv
 Xiv2 vs2 vsb2 vdd vss cp_inv
 Xiv3 vs3 vsb3 vdd vss cp_inv
 Xiv4 vs4 vsb4 vdd vss cp_inv
+Xiv5 vs5 vsb5 vdd vss cp_inv
 Xipr preset presetb vdd vss cp_inv
-Xma0 t0 t1 a0 vs0 vsb0 vdd vss cp_mux
-Xma1 t2 t3 a1 vs0 vsb0 vdd vss cp_mux
-Xma2 t4 t5 a2 vs0 vsb0 vdd vss cp_mux
-Xma3 t6 t7 a3 vs0 vsb0 vdd vss cp_mux
-Xma4 t8 t9 a4 vs0 vsb0 vdd vss cp_mux
-Xma5 t10 t11 a5 vs0 vsb0 vdd vss cp_mux
-Xma6 t12 t13 a6 vs0 vsb0 vdd vss cp_mux
-Xma7 t14 t15 a7 vs0 vsb0 vdd vss cp_mux
-Xmb0 a0 a1 b0 vs1 vsb1 vdd vss cp_mux
-Xmb1 a2 a3 b1 vs1 vsb1 vdd vss cp_mux
-Xmb2 a4 a5 b2 vs1 vsb1 vdd vss cp_mux
-Xmb3 a6 a7 b3 vs1 vsb1 vdd vss cp_mux
-Xmc0 b0 b1 c0 vs2 vsb2 vdd vss cp_mux
-Xmc1 b2 b3 c1 vs2 vsb2 vdd vss cp_mux
-Xmd0 c0 c1 d0 vs3 vsb3 vdd vss cp_mux
-Xme0 d0 t16 tsel vs4 vsb4 vdd vss cp_mux
+Xme0 t0 m0 e0 vs0 vsb0 vdd vss cp_mux
+Xme1 t1 m1 e1 vs0 vsb0 vdd vss cp_mux
+Xme2 t2 m2 e2 vs0 vsb0 vdd vss cp_mux
+Xme3 t3 m3 e3 vs0 vsb0 vdd vss cp_mux
+Xme4 t4 m4 e4 vs0 vsb0 vdd vss cp_mux
+Xme5 t5 m5 e5 vs0 vsb0 vdd vss cp_mux
+Xme6 t6 m6 e6 vs0 vsb0 vdd vss cp_mux
+Xme7 t7 m7 e7 vs0 vsb0 vdd vss cp_mux
+Xme8 t8 m8 e8 vs0 vsb0 vdd vss cp_mux
+Xme9 t9 m9 e9 vs0 vsb0 vdd vss cp_mux
+Xme10 t10 m10 e10 vs0 vsb0 vdd vss cp_mux
+Xme11 t11 m11 e11 vs0 vsb0 vdd vss cp_mux
+Xme12 t12 m12 e12 vs0 vsb0 vdd vss cp_mux
+Xme13 t13 m13 e13 vs0 vsb0 vdd vss cp_mux
+Xme14 t14 m14 e14 vs0 vsb0 vdd vss cp_mux
+Xme15 t15 m15 e15 vs0 vsb0 vdd vss cp_mux
+Xma0 e0 e1 a0 vs1 vsb1 vdd vss cp_mux
+Xma1 e2 e3 a1 vs1 vsb1 vdd vss cp_mux
+Xma2 e4 e5 a2 vs1 vsb1 vdd vss cp_mux
+Xma3 e6 e7 a3 vs1 vsb1 vdd vss cp_mux
+Xma4 e8 e9 a4 vs1 vsb1 vdd vss cp_mux
+Xma5 e10 e11 a5 vs1 vsb1 vdd vss cp_mux
+Xma6 e12 e13 a6 vs1 vsb1 vdd vss cp_mux
+Xma7 e14 e15 a7 vs1 vsb1 vdd vss cp_mux
+Xmb0 a0 a1 b0 vs2 vsb2 vdd vss cp_mux
+Xmb1 a2 a3 b1 vs2 vsb2 vdd vss cp_mux
+Xmb2 a4 a5 b2 vs2 vsb2 vdd vss cp_mux
+Xmb3 a6 a7 b3 vs2 vsb2 vdd vss cp_mux
+Xmc0 b0 b1 c0 vs3 vsb3 vdd vss cp_mux
+Xmc1 b2 b3 c1 vs3 vsb3 vdd vss cp_mux
+Xmd0 c0 c1 d0 vs4 vsb4 vdd vss cp_mux
+Xmf0 d0 t16 tsel vs5 vsb5 vdd vss cp_mux
 * preset buffer: folded-cascode unity follower on only while preset = 1, C1 its compensation (note 161);
 * nfet_lvt and pfet_lvt pairs: each alone covers one end of the taps, 0.375..0.625 vdd at 1.71 V.
 * Output 360 uA either way; v25 -> v75 at 6.8 V/us at ss_hot, ~65 ns of the 6 settle cycles; static

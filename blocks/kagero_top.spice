@@ -1,11 +1,11 @@
 .subckt kagero_top ref_clk clk_out fb_clk pfd_wide vc_lo vc_hi band0 band1 band2 band3 icp0 icp1 icp2 icp3
-+ msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd div_hold dll_vbn dll_ap dll_an vdd vss
++ msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5 pd div_hold dll_vbn dll_ap dll_an vdd vss
 * OSCILLATOR AND FEEDBACK
 Xosc pd band0 band1 band2 band3 msel0 msel1 msel2 vctrl vcz fb_clk clk_out div_hold dll_vbn dll_ap dll_an pbias
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi vdd vss kagero_osc
 * DETECTOR AND PUMP
 Xpfd ref_clk fb_clk up upb dn dnb pfd_wide vdd vss pfd
-Xcp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4
+Xcp up upb dn dnb icp0 icp1 icp2 icp3 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 vlo vhi dll_vbn pbias vctrl vcz vc_lo vc_hi vdd vss cp
 .ends kagero_top
 
