@@ -30,10 +30,11 @@ T_STOP = 800e-9           # 40 reference cycles
 # trim count
 RING_J = (2, 4, 6)
 PREAMBLE = 5e-9           # spacing of the preamble reference edges
-# Every deck's largest step, 25 a ring cycle at 800 MHz: the ring's own frequency falls with its square (-0.4 %
-# at 50 ps, -0.1 % at 25 ps, against 12.5 ps), alike in every run, so V800 moves with it (+6 mV at tt) and the
-# closed run starts at its own lock point; the closed run 20 % cheaper than at 25 ps (doc/notes/270)
-TMAX = 50e-12
+# Every deck's largest step, 50 a ring cycle at 800 MHz: the ring's frequency falls with the step (-0.1 % at
+# 25 ps against 12.5 ps; -0.4 to -0.8 % at 50 ps, unevenly along vctrl: ff_cold's tap 4.5 read 0.70 % slow
+# at 50 ps and 0.25 % at 25 ps from the same counts), and the lock row moves 30-40 ps a 0.1 % of preset
+# frequency (doc/notes/270, 351)
+TMAX = 25e-12
 T_RING = 30e-9            # length of a ring run (kagero_osc from its operating point)
 T_RING_SETTLE = 12.5e-9   # ring runs: frequency from this long after the ring's swing is up to the end
 T_EDGE = 100e-9           # the open run at the tap: at most; it ends at the feedback edge that closes
@@ -138,7 +139,7 @@ def bus_source(times, wr):
 
 # The closed run and the open run at V800 hold kagero_top with the logic; node names follow the instance.
 CLOSED = {"inst": """Xtop ref_clk clk_out fb_clk pfd_wide vc_lo vc_hi band0 band1 band2 band3 icp0 icp1 icp2 icp3
-+ msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd div_hold dll_vbn dll_ap dll_an vdd 0 kagero_top""",
++ msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5 pd div_hold dll_vbn dll_ap dll_an vdd 0 kagero_top""",
           "vctrl": "xtop.vctrl", "vcz": "xtop.vcz", "osc": "xtop.xosc", "net": "xtop."}
 
 
@@ -252,7 +253,7 @@ def logic_block(bus_file):
     """The register block under d_cosim, with bridges (explicit delays: XSPICE defaults are 1 ns)."""
     return f"""* logic: rtl/kagero_cosim.sv built by 'make cosim' (Verilator through ngspice's vlnggen)
 * din  = {{vc_hi vc_lo pfd_wide fb_clk reg_re reg_we reg_wdata[7:0] reg_addr[3:0] rst_n ref_clk}} (bit 19..0)
-* dout = {{div_hold reg_rdata[7:0] lock pd vsel[4:0] preset cp_en msel[2:0] icp[3:0] band[3:0]}} (bit 28..0)
+* dout = {{div_hold reg_rdata[7:0] lock pd vsel[5:0] preset cp_en msel[2:0] icp[3:0] band[3:0]}} (bit 29..0)
 abus [addr3 addr2 addr1 addr0 wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 we] busfile
 .model busfile d_source(input_file="{bus_file}")
 ain [ref_clk rstv fb_clk pfd_wide vc_lo vc_hi] [d_ref d_rst d_fb d_wide d_lo d_hi] adcm
@@ -261,12 +262,13 @@ are re d0
 .model d0 d_pulldown(load=0)
 * d_cosim lists are MSB first (rtl/kagero_cosim.sv)
 alogic [d_hi d_lo d_wide d_fb re we wd7 wd6 wd5 wd4 wd3 wd2 wd1 wd0 addr3 addr2 addr1 addr0 d_rst d_ref]
-+ [q_div_hold q_rd7 q_rd6 q_rd5 q_rd4 q_rd3 q_rd2 q_rd1 q_rd0 q_lock q_pd q_vs4 q_vs3 q_vs2 q_vs1 q_vs0 q_preset q_cp_en
++ [q_div_hold q_rd7 q_rd6 q_rd5 q_rd4 q_rd3 q_rd2 q_rd1 q_rd0 q_lock q_pd q_vs5 q_vs4 q_vs3 q_vs2 q_vs1 q_vs0 q_preset q_cp_en
 +  q_msel2 q_msel1 q_msel0 q_icp3 q_icp2 q_icp1 q_icp0 q_band3 q_band2 q_band1 q_band0] logicm
 .model logicm d_cosim(simulation="{COSIM_SO}" delay=100p)
 aout [q_band0 q_band1 q_band2 q_band3 q_icp0 q_icp1 q_icp2 q_icp3 q_msel0 q_msel1 q_msel2 q_cp_en q_preset
-+  q_vs0 q_vs1 q_vs2 q_vs3 q_vs4 q_pd q_div_hold]
-+ [band0 band1 band2 band3 icp0 icp1 icp2 icp3 msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 pd_logic div_hold] dacm
++  q_vs0 q_vs1 q_vs2 q_vs3 q_vs4 q_vs5 q_pd q_div_hold]
++ [band0 band1 band2 band3 icp0 icp1 icp2 icp3 msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5 pd_logic
++  div_hold] dacm
 .model dacm dac_bridge(out_low=0 out_high={{vdd}} t_rise=50p t_fall=50p)
 * bias on from the operating point: the run starts from the preset state, not from a reset (the logic's
 * pd is high in reset and low from its first reference edge; no write here sets standby)
@@ -441,8 +443,8 @@ Vi2 i2 0 {bits[2]:g}
 Vi3 i3 0 {bits[3]:g}
 Ven en 0 {{vdd}}
 Vpre pre 0 0
-Vs3 s3 0 0
-Xcp up upb dn dnb i0 i1 i2 i3 en pre 0 0 0 s3 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
+Vs4 s4 0 0
+Xcp up upb dn dnb i0 i1 i2 i3 en pre 0 0 0 0 s4 0 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16
 + vlo vhi nb pb vc vcz vclo vchi vdd 0 cp
 Xlpf vc vcz 0 lpf
 Vvc vc 0 dc {v_ac:.6f} ac 1
@@ -461,7 +463,7 @@ def pump_filter(icp, v_lo, v_hi, v_ac, name="pump"):
     R = 1 V / I through a second lpf's R;  C1 = Im Y(vcz) / w at 100 kHz with its vctrl grounded;
     C2 = Im Y(vctrl) / w - Im(1 / (R + 1 / (j w C1))) / w at 50 MHz and vctrl = v_ac, every gate on vctrl
     in (the pump's op-amps no longer follow vctrl there, so their input gates count whole);
-    i_preset = min |I| while the preset buffer drives tap 8 with vctrl at v50 -+ 0.3 V.
+    i_preset = min |I| while the preset buffer drives tap 16 (v50) with vctrl at v50 -+ 0.3 V.
     Two decks: the first operating point by gmin stepping, every node printed; then every point an operating
     point of its own from a .nodeset of that one, Newton first (a dc sweep stepped gmin afresh at each of its
     27 points, 16 of them down to true gmin stepping at ff_cold: doc/notes/311, 332), NAME_op.sp and NAME.sp."""
@@ -532,7 +534,7 @@ ac lin 1 100k 100k
 let cz = imag(-i(vrb))/(2*pi*100e3)
 echo "tab c1 = $&cz"
 alter vpre dc = {VDD:g}
-alter vs3 dc = {VDD:g}
+alter vs4 dc = {VDD:g}
 alter vvc dc = {0.5 * VDD + 0.3:.6f}
 op
 let ia = abs(i(vvc))
@@ -610,9 +612,8 @@ def model_pe(tab, band, icp, v0, pe0, n):
 
 def logic_preset():
     """The preset the logic sets itself: the ring at v25, v50 and v75 in every band (benches/ring_table.py,
-    the model bench's deck, at the closed runs' largest step TMAX: the logic counts the ring that they hold,
-    0.4 % slower than at a fine step, within 0.04 % of the ring runs at tt), the pump and filter at the reset
-    code 8, and kagero_logic closed around the
+    the model bench's deck, at the closed runs' largest step TMAX: the logic counts the ring that they hold),
+    the pump and filter at the reset code 8, and kagero_logic closed around the
     sampled loop on those tables from a reset to its PRESET state (tests/logic/run_model_cases.py --preset):
     the band of its search, the code of its trim law and the tap, from its own count windows. The detector's
     reset pulse is not measured before the closed runs; it is NaN in these tables, where the pump stays off."""
@@ -708,12 +709,12 @@ def main():
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
     # PRESET
-    # the logic's band, code and tap; the tap's voltage on the corner's ladder, t_k = v25 + k (v75 - v25)/16,
+    # the logic's band, code and tap; the tap's voltage on the corner's ladder, v25 + j (v75 - v25)/32,
     # and the ring there (kagero_osc alone: with the pump in, its code write drives a settling current into
     # vctrl through R while C1 stays: doc/notes/004, 200)
     pre = logic_preset()
     band, icp = pre["band"], pre["icp"]
-    v_tap = pre["v25"] + pre["tap"] * (pre["v75"] - pre["v25"]) / 16
+    v_tap = pre["v25"] + pre["tap"] * (pre["v75"] - pre["v25"]) / 32
     p_tap = ring_run(v_tap, band, f"{band}_tap")
     ring = [(p_tap["v"], p_tap["f"])]
 

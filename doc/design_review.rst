@@ -1,7 +1,7 @@
 kagero-clk review table
 =======================
 
-One row for each finding of the design review (R1-R19, R25-R27) and each case (C1, C2): the failing case, its
+One row for each finding of the design review (R1-R19, R25-R27) and each case (C1-C3): the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it, and its result as far as a
 run shows it today. Runs named in the table:
 
@@ -352,5 +352,11 @@ nuisance with no row at stake.
        stays high, near_end rises.
      - CI 04:04, logic: c2_temp_ramp (ring x1.130 over 80 us, vctrl to 0.492 V below vc_lo's
        0.534 V: lock held, STATUS.near_end 1, STICKY.lol 0): pass.
+   * - C3
+     - From the logic's own preset the loop missed lock at four corners (ff_cold 564 ps).
+     - high: lock row.
+     - Tap law by halves; 33 taps.
+     - Loop bench, both signs.
+     - ff_cold 271 ps, missed; others met (notes 350, 351).
 
 Open items, each with its reason, are in ``signoff/pending``.

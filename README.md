@@ -14,7 +14,7 @@ its bench are in doc/datasheet.md.
 ```
  ref_clk ──┬──► PFD ──up/dn──► CP ──── vctrl ──┬──► C2D ──ap/an──► RING CORE ──rp/rn──┬──► OUTBUF ──► clk_out (100 fF)
            │     ▲   │    4-bit icp, preset    LPF           (alpha)  4 SCFL cells + mux  │
-           │     │   │    to 17 taps, vc_lo/vc_hi                     4-bit MIM bank      │
+           │     │   │    to 33 taps, vc_lo/vc_hi                     4-bit MIM bank      │
            │     │   └── pfd_wide                                                         │
            │     └──── fb_clk ◄── PCOUNT ÷M (M = 4..8) ◄── DIV2 (D2C + TSPC ÷2) ◄────────┘
            └──► LOGIC (ref_clk): registers ──► band icp msel cp_en preset vsel pd div_hold
@@ -49,8 +49,8 @@ to CI 22:29's.
 | band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
 | divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
 | preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | **never within the run, missed** (feedback leading: \|pe\| 285-337 ps over 0.7-0.8 µs; reference leading 300.7 ns): pending | schematic | sim loop 23:24 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | **564.2, missed** (ff_cold; 228.0-564.2: fs_cold met, tt, ss_hot, ff_cold, sf_cold missed): pending | schematic | sim loop 23:24 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | sim loop 00:45 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | **271.4, missed** (ff_cold; 147.8-271.4: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 at ff_cold | schematic | sim loop 00:45 |
 | static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
 | static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
 | static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
@@ -69,10 +69,10 @@ to CI 22:29's.
 | duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
 | duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
 | jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.602 | schematic | sim loop 23:24 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | sim loop 00:45 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 5.50 (ss_hot; 2.46-5.50) | model against schematic | sim loop 23:24 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.77-7.35) | model against schematic | sim loop 00:45 |
 | logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
@@ -81,7 +81,7 @@ to CI 22:29's.
 | ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (**sim loop 23:24**: `signoff sim signoff/kagero.toml loop --corner C` at each corner, one run folder each, 2026-12-22 23:24-23:58 UTC) starts from the preset the logic sets itself: the band of its search, the code of its trim law and the tap of its tap law, from the counts of the ring in its own windows, with a 2 ns phase error of either sign. At tt: band 1, code 14, tap 3, the ring 0.49 % slow there; reference leading: settled at 300.7 ns, 41.4 ps late; feedback leading: 285-337 ps from 0.7 to 0.8 µs, never settled. Over the corners (tap, frequency error at the tap, pe_late_ps leading / lagging): ss_hot 7, +0.80 %, 559.3 / 228.6; ff_cold 4, -1.46 %, 214.7 / 564.2; sf_cold 9, -0.92 %, 181.9 / 440.4; fs_cold 5, -0.17 %, 72.3 / 228.0. Only fs_cold meets lock; the model within 2.27-5.50 % of the transistor loop (doc/notes/350). The bandwidth after trim is
+The transistor loop (**sim loop 00:45**: `signoff sim signoff/kagero.toml loop --corner C` at each corner, one run folder each, 2026-12-23 00:45-01:01 UTC) starts from the preset the logic sets itself: the band of its search, the code of its trim law and the tap of its tap law (33 taps, the law by halves), from the counts of the ring in its own windows, with a 2 ns phase error of either sign. At tt: band 1, code 14, tap 6 of 0..32, the ring 0.07 % slow there; settled at 239.2 ns with the reference leading and 603.2 ns with the feedback leading. pe_late_ps (leading / lagging): tt 84.8 / 214.7, ss_hot 100.3 / 181.9, sf_cold 178.2 / 60.7, fs_cold 147.8 / 142.9, met; ff_cold 67.9 / **271.4, missed**: its tap 9 leaves the ring 0.25 % slow and tap 10 0.56 % fast, and no tap of the 33 holds it (doc/notes/350, 351). The model within 1.77-7.35 % of the transistor loop. The bandwidth after trim is
 1.760-3.259 MHz over every ratio, band, middle-half edge and R15 spread at the five corners, with the trim
 law from three counts (doc/notes/262), and 1.613-3.614 MHz at ss, 1.71 V, -40 °C (missed). The jitter is an
 estimate from the ring's sensitivities (ISF) and the devices' noise (.noise), shaped by the loop, not a

@@ -43,7 +43,7 @@ tables of tt in the logic bench).
 ## Analog-logic nets
 
 Between the logic (rtl/kagero_logic.sv) and the analog part (blocks/kagero_top.spice). In SPICE a bus is
-single nets, LSB 0: band0..band3, icp0..icp3, msel0..msel2, vs0..vs4. Reset values are those of the idle
+single nets, LSB 0: band0..band3, icp0..icp3, msel0..msel2, vs0..vs5. Reset values are those of the idle
 state (CTRL = 0), in which the controls follow the registers, but for pd, which is high in reset.
 
 | net | from → to | reset | meaning |
@@ -53,7 +53,7 @@ state (CTRL = 0), in which the controls follow the registers, but for pd, which 
 | msel[2:0] | logic → pcount | 4 | M = 4 + msel, N = 2M = 8 + 2 msel (N = 16 at reset) |
 | cp_en | logic → pump | 0 | pump live; 0 steers both currents to the dummy branch (output high impedance) |
 | preset | logic → pump | 0 | the preset buffer drives vctrl and C1's plate to tap vsel, filter R shorted |
-| vsel[4:0] (vs0..vs4) | logic → pump | 8 | preset tap k = 0..16, t_k = (24 + k)/64 VDD (8 = v50; vs4 = 1 selects t16) |
+| vsel[5:0] (vs0..vs5) | logic → pump | 16 | preset tap j = 0..32 at (48 + j)/128 VDD: even j the ladder's t_(j/2), odd j midway between two (0 = v25, 16 = v50, 32 = v75; vs5 = 1 selects t16) |
 | pd | logic → every block | 1 | standby: every block off but the bias core, codes kept; high while rst_n is low and until the first reference edge after the release, so the bias and its nbias filter start from the release (doc/notes/240) |
 | div_hold | logic → div2, pcount | 0 | holds the dividers (c2 and fb low) from the trim law's start, or a standby exit's BIAS, through PRESET; released at CLOSE's first reference edge, the pump enabled one edge later (R17, doc/notes/103) |
 | fb_clk | pcount → logic, detector | - | feedback clock, ring / N, at most 143 MHz; both edges counted by the feedback counters, rising edges by the watchdog |
@@ -73,7 +73,7 @@ them.
 | ref_clk | in | 50 MHz CMOS reference, into the detector |
 | clk_out | out | CMOS clock, 400-800 MHz into 100 fF (the load is the bench's) |
 | fb_clk, pfd_wide, vc_lo, vc_hi | out | to the logic (nets above) |
-| band0..band3, icp0..icp3, msel0..msel2, cp_en, preset, vs0..vs4, pd, div_hold | in | from the logic (nets above) |
+| band0..band3, icp0..icp3, msel0..msel2, cp_en, preset, vs0..vs5, pd, div_hold | in | from the logic (nets above) |
 | dll_vbn, dll_ap, dll_an | out | ring tail bias (= nbias, the filtered one) and alpha |
 | vdd, vss | supply | |
 
@@ -201,7 +201,7 @@ bench, 2026-12-20). Reset overlap with the pump at code 8, v50: 207 ps (tt), 286
 | icp0..icp3 | in | pump code, icp3 = MSB; Icp = code × Iunit, Iunit = 0.375 VDD / (4 Ru) |
 | cp_en | in | 1 = the pump drives vctrl; 0 = output high impedance, both currents in the dummy branch |
 | preset | in | 1 = the preset buffer drives vcz to the selected tap and the filter R is shorted |
-| vs0..vs4 | in | preset tap select 0..16 (vs4 = 1 selects t16 whatever vs3..vs0) |
+| vs0..vs5 | in | preset tap select j = 0..32 at (48 + j)/128 VDD: vs0 the half-tap m_k between t_k and t_k+1, vs1..vs4 k, vs5 = 1 t16 whatever vs4..vs0 |
 | t0..t16 | in | ladder taps; t0 = 0.375 VDD is also the Iunit reference |
 | vlo, vhi | in | window thresholds |
 | nbias, pbias | in | 10 µA bias gates |
@@ -231,7 +231,13 @@ Preset buffer: a folded-cascode unity follower, on only while preset = 1, biased
 diodes (no load on nbias): 360 µA out either way, static error at most 1.1 mV at five corners
 (doc/notes/161); vctrl's slew from v25 to v75 5.2 V/µs (sf_cold) to 8.7 V/µs (ff_cold) (preset bench,
 CI 04:04). Its output floats while preset = 0; at ss_hot its
-switch leaks about 1 nA into C1's plate (signoff/pending, cp/preset_output_floats).
+switch leaks about 1 nA into C1's plate (signoff/pending, cp/preset_output_floats). Its input comes from a
+33-way tree: the ladder's taps t0..t16 and the midpoints m0..m15 of its 16 segments between them, each from
+two 200 kΩ res_high_po halves across the 214 Ω segment (t0 and t16 move 0.09 mV towards t8). At dc each
+midpoint lies within 3.5 µV of its taps' average, and every tap reaches vctrl within 1.2 mV at five
+corners. 320 ns after a preset from a rail, an odd tap is 0.3 mV from its dc value at tt and 1.9 mV at
+ss_hot (within 1 mV at 342 ns), and an even tap within 0.2 mV: the buffer's slew kicks its input, which
+the midpoint's 100 kΩ source restores (scratch decks of bias, cp and lpf, 2026-12-23 00:2x UTC).
 
 ### lpf
 
@@ -304,7 +310,7 @@ synchronised reset.
 | kagero_fbcount | fb → ref | free-running 10-bit Gray counters of fb's rising and of its falling edges, read in the ref domain; no_fb when the rising count stands still for 16 reference cycles |
 | kagero_watchdog | ref → fb → ref | a 4-bit Gray count of reference cycles, watched in the fb domain: 2 fb cycles without a reference edge make a stop when each of the last 8 reference edges came with no quiet fb cycle before it (fb no faster than the reference), else 4; a stop drops the lock pin at once (ref_lost, held 15 fb cycles after the reference returns) and sends one gap event to the ref domain; armed once the reference count has moved after reset (R25); the 8-edge history restarts while the dividers are held and when the ratio changes (R26) |
 | kagero_lockdet | ref | lock after 32 consecutive cycles without pfd_wide with 31..33 fb edges in them; loss of lock on pfd_wide in 4 of 16 cycles, an fb count outside 255..257 over 256 cycles, no fb, or a gap |
-| kagero_trim | ref | the trim law from the three trim counts and the preset tap from two, one 24 × 11 multiplier stepped over 24-bit limbs and a restoring division (49 cycles at tt in the logic bench; doc/notes/102, 262) |
+| kagero_trim | ref | the trim law and the preset tap from the three trim counts (the tap interpolated in the half of c25..c75 that holds the target, or on the chord when c50 is not between c25 and c75), one 24 × 11 multiplier stepped over 24-bit limbs and a restoring division (49 cycles at tt in the logic bench, one more when the tap takes the chord; doc/notes/102, 262, 351) |
 | kagero_seq | ref | the sequencer: bias, band search, trim, preset, close, lock, standby, fail |
 | kagero_pkg | - | FC_TARGET_HZ = 1.8 MHz, RHO = 0.0178, the trim constant K = 8π FC_TARGET_HZ Tref / RHO in fixed point, the curvature weight G = 5/8 |
 | kagero_cosim | both | kagero_logic with one input and one output vector for ngspice's d_cosim |
@@ -320,7 +326,7 @@ synchronised reset.
 | fb_clk | in | - | feedback clock: the feedback counters (both edges) and the watchdog |
 | pfd_wide | in | - | the detector's wide-pulse flag: the lock detector |
 | vc_lo, vc_hi | in | - | the pump's window comparators: STATUS.near_end |
-| band[3:0], icp[3:0], msel[2:0], cp_en, preset, vsel[4:0], pd, div_hold | out | 0, 8, 4, 0, 0, 8, 1, 0 | to the analog part (nets above) |
+| band[3:0], icp[3:0], msel[2:0], cp_en, preset, vsel[5:0], pd, div_hold | out | 0, 8, 4, 0, 0, 16, 1, 0 | to the analog part (nets above) |
 | lock | out | 0 | lock indicator |
 
 ### kagero_cosim (rtl/kagero_cosim.sv)
@@ -329,13 +335,13 @@ kagero_logic with one input vector and one output vector for ngspice's d_cosim (
 build/cosim/kagero_cosim.so, built by `make cosim`). d_cosim lists a vector MSB first: the first node of
 an instance's input or output list is the vector's highest bit.
 
-| bits | din[19:0] | bits | dout[28:0] |
+| bits | din[19:0] | bits | dout[29:0] |
 |---|---|---|---|
-| 19 | vc_hi | 28 | div_hold |
-| 18 | vc_lo | 27..20 | reg_rdata[7:0] |
-| 17 | pfd_wide | 19 | lock |
-| 16 | fb_clk | 18 | pd |
-| 15 | reg_re | 17..13 | vsel[4:0] |
+| 19 | vc_hi | 29 | div_hold |
+| 18 | vc_lo | 28..21 | reg_rdata[7:0] |
+| 17 | pfd_wide | 20 | lock |
+| 16 | fb_clk | 19 | pd |
+| 15 | reg_re | 18..13 | vsel[5:0] |
 | 14 | reg_we | 12 | preset |
 | 13..6 | reg_wdata[7:0] | 11 | cp_en |
 | 5..2 | reg_addr[3:0] | 10..8 | msel[2:0] |
@@ -365,7 +371,7 @@ a set wins over a clear written in the same cycle.
 | 0x1 | RATIO | msel | 2:0 | 4 | RW | N = 8 + 2 msel (M = 4 + msel); a write above 4 is stored as 4; in automatic mode the target (write rules below) |
 | 0x2 | BAND | band | 3:0 | 0 | RW | bank code, 0 fastest, 15 slowest; reads the band driven; in automatic mode a write of another band trims again in that band |
 | 0x3 | TRIM | icp | 3:0 | 8 | RW | pump code, Icp = icp × Iunit; reads the code driven (the trim's in automatic mode); a write sets the manual value |
-| 0x4 | TAP | vsel | 4:0 | 8 | RW | preset tap 0..16; a write above 16 is stored as 16; reads the tap driven; a write sets the manual value |
+| 0x4 | TAP | vsel | 5:0 | 16 | RW | preset tap 0..32 at (48 + vsel)/128 VDD (0 = v25, 16 = v50, 32 = v75; odd values the half-taps); a write above 32 is stored as 32; reads the tap driven; a write sets the manual value |
 | 0x5 | STATUS | locked | 0 | 0 | RO | the lock output |
 | 0x5 | STATUS | busy | 1 | 0 | RO | sequence running (bias, search, trim, preset, close) |
 | 0x5 | STATUS | standby | 2 | 0 | RO | pd as driven to the analog (a read at the first edge after the reset's release still sees the reset's 1) |
@@ -395,7 +401,7 @@ States and their timing in reference cycles (20 ns), rtl/kagero_seq.sv:
 | BIAS (cold) | 25 | bias starts (0.2 µs); preset on at v50 (C1 precharged), N = 16. pd falls at the first edge after the reset's release, the earliest edge a write of enable can land on, so the 25 cycles start no earlier than pd's fall (doc/notes/293): the nbias filter's bypass opens 0.27-0.46 µs after that fall and nbias is within 0.1 mV at 0.5 µs (doc/notes/240, 243); the preset bench runs this case, from pd's fall with C1 at 0 V |
 | SEARCH | 4 × (7 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, dividers held through 7 cycles of settling and released on the edge that starts the count, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
 | TRIM | 3 × (7 + 3 + 64) | from cycle 193 of a cold start (25 + 168); N = 8, preset at v25 then v75, each window counted from a divider release after 7 cycles of settling: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; outside again, a trim after a BAND write searches again, once (R27), another goes to FAIL; then v50 gives c50; a window that overlaps a reference gap is discarded and repeated whole (doc/notes/263) |
-| trim law | 49 | code = round(K N c25 c75 c50² Delta / (ct² c50² Delta² + 4 G ct c25 c75 E (c50 - ct))), E = c50 (c25 + c75) - 2 c25 c75, ct = 16 N, G = 5/8, clipped to 1..15 (a denominator at or below 0 gives 15): the chord law corrected by 5/8 of a quadratic in 1/f through the three counts (doc/notes/262); tap = round(16 c75 (ct - c25) / (ct Delta)), 0..16; N set to the target and div_hold raised |
+| trim law | 49 | code = round(K N c25 c75 c50² Delta / (ct² c50² Delta² + 4 G ct c25 c75 E (c50 - ct))), E = c50 (c25 + c75) - 2 c25 c75, ct = 16 N, G = 5/8, clipped to 1..15 (a denominator at or below 0 gives 15): the chord law corrected by 5/8 of a quadratic in 1/f through the three counts (doc/notes/262); tap 0..32: with c25 < c50 < c75, 1/ct interpolated in the half that holds it, (ca, cb, h) = (c25, c50, 0) for ct ≤ c50, else (c50, c75, 16), tap = h + min(16, round(16 cb (ct - ca) / (ct (cb - ca)))), ct < ca giving h; otherwise the chord, min(32, round(32 c75 (ct - c25) / (ct Delta))); Delta ≤ 0 gives 32; N set to the target and div_hold raised |
 | PRESET | 16 | the lock-point tap, dividers held; sized for a slew from a rail (R17) |
 | CLOSE | up to 256 | dividers released at the first edge, the pump one edge later (doc/notes/103); lock after 32 clean cycles; no lock within 256 cycles sets STICKY.lol and searches again |
 | LOCKED | - | lock high; a loss of lock sets STICKY.lol and searches again |
@@ -441,8 +447,8 @@ spec/values.csv equal to CI 22:29's.
 | band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
 | divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
 | preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | **never within the run, missed** (feedback leading: \|pe\| 285-337 ps over 0.7-0.8 µs; reference leading 300.7 ns): pending | schematic | sim loop 23:24 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | **564.2, missed** (ff_cold; 228.0-564.2: fs_cold met, tt, ss_hot, ff_cold, sf_cold missed): pending | schematic | sim loop 23:24 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | sim loop 00:45 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | **271.4, missed** (ff_cold; 147.8-271.4: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 at ff_cold | schematic | sim loop 00:45 |
 | static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
 | static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
 | static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
@@ -461,10 +467,10 @@ spec/values.csv equal to CI 22:29's.
 | duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
 | duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
 | jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.602 | schematic | sim loop 23:24 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | sim loop 00:45 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 5.50 (ss_hot; 2.46-5.50) | model against schematic | sim loop 23:24 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.77-7.35) | model against schematic | sim loop 00:45 |
 | logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
@@ -473,15 +479,16 @@ spec/values.csv equal to CI 22:29's.
 | ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (loop bench, N = 16, sim loop 23:24: `signoff sim signoff/kagero.toml loop --corner C`,
-one run folder a corner, 2026-12-22 23:24-23:58 UTC) starts from the logic's own preset with a 2 ns phase
-error of either sign. By corner (band, code, tap, frequency at the tap against 800 MHz, pe_late_ps with
-the reference leading / the feedback leading, settle_ns, agree_err_pct): tt 1, 14, 3, -0.49 %, 41.4 /
-336.6, never (300.7 leading), 2.71; ss_hot 0, 15, 7, +0.80 %, 559.3 / 228.6, never, 5.50; ff_cold 3, 12, 4,
--1.46 %, 214.7 / 564.2, never, 2.46; sf_cold 2, 10, 9, -0.92 %, 181.9 / 440.4, never, 2.89; fs_cold 1, 11,
-5, -0.17 %, 72.3 / 228.0, 706.7, 5.21. lock fails at tt, ss_hot, ff_cold and sf_cold and lock_typ at tt:
-from 2 ns alone the loop is 125-135 ps off at 0.7-0.8 µs, and each 0.1 % of frequency at the tap adds
-26-39 ps there (the sampled model on each run's tables, doc/notes/350). Power at tt 6.60 mW.
+The transistor loop (loop bench, N = 16, sim loop 00:45: `signoff sim signoff/kagero.toml loop --corner C`,
+one run folder a corner, 2026-12-23 00:45-01:01 UTC) starts from the logic's own preset with a 2 ns phase
+error of either sign. By corner (band, code, tap of 0..32, frequency at the tap against 800 MHz,
+pe_late_ps with the reference leading / the feedback leading, settle_ns, agree_err_pct): tt 1, 14, 6,
+-0.07 %, 84.8 / 214.7, 603.2, 3.12; ss_hot 0, 15, 12, -0.08 %, 100.3 / 181.9, 507.1, 7.35; ff_cold 3, 11,
+9, -0.25 %, 67.9 / 271.4, 741.5, 1.77; sf_cold 2, 10, 19, +0.38 %, 178.2 / 60.7, 619.9, 3.51; fs_cold 1,
+11, 10, +0.13 %, 147.8 / 142.9, 482.3, 2.32. lock fails at ff_cold alone: tap 10 there runs 0.56 % fast,
+and no tap of the 33 holds the ring within the 0.2 % that ff_cold leaves. From 2 ns alone the loop is
+125-135 ps off at 0.7-0.8 µs, and each 0.1 % of frequency at the tap adds 26-39 ps there, 40-70 ps at
+ff_cold (doc/notes/350, 351). Power at tt 6.60 mW.
 
 The model (model bench, CI 08:22), by corner (tt / ss_hot / ff_cold / sf_cold / fs_cold): bw_min_mhz
 1.900 / 1.935 / 1.837 / 1.789 / 1.760; bw_max_mhz 3.031 / 3.080 / 3.259 / 3.114 / 3.131; peak_max_db
@@ -579,14 +586,14 @@ thread a run.
 - **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference, fed
   through a 100 ps ramp into two kit inverters with 20 fF on their own supply (79 ps rise, 88 ps delay at
   tt). The preset is the logic's own: the ring at v25, v50 and v75 in every band (the model bench's ring
-  deck, at the closed runs' 50 ps step), the pump and filter at code 8, and kagero_logic closed around the
+  deck, at the closed runs' 25 ps step), the pump and filter at code 8, and kagero_logic closed around the
   sampled loop on those tables from a reset to its PRESET state give the band of its search, the code of
   its trim law and the tap of its tap law, from its own count windows. vctrl and C1's plate start at that
   tap's voltage on the corner's ladder (.ic, as the preset buffer leaves them; its own error is
   preset_settle's); a ring run of kagero_osc alone there (30 ns, read from 12.5 ns on) gives f_tap_mhz.
   One open run of kagero_top from the tap with the band and code (pump off) gives the closing feedback
-  edge: the third after the open writes. Every deck has a 50 ps max step (doc/notes/270: the ring reads
-  0.4 % slow against 25 ps in every run alike, the counts included). Two closed runs (800 ns, 40
+  edge: the third after the open writes. Every deck has a 25 ps max step (the ring 0.1 % slow against
+  12.5 ps; at 50 ps it read 0.4-0.8 % slow, unevenly along vctrl: doc/notes/270, 351). Two closed runs (800 ns, 40
   reference cycles): the reference leading by 2 ns at the first comparison with the pump on (the closing
   write on that reference edge, an edge 5 ns before it ending the detector's pulse from the feedback edge
   before), and the feedback leading by 2 ns (the closing write on an edge 5 ns before the feedback edge).
