@@ -140,9 +140,9 @@ test-logic:
 # ---------------------------------------------------------------------------------------------
 LOOP_DIR := $(BUILD)/signoff/kagero.sim.loop/spec/loop/tt
 
-loop: check-tools $(COSIM_SO)
+loop: check-tools $(COSIM_SO) $(LOGIC_SIM)
 	cd $(ROOT) && signoff sim signoff/kagero.toml loop --corner tt | tee $(BUILD)/loop_tt.out
-	@grep -q '^loop tt:.*settle_ns=' $(BUILD)/loop_tt.out && grep -q '^loop tt:.*agree_err_pct=' $(BUILD)/loop_tt.out \
+	@grep -q '^row lock_typ, .*at tt$$' $(BUILD)/loop_tt.out && grep -q '^row model_agreement, .*at tt$$' $(BUILD)/loop_tt.out \
 	  || { echo "loop: the bench printed no lock or agreement figures"; exit 1; }
 	cd $(ROOT) && $(PYTHON) benches/plot_lock.py $(LOOP_DIR) \
 	  "run: signoff sim signoff/kagero.toml loop --corner tt, $$(date -u +%Y-%m-%d); schematic (no extraction); model on the run's own tables"
