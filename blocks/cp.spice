@@ -4,10 +4,11 @@
 XMp y a vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15
 XMn y a vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
 .ends
-* transmission gate a-b, on when c = 1 (cb its complement); tap tree and preset switches
+* transmission gate a-b, on when c = 1 (cb its complement); the tap tree's switches
+* W 4/8: six in series at mid-rail, 1.71 V, -40 C (ss) held v50's trim window 2.8 % fast at W 1/2 (0.26 %)
 .subckt cp_tg a b c cb vdd vss
-XMn a c b vss sky130_fd_pr__nfet_01v8 W=1 L=0.15
-XMp a cb b vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15
+XMn a c b vss sky130_fd_pr__nfet_01v8 W=4 L=0.15
+XMp a cb b vdd sky130_fd_pr__pfet_01v8 W=8 L=0.15
 .ends
 * 2:1 tap mux, y = s ? i1 : i0
 .subckt cp_mux i0 i1 y s sb vdd vss
