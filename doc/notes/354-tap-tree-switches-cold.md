@@ -8,5 +8,5 @@ barely on; the input then trails the tap when the buffer slews, the cause note 3
 Fix: the tree's gates W 4/8. The preset deck there (signoff sim preset --corner ss_hot --at temp=-40,
 01:1x-01:3x UTC): v50t window 2.77 % at W 1/2, 0.512 % at W 2/4, 0.262 % at W 4/8; at the five corners
 0.094-0.151 % at W 4/8 (0.095-0.152 % before). The wider gates load the midpoints more: a preset from VDD
-to tap 1 at ss_hot is 2.2 mV off its dc value at 320 ns (1.4 mV at W 1/2 and W 2/4; scratch decks of bias,
-cp and lpf, 01:3x UTC), within 1 mV some 30 ns later.
+to tap 1 at ss_hot is 2.7 mV off its dc value at 320 ns (1.9 mV at W 1/2 and W 2/4), to tap 31 from 0 V
+1.8 mV as before, even taps within 0.4 mV (scratch decks of bias, cp and lpf, 01:3x UTC).
