@@ -237,7 +237,7 @@ two 200 kΩ res_high_po halves across the 214 Ω segment (t0 and t16 move 0.09 m
 midpoint lies within 3.5 µV of its taps' average, and every tap reaches vctrl within 1.2 mV at five
 corners. The tree's switches are W 4/8 transmission gates, six in series: at ss, 1.71 V, -40 °C the
 preset deck's v50 trim window is 0.262 % fast (2.77 % at W 1/2; doc/notes/354). 320 ns after a preset from
-a rail, an odd tap is within 0.3 mV of its dc value at tt and 2.7 mV at ss_hot, an even tap within
+a rail, an odd tap is within 0.5 mV of its dc value at tt and 2.7 mV at ss_hot, an even tap within
 0.4 mV: the buffer's slew kicks its input, which the midpoint's 100 kΩ source
 restores (scratch decks of bias, cp and lpf, 2026-12-23 00:2x and 01:3x UTC).
 
