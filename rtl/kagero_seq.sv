@@ -64,6 +64,7 @@ module kagero_seq #(
     localparam int W_TRIM     = 64;
     localparam int PRESET_CYC = 16;   // slew from a rail at 100 uA (R17)
     localparam int CLOSE_TMO  = 256;
+    localparam int TRIES      = 4;    // tries of a window voided by gaps
     // a window: dividers held through the settle, released on the edge at cyc SETTLE (R18); the snap
     // at T_SNAP reads the still counter of that edge, the end sample the count W cycles after it
     localparam int T_SNAP     = SETTLE + SYNC;
@@ -95,6 +96,7 @@ module kagero_seq #(
     logic         gap_seen;      // a gap in this sequence
     logic         retried;       // FAIL after a gap retried once
     logic         win_gap;       // a gap in the open window
+    logic [1:0]   voids;         // tries of the open window voided
     logic [W-1:0] snap_r, snap_f;
     logic [2:0]   tgt;           // target msel
 
@@ -161,6 +163,7 @@ module kagero_seq #(
             gap_seen    <= 1'b0;
             retried     <= 1'b0;
             win_gap     <= 1'b0;
+            voids       <= '0;
             snap_r      <= '0;
             snap_f      <= '0;
             tgt         <= 3'd4;
@@ -286,6 +289,9 @@ module kagero_seq #(
                                     sbit             <= sbit - 1'b1;
                                     band[sbit - 1'b1] <= 1'b1;
                                 end
+                                voids <= '0;
+                            end else begin
+                                void_window();
                             end
                         end
                     end
@@ -321,6 +327,9 @@ module kagero_seq #(
                                         msel       <= tgt;
                                     end
                                 endcase
+                                voids <= '0;
+                            end else begin
+                                void_window();
                             end
                         end
                     end
@@ -405,6 +414,7 @@ module kagero_seq #(
     task automatic go_search();
         state    <= S_SEARCH;
         cyc      <= '0;
+        voids    <= '0;
         sbit     <= 2'd3;
         band     <= 4'd8;
         msel     <= MSEL_N16;
@@ -422,6 +432,7 @@ module kagero_seq #(
     task automatic go_trim();
         state    <= S_TRIM;
         cyc      <= '0;
+        voids    <= '0;
         tphase   <= PH_V25;
         msel     <= MSEL_N8;
         vsel     <= TAP_V25;
@@ -468,6 +479,12 @@ module kagero_seq #(
             tphase <= PH_V50;
             vsel   <= TAP_V50;
         end
+    endtask
+
+    // VOIDED WINDOW: repeated whole; a fourth void in a row fails, or retries after a gap
+    task automatic void_window();
+        if (voids == 2'(TRIES - 1)) fail_or_retry();
+        else                        voids <= voids + 1'b1;
     endtask
 
     // TRIM MISS: target outside the band and its step: the search once after a BAND write (R27), else FAIL

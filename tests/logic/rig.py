@@ -7,9 +7,10 @@ from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-TREF = 20e-9
+TREF = 20e-9              # the reference of tests/logic/tb_logic.sv unless a rig sets another
 TREF_PS = 20000
 T0_PS = 5000              # first reference instant of tests/logic/tb_logic.sv
+FB_EDGES = 32             # fb edges tb_logic plays in one reference period
 
 
 def reg_map():
@@ -95,11 +96,14 @@ def decode(v):
 class Rig:
     """One reference period a step: at 1 ps after reference instant k the controls are read, the loop
     advances one period from them, and its feedback edges, pfd_wide, vc_lo and vc_hi are handed to the
-    testbench, which plays the edges from instant k; bus operations set now are sampled at edge k + 1."""
+    testbench, which plays the edges from instant k; bus operations set now are sampled at edge k + 1.
+    tref_ps: the reference period (20 ns, or another from the rig's start on)."""
 
-    def __init__(self, dut, loop=None):
+    def __init__(self, dut, loop=None, tref_ps=TREF_PS):
         self.dut = dut
         self.loop = loop
+        self.tref_ps = int(tref_ps)
+        self.tref = self.tref_ps / 1e12
         self.k = 0                 # periods stepped
         self.seq = 0
         self.skip = 0              # reference edges still to skip
@@ -120,8 +124,17 @@ class Rig:
                         ("fb_start_ps", 1), ("fb_free_go", 0), ("chk_en", 0), ("tl_start", 0),
                         ("tl_n", 8), ("tl_c25", 0), ("tl_c50", 0), ("tl_c75", 0), ("tl_ct", 0)):
             getattr(d, name).value = v
+        # the next reference instant + 1 ps; a new period takes effect from the instant after the current one
+        half = self.tref_ps // 2
+        d.ref_half_ps.value = half
         now = get_sim_time("ps")
-        nxt = T0_PS + 1 + TREF_PS * max(0, math.ceil((now - T0_PS - 1) / TREF_PS))
+        t_last, h_cur = int(d.t_edge.value), int(d.ref_half.value)
+        if now < T0_PS + 1:
+            nxt = T0_PS + 1
+        elif now <= t_last + 1 and h_cur == half:
+            nxt = t_last + 1
+        else:
+            nxt = t_last + 2 * h_cur + 1
         if nxt > now:
             await Timer(nxt - now, "ps")
         self.skip, self.stopped, self.fb_on = 0, False, True
@@ -135,7 +148,7 @@ class Rig:
             self.ctl = c = decode(int(d.ctl.value))
             if self.hook:
                 self.hook(self)
-            prog = (self.seq & 1) << 143
+            prog = (self.seq & 1) << (21 * FB_EDGES + 9)
             self.seq += 1
             if self.loop is not None:
                 p = self.loop.period(c, ref_stopped=self.stopped) if self.stopped else self.loop.period(c)
@@ -148,20 +161,22 @@ class Rig:
                     # the hold clears pcount: fb falls at once (the model only stops its count)
                     if c["div_hold"] and int(d.fb_list.value):
                         ev.insert(0, (0.0, 0))
-                    if len(ev) > 8:
-                        raise RuntimeError("more than 8 feedback edges in one reference period")
+                    if len(ev) > FB_EDGES:
+                        raise RuntimeError("more than %d feedback edges in one reference period" % FB_EDGES)
                     for i, (t, lvl) in enumerate(ev):
-                        off = min(TREF_PS - 1, max(2, int(round(t * 1e12))))
-                        prog |= off << (16 * i) | lvl << (128 + i)
-                    prog |= len(ev) << 136
-                prog |= int(bool(p.pfd_wide)) << 140 | int(bool(p.vc_lo)) << 141 | int(bool(p.vc_hi)) << 142
+                        off = min(self.tref_ps - 1, max(2, int(round(t * 1e12))))
+                        prog |= off << (20 * i) | lvl << (20 * FB_EDGES + i)
+                    prog |= len(ev) << (21 * FB_EDGES)
+                top = 21 * FB_EDGES + 6
+                prog |= (int(bool(p.pfd_wide)) << top | int(bool(p.vc_lo)) << (top + 1)
+                         | int(bool(p.vc_hi)) << (top + 2))
             d.fb_prog.value = prog
             self.stopped = self.skip > 0
             d.ref_run.value = 0 if self.stopped else 1
             if self.skip:
                 self.skip -= 1
             self.k += 1
-            await Timer(TREF_PS, "ps")
+            await Timer(self.tref_ps, "ps")
             d.reg_we.value = 0
             d.reg_re.value = 0
         self.ctl = decode(int(d.ctl.value))
@@ -227,6 +242,7 @@ async def run_to_lock(rig, max_cycles, extra=64):
 
 async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
     """Reset, RATIO for N, CTRL.enable; run to lock + 64 cycles. Returns the figures of the run."""
+    loop_kw.setdefault("Tref", rig.tref)
     await rig.start(new_loop(tab, seed=seed, **loop_kw))
     await rig.write("RATIO", (n - 8) // 2)
     rig.trace, rig.states = [], []
@@ -245,7 +261,7 @@ async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
                vctrl=sum(tail) / len(tail), k_en=k_en, k_settle=ks, early=early, k_end=rig.k,
                k_lock=next((k for k, c, p in tr if c["lock"]), None))
     end = ks if (locked and ks is not None) else rig.k
-    res["cold_us"] = (end - k_en) * TREF * 1e6
+    res["cold_us"] = (end - k_en) * rig.tref * 1e6
     # cycles in each state from the enable to the lock pin, in their order
     res["cycles"] = []
     for k, st in rig.states:

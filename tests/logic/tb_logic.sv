@@ -8,9 +8,10 @@ module tb_logic (
     input  logic         reg_re,
     output logic [7:0]   reg_rdata,
     input  logic         ref_run,    // 0: no reference edge
+    input  logic [31:0]  ref_half_ps,   // half the reference period from the next instant; 0: 10 ns
     // FB FROM THE MODEL: one period's edges, played from its reference instant
-    // fb_prog = {seq, vc_hi, vc_lo, pfd_wide, n[3:0], level[7:0], off7[15:0] .. off0[15:0]}
-    input  logic [143:0] fb_prog,
+    // fb_prog = {seq, vc_hi, vc_lo, pfd_wide, n[5:0], level[31:0], off31[19:0] .. off0[19:0]}
+    input  logic [681:0] fb_prog,
     // FB FREE-RUNNING: half period and first edge, ps
     input  logic         fb_free,
     input  logic [31:0]  fb_half_ps,
@@ -35,18 +36,22 @@ module tb_logic (
     output logic         ref_clk,
     output logic         fb_clk
 );
-    // REFERENCE: rising instants at 5 ns + 20 ns k, skipped while ref_run = 0
+    // REFERENCE: first rising instant at 5 ns, then one a period (20 ns unless ref_half_ps is set, read
+    // at each instant), skipped while ref_run = 0
     longint t_edge;
+    longint ref_half;
     initial begin
-        ref_clk = 1'b0;
-        t_edge  = 0;
+        ref_clk  = 1'b0;
+        t_edge   = 0;
+        ref_half = 0;
         #5000;
         forever begin
-            t_edge = $time;
+            t_edge   = $time;
+            ref_half = (ref_half_ps != 0) ? longint'(ref_half_ps) : 10000;
             if (ref_run) ref_clk = 1'b1;
-            #10000;
+            #(ref_half);
             ref_clk = 1'b0;
-            #10000;
+            #(ref_half);
         end
     end
 
@@ -57,14 +62,14 @@ module tb_logic (
     always @(fb_prog) begin : play
         longint base, te;
         base     = t_edge;
-        pfd_wide = fb_prog[140];
-        vc_lo    = fb_prog[141];
-        vc_hi    = fb_prog[142];
-        for (int i = 0; i < 8; i++) begin
-            if (i < int'(fb_prog[139:136])) begin
-                te = base + longint'(fb_prog[16*i +: 16]);
+        pfd_wide = fb_prog[678];
+        vc_lo    = fb_prog[679];
+        vc_hi    = fb_prog[680];
+        for (int i = 0; i < 32; i++) begin
+            if (i < int'(fb_prog[677:672])) begin
+                te = base + longint'(fb_prog[20*i +: 20]);
                 if (te > $time) #(te - $time);
-                fb_list = fb_prog[128 + i];
+                fb_list = fb_prog[640 + i];
             end
         end
     end

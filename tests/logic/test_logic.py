@@ -645,6 +645,68 @@ for _n in (8, 16):
     globals()[_settle_gap.__name__] = cocotb.test()(_settle_gap)
 
 
+# A reference slower than every band reaches: 12.5 MHz at N = 8 on the ff_cold tables, target 100 MHz below
+# band 15. Band 15's trim windows run fb (ring / 8) at 3.3-4.8 cycles a reference period, where the
+# watchdog reads 4 quiet fb cycles as a stopped reference. The longest path to FAIL in the sequencer's own
+# cycles: the cold bias, then the first sequence and the one search retried after a gap, each 4 search
+# windows and at most 6 trim windows (v25 and v75, again after a rejected ratio, again after a band step),
+# every window tried at most 4 times (a real gap voids one try: one gap event a stop)
+SLOW_REF_PS = 80000
+BIAS_COLD, TRIES = 25, 4                 # kagero_seq: cold bias, tries of a voided window
+SLOW_BOUND = BIAS_COLD + 2 * TRIES * (4 * (T_SEARCH + 1) + 6 * (T_TRIM + 1))
+
+
+@cocotb.test()
+async def slow_ref_unreachable(dut):
+    """A 12.5 MHz reference, N = 8, the ff_cold tables (band 15 at v75 above 400 MHz): FAIL, STATUS.no_band,
+    STICKY.search_fail and the pump off within SLOW_BOUND reference cycles of the enable."""
+    from model.tables import load
+    t = load(os.path.join(ROOT, "tests", "cases", "tables_ff_cold.json"))
+    rig = Rig(dut, tref_ps=SLOW_REF_PS)
+    seq = dut.dut.u_seq
+    fb_per_ref = [t.f(15, v) / 8 * rig.tref for v in (t.v25, t.v75)]
+    premise = t.f(15, t.v75) > 400e6 and 8 / rig.tref < t.f(15, t.v25)
+    path, n, voids = [], {"gap": 0, "void": 0, "taken": 0, "pump": 0}, {}
+
+    def hook(r):
+        st = STATES[int(seq.state.value)]
+        if path and path[-1][0] == st:
+            path[-1][1] += 1
+        else:
+            path.append([st, 1])
+        n["gap"] += int(dut.dut.gap_evt.value)
+        n["pump"] |= r.ctl["cp_en"]
+        if st in ("SEARCH", "TRIM") and int(seq.cyc.value) == (T_SEARCH if st == "SEARCH" else T_TRIM):
+            n["void" if int(seq.gap_bad.value) else "taken"] += 1
+            if int(seq.gap_bad.value):
+                w = "search" if st == "SEARCH" else "trim " + ("v25", "v75", "v50")[int(seq.tphase.value)]
+                voids[w] = voids.get(w, 0) + 1
+
+    await rig.start(new_loop(t, Tref=rig.tref))
+    await rig.write("RATIO", 0)
+    rig.hook = hook
+    k_en = rig.k + 1
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    while rig.k - k_en < SLOW_BOUND and STATES[rig.state()] != "FAIL":
+        await rig.step()
+    rig.hook = None
+    end = STATES[rig.state()]
+    t_us = (rig.k - k_en) * rig.tref * 1e6
+    st = await rig.read("STATUS")
+    sk = await sticky(rig)
+    ok = (premise and end == "FAIL" and st & R["STATUS_NO_BAND"] and sk["SEARCH_FAIL"] and not rig.ctl["cp_en"]
+          and (st & R["STATUS_STATE_MASK"]) >> R["STATUS_STATE_SHIFT"] == R["STATE_FAIL"])
+    report("slow_ref_unreachable", ok,
+           "12.5 MHz reference, N = 8, ff_cold tables: band 15 %.1f-%.1f MHz at v25-v75 (fb %.2f-%.2f cycles "
+           "a reference period); %s at %.1f us after the enable (bound %d cycles, %.1f us); path %s; %d gap "
+           "events, %d windows voided (%s), %d taken; STATUS 0x%02x, STICKY.search_fail %d, STICKY.gap %d, "
+           "pump %s (on in the run: %s)"
+           % (t.f(15, t.v25) / 1e6, t.f(15, t.v75) / 1e6, fb_per_ref[0], fb_per_ref[1], end, t_us, SLOW_BOUND,
+              SLOW_BOUND * rig.tref * 1e6, ", ".join("%s %d" % tuple(x) for x in path), n["gap"], n["void"],
+              ", ".join("%s %d" % x for x in sorted(voids.items())), n["taken"], st, sk["SEARCH_FAIL"],
+              sk["GAP"], "on" if rig.ctl["cp_en"] else "off", "yes" if n["pump"] else "no"))
+
+
 def squeezed(t, ratio):
     """The table with every band's f(v75) / f(v25) brought to `ratio` about its v50 frequency."""
     import dataclasses
