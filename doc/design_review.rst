@@ -1,7 +1,7 @@
 kagero-clk review table
 =======================
 
-One row for each finding of the design review (R1-R19, R25-R27) and each case (C1-C3): the failing case, its
+One row for each finding of the design review (R1-R19, R25-R27) and each case (C1-C4): the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it, and its result as far as a
 run shows it today. Runs named in the table:
 
@@ -358,5 +358,11 @@ nuisance with no row at stake.
      - Tap law by halves; 33 taps.
      - Loop bench, both signs.
      - ff_cold 271 ps, missed; others met (notes 350, 351).
+   * - C4
+     - 12.5 MHz reference, N = 8, ff_cold: watchdog gaps void every trim window; TRIM forever.
+     - low: reference outside 50 MHz.
+     - A fourth voided try in a row is a miss.
+     - Logic case slow_ref_unreachable.
+     - Before: TRIM at 393.7 µs. After: FAIL at 94.8 µs.
 
 Open items, each with its reason, are in ``signoff/pending``.

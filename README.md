@@ -166,7 +166,8 @@ specification's, unchanged). Its last line is the verdict, and only **SIGNOFF PA
 SIGNOFF OPEN means that everything failing stands in signoff/pending.
 
 Other targets: `make tuning` (doc/plots/tuning_curves.png), `make phase-noise` (doc/plots/phase_noise.png),
-`make tables` (tests/cases/tables_tt.json, the logic bench's tt tables), `make preset`, `make logic`,
+`make tables` (tests/cases/tables_tt.json, the logic bench's tt tables; with TABLES_CORNER=ff_cold,
+tests/cases/tables_ff_cold.json for its slow-reference case), `make preset`, `make logic`,
 `make crossings` (each block's shortest bench at the corners signoff's five leave out).
 
 ## Where things are

@@ -24,8 +24,8 @@ Runs named on this page:
 Sources: *schematic*, every block as transistors on the kit's models, the ring core with wire-load
 estimates (no layout is drawn, so no figure is from an extracted netlist); *model*, the sampled and
 z-domain loop (model/) on tables measured on the schematic at the same corner; *RTL with the model*, the
-logic in Verilator closed around the sampled loop (on the corner's tables in the model bench, on the
-tables of tt in the logic bench).
+logic in Verilator closed around the sampled loop (on the corner's tables in the model bench; in the logic
+bench on the tables of tt, and of ff_cold in one case).
 
 ## Top-level ports
 
@@ -402,12 +402,12 @@ States and their timing in reference cycles (20 ns), rtl/kagero_seq.sv:
 |---|---|---|
 | BIAS (cold) | 25 | bias starts (0.2 µs); preset on at v50 (C1 precharged), N = 16. pd falls at the first edge after the reset's release, the earliest edge a write of enable can land on, so the 25 cycles start no earlier than pd's fall (doc/notes/293): the nbias filter's bypass opens 0.27-0.46 µs after that fall and nbias is within 0.1 mV at 0.5 µs (doc/notes/240, 243); the preset bench runs this case, from pd's fall with C1 at 0 V |
 | SEARCH | 4 × (7 + 3 + 32) | binary search on the band from 8, bit 3 to bit 0: preset at v50, dividers held through 7 cycles of settling and released on the edge that starts the count, 3 for the synchroniser and Gray decode, then the rising fb edges over 32 cycles at N = 16 against 2 N of the target; too fast keeps the bit (a slower band) |
-| TRIM | 3 × (7 + 3 + 64) | from cycle 193 of a cold start (25 + 168); N = 8, preset at v25 then v75, each window counted from a divider release after 7 cycles of settling: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; outside again, a trim after a BAND write searches again, once (R27), another goes to FAIL; then v50 gives c50; a window that overlaps a reference gap is discarded and repeated whole (doc/notes/263) |
+| TRIM | 3 × (7 + 3 + 64) | from cycle 193 of a cold start (25 + 168); N = 8, preset at v25 then v75, each window counted from a divider release after 7 cycles of settling: both fb edges over 64 cycles give c25 and c75 (Delta at least 23); c75 / c25 outside 1.1-1.6 is rejected once and the trim repeated (doc/notes/260); a target count 16 N outside c25..c75 steps the band once and trims again; outside again, a trim after a BAND write searches again, once (R27), another goes to FAIL; then v50 gives c50; a window that overlaps a reference gap is discarded and repeated whole (doc/notes/263); a search or trim window discarded four tries in a row is a miss: after a gap in the sequence one search again, then FAIL (doc/notes/353) |
 | trim law | 49 | code = round(K N c25 c75 c50² Delta / (ct² c50² Delta² + 4 G ct c25 c75 E (c50 - ct))), E = c50 (c25 + c75) - 2 c25 c75, ct = 16 N, G = 5/8, clipped to 1..15 (a denominator at or below 0 gives 15): the chord law corrected by 5/8 of a quadratic in 1/f through the three counts (doc/notes/262); tap 0..32: with c25 < c50 < c75, 1/ct interpolated in the half that holds it, (ca, cb, h) = (c25, c50, 0) for ct ≤ c50, else (c50, c75, 16), tap = h + min(16, round(16 cb (ct - ca) / (ct (cb - ca)))), ct < ca giving h; otherwise the chord, min(32, round(32 c75 (ct - c25) / (ct Delta))); Delta ≤ 0 gives 32; N set to the target and div_hold raised |
 | PRESET | 16 | the lock-point tap, dividers held; sized for a slew from a rail (R17) |
 | CLOSE | up to 256 | dividers released at the first edge, the pump one edge later (doc/notes/103); lock after 32 clean cycles; no lock within 256 cycles sets STICKY.lol and searches again |
 | LOCKED | - | lock high; a loss of lock sets STICKY.lol and searches again |
-| FAIL | - | no band: preset at v50, pump off, STATUS.no_band, STICKY.search_fail; after a reference gap in the sequence one search is retried first |
+| FAIL | - | no band, or a search or trim window discarded for reference gaps four tries in a row: preset at v50, pump off, STATUS.no_band, STICKY.search_fail; after a reference gap in the sequence one search is retried first |
 | standby | - | pd = 1; pump, preset and div_hold off; on exit BIAS 10 cycles at the kept tap with div_hold high, then PRESET 16 and CLOSE (R11, R17); with no valid codes a cold BIAS and SEARCH |
 
 A cold start at tt takes 9.68-10.48 µs to |phase error| within 250 ps over N = 8..16 (RTL with the model
@@ -640,12 +640,14 @@ thread a run.
   spectra for doc/plots/phase_noise.png (`make phase-noise`). Left out: outbuf, div2, pcount, the detector
   and supply noise.
 - **logic** (tests/logic/run_logic.py, command, no corners): reset_icarus (kagero_logic from reset in
-  Icarus, no unknown output) and 46 cocotb cases on Verilator (build/logic/tb_logic, `make logic-sim`),
+  Icarus, no unknown output) and 53 cocotb cases on Verilator (build/logic/tb_logic, `make logic-sim`),
   most closed around the sampled loop on tests/cases/tables_tt.json (the model bench's tables at tt,
-  `make tables`), one reference period a step, seed 1: the feedback counters at 15, 25, 50 and 143 MHz
-  over 10^4 windows each; the trim law on 252 rows (E above, below and at 0, a denominator at or below 0, the ends of the count range) and at the middle-half edges; the manual path; cold
+  `make tables`), one on tests/cases/tables_ff_cold.json (`make tables TABLES_CORNER=ff_cold`), one
+  reference period a step (20 ns; 80 ns in that case), seed 1: the feedback counters at 15, 25, 50 and 143 MHz
+  over 10^4 windows each; the trim law on 260 rows (E above, below and at 0, a denominator at or below 0, the ends of the count range) and at the middle-half edges; the manual path; cold
   starts at N = 8..16; lock and loss of lock; a stopped reference and a stopped fb; standby exits;
-  reference gaps in the search and trim windows; implausible trim counts; the write rules; ratio changes;
+  reference gaps in the search and trim windows; a 12.5 MHz reference that no band reaches (N = 8,
+  ff_cold tables); implausible trim counts; the write rules; ratio changes;
   a temperature ramp; a storm of restarts. Prints one PASS or FAIL line a case, tests and failures.
 - **bias** (benches/bias.sp; datasheet figures, no locked row): unit currents of nbias and pbias mirrors,
   ladder tap errors, start-up time from pd release and from power-up, supply and standby current.
