@@ -26,7 +26,7 @@ PE0 = 2e-9                # initial phase error, of either sign
 SIGNS = {"lead": 1, "lag": -1}
 T_REF_EDGE = 100e-12      # the reference source's ramp, before its driver
 T_STOP = 800e-9           # 40 reference cycles
-# the ring table for the logic's preset run: vctrl at v25, v50, v75 (taps 0, 8, 16), where the search and the
+# the ring table for the logic's preset run: vctrl at v25, v50, v75 (taps 0, 16, 32), where the search and the
 # trim count
 RING_J = (2, 4, 6)
 PREAMBLE = 5e-9           # spacing of the preamble reference edges
@@ -137,7 +137,7 @@ def bus_source(times, wr):
     return "\n".join(lines) + "\n"
 
 
-# The closed run and the open run at V800 hold kagero_top with the logic; node names follow the instance.
+# The closed runs and the open run at the tap hold kagero_top with the logic; node names follow the instance.
 CLOSED = {"inst": """Xtop ref_clk clk_out fb_clk pfd_wide vc_lo vc_hi band0 band1 band2 band3 icp0 icp1 icp2 icp3
 + msel0 msel1 msel2 cp_en preset vs0 vs1 vs2 vs3 vs4 vs5 pd div_hold dll_vbn dll_ap dll_an vdd 0 kagero_top""",
           "vctrl": "xtop.vctrl", "vcz": "xtop.vcz", "osc": "xtop.xosc", "net": "xtop."}
