@@ -26,127 +26,123 @@ its bench are in doc/datasheet.md.
 ## Results
 
 Worst case over the corners (and mismatch samples) each row of the specification runs at, all from one
-run, **CI 22:29**: `.ci/run` on a clean clone of 9147906, 2026-12-21, started 22:29 UTC on an 8-core
+run, **CI 01:43**: `.ci/run` on a clean clone of 2043847, 2026-12-23, 01:43:27-02:13:34 UTC on an 8-core
 2.6 GHz Xeon (`make test`: the logic's tests, then `signoff run signoff/kagero.toml`: every bench at every
 corner, the mismatch samples and the planted faults). Sources: *schematic*, every block as transistors on
 the kit's models, the ring core with wire-load estimates (no layout is drawn, so no figure is extracted);
 *model*, the sampled and z-domain loop on tables measured on the schematic at the same corner; *RTL with
-the model*, the logic in Verilator closed around the sampled loop. Verdict of CI 22:29: **SIGNOFF OPEN**
-(not signed off; exit 0): every row measured at the five sign-off corners met, the nine planted faults
-caught; the six rows at the crossings and under mismatch at ss_hot are missed, and they, the logic's flow
-rows (not written yet) and the power goal stand in signoff/pending with their figures and reasons. CI 01:53
-(`.ci/run` on a clean clone of 8bcba1b, 2026-12-22) gave every one of the 218 values of spec/values.csv equal
-to CI 22:29's.
+the model*, the logic in Verilator closed around the sampled loop. Verdict of CI 01:43: SIGNOFF FAIL
+(exit 2), only because two pending rows had nothing left to fail under them: bandwidth_low_ss_cold and
+bandwidth_high_ss_cold, now met. With those rows gone from signoff/pending, **CI FINAL** (below) gave
+SIGNOFF OPEN (not signed off; exit 0): the nine planted faults caught; lock missed at ff_cold, and the four
+rows at the crossings and under mismatch at ss_hot missed, and they, the logic's flow rows (not written yet)
+and the power goal stand in signoff/pending with their figures and reasons.
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 22:29 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 22:29 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 22:29 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 22:29 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 22:29 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 22:29 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | sim loop 00:45 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | **271.4, missed** (ff_cold; 147.8-271.4: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 at ff_cold | schematic | sim loop 00:45 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
-| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
-| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 22:29 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 22:29 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 22:29 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 22:29 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 22:29 |
-| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 22:29 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 22:29 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 22:29 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 22:29 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 22:29 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 22:29 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 22:29 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
-| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | sim loop 00:45 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 01:43 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 01:43 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 01:43 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 01:43 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 01:43 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 01:43 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 01:43 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 01:43 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15075 (sf_cold; 0.093693-0.15075) | schematic | CI 01:43 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | CI 01:43 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | **273.2, missed** (ff_cold; 149.7-273.2: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 holds the ring at ff_cold (doc/notes/351) | schematic | CI 01:43 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 01:43 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.847 (sample 1; 21.738-90.847) | schematic | CI 01:43 |
+| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.211-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 01:43 |
+| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.9, missed**: pending (R22) | schematic | CI 01:43 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 01:43 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3158 (sf_cold; 0-2.3158; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 01:43 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 01:43 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.26 (ff_cold; 3.032-3.26) | model | CI 01:43 |
+| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | 1.754 / 3.166 (the tap tree's wider switches: doc/notes/354) | model | CI 01:43 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.929-1.581) | model | CI 01:43 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.28 (fs_cold; 10.02-10.28) | RTL with the model | CI 01:43 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 01:43 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 01:43 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 01:43 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 01:43 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 01:43 |
+| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 01:43 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.347-8.265) | estimate: ISF and .noise of the schematic into the model | CI 01:43 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | CI 01:43 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.77-7.35) | model against schematic | sim loop 00:45 |
-| logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.83-7.35) | model against schematic | CI 01:43 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 54 cases | RTL with the model (tt tables; ff_cold in one case) | CI 01:43 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 22:29 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.42 (sf_cold; 0.6-1.42) | RTL with the model | CI 01:43 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 01:43 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (**sim loop 00:45**: `signoff sim signoff/kagero.toml loop --corner C` at each corner, one run folder each, 2026-12-23 00:45-01:01 UTC) starts from the preset the logic sets itself: the band of its search, the code of its trim law and the tap of its tap law (33 taps, the law by halves), from the counts of the ring in its own windows, with a 2 ns phase error of either sign. At tt: band 1, code 14, tap 6 of 0..32, the ring 0.07 % slow there; settled at 239.2 ns with the reference leading and 603.2 ns with the feedback leading. pe_late_ps (leading / lagging): tt 84.8 / 214.7, ss_hot 100.3 / 181.9, sf_cold 178.2 / 60.7, fs_cold 147.8 / 142.9, met; ff_cold 67.9 / **271.4, missed**: its tap 9 leaves the ring 0.25 % slow and tap 10 0.56 % fast, and no tap of the 33 holds it (doc/notes/350, 351). The model within 1.77-7.35 % of the transistor loop. The bandwidth after trim is
-1.760-3.259 MHz over every ratio, band, middle-half edge and R15 spread at the five corners, with the trim
-law from three counts (doc/notes/262), and 1.613-3.614 MHz at ss, 1.71 V, -40 °C (missed). The jitter is an
-estimate from the ring's sensitivities (ISF) and the devices' noise (.noise), shaped by the loop, not a
-noise transient: 6.35 ps at tt (ring 5.39, c2d 2.30, bias 1.81, filter R 1.31, pump 0.93, reference 0.27)
-and 8.27 ps at worst (sf_cold). The datasheet gives every row by corner.
+The transistor loop (CI 01:43) starts from the preset the logic sets itself: the band of its search, the
+code of its trim law and the tap of its tap law (33 taps, 1/ct interpolated in the half of the middle half
+that holds it), from the counts of the ring in its own windows, with a 2 ns phase error of either sign. At
+tt: band 1, code 14, tap 6 of 0..32, the ring 0.07 % slow there; settled at 239.2 ns with the reference
+leading and 603.2 ns with the feedback leading. pe_late_ps (leading / lagging): tt 84.8 / 213.1, ss_hot
+100.0 / 178.0, sf_cold 176.4 / 60.4, fs_cold 149.7 / 143.1, met; ff_cold 66.9 / **273.2, missed**: its tap 9
+leaves the ring 0.25 % slow and tap 10 0.56 % fast, and no tap of the 33 holds it within the 0.2 % that
+ff_cold leaves (doc/notes/350, 351). The model within 1.83-7.35 % of the transistor loop. The bandwidth
+after trim is 1.760-3.260 MHz over every ratio, band, middle-half edge and R15 spread at the five corners,
+with the trim law from three counts (doc/notes/262), and 1.754-3.166 MHz at ss, 1.71 V, -40 °C, where the
+tap tree's wider switches settle the trim windows (doc/notes/354). The jitter is an estimate from the
+ring's sensitivities (ISF) and the devices' noise (.noise), shaped by the loop, not a noise transient:
+6.35 ps at tt and 8.27 ps at worst (sf_cold). The datasheet gives every row by corner.
 
 Plots: doc/plots/lock_transient.png (loop bench, `make loop`: `signoff sim signoff/kagero.toml loop --corner
 tt`), doc/plots/phase_noise.png (phase noise by source, `make phase-noise`: the jitter bench,
 `signoff sim signoff/kagero.toml jitter --corner tt`) and doc/plots/tuning_curves.png (`make tuning`: vco
 bench, tt); each plot's caption names its run.
 
-The benches as they stand (8bcba1b: the loop's pump deck and the model's jitter sources a few per cent
-cheaper than in CI 22:29) ran as **CI 01:53**: `.ci/run` on a clean clone, 2026-12-22, 01:53:48-02:12:49
-UTC, exit 0, SIGNOFF OPEN, nine faults caught, all 218 values of spec/values.csv equal to CI 22:29's (and CI
-23:07's). It took 19.0 min of wall time on 8 cores, and its simulations summed to 126.3 core-minutes over 142
-runs (`python3 benches/run_cost.py build/signoff/kagero`: each run folder from its run.log.cmd or
-command.log.cmd to its last file), against the 100 core-minutes asked of one whole run: not met after three
-attempts (signoff/pending, ci/core_minutes; doc/notes/295, 297, 345). The CPU time of the whole `.ci/run`,
-builds included, was 113.8 core-minutes (user 6785 s, system 45 s, /usr/bin/time). The tree after it
-(3a13304: the loop and model benches share one .nodeset helper, their decks' bodies unchanged) ran as CI
-02:27 (`.ci/run` on a clean clone, 2026-12-22, 02:27:56-02:47:06 UTC): exit 0, SIGNOFF OPEN, nine faults
-caught, all 218 values equal, 19.2 min, 127.8 core-minutes (rows 95.4, faults 32.4), 115.4 core-minutes
-of CPU. By bench, runs and core-minutes (longest run) of CI 01:53:
+CI 01:43 took 30.1 min of wall time on 8 cores (187.0 core-minutes of CPU for the whole `.ci/run`, user
+11111 s, system 110 s, /usr/bin/time), and its simulations summed to 207.5 core-minutes over 142 runs
+(`python3 benches/run_cost.py build/signoff/kagero`: each run folder from its run.log.cmd or command.log.cmd
+to its last file), against the 100 core-minutes asked of one whole run: not met (signoff/pending,
+ci/core_minutes). The loop bench now runs two closed runs a corner, one for each sign of the 2 ns step, at
+a 25 ps step (doc/notes/351), and the pump's 33-tap tree makes every deck that holds cp about 10 % dearer
+(pfdcp at sf_cold alone: 94 s with the 17-tap tree, 104 s with the 33-tap one; 2026-12-23 02:31 UTC). By
+bench, runs and core-minutes (longest run) of CI 01:43:
 
 | bench | rows | runs | core-min | longest run |
 |---|---|---|---|---|
-| loop | lock_typ, lock, power_analog, model_agreement | 5 | 27.7 | 8.8 min (ff_cold) |
-| model | bandwidth (and at ss, 1.71 V, -40 °C), peaking, cold start, search centre, jitter | 6 | 23.2 | 4.9 min (ff_cold) |
-| pfdcp | static phase error, gain sign, dead zone; 30 samples at tt, 20 at ss_hot, ff at 1.71 V, 105 °C | 56 | 20.6 | 0.7 min (ff_cold) |
-| duty | duty at five corners, 20 samples, ss, 1.71 V, -40 °C | 26 | 9.2 | 0.4 min (ss, -40 °C) |
-| preset | preset_settle | 5 | 6.9 | 1.8 min (ff_cold) |
-| vco | the range, overlap and band-step rows | 5 | 3.6 | 0.9 min (ff_cold) |
-| divider | divider | 5 | 2.1 | 0.4 min (ff_cold) |
-| logic | logic_tests | 1 | 0.6 | 0.6 min |
-| rows | | 109 | 93.9 | |
+| loop | lock_typ, lock, power_analog, model_agreement | 5 | 66.2 | 17.5 min (ff_cold) |
+| model | bandwidth (and at ss, 1.71 V, -40 °C), peaking, cold start, search centre, jitter | 6 | 29.9 | 6.3 min (ff_cold) |
+| pfdcp | static phase error, gain sign, dead zone; 30 samples at tt, 20 at ss_hot, ff at 1.71 V, 105 °C | 56 | 28.5 | 1.2 min (sf_cold) |
+| duty | duty at five corners, 20 samples, ss, 1.71 V, -40 °C | 26 | 11.1 | 0.6 min (ss, -40 °C) |
+| preset | preset_settle | 5 | 11.1 | 2.8 min (ff_cold) |
+| vco | the range, overlap and band-step rows | 5 | 4.9 | 1.1 min (ff_cold) |
+| divider | divider | 5 | 2.7 | 0.6 min (ff_cold) |
+| logic | logic_tests | 1 | 0.9 | 0.9 min |
+| rows | | 109 | 155.3 | |
 
 | fault | its row's bench | runs | core-min | longest run |
 |---|---|---|---|---|
-| bank_bit_open | vco (band_step) | 5 | 7.6 | 2.1 min (sf_cold) |
-| icp_bit_open | pfdcp (static_phase_error) | 5 | 5.0 | 1.5 min (sf_cold) |
-| pump_polarity | pfdcp (pump_gain_sign) | 5 | 5.0 | 1.4 min (sf_cold) |
-| pfd_no_delay | pfdcp (dead_zone) | 5 | 4.9 | 1.4 min (sf_cold) |
-| outbuf_skew | duty (duty_high) | 5 | 4.4 | 1.1 min (sf_cold) |
-| divider_slow | divider | 5 | 3.8 | 0.9 min (sf_cold) |
-| search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 1.7 | 0.6 min |
-| faults | | 33 | 32.4 | |
+| bank_bit_open | vco (band_step) | 5 | 10.4 | 2.7 min (sf_cold) |
+| icp_bit_open | pfdcp (static_phase_error) | 5 | 9.1 | 2.6 min (sf_cold) |
+| pump_polarity | pfdcp (pump_gain_sign) | 5 | 9.2 | 2.6 min (sf_cold) |
+| pfd_no_delay | pfdcp (dead_zone) | 5 | 9.2 | 2.6 min (sf_cold) |
+| outbuf_skew | duty (duty_high) | 5 | 6.1 | 1.6 min (sf_cold) |
+| divider_slow | divider | 5 | 5.5 | 1.2 min (ss_hot) |
+| search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 2.6 | 0.9 min |
+| faults | | 33 | 52.3 | |
 
-A run's cost on this machine depends mostly on its load. CI 22:29 (`.ci/run` on a clean clone of 9147906,
-2026-12-21, 22:29:52-23:01:08 UTC) took 31.3 min and 211.0 core-minutes (loop 61.0, 18.4 min at ff_cold;
-whole .ci/run 187.2 core-minutes of CPU), and CI 23:07 (a clean clone of 108760a, 23:07:10-23:32:54 UTC)
-25.7 min and 173.6 core-minutes, for nearly the benches of CI 01:53 and every figure equal. The vco deck at
-tt took 0.71 min in CI 01:53 and 1.23 min in CI 23:07, and 43 s alone at both times (23:05 and 02:20 UTC):
-CI 01:53's runs ran at about the speed of one run alone. In the fault phase each fault's own signoff run,
-given one core, holds two simulations, so 12 ran on the 8 cores for two minutes, and the wall-time
-core-minutes count that in full (doc/notes/345). The vco deck alone took 220 s on the 2.0 GHz machine of
-CI 16:06 (89.2 min and 628.5 core-minutes for the tree of that day). Every bench's time-out in
-signoff/kagero.toml is four times its longest run in CI 22:29, named beside it, the longest of the three
-runs for every bench. What each bench's change saved, with the figures before and after, is in
-doc/notes/295, 297 and 345 and the notes they name.
+A run's cost on this machine depends on its load (doc/notes/297, 345): the fault phase runs each fault's
+own signoff run on one core with two simulations, and the wall-time core-minutes count that in full. On a
+2-core machine of this speed the 207.5 core-minutes are about 104 minutes of simulation, close to CI's 120.
+Every bench's time-out in signoff/kagero.toml is four times its longest run in CI 01:43, or in CI 22:29
+(`.ci/run` on a clean clone of 9147906, 2026-12-21) where that run was longer, named beside it.
 
-Planted faults (CI 22:29), each a patch applied to a copy and rerun on its row at every corner, all
+Planted faults (CI 01:43), each a patch applied to a copy and rerun on its row at every corner, all
 caught: bank_bit_open (band_step -0.044 to 0.010 %, limit 1), divider_slow (div_errors 14-15),
 pump_polarity (gain_sign -1), pfd_no_delay (dead_zone 20 ps), outbuf_skew (duty_max_pct 58.53-63.07 %)
 and icp_bit_open (spe_max_ps 150: code 8 has no current, no crossing) at five corners; search_direction
-(36 of 53 logic cases fail), trim_ignores_n (10) and lol_not_sticky (4).
+(36 of 54 logic cases fail), trim_ignores_n (10) and lol_not_sticky (4).
 
 Open items, each with its reason, are in `signoff/pending`, the one list of them.
 

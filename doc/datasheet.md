@@ -12,6 +12,12 @@ preset, the lock detector and the standby sequence.
 
 Runs named on this page:
 
+- **CI 01:43**: `.ci/run` on a clean clone of 2043847, 2026-12-23, 01:43-02:13 UTC, 8-core 2.6 GHz Xeon;
+  the results table under Figures comes from it (its verdict SIGNOFF FAIL only for two pending rows with
+  nothing left to fail: bandwidth_low_ss_cold and bandwidth_high_ss_cold, met; CI FINAL, on the tree
+  without those rows, gave SIGNOFF OPEN).
+- **CI 22:29**: `.ci/run` on a clean clone of 9147906, 2026-12-21, started 22:29 UTC: the tree with the
+  17-tap preset and the loop bench from V800.
 - **CI 08:22**: `.ci/run` on a clean clone, 2026-12-21, started 08:22 UTC: `make test`, that is the
   logic's tests and `signoff run signoff/kagero.toml` (every bench at every corner, the mismatch samples
   and the planted faults). The results table and the figures under Figures come from it.
@@ -430,67 +436,68 @@ corner is under Figures.
 ## Figures
 
 Every row of the specification, worst case over the corners (and mismatch samples) it runs at, all from CI
-22:29 (`.ci/run` on a clean clone of 9147906, 2026-12-21, 8-core 2.6 GHz machine). Sources as defined at the
-top: schematic, model, RTL with the model; no figure is from an extracted netlist. Verdict of CI 22:29:
-SIGNOFF OPEN (not signed off): every row at the five sign-off corners met, the nine planted faults caught;
-the six rows at the crossings and under mismatch at ss_hot miss, and they, the logic's flow rows and the
-power goal stand in signoff/pending with their figures and reasons. Figures in the block sections above
-name the run that made them (most CI 08:22, the tree before the benches were made cheaper: doc/notes/295, 297). CI 01:53 (`.ci/run` on a clean clone of 8bcba1b, 2026-12-22) gave all 218 values of
-spec/values.csv equal to CI 22:29's.
+01:43. Sources as defined at the top: schematic, model, RTL with the model; no figure is from an extracted
+netlist. lock misses at ff_cold, and the four rows at the crossings and under mismatch at ss_hot miss; they,
+the logic's flow rows and the power goal stand in signoff/pending with their figures and reasons. Figures
+in the block sections above name the run that made them (most CI 08:22, the tree before the benches were
+made cheaper and before the 33-tap preset: doc/notes/295, 297, 351).
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 22:29 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 22:29 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 22:29 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 22:29 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 22:29 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 22:29 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 22:29 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 22:29 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15171 (ff_cold; 0.095135-0.15171) | schematic | CI 22:29 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | sim loop 00:45 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | **271.4, missed** (ff_cold; 147.8-271.4: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 at ff_cold | schematic | sim loop 00:45 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 22:29 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.851 (sample 1; 21.736-90.851) | schematic | CI 22:29 |
-| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.217-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 22:29 |
-| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.92, missed**: pending (R22) | schematic | CI 22:29 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 22:29 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3149 (sf_cold; 0-2.3149; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 22:29 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 22:29 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.259 (ff_cold; 3.031-3.259) | model | CI 22:29 |
-| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | **1.613 / 3.614, missed**: pending (R30, R33) | model | CI 22:29 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.93-1.581) | model | CI 22:29 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.76 (sf_cold; 10.48-10.76) | RTL with the model | CI 22:29 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 22:29 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 22:29 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 22:29 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 22:29 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 22:29 |
-| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 22:29 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.348-8.265) | estimate: ISF and .noise of the schematic into the model | CI 22:29 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | sim loop 00:45 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 01:43 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 01:43 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 01:43 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 01:43 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 01:43 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 01:43 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 01:43 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 01:43 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15075 (sf_cold; 0.093693-0.15075) | schematic | CI 01:43 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | CI 01:43 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | **273.2, missed** (ff_cold; 149.7-273.2: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 holds the ring at ff_cold (doc/notes/351) | schematic | CI 01:43 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 01:43 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.847 (sample 1; 21.738-90.847) | schematic | CI 01:43 |
+| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.211-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 01:43 |
+| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.9, missed**: pending (R22) | schematic | CI 01:43 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 01:43 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3158 (sf_cold; 0-2.3158; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 01:43 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 01:43 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.26 (ff_cold; 3.032-3.26) | model | CI 01:43 |
+| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | 1.754 / 3.166 (the tap tree's wider switches: doc/notes/354) | model | CI 01:43 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.929-1.581) | model | CI 01:43 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.28 (fs_cold; 10.02-10.28) | RTL with the model | CI 01:43 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 01:43 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 01:43 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 01:43 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 01:43 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 01:43 |
+| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 01:43 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.347-8.265) | estimate: ISF and .noise of the schematic into the model | CI 01:43 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | CI 01:43 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.77-7.35) | model against schematic | sim loop 00:45 |
-| logic_tests | logic.failures | 0 | one run | 0 failures of 53 cases | RTL with the model (tt tables) | CI 22:29 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.83-7.35) | model against schematic | CI 01:43 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 54 cases | RTL with the model (tt tables; ff_cold in one case) | CI 01:43 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.94 (sf_cold; 0.6-1.94) | RTL with the model | CI 22:29 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 22:29 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.42 (sf_cold; 0.6-1.42) | RTL with the model | CI 01:43 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 01:43 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (loop bench, N = 16, sim loop 00:45: `signoff sim signoff/kagero.toml loop --corner C`,
-one run folder a corner, 2026-12-23 00:45-01:01 UTC) starts from the logic's own preset with a 2 ns phase
+The transistor loop (loop bench, N = 16, CI 01:43) starts from the logic's own preset with a 2 ns phase
 error of either sign. By corner (band, code, tap of 0..32, frequency at the tap against 800 MHz,
 pe_late_ps with the reference leading / the feedback leading, settle_ns, agree_err_pct): tt 1, 14, 6,
--0.07 %, 84.8 / 214.7, 603.2, 3.12; ss_hot 0, 15, 12, -0.08 %, 100.3 / 181.9, 507.1, 7.35; ff_cold 3, 11,
-9, -0.25 %, 67.9 / 271.4, 741.5, 1.77; sf_cold 2, 10, 19, +0.38 %, 178.2 / 60.7, 619.9, 3.51; fs_cold 1,
-11, 10, +0.13 %, 147.8 / 142.9, 482.3, 2.32. lock fails at ff_cold alone: tap 10 there runs 0.56 % fast,
+-0.07 %, 84.8 / 213.1, 603.2, 3.11; ss_hot 0, 15, 12, -0.08 %, 100.0 / 178.0, 487.0, 7.35; ff_cold 3, 11,
+9, -0.25 %, 66.9 / 273.2, 741.5, 1.83; sf_cold 2, 10, 19, +0.38 %, 176.4 / 60.4, 619.9, 3.47; fs_cold 1,
+11, 10, +0.13 %, 149.7 / 143.1, 502.3, 2.26. lock fails at ff_cold alone: tap 10 there runs 0.56 % fast,
 and no tap of the 33 holds the ring within the 0.2 % that ff_cold leaves. From 2 ns alone the loop is
 125-135 ps off at 0.7-0.8 µs, and each 0.1 % of frequency at the tap adds 26-39 ps there, 40-70 ps at
 ff_cold (doc/notes/350, 351). Power at tt 6.60 mW.
+
+The model in CI 01:43, with the 33-tap preset and the law by halves: cold_start_max_us 10.02-10.28 and
+relock_max_us 0.60-1.42 over the five corners (10.48-10.76 and 0.60-1.94 in CI 22:29); bandwidth after trim
+1.760-3.260 MHz there and 1.754-3.166 MHz at ss, 1.71 V, -40 °C (1.613-3.614 in CI 22:29: doc/notes/354).
 
 The model (model bench, CI 08:22), by corner (tt / ss_hot / ff_cold / sf_cold / fs_cold): bw_min_mhz
 1.900 / 1.935 / 1.837 / 1.789 / 1.760; bw_max_mhz 3.031 / 3.080 / 3.259 / 3.114 / 3.131; peak_max_db
