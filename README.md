@@ -33,8 +33,9 @@ the kit's models, the ring core with wire-load estimates (no layout is drawn, so
 *model*, the sampled and z-domain loop on tables measured on the schematic at the same corner; *RTL with
 the model*, the logic in Verilator closed around the sampled loop. Verdict of CI 01:43: SIGNOFF FAIL
 (exit 2), only because two pending rows had nothing left to fail under them: bandwidth_low_ss_cold and
-bandwidth_high_ss_cold, now met. With those rows gone from signoff/pending, **CI FINAL** (below) gave
-SIGNOFF OPEN (not signed off; exit 0): the nine planted faults caught; lock missed at ff_cold, and the four
+bandwidth_high_ss_cold, now met. With those rows gone from signoff/pending, **CI 02:50** (`.ci/run` on a
+clean clone of cda2cea, 2026-12-23, 02:50:49-03:20:41 UTC) gave SIGNOFF OPEN (not signed off; exit 0), all
+218 values of spec/values.csv equal to CI 01:43's: the nine planted faults caught; lock missed at ff_cold, and the four
 rows at the crossings and under mismatch at ss_hot missed, and they, the logic's flow rows (not written yet)
 and the power goal stand in signoff/pending with their figures and reasons.
 
@@ -132,11 +133,14 @@ bench, runs and core-minutes (longest run) of CI 01:43:
 | search_direction, trim_ignores_n, lol_not_sticky | logic | 3 | 2.6 | 0.9 min |
 | faults | | 33 | 52.3 | |
 
-A run's cost on this machine depends on its load (doc/notes/297, 345): the fault phase runs each fault's
+CI 02:50 took 29.9 min and 207.9 core-minutes (rows 164.7: loop 74.7, its longest run 20.5 min at
+ff_cold; faults 43.2), 191.7 core-minutes of CPU for the whole `.ci/run`. A run's cost on this machine
+depends on its load (doc/notes/297, 345): the fault phase runs each fault's
 own signoff run on one core with two simulations, and the wall-time core-minutes count that in full. On a
 2-core machine of this speed the 207.5 core-minutes are about 104 minutes of simulation, close to CI's 120.
-Every bench's time-out in signoff/kagero.toml is four times its longest run in CI 01:43, or in CI 22:29
-(`.ci/run` on a clean clone of 9147906, 2026-12-21) where that run was longer, named beside it.
+Every bench's time-out in signoff/kagero.toml is four times its longest run in CI 02:50, CI 01:43 or CI
+22:29 (`.ci/run` on a clean clone of 9147906, 2026-12-21), whichever was longest, named beside it (the
+loop's was raised from 70 to 82 minutes after CI 02:50; nothing else changed since cda2cea but documents).
 
 Planted faults (CI 01:43), each a patch applied to a copy and rerun on its row at every corner, all
 caught: bank_bit_open (band_step -0.044 to 0.010 %, limit 1), divider_slow (div_errors 14-15),

@@ -14,8 +14,8 @@ Runs named on this page:
 
 - **CI 01:43**: `.ci/run` on a clean clone of 2043847, 2026-12-23, 01:43-02:13 UTC, 8-core 2.6 GHz Xeon;
   the results table under Figures comes from it (its verdict SIGNOFF FAIL only for two pending rows with
-  nothing left to fail: bandwidth_low_ss_cold and bandwidth_high_ss_cold, met; CI FINAL, on the tree
-  without those rows, gave SIGNOFF OPEN).
+  nothing left to fail: bandwidth_low_ss_cold and bandwidth_high_ss_cold, met; CI 02:50, `.ci/run` on a
+  clean clone of cda2cea without those rows, gave SIGNOFF OPEN and all 218 values equal).
 - **CI 22:29**: `.ci/run` on a clean clone of 9147906, 2026-12-21, started 22:29 UTC: the tree with the
   17-tap preset and the loop bench from V800.
 - **CI 08:22**: `.ci/run` on a clean clone, 2026-12-21, started 08:22 UTC: `make test`, that is the
