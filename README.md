@@ -134,7 +134,7 @@ bench, runs and core-minutes (longest run) of CI 01:43:
 | faults | | 33 | 52.3 | |
 
 CI 02:50 took 29.9 min and 207.9 core-minutes (rows 164.7: loop 74.7, its longest run 20.5 min at
-ff_cold; faults 43.2), 191.7 core-minutes of CPU for the whole `.ci/run`. A run's cost on this machine
+ff_cold; faults 43.2), 191.3 core-minutes of CPU for the whole `.ci/run`. A run's cost on this machine
 depends on its load (doc/notes/297, 345): the fault phase runs each fault's
 own signoff run on one core with two simulations, and the wall-time core-minutes count that in full. On a
 2-core machine of this speed the 207.5 core-minutes are about 104 minutes of simulation, close to CI's 120.
