@@ -28,13 +28,10 @@ async def preset(dut):
     """A cold start at N = 16 on the table, run to the sequencer's PRESET: the band, pump code and tap that
     it sets there, from the counts of its own search and trim windows (the pump stays off throughout)."""
     from model.tables import load
-    from rig import R, STATES, new_loop
+    from rig import STATES, enable, new_loop
     tab = load(os.environ["MODEL_TABLES"])
     rig = Rig(dut)
-    await rig.start(new_loop(tab))
-    await rig.write("RATIO", (16 - 8) // 2)
-    k_en = rig.k + 1
-    await rig.write("CTRL", R["CTRL_ENABLE"])
+    k_en = await enable(rig, new_loop(tab), 16)
     while rig.state() != STATES.index("PRESET"):
         if rig.ctl["cp_en"] or rig.state() == STATES.index("FAIL") or rig.k - k_en > 1500:
             raise RuntimeError("no PRESET within 1500 cycles with the pump off (state %s, cp_en %d)"

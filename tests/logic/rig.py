@@ -240,15 +240,22 @@ async def run_to_lock(rig, max_cycles, extra=64):
     return False
 
 
-async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
-    """Reset, RATIO for N, CTRL.enable; run to lock + 64 cycles. Returns the figures of the run."""
-    loop_kw.setdefault("Tref", rig.tref)
-    await rig.start(new_loop(tab, seed=seed, **loop_kw))
+async def enable(rig, loop, n):
+    """Reset around loop, RATIO for N, CTRL.enable; the edge that samples the enable write."""
+    await rig.start(loop)
     await rig.write("RATIO", (n - 8) // 2)
+    k_en = rig.k + 1
+    await rig.write("CTRL", R["CTRL_ENABLE"])
+    return k_en
+
+
+async def cold_start(rig, tab, n, max_cycles=1500, seed=0, **loop_kw):
+    """Reset, RATIO for N, CTRL.enable; run to lock + 64 cycles. Returns the figures of the run (the
+    periods from the enable's edge on)."""
+    loop_kw.setdefault("Tref", rig.tref)
+    k_en = await enable(rig, new_loop(tab, seed=seed, **loop_kw), n)
     rig.trace, rig.states = [], []
     rig.rec = True
-    k_en = rig.k + 1                     # the edge that samples the enable write
-    await rig.write("CTRL", R["CTRL_ENABLE"])
     locked = await run_to_lock(rig, max_cycles)
     rig.rec = False
     seq = rig.dut.dut.u_seq
