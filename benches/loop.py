@@ -26,15 +26,24 @@ PE0 = 2e-9                # initial phase error, of either sign
 SIGNS = {"lead": 1, "lag": -1}
 T_REF_EDGE = 100e-12      # the reference source's ramp, before its driver
 T_STOP = 800e-9           # 40 reference cycles
-# the ring table for the logic's preset run: vctrl at v25, v50, v75 (taps 0, 16, 32), where the search and the
-# trim count
+# the ring table for the logic's preset runs: vctrl at v25, v50, v75 (taps 0, 16, 32), where the search and
+# the trim count
 RING_J = (2, 4, 6)
+# the logic's preset runs: cold starts from this many ring phases, k / STARTS of a cycle at the ring's bias
+# start; a count window's edges follow the ring's phase at its release, and where the tap law's value lies
+# within a count of a rounding point the starts set two taps (doc/notes/355)
+STARTS = 12
 PREAMBLE = 5e-9           # spacing of the preamble reference edges
-# Every deck's largest step, 50 a ring cycle at 800 MHz: the ring's frequency falls with the step (-0.1 % at
-# 25 ps against 12.5 ps; -0.4 to -0.8 % at 50 ps, unevenly along vctrl: ff_cold's tap 4.5 read 0.70 % slow
-# at 50 ps and 0.25 % at 25 ps from the same counts), and the lock row moves 30-40 ps a 0.1 % of preset
-# frequency (doc/notes/270, 351)
+# The largest step of every deck but the preset runs' settled ring runs, 50 a ring cycle at 800 MHz: the ring's
+# frequency falls with the step (-0.1 % at 25 ps against 12.5 ps; -0.4 to -0.8 % at 50 ps, unevenly along
+# vctrl: ff_cold's tap 4.5 read 0.70 % slow at 50 ps and 0.25 % at 25 ps from the same counts), and the lock
+# row moves 30-40 ps a 0.1 % of preset frequency (doc/notes/270, 351)
 TMAX = 25e-12
+# The largest step of the preset runs' settled ring runs, the ring that the logic counts: a ring run at
+# ff_cold's tap 9 read 798.005, 798.945, 799.067 and 799.232 MHz at 25, 12.5, 10 and 5 ps (scratch,
+# 2026-12-23 07:45 UTC), 799.29 by their h^2 trend: 10 ps reads 0.03 % slow, 25 ps 0.16 %, about half a
+# count at v50 (doc/notes/355)
+TABLE_TMAX = 10e-12
 T_RING = 30e-9            # length of a ring run (kagero_osc from its operating point)
 T_RING_SETTLE = 12.5e-9   # ring runs: frequency from this long after the ring's swing is up to the end
 T_EDGE = 100e-9           # the open run at the tap: at most; it ends at the feedback edge that closes
@@ -157,20 +166,20 @@ def ladder_nodeset(xbias, net):
                      for i in range(0, len(nodes), 8))
 
 
-def tran_control(name, save, t_stop, raw=False):
-    """The control section of a transient deck: the saved vectors written to NAME.txt; raw: a .tran card in
-    place of it, the vectors going to the raw file that ngspice -r writes as it runs."""
+def tran_control(name, save, t_stop, raw=False, tmax=TMAX):
+    """The control section of a transient deck, largest step tmax: the saved vectors written to NAME.txt;
+    raw: a .tran card in place of it, the vectors going to the raw file that ngspice -r writes as it runs."""
     vecs = " ".join(save)
     if raw:
         return f""".save {vecs}
-.tran 5p {t_stop:.4e} 0 {TMAX:.4e}
+.tran 5p {t_stop:.4e} 0 {tmax:.4e}
 .end
 """
     return f""".control
 set wr_singlescale
 set wr_vecnames
 save {vecs}
-tran 5p {t_stop:.4e} 0 {TMAX:.4e}
+tran 5p {t_stop:.4e} 0 {tmax:.4e}
 wrdata {name}.txt {vecs}
 quit 0
 .endc
@@ -223,7 +232,7 @@ Cout clk_out 0 100f
     return write_deck(name, text)
 
 
-def ring_deck(name, vc0, band, t_stop):
+def ring_deck(name, vc0, band, t_stop, tmax=TMAX):
     """An open run of kagero_osc alone, its pins from sources: no logic, reference, detector or pump, which
     bear on vctrl with the pump off only through the code write's kick (doc/notes/004, 200). The operating
     point has every band bit low, as the logic's reset leaves them, and the band's bits step in at 0.5 ns."""
@@ -245,7 +254,7 @@ Cout clk_out 0 100f
 .ic v(vctrl)={vc0:.6f} v(vcz)={vc0:.6f}
 .ic v(xosc.xpcount.qd0)=0 v(xosc.xpcount.qd1)=0 v(xosc.xpcount.qd2)=0
 {ladder_nodeset("xosc.xbias", "")}
-{tran_control(name, ["v(xosc.rp)", "v(xosc.rn)", "v(vctrl)"], t_stop)}"""
+{tran_control(name, ["v(xosc.rp)", "v(xosc.rn)", "v(vctrl)"], t_stop, tmax=tmax)}"""
     return write_deck(name, text)
 
 
@@ -381,11 +390,11 @@ def prerun(vc, band, icp, tag, t_stop, close_at):
             "ref": d["v(ref_clk)"], "t": t, "edges": edges}
 
 
-def ring_run(vc, band, tag):
+def ring_run(vc, band, tag, tmax=TMAX):
     """The ring alone (ring_deck): its frequency f and the mean vctrl v from T_RING_SETTLE after its swing
     first reaches 0.9 of its largest to the end (the ring starts from its operating point in 5-10 ns, and
     its frequency then eases by 0.015 % over the next 10 ns, tt)."""
-    d = run_tran(ring_deck(f"ring_{tag}", vc, band, T_RING))
+    d = run_tran(ring_deck(f"ring_{tag}", vc, band, T_RING, tmax))
     t, dv = d["time"], np.abs(d["v(xosc.rp)"] - d["v(xosc.rn)"])
     t0 = t[np.argmax(dv >= 0.9 * dv.max())] + T_RING_SETTLE
     if t0 > T_RING - 6e-9:
@@ -610,13 +619,19 @@ def model_pe(tab, band, icp, v0, pe0, n):
         fail(f"the model failed ({type(e).__name__}: {e}): agree_err_pct can't be measured")
 
 
-def logic_preset():
-    """The preset the logic sets itself: the ring at v25, v50 and v75 in every band (benches/ring_table.py,
-    the model bench's deck, at the closed runs' largest step TMAX: the logic counts the ring that they hold),
-    the pump and filter at the reset code 8, and kagero_logic closed around the
-    sampled loop on those tables from a reset to its PRESET state (tests/logic/run_model_cases.py --preset):
-    the band of its search, the code of its trim law and the tap, from its own count windows. The detector's
-    reset pulse is not measured before the closed runs; it is NaN in these tables, where the pump stays off."""
+def logic_presets():
+    """The presets the logic sets itself, from the ring that it counts and the pump and filter at the reset
+    code 8: kagero_logic closed around the sampled loop on those tables from a reset to its PRESET state,
+    from STARTS ring phases (tests/logic/run_model_cases.py --preset --starts), gives the band of its search,
+    the code of its trim law and the tap, from its own count windows. The ring: v25, v50 and v75 in every
+    band by the model bench's deck (benches/ring_table.py) at TMAX, for the search; in each band where a
+    start ends, those three points again from runs of kagero_osc alone from its own operating point at
+    TABLE_TMAX (ring_run), and the starts rerun, until every start ends in such a band. (The deck's short
+    settle after each vctrl step read v75 0.34 % low at sf_cold in band 2 against a settled run, both at
+    10 ps: 944.76 against 947.95 MHz, scratch, 2026-12-23 07:55 UTC; v25 and v50 agreed within 0.02 %.)
+    Returns the distinct presets in the order the starts first set them, each with the starts that set it,
+    and the ladder's v25, v75. The detector's reset pulse is not measured before the closed runs; it is NaN
+    in these tables, where the pump stays off."""
     head = f"""kagero-clk loop: ring f(band, vctrl) at v25, v50, v75
 .include {HEADER}
 .include {NETLIST}
@@ -628,20 +643,42 @@ Vdd vdd 0 {{vdd}}
         band_v, f = ring_table.measure(log, RING_J, VDD)
     except ValueError as e:
         fail(str(e))
+    f = {b: list(f[b]) for b in range(16)}
     pump = pump_filter(8, 0.3 * VDD, 0.7 * VDD, 0.5 * VDD, name="pump8")
     path = os.path.join(DIR, "preset_tables.json")
-    write_tables(path, band_v, {b: f[b] for b in range(16)}, 8, pump, float("nan"), 0.5 * VDD,
-                 "the ring at v25, v50, v75 in every band, the pump at code 8, for the logic's preset run")
-    out_dir = os.path.join(DIR, "preset")
-    cmd = ["python3", "tests/logic/run_model_cases.py", "--tables", path, "--preset", "--out", out_dir]
-    r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    with open(os.path.join(DIR, "preset.log"), "w") as fo:
-        fo.write(r.stdout)
-    m = re.search(r"^preset band=(\d+) code=(\d+) tap=(\d+) c25=(\d+) c50=(\d+) c75=(\d+)", r.stdout, re.M)
-    if r.returncode != 0 or not m:
-        fail(f"the logic's preset run failed (exit {r.returncode}; see {os.path.join(DIR, 'preset.log')})")
-    band, code, tap, c25, c50, c75 = (int(x) for x in m.groups())
-    return dict(band=band, icp=code, tap=tap, c25=c25, c50=c50, c75=c75, v25=pump["v25"], v75=pump["v75"])
+    settled = set()
+    for attempt in range(4):
+        write_tables(path, band_v, f, 8, pump, float("nan"), 0.5 * VDD,
+                     "the ring at v25, v50, v75 in every band (settled runs at %s ps in band %s), the pump at "
+                     "code 8, for the logic's preset runs"
+                     % (f"{TABLE_TMAX * 1e12:g}", ", ".join(map(str, sorted(settled))) or "none"))
+        out_dir = os.path.join(DIR, f"preset_{attempt}")
+        cmd = ["python3", "tests/logic/run_model_cases.py", "--tables", path, "--preset", "--starts",
+               str(STARTS), "--out", out_dir]
+        r = subprocess.run(cmd, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        log_path = os.path.join(DIR, f"preset_{attempt}.log")
+        with open(log_path, "w") as fo:
+            fo.write(r.stdout)
+        rows = re.findall(r"^preset start=(\d+) phase=\S+ band=(\d+) code=(\d+) tap=(\d+) c25=(\d+) "
+                          r"c50=(\d+) c75=(\d+)", r.stdout, re.M)
+        if r.returncode != 0 or len(rows) != STARTS:
+            fail(f"the logic's preset runs failed (exit {r.returncode}, {len(rows)} of {STARTS} starts; see "
+                 f"{log_path})")
+        bands = {int(row[1]) for row in rows}
+        if bands <= settled:
+            break
+        for b in sorted(bands - settled):
+            f[b] = [ring_run(v, b, f"table_{b}_j{j}", TABLE_TMAX)["f"] for v, j in zip(band_v, RING_J)]
+            settled.add(b)
+    else:
+        fail(f"the logic's preset runs still ended in a band without settled runs after 4 passes (see {log_path})")
+    presets = {}
+    for row in rows:
+        k, band, code, tap, c25, c50, c75 = (int(x) for x in row)
+        p = presets.setdefault((band, code, tap), dict(band=band, icp=code, tap=tap, c25=c25, c50=c50, c75=c75,
+                                                        starts=[]))
+        p["starts"].append(k)
+    return list(presets.values()), pump["v25"], pump["v75"]
 
 
 def close_at(t_open_end):
@@ -659,14 +696,14 @@ def close_at(t_open_end):
     return at
 
 
-def closed_run(key, pre, v_tap, n_open, t_fb, d_ref):
+def closed_run(key, pre, v_tap, n_open, t_fb, d_ref, tag):
     """The closed run of one sign from the preset state: vctrl and C1's plate at the tap's voltage, the
     logic's band and code, the pump on from the closing write. Its phase error per reference edge, vctrl,
     settle time, late phase error, output frequency and supply power."""
     sign = SIGNS[key]
     wr = writes({"open", "close"}, pre["band"], pre["icp"])
     t_close = t_fb - sign * PE0
-    p = deck(f"loop_{key}", CLOSED, v_tap, ref_edges(n_open, t_fb, sign, d_ref),
+    p = deck(f"loop_{key}_{tag}", CLOSED, v_tap, ref_edges(n_open, t_fb, sign, d_ref),
              write_times(n_open, t_fb, sign, d_ref), wr, T_STOP,
              ["v(ref_clk)", "v(fb_clk)", "v(clk_out)", "v(xtop.vctrl)", "v(xtop.up)", "v(xtop.dn)", "i(vdd)"])
     d = run_tran(p)
@@ -699,6 +736,35 @@ def closed_run(key, pre, v_tap, n_open, t_fb, d_ref):
                 v_run=d["v(xtop.vctrl)"][t >= t_close - 1e-9])
 
 
+def from_preset(pre, v25, v75, tag):
+    """The transistor loop from one preset: the tap's voltage on the corner's ladder, v25 + j (v75 - v25)/32,
+    and the ring there (kagero_osc alone: with the pump in, its code write drives a settling current into
+    vctrl through R while C1 stays: doc/notes/004, 200); the open run to the closing edge; a closed run of
+    each sign."""
+    band, icp = pre["band"], pre["icp"]
+    v_tap = v25 + pre["tap"] * (v75 - v25) / 32
+    p_tap = ring_run(v_tap, band, f"{band}_{tag}")
+
+    # LOOP-CLOSING EDGE
+    # the feedback edges of an open run from the tap of the whole kagero_top with the closed runs' band and
+    # code, which the closed runs repeat up to their closing edges (doc/notes/008); its reference edges give
+    # the driver's delay, by which the closing source edges come early. It ends at the closing feedback edge,
+    # where the closed runs take over (doc/notes/305).
+    n_open = len(writes({"open"}, band, icp))
+    fb_close = close_at(ref_edges(n_open)[-1])
+    pk = prerun(v_tap, band, icp, tag, T_EDGE, fb_close)
+    t_fb = fb_close(pk["fb"])
+    if t_fb is None:
+        fail(f"too few feedback edges after the open writes in the run at tap {pre['tap']}")
+    d_ref, ref_rise = ref_driver(pk)
+
+    # CLOSED LOOP, EACH SIGN
+    runs = {key: closed_run(key, pre, v_tap, n_open, t_fb, d_ref, tag) for key in SIGNS}
+    return dict(pre, tag=tag, v_tap=v_tap, ring=(p_tap["v"], p_tap["f"]), f_tap=p_tap["f"], v_dev=pk["v_dev"],
+                d_ref=d_ref, ref_rise=ref_rise, runs=runs,
+                settle=max(r["settle"] for r in runs.values()), late=max(r["late"] for r in runs.values()))
+
+
 def main():
     for var, val in (("SIGNOFF_DIR", DIR), ("SIGNOFF_HEADER", HEADER), ("SIGNOFF_NETLIST", NETLIST)):
         if not val:
@@ -709,103 +775,107 @@ def main():
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n")
 
     # PRESET
-    # the logic's band, code and tap; the tap's voltage on the corner's ladder, v25 + j (v75 - v25)/32,
-    # and the ring there (kagero_osc alone: with the pump in, its code write drives a settling current into
-    # vctrl through R while C1 stays: doc/notes/004, 200)
-    pre = logic_preset()
-    band, icp = pre["band"], pre["icp"]
-    v_tap = pre["v25"] + pre["tap"] * (pre["v75"] - pre["v25"]) / 32
-    p_tap = ring_run(v_tap, band, f"{band}_tap")
-    ring = [(p_tap["v"], p_tap["f"])]
+    # every preset that the logic sets from the STARTS ring phases, and the transistor loop from each
+    presets, v25, v75 = logic_presets()
+    taps = [p["tap"] for p in presets]
+    res = []
+    for p in presets:
+        tag = f"t{p['tap']}" if taps.count(p["tap"]) == 1 else f"b{p['band']}c{p['icp']}t{p['tap']}"
+        res.append(from_preset(p, v25, v75, tag))
 
-    # LOOP-CLOSING EDGE
-    # the feedback edges of an open run from the tap of the whole kagero_top with the closed runs' band and
-    # code, which the closed runs repeat up to their closing edges (doc/notes/008); its reference edges give
-    # the driver's delay, by which the closing source edges come early. It ends at the closing feedback edge,
-    # where the closed runs take over (doc/notes/305).
-    n_open = len(writes({"open"}, band, icp))
-    fb_close = close_at(ref_edges(n_open)[-1])
-    pk = prerun(v_tap, band, icp, "tap", T_EDGE, fb_close)
-    t_fb = fb_close(pk["fb"])
-    if t_fb is None:
-        fail("too few feedback edges after the open writes in the run at the tap")
-    d_ref, ref_rise = ref_driver(pk)
-
-    # CLOSED LOOP, EACH SIGN
-    runs = {key: closed_run(key, pre, v_tap, n_open, t_fb, d_ref) for key in SIGNS}
-    lead = runs["lead"]
-
-    print(f"band = {band}")
-    print(f"icp_code = {icp}")
-    print(f"tap = {pre['tap']}")
-    print(f"c25 = {pre['c25']}")
-    print(f"c50 = {pre['c50']}")
-    print(f"c75 = {pre['c75']}")
-    print(f"v_tap_v = {v_tap:.5f}")
-    print(f"f_tap_mhz = {p_tap['f'] / 1e6:.3f}")
-    print(f"f_tap_err_pct = {100 * (p_tap['f'] / F_TARGET - 1):.3f}")
-    # vctrl's largest move in the open run at the tap, pump off: the code write's kick (doc/notes/004)
-    print(f"open_vctrl_dev_mv = {pk['v_dev'] * 1e3:.1f}")
-    print(f"ref_delay_ps = {d_ref * 1e12:.1f}")
-    print(f"ref_rise_ps = {ref_rise * 1e12:.1f}")
-    for key, r in runs.items():
-        print(f"pe0_{key}_ps = {r['pe'][0] * 1e12:.1f}")
-        print(f"settle_{key}_ns = {r['settle'] * 1e9:.1f}")
-        print(f"pe_late_{key}_ps = {r['late'] * 1e12:.1f}")
-    print(f"settle_ns = {max(r['settle'] for r in runs.values()) * 1e9:.1f}")
-    print(f"pe_late_ps = {max(r['late'] for r in runs.values()) * 1e12:.1f}")
+    # per preset: the band, code and tap, the starts that set it, and its two closed runs
+    print(f"starts = {STARTS}")
+    print(f"presets = {len(res)}")
+    for r in res:
+        t = r["tag"]
+        print(f"band_{t} = {r['band']}")
+        print(f"icp_code_{t} = {r['icp']}")
+        print(f"tap_{t} = {r['tap']}")
+        print(f"starts_{t} = {len(r['starts'])}")
+        print(f"c25_{t} = {r['c25']}")
+        print(f"c50_{t} = {r['c50']}")
+        print(f"c75_{t} = {r['c75']}")
+        print(f"v_tap_v_{t} = {r['v_tap']:.5f}")
+        print(f"f_tap_mhz_{t} = {r['f_tap'] / 1e6:.3f}")
+        print(f"f_tap_err_pct_{t} = {100 * (r['f_tap'] / F_TARGET - 1):.3f}")
+        # vctrl's largest move in the open run at the tap, pump off: the code write's kick (doc/notes/004)
+        print(f"open_vctrl_dev_mv_{t} = {r['v_dev'] * 1e3:.1f}")
+        print(f"ref_delay_ps_{t} = {r['d_ref'] * 1e12:.1f}")
+        print(f"ref_rise_ps_{t} = {r['ref_rise'] * 1e12:.1f}")
+        for key, x in r["runs"].items():
+            print(f"pe0_{key}_{t}_ps = {x['pe'][0] * 1e12:.1f}")
+            print(f"settle_{key}_{t}_ns = {x['settle'] * 1e9:.1f}")
+            print(f"pe_late_{key}_{t}_ps = {x['late'] * 1e12:.1f}")
+    # the worse counting: the preset with the largest late phase error, and the latest settle of any run
+    worst = max(res, key=lambda r: r["late"])
+    lead = worst["runs"]["lead"]
+    print(f"tap = {worst['tap']}")
+    print(f"settle_ns = {max(r['settle'] for r in res) * 1e9:.1f}")
+    print(f"pe_late_ps = {worst['late'] * 1e12:.1f}")
     print(f"f_out_mhz = {lead['f_out'] / 1e6:.3f}")
     print(f"power_mw = {lead['i_mean'] * VDD * 1e3:.3f}")
     sys.stdout.flush()
 
     # MODEL TABLES
-    # the ring in the band at the tap, at the lead run's locked vctrl and 20 mV beyond the range both closed
-    # runs visit (kagero_osc), the pump and filter at the code by their own deck
-    v_all = np.concatenate([r["v_run"] for r in runs.values()])
-    v_lo = max(v_all.min() - 0.02, 0.2 * VDD)
-    v_hi = min(v_all.max() + 0.02, 0.8 * VDD)
-    v_lock = float(lead["vct"][-1])
-    for tag, v in (("lo", v_lo), ("lock", v_lock), ("hi", v_hi)):
-        p = ring_run(v, band, f"{band}_{tag}")
-        ring.append((p["v"], p["f"]))
-    pump = pump_filter(icp, v_lo, v_hi, v_lock)
-    band_v, f = [], []
-    for v, fv in sorted(ring):
-        if band_v and v - band_v[-1] < 1e-3:
-            continue
-        band_v.append(v)
-        f.append(fv)
-    tab_path = os.path.join(DIR, "tables.json")
-    write_tables(tab_path, band_v, {band: f}, icp, pump, lead["t_rst"], v_lock, f"band {band}, code {icp} only")
-    tab = model()[1].load(tab_path)
-    ic = int(np.argmin(abs(pump["cp_v"] - v_lock)))
-    print(f"kvco_mhz_per_v = {float(tab.kvco(band, v_tap)) / 1e6:.2f}")
-    print(f"icp_up_ua = {pump['icp_up'][ic] * 1e6:.3f}")
-    print(f"icp_dn_ua = {pump['icp_dn'][ic] * 1e6:.3f}")
-    print(f"leak_na = {pump['leak'] * 1e9:.4f}")
-    print(f"leak_on_na = {float(np.interp(v_lock, pump['cp_v'], pump['leak_on'])) * 1e9:.4f}")
-    print(f"r_kohm = {pump['R'] / 1e3:.3f}")
-    print(f"c1_pf = {pump['C1'] * 1e12:.3f}")
-    print(f"c2_pf = {pump['C2'] * 1e12:.3f}")
-    print(f"t_rst_ps = {lead['t_rst'] * 1e12:.1f}")
-
-    # MODEL AGAINST TRANSISTORS
-    #   agree_err_pct = 100 max_k |pe_model(k) - pe(k)| / 2 ns, the worse sign, from the preset state
-    #   vctrl = vcz = v_tap and the transistor run's own phase error at its first comparison
+    # a table for each band and code the presets hold: the ring in the band at each tap, at the lead run's
+    # locked vctrl and 20 mV beyond the range the closed runs visit (kagero_osc), the pump and filter at the
+    # code by their own deck
     agree = {}
-    for key, r in runs.items():
-        pe = r["pe"]
-        pem = model_pe(tab, band, icp, v_tap, float(pe[0]), len(pe))
-        n = min(len(pem), len(pe))
-        if n < 30 or not np.all(np.isfinite(pem[:n])):
-            fail(f"the model gave {np.sum(np.isfinite(pem[:n]))} phase errors of {len(pe)} cycles ({key})")
-        col = np.full(len(pe), np.nan)
-        col[:n] = pem[:n]
-        np.savetxt(os.path.join(DIR, f"loop_pe_{key}.csv"), np.column_stack([r["tr"], pe, r["vct"], col]),
-                   delimiter=",", header="t_ref_s,pe_s,vctrl_v,pe_model_s", comments="")
-        agree[key] = 100 * np.max(np.abs(pem[:n] - pe[:n])) / PE0
-        print(f"agree_{key}_pct = {agree[key]:.2f}")
+    for band, icp in dict.fromkeys((r["band"], r["icp"]) for r in res):
+        group = [r for r in res if (r["band"], r["icp"]) == (band, icp)]
+        first = group[0]["runs"]["lead"]
+        gt = f"b{band}c{icp}"
+        v_all = np.concatenate([x["v_run"] for r in group for x in r["runs"].values()])
+        v_lo = max(v_all.min() - 0.02, 0.2 * VDD)
+        v_hi = min(v_all.max() + 0.02, 0.8 * VDD)
+        v_lock = float(first["vct"][-1])
+        ring = [r["ring"] for r in group]
+        for tag, v in (("lo", v_lo), ("lock", v_lock), ("hi", v_hi)):
+            p = ring_run(v, band, f"{band}_{tag}_{gt}")
+            ring.append((p["v"], p["f"]))
+        pump = pump_filter(icp, v_lo, v_hi, v_lock, name=f"pump_{gt}")
+        band_v, f = [], []
+        for v, fv in sorted(ring):
+            if band_v and v - band_v[-1] < 1e-3:
+                continue
+            band_v.append(v)
+            f.append(fv)
+        tab_path = os.path.join(DIR, f"tables_{gt}.json")
+        write_tables(tab_path, band_v, {band: f}, icp, pump, first["t_rst"], v_lock, f"band {band}, code {icp} only")
+        tab = model()[1].load(tab_path)
+        if worst in group:
+            ic = int(np.argmin(abs(pump["cp_v"] - v_lock)))
+            print(f"kvco_mhz_per_v = {float(tab.kvco(band, worst['v_tap'])) / 1e6:.2f}")
+            print(f"icp_up_ua = {pump['icp_up'][ic] * 1e6:.3f}")
+            print(f"icp_dn_ua = {pump['icp_dn'][ic] * 1e6:.3f}")
+            print(f"leak_na = {pump['leak'] * 1e9:.4f}")
+            print(f"leak_on_na = {float(np.interp(v_lock, pump['cp_v'], pump['leak_on'])) * 1e9:.4f}")
+            print(f"r_kohm = {pump['R'] / 1e3:.3f}")
+            print(f"c1_pf = {pump['C1'] * 1e12:.3f}")
+            print(f"c2_pf = {pump['C2'] * 1e12:.3f}")
+            print(f"t_rst_ps = {lead['t_rst'] * 1e12:.1f}")
+
+        # MODEL AGAINST TRANSISTORS
+        #   agree_err_pct = 100 max_k |pe_model(k) - pe(k)| / 2 ns, the worse run, from the preset state
+        #   vctrl = vcz = v_tap and the transistor run's own phase error at its first comparison
+        for r in group:
+            for key, x in r["runs"].items():
+                pe = x["pe"]
+                pem = model_pe(tab, band, icp, r["v_tap"], float(pe[0]), len(pe))
+                n = min(len(pem), len(pe))
+                if n < 30 or not np.all(np.isfinite(pem[:n])):
+                    fail(f"the model gave {np.sum(np.isfinite(pem[:n]))} phase errors of {len(pe)} cycles "
+                         f"({key}, {r['tag']})")
+                col = np.full(len(pe), np.nan)
+                col[:n] = pem[:n]
+                # loop_pe_KEY.csv: the worst preset's runs (the lock plot's)
+                for name in [f"loop_pe_{key}_{r['tag']}.csv"] + ([f"loop_pe_{key}.csv"] if r is worst else []):
+                    np.savetxt(os.path.join(DIR, name), np.column_stack([x["tr"], pe, x["vct"], col]),
+                               delimiter=",", header="t_ref_s,pe_s,vctrl_v,pe_model_s", comments="")
+                agree[(key, r["tag"])] = 100 * np.max(np.abs(pem[:n] - pe[:n])) / PE0
+                print(f"agree_{key}_{r['tag']}_pct = {agree[(key, r['tag'])]:.2f}")
     print(f"agree_err_pct = {max(agree.values()):.2f}")
+
 
 if __name__ == "__main__":
     main()

@@ -30,9 +30,12 @@ class SampledLoop:
     """The loop around the logic's outputs, one reference period a call (Tref = 20 ns). State: vctrl (on
     C2), vcz (C1's plate), the divider's count of ring cycles since its last rising edge, the detector's up
     and dn. The pump current is constant between events (reference edge, feedback edges, the detector's
-    reset), and the filter moves exactly between them."""
+    reset), and the filter moves exactly between them.
+    ring_phase: None, the dividers start half a ring cycle before fb's rise at each hold's release; or the
+    ring's phase in cycles when its bias comes up, the ring then counted through every hold, so that fb
+    rises at the ring's first rising edge after the release: 0-1 ring cycles on, as the ring has run."""
 
-    def __init__(self, tab, seed=0, f_scale=1.0, Tref=TREF):
+    def __init__(self, tab, seed=0, f_scale=1.0, Tref=TREF, ring_phase=None):
         self.tab = tab
         self.Tref = Tref
         self.f_scale = f_scale
@@ -43,6 +46,7 @@ class SampledLoop:
         self.vctrl = 0.0
         self.vcz = 0.0
         self.count = float(self.rng.uniform(0.0, 8.0))      # ring cycles since fb's last rise
+        self.ring_phase = ring_phase                        # ring cycles run since its bias came up
         self.N_cur = None                                   # ratio latched at the divider's load
         self.fb_high = False
         self.up_on = None                                   # time up rose (s, from this period's ref edge)
@@ -123,6 +127,8 @@ class SampledLoop:
         self._begin(ctl)
         h = t1 - t0
         self._t0 = t0
+        if ring_on and hold and self.ring_phase is not None:
+            self.ring_phase += self._phase(band, h)
         if ring_on and not hold:
             N = self.N_cur
             # next divider threshold: the fall (if high and not yet fallen) or the next rise
@@ -140,8 +146,12 @@ class SampledLoop:
                     s = min(max(s, 0.0), h)
                 self._move(s)
                 self.count = target if kind == "fall" else 0.0
+                if self.ring_phase is not None:
+                    self.ring_phase += need
                 return t0 + s, kind
             self.count += dphi
+            if self.ring_phase is not None:
+                self.ring_phase += dphi
         self._move(h)
         return t1, None
 
@@ -212,6 +222,9 @@ class SampledLoop:
                 self.up_on = self.dn_on = self.t_reset = None
                 if self._mode == "pump" and ctl["cp_en"]:
                     self.vctrl += tab.q_rst / self.C2           # the reset's injection onto C2
+        if hold and bias and self.ring_phase is not None:
+            # at the release, the next period's start: fb rises at the ring's next rising edge
+            self.count = N - 1.0 + self.ring_phase % 1.0
         # a lone pulse still on at the period's end
         for on in (self.up_on, self.dn_on):
             if on is not None and self.t_reset is None and T - on > tab.t_wide:

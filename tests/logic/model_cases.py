@@ -25,21 +25,29 @@ async def cold_starts(dut):
 
 @cocotb.test()
 async def preset(dut):
-    """A cold start at N = 16 on the table, run to the sequencer's PRESET: the band, pump code and tap that
-    it sets there, from the counts of its own search and trim windows (the pump stays off throughout)."""
+    """Cold starts at N = 16 on the table, each run to the sequencer's PRESET: the band, pump code and tap
+    that it sets there, from the counts of its own search and trim windows (the pump stays off throughout).
+    MODEL_STARTS starts, the ring's phase when its bias comes up k / MODEL_STARTS of a cycle (k = 0, 1, ...),
+    counted through every divider hold (model.sampled's ring_phase): a count window's edges, and so a count,
+    follow the ring's phase at the window's release."""
     from model.tables import load
     from rig import STATES, enable, new_loop
     tab = load(os.environ["MODEL_TABLES"])
-    rig = Rig(dut)
-    k_en = await enable(rig, new_loop(tab), 16)
-    while rig.state() != STATES.index("PRESET"):
-        if rig.ctl["cp_en"] or rig.state() == STATES.index("FAIL") or rig.k - k_en > 1500:
-            raise RuntimeError("no PRESET within 1500 cycles with the pump off (state %s, cp_en %d)"
-                               % (STATES[rig.state()], rig.ctl["cp_en"]))
-        await rig.step()
-    seq = rig.dut.dut.u_seq
-    out = dict(band=rig.ctl["band"], icp=rig.ctl["icp"], tap=rig.ctl["vsel"], c25=int(seq.c25.value),
-               c50=int(seq.c50.value), c75=int(seq.c75.value), preset_us=(rig.k - k_en) * 0.02)
+    n_starts = int(os.environ.get("MODEL_STARTS", "1"))
+    out = []
+    for k in range(n_starts):
+        phase = k / n_starts
+        rig = Rig(dut)
+        k_en = await enable(rig, new_loop(tab, ring_phase=phase), 16)
+        while rig.state() != STATES.index("PRESET"):
+            if rig.ctl["cp_en"] or rig.state() == STATES.index("FAIL") or rig.k - k_en > 1500:
+                raise RuntimeError("no PRESET within 1500 cycles with the pump off (start %d: state %s, cp_en %d)"
+                                   % (k, STATES[rig.state()], rig.ctl["cp_en"]))
+            await rig.step()
+        seq = rig.dut.dut.u_seq
+        out.append(dict(start=k, phase=phase, band=rig.ctl["band"], icp=rig.ctl["icp"], tap=rig.ctl["vsel"],
+                        c25=int(seq.c25.value), c50=int(seq.c50.value), c75=int(seq.c75.value),
+                        preset_us=(rig.k - k_en) * 0.02))
     with open(os.path.join(os.environ["MODEL_OUT"], "preset.json"), "w") as fh:
         json.dump(out, fh, indent=1)
 

@@ -1,6 +1,7 @@
 """The RTL closed around the sampled loop for the model and loop benches: cold start at N = 8..16 on a
-table, relock after standby and an in-band ratio change (--relock), the preset of a cold start at N = 16
-(--preset), or the RTL's trim law on given rows (--trim-law CASES.csv: N, c25, c50, c75, ct a row)."""
+table, relock after standby and an in-band ratio change (--relock), the preset of cold starts at N = 16
+from one or more ring phases (--preset, --starts), or the RTL's trim law on given rows (--trim-law
+CASES.csv: N, c25, c50, c75, ct a row)."""
 import argparse
 import glob
 import json
@@ -24,7 +25,9 @@ def main():
     ap.add_argument("--out", required=True, help="folder for the run")
     ap.add_argument("--trim-law", dest="trim_law", help="CSV of N, c25, c50, c75, ct rows")
     ap.add_argument("--relock", action="store_true", help="relock runs at N = 16 instead of the cold starts")
-    ap.add_argument("--preset", action="store_true", help="a cold start at N = 16 to its PRESET state")
+    ap.add_argument("--preset", action="store_true", help="cold starts at N = 16 to their PRESET state")
+    ap.add_argument("--starts", type=int, default=1,
+                    help="--preset: starts, the ring's phase at its bias start k / STARTS of a cycle")
     a = ap.parse_args()
     if not os.path.exists(SIM):
         fail("%s is missing: run 'make logic-sim' first" % SIM)
@@ -44,6 +47,7 @@ def main():
     else:
         env["MODEL_TABLES"] = os.path.abspath(a.tables)
         case = "relocks" if a.relock else "preset" if a.preset else "cold_starts"
+        env["MODEL_STARTS"] = str(a.starts)
     for p in (ROOT, HERE) + tuple(filter(None, [os.environ.get("LOGIC_MODEL_DIR")])):
         if p not in sys.path:
             sys.path.insert(0, p)
@@ -75,8 +79,10 @@ def main():
                   % (r["n"], r["c25"], r["c50"], r["c75"], r["ct"], r["code"], r["tap"]))
         return
     if a.preset:
-        print("preset band=%d code=%d tap=%d c25=%d c50=%d c75=%d preset_us=%.2f"
-              % (rows["band"], rows["icp"], rows["tap"], rows["c25"], rows["c50"], rows["c75"], rows["preset_us"]))
+        for r in rows:
+            print("preset start=%d phase=%.4f band=%d code=%d tap=%d c25=%d c50=%d c75=%d preset_us=%.2f"
+                  % (r["start"], r["phase"], r["band"], r["icp"], r["tap"], r["c25"], r["c50"], r["c75"],
+                     r["preset_us"]))
         return
     if a.relock:
         for r in rows:
