@@ -1,10 +1,12 @@
 kagero-clk review table
 =======================
 
-One row for each finding of the design review (R1-R19, R25-R27) and each case (C1-C4): the failing case, its
+One row for each finding of the design review (R1-R19, R25-R27) and each case (C1-C5): the failing case, its
 severity, the fix (or the reason for none), the test or run that covers it, and its result as far as a
 run shows it today. Runs named in the table:
 
+- **CI 08:39**: ``.ci/run`` on a clean clone of 31b6480, 2026-12-23, started 08:39 UTC: the loop bench
+  closed from every preset that the logic sets (row C5).
 - **CI 08:22**: ``.ci/run`` on a clean clone, 2026-12-21, started 08:22 UTC, as CI 04:04 below, on the
   three-point trim law (doc/notes/262), the count windows that start from a divider release
   (doc/notes/263) and the faster benches. Rows whose result it changed name it.
@@ -357,12 +359,18 @@ nuisance with no row at stake.
      - high: lock row.
      - Tap law by halves; 33 taps.
      - Loop bench, both signs.
-     - ff_cold 271 ps, missed; others met (notes 350, 351).
+     - CI 08:39: met at tt, ss_hot, fs_cold; missed at ff_cold, sf_cold (C5; notes 350, 351).
    * - C4
      - 12.5 MHz reference, N = 8, ff_cold: watchdog gaps void every trim window; TRIM forever.
      - low: reference outside 50 MHz.
      - A fourth voided try in a row is a miss.
      - Logic case slow_ref_unreachable.
      - Before: TRIM at 393.7 µs. After: FAIL at 94.8 µs.
+   * - C5
+     - The loop bench closed from one preset; ff_cold's logic sets tap 8 or 9.
+     - high: lock row.
+     - Bench: 12 ring phases, settled table, every preset.
+     - Loop bench.
+     - CI 08:39: ff_cold 489.4 ps (tap 8), sf_cold 374.6: missed (note 355).
 
 Open items, each with its reason, are in ``signoff/pending``.

@@ -12,10 +12,8 @@ preset, the lock detector and the standby sequence.
 
 Runs named on this page:
 
-- **CI 01:43**: `.ci/run` on a clean clone of 2043847, 2026-12-23, 01:43-02:13 UTC, 8-core 2.6 GHz Xeon;
-  the results table under Figures comes from it (its verdict SIGNOFF FAIL only for two pending rows with
-  nothing left to fail: bandwidth_low_ss_cold and bandwidth_high_ss_cold, met; CI 02:50, `.ci/run` on a
-  clean clone of cda2cea without those rows, gave SIGNOFF OPEN and all 218 values equal).
+- **CI 08:39**: `.ci/run` on a clean clone of 31b6480, 2026-12-23, 08:39-09:30 UTC, 8-core 2.6 GHz Xeon,
+  SIGNOFF OPEN; the results table under Figures and the transistor loop's figures come from it.
 - **CI 22:29**: `.ci/run` on a clean clone of 9147906, 2026-12-21, started 22:29 UTC: the tree with the
   17-tap preset and the loop bench from V800.
 - **CI 08:22**: `.ci/run` on a clean clone, 2026-12-21, started 08:22 UTC: `make test`, that is the
@@ -436,66 +434,69 @@ corner is under Figures.
 ## Figures
 
 Every row of the specification, worst case over the corners (and mismatch samples) it runs at, all from CI
-01:43. Sources as defined at the top: schematic, model, RTL with the model; no figure is from an extracted
-netlist. lock misses at ff_cold, and the four rows at the crossings and under mismatch at ss_hot miss; they,
+08:39. Sources as defined at the top: schematic, model, RTL with the model; no figure is from an extracted
+netlist. lock misses at ff_cold and sf_cold, and the four rows at the crossings and under mismatch at ss_hot miss; they,
 the logic's flow rows and the power goal stand in signoff/pending with their figures and reasons. Figures
 in the block sections above name the run that made them (most CI 08:22, the tree before the benches were
 made cheaper and before the 33-tap preset: doc/notes/295, 297, 351).
 
 | row | figure | limit | corners | worst (where; range) | source | run |
 |---|---|---|---|---|---|---|
-| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 01:43 |
-| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 01:43 |
-| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 01:43 |
-| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 01:43 |
-| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 01:43 |
-| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 01:43 |
-| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 01:43 |
-| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 01:43 |
-| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15075 (sf_cold; 0.093693-0.15075) | schematic | CI 01:43 |
-| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | CI 01:43 |
-| lock | loop.pe_late_ps | ≤ 250 ps | all | **273.2, missed** (ff_cold; 149.7-273.2: met at tt, ss_hot, sf_cold, fs_cold): pending, no tap of the 33 holds the ring at ff_cold (doc/notes/351) | schematic | CI 01:43 |
-| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 01:43 |
-| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.847 (sample 1; 21.738-90.847) | schematic | CI 01:43 |
-| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.211-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 01:43 |
-| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.9, missed**: pending (R22) | schematic | CI 01:43 |
-| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 01:43 |
-| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3158 (sf_cold; 0-2.3158; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 01:43 |
-| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 01:43 |
-| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.26 (ff_cold; 3.032-3.26) | model | CI 01:43 |
-| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | 1.754 / 3.166 (the tap tree's wider switches: doc/notes/354) | model | CI 01:43 |
-| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.929-1.581) | model | CI 01:43 |
-| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.28 (fs_cold; 10.02-10.28) | RTL with the model | CI 01:43 |
-| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 01:43 |
-| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 01:43 |
-| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 01:43 |
-| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 01:43 |
-| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 01:43 |
-| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 01:43 |
-| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.347-8.265) | estimate: ISF and .noise of the schematic into the model | CI 01:43 |
-| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | CI 01:43 |
+| range_low | vco.f_low_mhz | ≤ 400 MHz | all | 305.05 (ff_cold; 178.61-305.05) | schematic; extracted once drawn | CI 08:39 |
+| range_high | vco.f_high_mhz | ≥ 800 MHz | all | 1039.3 (ss_hot; 1039.3-1781.9) | schematic | CI 08:39 |
+| band_overlap | vco.overlap_min_pct | ≥ 10 % | all | 61.239 (ss_hot; 61.239-75.622) | schematic | CI 08:39 |
+| range_mid_low | vco.mid_low_mhz | ≤ 400 MHz | all | 331.89 (ff_cold; 195.99-331.89) | schematic | CI 08:39 |
+| range_mid_high | vco.mid_high_mhz | ≥ 800 MHz | all | 912.48 (ss_hot; 912.48-1435.6) | schematic | CI 08:39 |
+| mid_overlap | vco.mid_overlap_min_pct | ≥ 3 % | all | 25.233 (ss_hot; 25.233-56.619) | schematic | CI 08:39 |
+| band_step | vco.band_step_min_pct | ≥ 1 % | all | 4.4422 (ff_cold; 4.4422-5.0644) | schematic | CI 08:39 |
+| divider | divider.div_errors | 0 | all | 0 (every corner) | schematic | CI 08:39 |
+| preset_settle | preset.freq_err_pct | ≤ 1 % | all | 0.15075 (sf_cold; 0.093693-0.15075) | schematic | CI 08:39 |
+| lock_typ | loop.settle_ns | ≤ 800 ns | tt | 603.2 (feedback leading, the worse sign; 239.2 with the reference leading) | schematic | CI 08:39 |
+| lock | loop.pe_late_ps | ≤ 250 ps | all | **489.4, missed** (ff_cold, tap 8; 149.7-489.4: met at tt, ss_hot, fs_cold; missed at sf_cold, 374.6 from tap 18): pending (doc/notes/355) | schematic | CI 08:39 |
+| static_phase_error | pfdcp.spe_max_ps | ≤ 100 ps | all | 59.73 (ss_hot; 24.651-59.73) | schematic | CI 08:39 |
+| static_phase_error_mm | pfdcp.spe_max_ps | ≤ 100 ps | tt, 30 samples | 90.847 (sample 1; 21.738-90.847) | schematic | CI 08:39 |
+| static_phase_error_mm_ss_hot | pfdcp.spe_max_ps | ≤ 100 ps | ss_hot, 20 samples | **150, missed** (sample 18; 35.211-150, 10 of 20 above 100): pending (R22, R29) | schematic | CI 08:39 |
+| static_phase_error_ff_hot | pfdcp.spe_max_ps | ≤ 100 ps | ff, 1.71 V, 105 °C | **134.9, missed**: pending (R22) | schematic | CI 08:39 |
+| pump_gain_sign | pfdcp.gain_sign | ≥ 1 | all | 1 (every corner) | schematic | CI 08:39 |
+| dead_zone | pfdcp.dead_zone_ps | ≤ 5 ps | all | 2.3158 (sf_cold; 0-2.3158; at sf_cold the deck's time-step error, 0-0.08 ps converged: doc/notes/326) | schematic | CI 08:39 |
+| bandwidth_low | model.bw_min_mhz | ≥ 1.7 MHz | all | 1.76 (fs_cold; 1.76-1.935) | model | CI 08:39 |
+| bandwidth_high | model.bw_max_mhz | ≤ 3.4 MHz | all | 3.26 (ff_cold; 3.032-3.26) | model | CI 08:39 |
+| bandwidth_low_ss_cold / bandwidth_high_ss_cold | model.bw_min_mhz / bw_max_mhz | ≥ 1.7 / ≤ 3.4 MHz | ss, 1.71 V, -40 °C | 1.754 / 3.166 (the tap tree's wider switches: doc/notes/354) | model | CI 08:39 |
+| peaking | model.peak_max_db | ≤ 2 dB | all | 1.581 (ff_cold; 0.929-1.581) | model | CI 08:39 |
+| cold_start | model.cold_start_max_us | ≤ 12 µs | all | 10.28 (fs_cold; 10.02-10.28) | RTL with the model | CI 08:39 |
+| search_centre | model.outside_middle_count | 0 | all | 0 (every corner) | RTL with the model | CI 08:39 |
+| duty_low | duty.duty_min_pct | ≥ 47 % | all | 50.054 (tt; 50.054-50.09) | schematic | CI 08:39 |
+| duty_high | duty.duty_max_pct | ≤ 53 % | all | 50.181 (sf_cold; 50.121-50.181) | schematic | CI 08:39 |
+| duty_low_mm | duty.duty_min_pct | ≥ 47 % | tt, 20 samples | 49.586 (sample 7; 49.586-50.633) | schematic | CI 08:39 |
+| duty_high_mm | duty.duty_max_pct | ≤ 53 % | tt, 20 samples | 50.693 (sample 3; 49.67-50.693) | schematic | CI 08:39 |
+| duty_low_ss_cold / duty_high_ss_cold | duty.duty_min_pct / duty_max_pct | ≥ 47 / ≤ 53 % | ss, 1.71 V, -40 °C | **0 / 100, missed** (no usable edges at 800 MHz): pending (R20) | schematic | CI 08:39 |
+| jitter | model.jitter_ps | ≤ 12 ps rms | all, worst counts | 8.265 (sf_cold; 6.347-8.265) | estimate: ISF and .noise of the schematic into the model | CI 08:39 |
+| power_analog | loop.power_mw | ≤ 14 mW | tt | 6.596 | schematic | CI 08:39 |
 | power_logic | flow.power_mw | ≤ 14 mW | tt | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | power_ip_mw (goal) | power_analog + power_logic | ≤ 14 mW | tt | not measured yet: power_logic has no figure | schematic and routed logic | - |
-| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.83-7.35) | model against schematic | CI 01:43 |
-| logic_tests | logic.failures | 0 | one run | 0 failures of 54 cases | RTL with the model (tt tables; ff_cold in one case) | CI 01:43 |
+| model_agreement | loop.agree_err_pct | ≤ 20 % | all | 7.35 (ss_hot; 1.85-7.35) | model against schematic | CI 08:39 |
+| logic_tests | logic.failures | 0 | one run | 0 failures of 54 cases | RTL with the model (tt tables; ff_cold in one case) | CI 08:39 |
 | logic_setup | flow.setup_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_hold | flow.hold_slack_ns | ≥ 0 ns | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
 | logic_drc | flow.drc_violations | 0 | one run | not measured yet: the logic's OpenROAD flow is not written | routed logic | - |
-| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.42 (sf_cold; 0.6-1.42) | RTL with the model | CI 01:43 |
-| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 01:43 |
+| relock (stretch) | model.relock_max_us | ≤ 2 µs | all | 1.42 (sf_cold; 0.6-1.42) | RTL with the model | CI 08:39 |
+| ref_spur (stretch) | model.spur_dbc | ≤ -35 dBc | all | -83.84 (sf_cold; -86.54 to -83.84) | model | CI 08:39 |
 | ring_area (stretch) | ring_core.area_um2 | reported | - | not measured yet: the ring core is not drawn | drawn ring core | - |
 
-The transistor loop (loop bench, N = 16, CI 01:43) starts from the logic's own preset with a 2 ns phase
-error of either sign. By corner (band, code, tap of 0..32, frequency at the tap against 800 MHz,
-pe_late_ps with the reference leading / the feedback leading, settle_ns, agree_err_pct): tt 1, 14, 6,
--0.07 %, 84.8 / 213.1, 603.2, 3.11; ss_hot 0, 15, 12, -0.08 %, 100.0 / 178.0, 487.0, 7.35; ff_cold 3, 11,
-9, -0.25 %, 66.9 / 273.2, 741.5, 1.83; sf_cold 2, 10, 19, +0.38 %, 176.4 / 60.4, 619.9, 3.47; fs_cold 1,
-11, 10, +0.13 %, 149.7 / 143.1, 502.3, 2.26. lock fails at ff_cold alone: tap 10 there runs 0.56 % fast,
-and no tap of the 33 holds the ring within the 0.2 % that ff_cold leaves. From 2 ns alone the loop is
-125-135 ps off at 0.7-0.8 µs, and each 0.1 % of frequency at the tap adds 26-39 ps there, 40-70 ps at
-ff_cold (doc/notes/350, 351). Power at tt 6.60 mW.
+The transistor loop (loop bench, N = 16, CI 08:39) starts from each preset that the logic sets itself
+from twelve starts, with a 2 ns phase error of either sign. By preset (band, code, tap of 0..32, starts
+that set it, frequency at the tap against 800 MHz at the closed runs' 25 ps step, pe_late_ps with the
+reference leading / the feedback leading, settle_ns, agree_err_pct): tt 1, 14, 6, 12 starts, -0.07 %,
+84.8 / 213.1, 603.2, 3.11; ss_hot 0, 15, 12, 12, -0.08 %, 100.0 / 178.0, 487.0, 7.35; fs_cold 1, 11, 10,
+12, +0.13 %, 149.7 / 143.1, 502.3, 2.26; sf_cold 2, 10, 18, 12, -0.68 %, 107.5 / 374.6, never within
+250 ps from the feedback-leading step, 3.26; ff_cold 3, 11, 8, 5 starts, -1.03 %, 121.0 / 489.4, never,
+1.66; ff_cold 3, 11, 9, 4, -0.25 %, 66.9 / 273.2, 741.5, 1.85; ff_cold 3, 12, 9, 3, -0.25 %, 54.9 /
+246.2, 701.5, 1.78. At ff_cold the logic sets tap 8 or tap 9 as c25 counts 240 or 239 and c50 273 or
+272, and lock fails from tap 8; lock also fails at sf_cold, from the one tap that every start sets there.
+From 2 ns alone the loop is 125-135 ps off at 0.7-0.8 µs, and each 0.1 % of frequency at the tap adds
+26-39 ps there, 40-70 ps at ff_cold (doc/notes/350, 351, 355). Power at tt 6.60 mW.
 
-The model in CI 01:43, with the 33-tap preset and the law by halves: cold_start_max_us 10.02-10.28 and
+The model in CI 08:39, with the 33-tap preset and the law by halves: cold_start_max_us 10.02-10.28 and
 relock_max_us 0.60-1.42 over the five corners (10.48-10.76 and 0.60-1.94 in CI 22:29); bandwidth after trim
 1.760-3.260 MHz there and 1.754-3.166 MHz at ss, 1.71 V, -40 °C (1.613-3.614 in CI 22:29: doc/notes/354).
 
@@ -594,25 +595,34 @@ thread a run.
   ring's common mode). 2 fF a side on rp/rn stands for div2's input.
 - **loop** (benches/loop.py, command; every block, logic by d_cosim): N = 16, 50 MHz reference, fed
   through a 100 ps ramp into two kit inverters with 20 fF on their own supply (79 ps rise, 88 ps delay at
-  tt). The preset is the logic's own: the ring at v25, v50 and v75 in every band (the model bench's ring
-  deck, at the closed runs' 25 ps step), the pump and filter at code 8, and kagero_logic closed around the
-  sampled loop on those tables from a reset to its PRESET state give the band of its search, the code of
-  its trim law and the tap of its tap law, from its own count windows. vctrl and C1's plate start at that
-  tap's voltage on the corner's ladder (.ic, as the preset buffer leaves them; its own error is
-  preset_settle's); a ring run of kagero_osc alone there (30 ns, read from 12.5 ns on) gives f_tap_mhz.
-  One open run of kagero_top from the tap with the band and code (pump off) gives the closing feedback
-  edge: the third after the open writes. Every deck has a 25 ps max step (the ring 0.1 % slow against
-  12.5 ps; at 50 ps it read 0.4-0.8 % slow, unevenly along vctrl: doc/notes/270, 351). Two closed runs (800 ns, 40
-  reference cycles): the reference leading by 2 ns at the first comparison with the pump on (the closing
-  write on that reference edge, an edge 5 ns before it ending the detector's pulse from the feedback edge
-  before), and the feedback leading by 2 ns (the closing write on an edge 5 ns before the feedback edge).
-  Prints settle_ns (time after which |phase error| stays within 250 ps) and pe_late_ps (largest |phase
-  error| from 0.7 to 0.8 µs), each the worse of the two runs, and each run's own; f_out_mhz (clk_out over
-  the last 100 ns), power_mw (supply current over the last 100 ns × VDD: every analog block, preset buffer
-  off) of the reference-leading run. Then the model's tables at the corner (ring runs at the tap, the
-  locked vctrl and the range both runs visited; pump, filter, reset pulse) and agree_err_pct = 100 max
-  |pe_model - pe| / 2 ns, the worse sign, the sampled model started from the same tap with the ring at
-  its own frequency there and the transistor run's own first phase error.
+  tt). The presets are the logic's own: kagero_logic closed around the sampled loop from a reset to its
+  PRESET state, from twelve starts (the ring's phase at its bias start k/12 of a cycle, counted through
+  every divider hold, so each count window's edges follow the ring's phase at its release), gives the
+  band of its search, the code of its trim law and the tap of its tap law from its own count windows. Its
+  tables: the pump and filter at code 8; the ring at v25, v50 and v75 in every band from the model bench's
+  ring deck at 25 ps, for the search, and in each band where a start ends the same three points from runs
+  of kagero_osc alone from their own operating point at a 10 ps step, the starts then run again (the
+  deck's short settle after each vctrl step read v75 0.34 % low at sf_cold, and 25 ps reads the ring
+  0.16 % slow against 10 ps: doc/notes/355). From each distinct band, code and tap: vctrl and C1's plate
+  start at that tap's voltage on the corner's ladder (.ic, as the preset buffer leaves them; its own error
+  is preset_settle's); a ring run of kagero_osc alone there (30 ns, read from 12.5 ns on) gives f_tap_mhz;
+  one open run of kagero_top from the tap with the band and code (pump off) gives the closing feedback
+  edge: the third after the open writes. Every deck but the table's settled runs has a 25 ps max step (the
+  ring 0.1 % slow against 12.5 ps; at 50 ps it read 0.4-0.8 % slow, unevenly along vctrl: doc/notes/270,
+  351). Two closed runs (800 ns, 40 reference cycles): the reference leading by 2 ns at the first
+  comparison with the pump on (the closing write on that reference edge, an edge 5 ns before it ending the
+  detector's pulse from the feedback edge before), and the feedback leading by 2 ns (the closing write on
+  an edge 5 ns before the feedback edge). Prints each preset's figures with the suffix _tTAP
+  (_bBANDcCODEtTAP where a tap comes with two codes): its band, code, starts, counts, f_tap_mhz, and each
+  run's settle and late phase error; then settle_ns (time from the deck's start after which |phase
+  error| stays within 250 ps) and pe_late_ps (largest |phase error| from 0.7 to 0.8 µs of the deck, the
+  loop closing 79-83 ns into it), each the worst over every preset and both signs, and tap, the tap of
+  that worst preset; f_out_mhz (clk_out over the last 100 ns), power_mw (supply current over the last
+  100 ns × VDD: every analog block, preset buffer off) of the worst preset's reference-leading run. Then
+  the model's tables for each band and code of the presets (ring runs at each tap, the locked vctrl and
+  the range the runs visited; pump, filter, reset pulse) and agree_err_pct = 100 max |pe_model - pe| /
+  2 ns, the worst run, the sampled model started from the same tap with the ring at its own frequency
+  there and the transistor run's own first phase error.
 - **model** (benches/model.py, command; every block and the RTL): tables measured at the corner: the
   ring's f(band, vctrl) for 16 bands × 9 control points with div2 and outbuf into 100 fF on rp/rn; the
   pump's up and down currents at codes 1, 2, 4, 8, 15 and five control voltages (the other codes from

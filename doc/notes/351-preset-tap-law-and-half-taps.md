@@ -27,3 +27,5 @@ Fix: the law by halves, 33 taps, and the loop bench at a 25 ps step. ff_cold sti
 9 is the nearest of the 33 to 800 MHz (tap 10 runs 0.56 % fast: a ring run at 25 ps, scratch, 01:02 UTC), so
 a finer step would need more taps and a law within 0.1 tap, which three 64-cycle counts (0.4 % a count)
 don't give.
+Withdrawn by note 355: that no tap of the 33 holds the ring at ff_cold; these runs closed from one preset
+run, and from twelve starts the logic sets tap 8 or tap 9 there.
