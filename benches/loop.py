@@ -629,8 +629,8 @@ def logic_presets():
     TABLE_TMAX (ring_run), and the starts rerun, until every start ends in such a band. (The deck's short
     settle after each vctrl step read v75 0.34 % low at sf_cold in band 2 against a settled run, both at
     10 ps: 944.76 against 947.95 MHz, scratch, 2026-12-23 07:55 UTC; v25 and v50 agreed within 0.02 %.)
-    Returns the distinct presets in the order the starts first set them, each with the starts that set it,
-    and the ladder's v25, v75. The detector's reset pulse is not measured before the closed runs; it is NaN
+    Returns the distinct presets in the order the starts first set them, each with the starts that set it
+    and the counts of the first of them, and the ladder's v25, v75. The detector's reset pulse is not measured before the closed runs; it is NaN
     in these tables, where the pump stays off."""
     head = f"""kagero-clk loop: ring f(band, vctrl) at v25, v50, v75
 .include {HEADER}
@@ -736,14 +736,16 @@ def closed_run(key, pre, v_tap, n_open, t_fb, d_ref, tag):
                 v_run=d["v(xtop.vctrl)"][t >= t_close - 1e-9])
 
 
-def from_preset(pre, v25, v75, tag):
+def from_preset(pre, v25, v75, tag, rings):
     """The transistor loop from one preset: the tap's voltage on the corner's ladder, v25 + j (v75 - v25)/32,
     and the ring there (kagero_osc alone: with the pump in, its code write drives a settling current into
-    vctrl through R while C1 stays: doc/notes/004, 200); the open run to the closing edge; a closed run of
-    each sign."""
+    vctrl through R while C1 stays: doc/notes/004, 200), run once for each band and tap (rings holds the runs
+    so far: a tap set with two codes shares it); the open run to the closing edge; a closed run of each sign."""
     band, icp = pre["band"], pre["icp"]
     v_tap = v25 + pre["tap"] * (v75 - v25) / 32
-    p_tap = ring_run(v_tap, band, f"{band}_{tag}")
+    if (band, pre["tap"]) not in rings:
+        rings[(band, pre["tap"])] = ring_run(v_tap, band, f"{band}_{tag}")
+    p_tap = rings[(band, pre["tap"])]
 
     # LOOP-CLOSING EDGE
     # the feedback edges of an open run from the tap of the whole kagero_top with the closed runs' band and
@@ -778,10 +780,10 @@ def main():
     # every preset that the logic sets from the STARTS ring phases, and the transistor loop from each
     presets, v25, v75 = logic_presets()
     taps = [p["tap"] for p in presets]
-    res = []
+    res, rings = [], {}
     for p in presets:
         tag = f"t{p['tap']}" if taps.count(p["tap"]) == 1 else f"b{p['band']}c{p['icp']}t{p['tap']}"
-        res.append(from_preset(p, v25, v75, tag))
+        res.append(from_preset(p, v25, v75, tag, rings))
 
     # per preset: the band, code and tap, the starts that set it, and its two closed runs
     print(f"starts = {STARTS}")

@@ -91,7 +91,7 @@ logic sets tap 8 or tap 9 of band 3, as c25 counts 240 or 239 and c50 273 or 272
 with code 11 from five starts, the ring 1.03 % slow, 121.0 / **489.4**, so lock fails at ff_cold; tap 9
 with code 11 from four, 0.25 % slow, 66.9 / 273.2, missed; tap 9 with code 12 from three, 54.9 / 246.2, met
 (doc/notes/350, 351, 355). The closed runs hold the ring at their 25 ps step, 0.16 % slower than the 10 ps
-runs that the counts come from (ff_cold, tap 9), and time the figures from the deck's start, the loop
+runs that the counts come from (ff_cold, tap 9; scratch ring runs, 2026-12-23 07:45 UTC), and time the figures from the deck's start, the loop
 closing 79-83 ns into it. The model within 1.85-7.35 % of the
 transistor loop. The bandwidth
 after trim is 1.760-3.260 MHz over every ratio, band, middle-half edge and R15 spread at the five corners,
